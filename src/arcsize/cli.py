@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------
+# cli.py  arcsize command line
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+
+from arcsize.netlist import render
+
+
+def command_netlist(arguments):
+    for path in render.write_all(arguments.outdir, arguments.sizes):
+        print(f"wrote {path}")
+
+
+def command_layout(arguments):
+    from arcsize.layout import build
+    for path in build.build_all(arguments.outdir, arguments.sizes, arguments.cells):
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arcsize")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="render the cell schematics")
+    netlist.add_argument("--sizes", default=str(render.SIZES))
+    netlist.add_argument("--outdir", default="netlists")
+    netlist.set_defaults(run=command_netlist)
+
+    layout = commands.add_parser("layout", help="draw the cell layouts")
+    layout.add_argument("--sizes", default=str(render.SIZES))
+    layout.add_argument("--outdir", default="build/gds")
+    layout.add_argument("cells", nargs="*", default=list(render.CELLS))
+    layout.set_defaults(run=command_layout)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except render.RenderError as error:
+        print(f"arcsize: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

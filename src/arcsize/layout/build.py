@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------
+# build.py  write the GDS of each cell
+# ----------------------------------------------------------------------
+
+import importlib
+from pathlib import Path
+
+from arcsize.layout import kit
+from arcsize.netlist import render
+
+
+def build_cell(cell, sizes, outdir):
+    try:
+        module = importlib.import_module(f"arcsize.layout.{cell}")
+    except ModuleNotFoundError:
+        raise render.RenderError(f"no layout generator for cell '{cell}'") from None
+    layout = kit.new_layout()
+    top = module.draw(layout, sizes[cell])
+    if top.name != cell:
+        raise render.RenderError(f"generator for '{cell}' drew top cell '{top.name}'")
+    target = Path(outdir) / f"{cell}.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    # write to a temporary name first, so a failed draw loses nothing
+    partial = target.with_suffix(".gds.partial")
+    layout.write(str(partial))
+    partial.replace(target)
+    return target
+
+
+def build_all(outdir, sizes_path=render.SIZES, cells=render.CELLS):
+    sizes = render.load_sizes(sizes_path)
+    return [build_cell(cell, sizes, outdir) for cell in cells]
