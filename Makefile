@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# Makefile  arcsize main job, tests and sign-off
+# ----------------------------------------------------------------------
+
+SPEC      ?= specs/stage1.yaml
+PYTHON    ?= python3
+ARCSIZE   := PYTHONPATH=src $(PYTHON) -m arcsize.cli
+CONFIG    := signoff/residue_stage.toml
+CELLS     := fc_ota cap_array
+SOURCES   := $(wildcard src/arcsize/*.py src/arcsize/*/*.py src/arcsize/data/*.yaml src/arcsize/netlist/templates/*.j2)
+GDS       := $(CELLS:%=build/gds/%.gds)
+NETLISTS  := $(CELLS:%=netlists/%.spice)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all install netlist layout test signoff signoff-full clean
+
+# ==== main job =========================================================
+
+all: install netlist layout signoff
+
+install: build/.installed
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet -e .
+	@mkdir -p build && touch $@
+
+# ==== views ============================================================
+
+netlist: install
+	$(ARCSIZE) netlist
+
+layout: install
+	$(ARCSIZE) layout --outdir build/gds $(CELLS)
+
+# ==== checks ===========================================================
+
+test: install
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+signoff: netlist layout
+	signoff run $(CONFIG)
+
+signoff-full: netlist layout
+	signoff run $(CONFIG) -D corners=full
+
+clean:
+	rm -rf build spec
