@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# common.py  shared plumbing of the signoff command benches
+# ----------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ==== signoff environment ==============================================
+
+def signoff_inputs():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: file not found")
+    return header, netlist, folder
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "")
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not 0 < value < 5:
+        raise BenchError(f"SIGNOFF_VDD out of range: {value}")
+    return value
+
+
+# ==== decks ============================================================
+
+def render(template, **values):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    return environment.get_template(template).render(**values)
+
+
+def need(figures, names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"missing figures: {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"figure {name} is not finite: {figures[name]}")
+
+
+# ==== output ===========================================================
+
+def emit(figures, stream=sys.stdout):
+    for name, value in figures.items():
+        stream.write(f"{name} = {value:.6g}\n")
+    stream.flush()
+
+
+def main_wrapper(measure):
+    from arcsize.sim.ngspice import SimulationError
+    try:
+        figures = measure()
+    except (BenchError, SimulationError) as error:
+        sys.stderr.write(f"bench failed: {error}\n")
+        return 1
+    emit(figures)
+    return 0
