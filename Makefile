@@ -14,7 +14,7 @@ NETLISTS  := $(CELLS:%=netlists/%.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all install netlist layout test signoff signoff-full clean
+.PHONY: all install netlist update-netlists layout test signoff signoff-full clean
 
 # ==== main job =========================================================
 
@@ -28,8 +28,12 @@ build/.installed: pyproject.toml
 
 # ==== views ============================================================
 
+# fresh render; signoff's [[rebuilt]] holds netlists/ equal to it
 netlist: install
-	$(ARCSIZE) netlist
+	$(ARCSIZE) netlist --outdir build/netlists
+
+update-netlists: install
+	$(ARCSIZE) netlist --outdir netlists
 
 layout: install
 	$(ARCSIZE) layout --outdir build/gds $(CELLS)

@@ -1,0 +1,57 @@
+# arcsize
+
+arcsize sizes low-noise switched-capacitor stages on the IHP SG13G2 3.3 V devices
+(sg13_hv_nmos, sg13_hv_pmos and cap_cmim). From a YAML stage specification it writes sized
+netlists, ngspice benches, klayout.db layouts built by make, and the measured figures that
+sign-off judges. The first design is the residue stage of a 1-bit-per-stage pipelined ADC at
+5 MS/s, given in specs/stage1.yaml.
+
+## 1 Set-up
+
+On a fresh machine two commands do all the set-up. Each installs the Python package it needs
+(`pip install -e .`).
+
+    make          # main job on specs/stage1.yaml: netlists, layouts, sign-off
+    make test     # unit and bench tests
+
+The tools below must be on the machine. A missing one stops the run with its name.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| ngspice 45 | every bench, with the kit's compiled PSP models |
+| KLayout (klayout.db in Python) | layout generators and the kit's DRC deck |
+| Magic and Netgen | extraction and LVS inside signoff |
+| IHP SG13G2 kit under $PDK_ROOT | devices, PCells, models and rules |
+
+Only a last line of SIGNOFF PASS from `signoff run signoff/residue_stage.toml` is signed off.
+SIGNOFF OPEN means every failure is listed in signoff/pending, which CI prints, and no
+release is cut while that list holds a row.
+
+## 2 Make targets
+
+The flow runs one way, from the sizes to sign-off. Each target can run alone.
+
+| target | result |
+|---|---|
+| netlist | fresh schematics in build/netlists/ |
+| update-netlists | the committed schematics in netlists/ |
+| layout | build/gds/CELL.gds for every cell |
+| signoff | `signoff run` on the CI corners (tt, ss_wcs, ff_bcs) |
+| signoff-full | the same on the full corner set of residue_stage.corners-full.toml |
+| test | the tests under tests/ |
+
+## 3 Cells
+
+The cells built so far are fc_ota, the fully differential folded-cascode OTA with its bias,
+and cap_array, the C1 and C2 unit array of both half-circuits. Their first-cut sizes live in
+src/arcsize/data/first_cut.yaml, which the templates and the layout generators read. The
+committed schematics in netlists/ are generated from it and are the schematics that LVS
+holds the layouts to.
+
+## 4 Repository
+
+The sign-off configuration is signoff/residue_stage.toml. The locked specification is copied
+from the project's lock as signoff/residue_stage.limits.toml and the two corner files, and
+signoff/pending lists what is not met yet. doc/ holds the design notes, the review table and
+the CI budget.
