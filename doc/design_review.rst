@@ -1,0 +1,119 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 First review
+==============
+
+The plan was reviewed once before any design work, by hand calculation only. Nine faults
+were found and the plan was fixed for each, with no requirement eased. The table gives each
+finding with its failing case, its severity, the fix now in the plan and the test or run that
+covers it in this project. Where that test belongs to a part not built yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The noise figure divided the input-referred sampling noise by the gain, so 100 uV read
+       as 68.6 uV and the halved capacitor passed.
+     - high
+     - Only the amplify-phase part is divided by the gain.
+     - The OTA bench refers its amplify-phase noise to the input by the gain alone
+       (design_ota_amp_noise, tests/test_bench_ota.py). The formula test, the trnoise second
+       simulation and the sampling_cap_halved fault come with the sizing core and the noise
+       bench, not built yet.
+   * - R2
+     - The settling budget left out slewing, so 50 uA a side settled in 87 to 91 ns at ss_wcs.
+     - high
+     - Slewing and linear settling are sized together at ss_wcs, about 90 uA a side.
+     - fc_ota carries 90 uA a side and its unity-gain row (design_ota_ugf, 50 MHz) follows
+       from the combined budget. The settling.py hand test, the settling bench and the
+       tail_half_width fault are not built yet.
+   * - R3
+     - Cs sized at 27 C and nominal capacitance gave up to 139 uV at ff_hot_low.
+     - high
+     - Noise budgeted at 85 C with bcs capacitors, Cs of 1.4 to 1.55 pF a side.
+     - cap_array holds 31 units of about 48 fF a side, and design_cap_cs_side holds it at
+       every corner. The noise bench at ff_bcs and ff_hot_low is not built yet.
+   * - R4
+     - One warm-up cycle could not start the switched-capacitor CMFB.
+     - high
+     - Start from .ic at the operating point, warm-up count from the CMFB ratio, settled-start
+       check.
+     - Not built yet. The transient benches come with the stage schematic.
+   * - R5
+     - Small-signal benches had no DC point on the capacitor-only nets.
+     - high
+     - Hold each such net through 1 TOhm, check saturation, measure loop gain in transient
+       with AC as the second figure.
+     - The OTA bench holds its summing nodes through noiseless 1 TOhm resistors. Its gmin is
+       lowered to 1e-15 S, because the default 1e-12 S pulled the held nodes from 1.5 V to
+       0.5 V in the first run. The stage loop-gain bench and the saturation check are not
+       built yet.
+   * - R6
+     - Parallel chunks loaded the corner models four times.
+     - medium
+     - All conversions of a corner in one ngspice process.
+     - Each OTA bench run is one ngspice process for all analyses of its corner. The runner
+       test that counts processes comes with the batch runner, not built yet.
+   * - R7
+     - One C2 unit removed from one side left the gain at 1.906, inside the window.
+     - medium
+     - C2 is one parameter drawing both sides, and the fault lowers it by one unit.
+     - The cap_array template and generator draw both sides from one c2_units. The
+       c2_unit_removed fault and the one-side listed miss come with the transfer bench.
+   * - R8
+     - The comparator threshold and normal mode were never measured.
+     - medium
+     - Comparator bench with FORCE low, offset and decision time as design rows.
+     - Not built yet.
+   * - R9
+     - The fault line of the CI budget was several times short.
+     - medium
+     - One entry per fault, costed as rebuild, extraction and benches, and measured CI times.
+     - doc/ci_budget.rst records the measured CI time of this first part. Faults are not
+       built yet.
+
+2 Second review
+===============
+
+A second reading of the plan found two more cases. Each was tried with the shortest
+simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - finding here
+     - cover
+   * - 1
+     - Ramp-ordered levels hide incomplete input sampling. A small phi1e switch leaves a share
+       of the previous sample, which a 15.6 mV step between levels turns into a constant
+       offset that no slope, INL or settling figure shows.
+     - Holds for the plan. The switches and the stage are not built yet, so no simulation
+       was run.
+     - The design row design_sampling_memory (residue change after a previous input at the
+       opposite end of full scale, 0.05 % FS at most) is written in
+       signoff/residue_stage.toml and listed in signoff/pending until the stage and its bench
+       exist.
+   * - 2
+     - Noise integrated from 10 kHz leaves out the OTA's flicker noise below it.
+     - Holds, but smaller than the case supposes for this OTA. On the fc_ota schematic the
+       amplify-phase noise at the stage input read 71.1 uV from 1 Hz against 67.5 uV from
+       10 kHz at tt, and 78.5 uV against 74.1 uV at ss_hot_low (OTA bench, schematic runs
+       of this first part).
+     - The OTA bench integrates from 1 Hz with noiseless holds (design_ota_amp_noise), and
+       prints the 10 kHz figure beside it. The stage noise bench, the sizing estimate and
+       the trnoise check must start at the same 1 Hz. They are not built yet.
