@@ -5,6 +5,8 @@
 import importlib
 from pathlib import Path
 
+import klayout.db as db
+
 from arcsize.layout import kit
 from arcsize.netlist import render
 
@@ -22,7 +24,9 @@ def build_cell(cell, sizes, outdir):
     target.parent.mkdir(parents=True, exist_ok=True)
     # write to a temporary name first, so a failed draw loses nothing
     partial = target.with_suffix(".gds.partial")
-    layout.write(str(partial))
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"      # name the format, the suffix hides it
+    layout.write(str(partial), options)
     partial.replace(target)
     return target
 

@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------
+# cap.py  coupling capacitance of each cap_array capacitor
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import jinja2
+
+from arcsize.netlist import render
+from arcsize.sim import ngspice
+
+CELL         = "cap_array"
+FREQUENCY_HZ = 1e6
+TEMPLATES    = Path(__file__).resolve().parent / "templates"
+
+# bottom-plate port, its summing node, printed figure
+CAPACITORS = (
+    ("C1P", "SUMP", "c1p_ff"),
+    ("C2P", "SUMP", "c2p_ff"),
+    ("C1N", "SUMN", "c1n_ff"),
+    ("C2N", "SUMN", "c2n_ff"),
+)
+PORTS   = ("SUMP", "SUMN", "C1P", "C2P", "C1N", "C2N", "DUMMY")
+FIGURES = tuple(figure for _, _, figure in CAPACITORS)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ==== inputs ===========================================================
+
+def subckt_ports(text, cell=CELL):
+    """Port names of cell's .subckt line, continuation lines joined."""
+    lines, joined = text.splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [word.upper() for word in words[2:] if "=" not in word]
+            missing = [port for port in PORTS if port not in ports]
+            if missing:
+                raise BenchError(f"{cell} lacks the ports {' '.join(missing)}")
+            return ports
+    raise BenchError(f"no .subckt {cell} in the netlist")
+
+
+def unit_counts(sizes_path=render.SIZES):
+    try:
+        sizes = render.load_sizes(sizes_path)[CELL]
+    except render.RenderError as error:
+        raise BenchError(str(error)) from None
+    counts = []
+    for key in ("c1_units", "c2_units"):
+        value = sizes.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise BenchError(f"{CELL}.{key} must be a whole number of at least 1, got {value!r}")
+        counts.append(value)
+    return tuple(counts)
+
+
+# ==== deck =============================================================
+
+def deck(header, netlist, ports):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+    )
+    copies = [{"driven": port, "summing": summing, "figure": figure}
+              for port, summing, figure in CAPACITORS]
+    return environment.get_template("cap.sp.j2").render(
+        header=Path(header).resolve(), netlist=Path(netlist).resolve(), ports=ports,
+        copies=copies, cell=CELL, frequency=f"{FREQUENCY_HZ:g}")
+
+
+# ==== figures ==========================================================
+
+def summarise(figures, c1_units, c2_units):
+    """The four capacitances, the worse side's ratio error and the smaller side's Cs."""
+    values = {}
+    for name in FIGURES:
+        if name not in figures:
+            raise BenchError(f"figure {name} missing")
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"figure {name} is not a number: {value!r}")
+        if value <= 0:
+            raise BenchError(f"figure {name} = {value} is not a capacitance")
+        values[name] = float(value)
+    ideal = c2_units / c1_units
+    errors = [abs((values[c2] / values[c1]) / ideal - 1) * 100
+              for c1, c2 in (("c1p_ff", "c2p_ff"), ("c1n_ff", "c2n_ff"))]
+    sides = [values["c1p_ff"] + values["c2p_ff"], values["c1n_ff"] + values["c2n_ff"]]
+    values["ratio_error_pct"] = max(errors)
+    values["cs_side_pf"]      = min(sides) / 1000
+    return values
+
+
+def read_log(text, c1_units, c2_units):
+    """Figures from an ngspice log; a missing or garbled figure fails."""
+    try:
+        figures = ngspice.parse(text)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    return summarise(figures, c1_units, c2_units)
+
+
+def measure(header, netlist, folder, corner="", sizes_path=render.SIZES):
+    c1_units, c2_units = unit_counts(sizes_path)
+    for path, what in ((header, "header"), (netlist, "netlist")):
+        if not Path(path).is_file():
+            raise BenchError(f"{what} file not found: {path}")
+    ports = subckt_ports(Path(netlist).read_text())
+    text = deck(header, netlist, ports)
+    try:
+        figures = ngspice.run(text, folder, "cap", corner=corner, expect=FIGURES)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    return summarise(figures, c1_units, c2_units)
+
+
+# ==== command ==========================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arcsize.bench.cap")
+    parser.add_argument("--header",  default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir",     default=os.environ.get("SIGNOFF_DIR", "build/bench/cap"))
+    parser.add_argument("--sizes",   default=str(render.SIZES))
+    arguments = parser.parse_args(argv)
+    if not arguments.header or not arguments.netlist:
+        print("cap bench: no header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        values = measure(arguments.header, arguments.netlist, arguments.dir, corner, arguments.sizes)
+    except BenchError as error:
+        print(f"cap bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
