@@ -78,12 +78,18 @@ def test_each_port_labelled_on_its_pin(drawn, port, metal):
     ({"c1_units": "16"}, "c1_units"),
     ({"c2_units": 0}, "c2_units"),
     ({"c1_units": 157, "c2_units": 156}, "does not fit"),
+    ({"unit_w": 4.5, "unit_l": 4.5}, "at least 4.54 um"),
 ])
 def test_garbled_or_oversized_sizes_fail(sizes, changes, problem):
     changed = dict(sizes)
     changed.update(changes)
     with pytest.raises(RenderError, match=problem):
         cap_array.draw(kit.new_layout(), changed)
+
+
+def test_smallest_unit_with_four_tracks_draws(sizes):
+    changed = dict(sizes, unit_w=4.55, unit_l=4.55)
+    assert cap_array.draw(kit.new_layout(), changed).name == "cap_array"
 
 
 def test_sizes_must_be_a_mapping():

@@ -40,7 +40,7 @@ HAND_CENTROID = (5.0, 4.0)
 C2P_TRIPLE    = ((6, 4), (5, 5), (4, 3))
 C2N_TRIPLE    = ((4, 4), (5, 3), (6, 5))
 
-PITCH_X, PITCH_Y = 8.8, 14.72      # drawn pitch at w = l = 5.6 um
+PITCH_X, PITCH_Y = 9.0, 14.92      # drawn pitch at w = l = 5.6 um
 
 
 def hand_grid():

@@ -18,20 +18,26 @@ from arcsize.netlist.render import RenderError
 
 GRID          = 0.005     # kit manufacturing grid
 MIM_ENCLOSURE = 0.60      # Metal5 plate beyond MIM, MIM.c, as the PCell draws it
-PLATE_GAP     = 0.50      # bottom plate to DUMMY sheet, Metal5
+PLATE_GAP     = 0.60      # bottom plate to DUMMY sheet, M5.f past 10 um plates
 SHEET_X       = 1.00      # DUMMY sheet between columns
 BUS_WIDTH     = 1.64      # TopMetal1 summing bus, TM1.a
 BUS_SPACE     = 1.64      # SUMP bus to SUMN bus, TM1.b
 BUS_MARGIN    = 1.00      # sheet beyond each bus edge, shields the plates
 STUB_WIDTH    = 1.64      # top-plate stub, TM1.a
 TRACK_WIDTH   = 0.50      # Metal4 bottom-plate track
+TRACK_PITCH   = 0.90      # inner to outer track of a column
+TRACK_EDGE    = 0.25      # outer track inside the plate edge
+TRACK_TO_STUB = 0.40      # inner track beside the stub, least
 VIA4_SIZE     = 0.19      # V4.a
 VIA4_PITCH    = 0.50
 VIA4_COUNT    = 4         # Via4 a unit
 VIA4_END      = 0.10      # track beyond its last Via4
 TOPVIA_SIZE   = 0.42      # TV1.a
 TOPVIA_ENCL   = 0.42      # TopMetal1 around TopVia1, TV1.d
-DUMMY_VIA_GAP = 0.80      # dummy tie TopVia1 beyond its own MIM
+DUMMY_VIA_GAP = 0.80      # dummy tie TopVia1 beyond its own MIM, at most
+DUMMY_VIA_MIN = 0.50      # dummy tie TopVia1 beyond its own MIM, least
+TM1_SPACE     = 1.64      # TM1.b
+TM1_TO_MIM    = 0.60      # MIM.e
 COLLECTOR     = 2.00      # bottom collector and summing collector width
 TRACK_INSET   = 0.20      # track end inside a Metal5 collector
 EDGE_SPACE    = 0.60      # collector to the DUMMY sheet
@@ -39,16 +45,6 @@ SUM_REACH     = 2.00      # summing collector beyond the sheet
 PIN           = 1.00      # pin square
 
 SHEET_Y       = 2 * BUS_MARGIN + 2 * BUS_WIDTH + BUS_SPACE    # channel sheet height
-
-# Keep the two nets of one side at equal distance from the centred stub, so
-# that a stub couples to the C1 and C2 tracks alike. Offsets from the column
-# centre.
-TRACK_OFFSET = {
-    centroid.C1P: -2.00,
-    centroid.C2P: +2.00,
-    centroid.C1N: -2.90,
-    centroid.C2N: +2.90,
-}
 
 # positive side exits south and stubs north, negative side the reverse
 SOUTH = (centroid.C1P, centroid.C2P)
@@ -113,6 +109,18 @@ class Frame:
         top    = (self.rows - 1) * self.pitch_y + self.plate.top + half_y
         return db.DBox(left, bottom, right, top)
 
+    def track_offsets(self):
+        # Keep the two nets of one side at equal distance from the centred
+        # stub, so that a stub couples to the C1 and C2 tracks alike.
+        outer = self.plate.width() / 2 - TRACK_EDGE - TRACK_WIDTH / 2
+        inner = outer - TRACK_PITCH
+        return {
+            centroid.C1P: -snap(inner),
+            centroid.C2P: +snap(inner),
+            centroid.C1N: -snap(outer),
+            centroid.C2N: +snap(outer),
+        }
+
     def channel(self, row):
         # sheet strip between row and row + 1, bottom and top
         bottom = row * self.pitch_y + self.plate.top + PLATE_GAP
@@ -129,6 +137,11 @@ def unit_frame(layout, unit, grid):
     mim, plate, top = boxes["MIM"], boxes["Metal5"], boxes["TopMetal1"]
     if mim.left != 0 or mim.bottom != 0:
         raise RenderError(f"cmim PCell MIM does not start at the origin: {mim}")
+    inner = plate.width() / 2 - TRACK_EDGE - TRACK_WIDTH - TRACK_PITCH
+    if inner - STUB_WIDTH / 2 < TRACK_TO_STUB - 1e-9:
+        least = mim.width() + 2 * (TRACK_TO_STUB - inner + STUB_WIDTH / 2)
+        raise RenderError(f"cap_array: unit_w = {mim.width():g} um leaves no room for four "
+                          f"Metal4 tracks beside the stub, at least {least:.2f} um")
     pitch_x = snap(plate.width() + 2 * PLATE_GAP + SHEET_X)
     pitch_y = snap(plate.height() + 2 * PLATE_GAP + SHEET_Y)
     return Frame(mim, plate, top, pitch_x, pitch_y, len(grid[0]), len(grid))
@@ -217,9 +230,15 @@ def draw_top_plates(frame, grid, shapes):
 
 
 def draw_dummy_tie(frame, x, y, shapes):
-    # top plate east to the sheet
+    # top plate east to the sheet, pad clear of the next unit
     cy = snap(y + frame.mim.center().y)
-    via_left = x + frame.mim.right + DUMMY_VIA_GAP
+    pad = TOPVIA_SIZE + TOPVIA_ENCL
+    via_left = min(frame.mim.right + DUMMY_VIA_GAP,
+                   frame.pitch_x + frame.top.left - TM1_SPACE - pad,
+                   frame.pitch_x - TM1_TO_MIM - pad)
+    if via_left < frame.mim.right + DUMMY_VIA_MIN - 1e-9:
+        raise RenderError("cap_array: no room for the dummy tie between units")
+    via_left = x + via_left
     via = box(via_left, cy - TOPVIA_SIZE / 2, via_left + TOPVIA_SIZE, cy + TOPVIA_SIZE / 2)
     shapes["TopVia1"].insert(via)
     reach = via_left + TOPVIA_SIZE + TOPVIA_ENCL
@@ -244,7 +263,7 @@ def draw_bottom_plates(frame, grid, shapes):
         shapes[metal].insert(box(sheet.left, low, sheet.right, high))
 
     for column in range(frame.columns):
-        for net, offset in TRACK_OFFSET.items():
+        for net, offset in frame.track_offsets().items():
             units = [row for row in range(frame.rows) if grid[row][column] == net]
             if not units:
                 continue
