@@ -10,6 +10,7 @@ from pathlib import Path
 
 import jinja2
 
+from arcsize.bench.common import BenchError
 from arcsize.netlist import render
 from arcsize.sim import ngspice
 
@@ -26,10 +27,6 @@ CAPACITORS = (
 )
 PORTS   = ("SUMP", "SUMN", "C1P", "C2P", "C1N", "C2N", "DUMMY")
 FIGURES = tuple(figure for _, _, figure in CAPACITORS)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ==== inputs ===========================================================
