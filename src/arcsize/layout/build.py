@@ -5,6 +5,8 @@
 import importlib
 from pathlib import Path
 
+import klayout.db as db
+
 from arcsize.layout import kit
 from arcsize.netlist import render
 
@@ -21,8 +23,11 @@ def build_cell(cell, sizes, outdir):
     target = Path(outdir) / f"{cell}.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
     # write to a temporary name first, so a failed draw loses nothing
+    # name the format, which the .partial suffix hides from KLayout
     partial = target.with_suffix(".gds.partial")
-    layout.write(str(partial))
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(partial), options)
     partial.replace(target)
     return target
 
