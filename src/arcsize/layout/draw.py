@@ -179,9 +179,10 @@ class Canvas:
             self.region("NWell", db.Region(outer.enlarged(grow, grow)))
         # contacts on the ring centre line; sides stop short of the corners
         half   = width / 2
-        margin = width + CONTACT_SPACE
+        inset  = half - CONTACT / 2
+        margin = inset + CONTACT + CONTACT_SPACE
         for y in (y1 - half, y2 + half):
-            self.contacts(x1 - width, y - CONTACT / 2, x2 + width, y + CONTACT / 2)
+            self.contacts(x1 - width + inset, y - CONTACT / 2, x2 + width - inset, y + CONTACT / 2)
         for x in (x1 - half, x2 + half):
             self.contacts(x - CONTACT / 2, y1 - width + margin, x + CONTACT / 2, y2 + width - margin)
         return (x1 - width, y1 - width, x2 + width, y2 + width)
