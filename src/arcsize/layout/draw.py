@@ -163,7 +163,7 @@ class Canvas:
         """Closed tap ring outside the box; returns the outer box in um."""
         if tap not in ("ptap", "ntap"):
             raise DrawError(f"guard ring tap must be ptap or ntap, not {tap!r}")
-        if width < CONTACT + 2 * CONTACT_IN_ACTIV:
+        if width < CONTACT + 2 * CONTACT_IN_ACTIV - 1e-9:
             raise DrawError(f"guard ring width {width} um leaves no room for contacts")
         inner = box(x1, y1, x2, y2)
         outer = box(x1 - width, y1 - width, x2 + width, y2 + width)
