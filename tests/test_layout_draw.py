@@ -151,3 +151,13 @@ def test_pin_has_shape_and_text(canvas):
 def test_empty_rectangle_fails(canvas):
     with pytest.raises(draw.DrawError, match="empty"):
         canvas.rect("Metal1", 0.0, 0.0, 0.0, 1.0)
+
+
+def test_cuts_land_on_the_grid(canvas):
+    # an odd ring size must not shrink a contact to fit
+    canvas.guard_ring("ptap", 0.0, 0.0, 7.143, 3.021)
+    for polygon in region(canvas, "Cont").each():
+        box = polygon.bbox()
+        assert (box.width(), box.height()) == (um(draw.CONTACT), um(draw.CONTACT))
+        assert box.left % 5 == 0 and box.bottom % 5 == 0
+    assert region(canvas, "Cont").space_check(um(draw.CONTACT_SPACE)).is_empty()

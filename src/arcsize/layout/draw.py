@@ -75,13 +75,15 @@ def box(x1, y1, x2, y2):
 
 
 def cut_positions(low, high, size, space):
-    # centres of as many cuts as fit in [low, high], centred
+    # centres of as many cuts as fit in [low, high], centred on the grid
+    low  = math.ceil(low / GRID - 1e-6) * GRID
+    high = math.floor(high / GRID + 1e-6) * GRID
     room = high - low
     if room < size - 1e-9:
         return []
     count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
     span  = count * size + (count - 1) * space
-    first = low + (room - span) / 2 + size / 2
+    first = low + math.floor((room - span) / 2 / GRID + 1e-6) * GRID + size / 2
     return [first + index * (size + space) for index in range(count)]
 
 
@@ -165,6 +167,7 @@ class Canvas:
             raise DrawError(f"guard ring tap must be ptap or ntap, not {tap!r}")
         if width < CONTACT + 2 * CONTACT_IN_ACTIV - 1e-9:
             raise DrawError(f"guard ring width {width} um leaves no room for contacts")
+        x1, y1, x2, y2, width = (snap(value) for value in (x1, y1, x2, y2, width))
         inner = box(x1, y1, x2, y2)
         outer = box(x1 - width, y1 - width, x2 + width, y2 + width)
         ring  = db.Region(outer) - db.Region(inner)
