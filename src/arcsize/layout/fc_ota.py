@@ -88,6 +88,11 @@ COLUMNS = (
     ("VDD",   "VDD"),
 )
 
+PARTNERS = {}
+for left, right in COLUMNS:
+    if right is not None and right != left:
+        PARTNERS[left], PARTNERS[right] = right, left
+
 # net: Metal2 track width, Metal3 column width (um)
 WIDTHS = {
     "VDD":   (0.60, 1.20),
@@ -192,6 +197,8 @@ class Unit:
     length:  float
     fingers: int
     mirror:  bool = False
+    strap:   tuple = (0.0, 0.0)          # gate strap, low and high
+    contact_y: float = 0.0
     x:       float = 0.0                 # Activ lower left
     y:       float = 0.0
     cell:    object = None
@@ -374,27 +381,30 @@ def draw(layout, sizes):
 
 def draw_group(canvas, group, columns, rank, vias, base):
     ring = group["ring"]
+    # PMOS rows face down, source and drain tracks toward the fold nodes
+    flip = group["kind"] == "pmos"
     # ring sides from the widest row
     extent_low, extent_high = 0.0, 0.0
+    dbu = canvas.layout.dbu
     for row in group["rows"]:
         place_row(row, 0.0)
         for unit in row:
             bbox = unit.cell.bbox()
-            extent_low  = min(extent_low, unit.x + bbox.left * canvas.layout.dbu)
-            extent_high = max(extent_high, unit.x + unit.width + (bbox.right * canvas.layout.dbu - unit.width))
+            extent_low  = min(extent_low, unit.x + bbox.left * dbu)
+            extent_high = max(extent_high, unit.x + bbox.right * dbu)
     ring_x1 = primitives.snap(extent_low - RING_CLEAR)
     ring_x2 = primitives.snap(extent_high + RING_CLEAR)
     sides = ((ring_x1 - RING_WIDTH / 2, RING_WIDTH / 2), (ring_x2 + RING_WIDTH / 2, RING_WIDTH / 2))
 
-    def order(net):
-        # ring net outermost
-        return (net == ring, rank.get(net, len(rank)), net)
-
-    content = db.Box()
     thick = db.Box()
     implant = db.Box()
     cursor = base + RING_WIDTH + RING_CLEAR
-    for row in group["rows"]:
+    for number, row in enumerate(group["rows"]):
+        # paired nets swap places on every other row, to balance the pair
+        def order(net, swap=number % 2 == 1):
+            key = PARTNERS.get(net, net) if swap else net
+            return (net == ring, rank.get(key, len(rank)), net)
+
         gate_pins = {}
         drain_pins = {}
         for unit in row:
@@ -404,45 +414,22 @@ def draw_group(canvas, group, columns, rank, vias, base):
         drain_pins.setdefault(ring, []).extend(sides)
         gate_levels  = pack(gate_pins, columns, order)
         drain_levels = pack(drain_pins, columns, order)
+        track_y, row_high = place_tracks(canvas, row, flip, gate_levels, drain_levels, cursor, vias)
 
-        # gate tracks, farthest first
-        track_y = {}
-        for level in reversed(gate_levels):
-            width = level_width(level)
-            centre = cursor + width / 2
-            draw_level(canvas, level, centre, vias, "gate", track_y)
-            cursor += width + TRACK_SPACE
-        bar_low = cursor - TRACK_SPACE + ZONE_CLEAR
-        contact_y = bar_low + BAR_HALF
-        strap_high = contact_y + STRAP / 2
-        for unit in row:
-            unit.y = primitives.snap(strap_high - unit.poly_low)
-        row_y = max(unit.y for unit in row)
-        for unit in row:
-            unit.y = row_y
-        strap_high = row_y + max(unit.poly_low for unit in row)
-        contact_y = strap_high - STRAP / 2
-        tallest = max(unit.finger + unit.poly_high for unit in row)
-        cursor = row_y + tallest + ZONE_CLEAR
-        for level in drain_levels:
-            width = level_width(level)
-            centre = cursor + width / 2
-            draw_level(canvas, level, centre, vias, "drain", track_y)
-            cursor += width + TRACK_SPACE
-        row_high = cursor - TRACK_SPACE
         # ring tie at both sides
         centre, width = track_y[("drain", ring)]
         for x, half in sides:
             canvas.vias("Metal1", x - half, centre - width / 2, x + half, centre + width / 2)
-
         for unit in row:
-            draw_unit(canvas, unit, contact_y, strap_high, track_y)
-            strap = primitives.box(unit.gates[0][0], contact_y - STRAP / 2, unit.gates[-1][1], strap_high)
-            thick += strap.enlarged(primitives.to_dbu(primitives.THICK_OVER_POLY), primitives.to_dbu(primitives.THICK_OVER_POLY))
+            draw_unit(canvas, unit, flip, track_y)
+            strap = primitives.box(unit.gates[0][0], unit.strap[0], unit.gates[-1][1], unit.strap[1])
+            grow = primitives.to_dbu(primitives.THICK_OVER_POLY)
+            thick += strap.enlarged(grow, grow)
             thick += pcell_box(canvas.layout, unit, "ThickGateOx")
             if unit.kind == "pmos":
+                grow = primitives.to_dbu(PSD_OVER_GATE)
                 implant += pcell_box(canvas.layout, unit, "pSD")
-                implant += strap.enlarged(primitives.to_dbu(PSD_OVER_GATE), primitives.to_dbu(PSD_OVER_GATE))
+                implant += strap.enlarged(grow, grow)
         cursor = row_high + ROW_GAP
 
     row_top = cursor - ROW_GAP
@@ -455,6 +442,44 @@ def draw_group(canvas, group, columns, rank, vias, base):
     outer = canvas.guard_ring(tap, ring_x1, ring_y1, ring_x2, ring_y2, RING_WIDTH)
     group["ring_box"] = outer
     return outer[3]
+
+
+def place_tracks(canvas, row, flip, gate_levels, drain_levels, cursor, vias):
+    """Zone below, devices, zone above, from cursor up; sets unit y."""
+    track_y = {}
+    lower, upper = (("drain", drain_levels), ("gate", gate_levels)) if flip else \
+                   (("gate", gate_levels), ("drain", drain_levels))
+    # lower zone, farthest first
+    zone, levels = lower
+    for level in reversed(levels):
+        width = level_width(level)
+        draw_level(canvas, level, cursor + width / 2, vias, zone, track_y)
+        cursor += width + TRACK_SPACE
+    edge = cursor - TRACK_SPACE + ZONE_CLEAR
+    if flip:
+        row_y = primitives.snap(edge - min(unit.poly_low for unit in row))
+        for unit in row:
+            unit.y = row_y
+            low = row_y + unit.finger + unit.poly_high
+            unit.strap = (low, low + STRAP)
+            unit.contact_y = low + STRAP / 2
+        cursor = max(unit.contact_y + BAR_HALF for unit in row) + ZONE_CLEAR
+    else:
+        contact_y = edge + BAR_HALF
+        row_y = primitives.snap(contact_y + STRAP / 2 - max(unit.poly_low for unit in row))
+        for unit in row:
+            unit.y = row_y
+            high = row_y + unit.poly_low
+            unit.strap = (high - STRAP, high)
+            unit.contact_y = high - STRAP / 2
+        cursor = row_y + max(unit.finger + unit.poly_high for unit in row) + ZONE_CLEAR
+    # upper zone, nearest first
+    zone, levels = upper
+    for level in levels:
+        width = level_width(level)
+        draw_level(canvas, level, cursor + width / 2, vias, zone, track_y)
+        cursor += width + TRACK_SPACE
+    return track_y, cursor - TRACK_SPACE
 
 
 def um_box(b):
@@ -486,14 +511,15 @@ def draw_level(canvas, level, centre, vias, zone, track_y):
         track_y[(zone, net)] = (centre, width)
 
 
-def draw_unit(canvas, unit, contact_y, strap_high, track_y):
+def draw_unit(canvas, unit, flip, track_y):
     top = canvas.cell
     instance = top.insert(db.CellInstArray(unit.cell.cell_index(), unit_trans(unit)))
     instance.set_property(1, unit.device)
     # gate strap, one contact a finger, Metal1 bar
     low, high = unit.gates[0][0], unit.gates[-1][1]
-    canvas.rect("GatPoly", low, contact_y - STRAP / 2, high, strap_high)
+    canvas.rect("GatPoly", low, unit.strap[0], high, unit.strap[1])
     half = primitives.CONTACT / 2
+    contact_y = unit.contact_y
     for a, b in unit.gates:
         middle = (a + b) / 2
         canvas.rect("Cont", middle - half, contact_y - half, middle + half, contact_y + half)
@@ -501,16 +527,17 @@ def draw_unit(canvas, unit, contact_y, strap_high, track_y):
     last  = (unit.gates[-1][0] + unit.gates[-1][1]) / 2
     end = half + primitives.METAL1_END
     canvas.rect("Metal1", first - end, contact_y - BAR_HALF, last + end, contact_y + BAR_HALF)
-    # gate stub down to its track
-    centre, width = track_y[("gate", unit.gate)]
+    # gate stub to its track
+    centre, _ = track_y[("gate", unit.gate)]
     x = primitives.snap((first + last) / 2)
-    canvas.rect("Metal1", x - PAD / 2, centre - PAD / 2, x + PAD / 2, contact_y)
+    reach = centre + (PAD / 2 if flip else -PAD / 2)
+    canvas.rect("Metal1", x - PAD / 2, reach, x + PAD / 2, contact_y)
     via_at(canvas, "Metal1", x, centre)
-    # source and drain strips up to their tracks
-    active_top = unit.y + unit.finger
+    # source and drain strips to their tracks, overlapping the PCell's
+    start = unit.y + 0.1 if flip else unit.y + unit.finger - 0.1
     for x, net, width in unit.strips:
         centre, _ = track_y[("drain", net)]
-        canvas.rect("Metal1", x - width / 2, active_top - 0.1, x + width / 2, centre)
+        canvas.rect("Metal1", x - width / 2, start, x + width / 2, centre)
         canvas.rect("Metal1", x - PAD / 2, centre - PAD / 2, x + PAD / 2, centre + PAD / 2)
         via_at(canvas, "Metal1", x, centre)
 
