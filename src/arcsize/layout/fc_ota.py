@@ -10,9 +10,11 @@ from arcsize.layout import draw as primitives
 from arcsize.layout import kit
 from arcsize.netlist import render
 
-# Device rows run in horizontal bands, one guard ring a group. Each row
-# has Metal2 net tracks above its devices (sources and drains) and below
-# them (gates); each net owns one Metal3 column, mirrored about x = 0.
+# Device groups stack in horizontal bands, each in its own guard ring.
+# A row's sources and drains reach Metal2 tracks on one side of it and
+# its gates reach tracks on the other, one level a net or a mirrored pair
+# of nets. Every net owns a Metal3 column, mirrored about x = 0, so no
+# two nets share a wire on any metal.
 
 # ==== devices ==========================================================
 
@@ -158,14 +160,12 @@ def check_sizes(sizes):
         finger = finger_width(entry["w"], ng)
         if finger < LEAST_W - 1e-9:
             raise LayoutError(f"{name}: finger width {entry['w'] / ng:.4f} um is below {LEAST_W} um")
-        if abs(finger * ng - entry["w"]) > 0.01 * entry["w"]:
-            raise LayoutError(f"{name}: w = {entry['w']} um does not split into {ng} fingers on the grid")
         checked[group] = {"kind": kind, "w": float(entry["w"]), "l": primitives.snap(entry["l"]), "ng": ng}
     return checked
 
 
 def finger_width(w, ng):
-    # finger on the 5 nm grid, within 2.5 nm of w / ng
+    # on the grid, so at most 0.83 % off at the 0.3 um minimum
     return primitives.snap(w / ng)
 
 
@@ -188,25 +188,27 @@ def pair_pattern(ng):
 
 @dataclass
 class Unit:
-    device:  str
-    kind:    str
-    drain:   str
-    gate:    str
-    source:  str
-    finger:  float
-    length:  float
-    fingers: int
-    mirror:  bool = False
-    strap:   tuple = (0.0, 0.0)          # gate strap, low and high
-    contact_y: float = 0.0
-    x:       float = 0.0                 # Activ lower left
-    y:       float = 0.0
-    cell:    object = None
-    strips:  list = field(default_factory=list)   # (x, net, top)
-    gates:   list = field(default_factory=list)   # (x1, x2) finger poly
-    width:   float = 0.0                 # Activ
-    poly_low:  float = 0.0               # below Activ, local
-    poly_high: float = 0.0               # above Activ top, local
+    device:       str
+    kind:         str
+    drain:        str
+    gate:         str
+    source:       str
+    finger:       float                  # width of one finger
+    length:       float
+    fingers:      int
+    mirror:       bool  = False
+    cell:         object = None          # PCell variant
+    width:        float = 0.0            # Activ
+    local_strips: list  = field(default_factory=list)   # (x, width)
+    local_gates:  list  = field(default_factory=list)   # (x1, x2)
+    poly_low:     float = 0.0            # gate end below Activ
+    poly_high:    float = 0.0            # gate end above Activ
+    x:            float = 0.0            # Activ lower left
+    y:            float = 0.0
+    strips:       list  = field(default_factory=list)   # (x, net, width)
+    gates:        list  = field(default_factory=list)   # (x1, x2)
+    strap:        tuple = (0.0, 0.0)     # gate strap, low and high
+    contact_y:    float = 0.0
 
     @property
     def centre(self):
@@ -306,12 +308,12 @@ def local_to_x(unit, x):
     return unit.x + (unit.width - x if unit.mirror else x)
 
 
-def place_row(row, y):
-    # row centred on x = 0; units abut at UNIT_GAP
+def place_row(row):
+    # row centred on x = 0, UNIT_GAP apart
     total = sum(unit.width for unit in row) + UNIT_GAP * (len(row) - 1)
     x = primitives.snap(-total / 2)
     for unit in row:
-        unit.x, unit.y = x, y
+        unit.x = x
         x = primitives.snap(x + unit.width + UNIT_GAP)
         unit.gates = sorted((min(local_to_x(unit, a), local_to_x(unit, b)),
                              max(local_to_x(unit, a), local_to_x(unit, b)))
@@ -387,7 +389,7 @@ def draw_group(canvas, group, columns, rank, vias, base):
     extent_low, extent_high = 0.0, 0.0
     dbu = canvas.layout.dbu
     for row in group["rows"]:
-        place_row(row, 0.0)
+        place_row(row)
         for unit in row:
             bbox = unit.cell.bbox()
             extent_low  = min(extent_low, unit.x + bbox.left * dbu)
