@@ -10,7 +10,7 @@ from arcsize.layout import kit
 
 # ==== rules (um) =======================================================
 
-# Values from the kit's sg13g2_tech.json; rule names in brackets.
+# Values from the kit's sg13g2_tech.json, each with its rule name.
 GRID              = 0.005                  # manufacturing grid
 
 CONTACT           = 0.16                   # Cnt.a

@@ -383,8 +383,6 @@ def draw(layout, sizes):
 
 def draw_group(canvas, group, columns, rank, vias, base):
     ring = group["ring"]
-    # PMOS rows face down, source and drain tracks toward the fold nodes
-    flip = group["kind"] == "pmos"
     # ring sides from the widest row
     extent_low, extent_high = 0.0, 0.0
     dbu = canvas.layout.dbu
@@ -402,6 +400,9 @@ def draw_group(canvas, group, columns, rank, vias, base):
     implant = db.Box()
     cursor = base + RING_WIDTH + RING_CLEAR
     for number, row in enumerate(group["rows"]):
+        # PMOS rows face down, their source and drain tracks toward the
+        # fold nodes; a second row faces the first, mirroring the group
+        flip = (group["kind"] == "pmos") != (number % 2 == 1)
         # paired nets swap places on every other row, to balance the pair
         def order(net, swap=number % 2 == 1):
             key = PARTNERS.get(net, net) if swap else net
