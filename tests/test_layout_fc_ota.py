@@ -278,6 +278,8 @@ def garbled(sizes, group, **changes):
     ("input",    {"ng": 0},          "ng must be a whole number"),
     ("input",    {"ng": 2.5},        "ng must be a whole number"),
     ("tail",     {"w": 0},           "w must be a positive number"),
+    ("tail",     {"w": float("nan")}, "w must be a positive number"),
+    ("tail",     {"l": float("inf")}, "l must be a positive number"),
     ("tail",     {"l": "1u"},        "l must be a positive number"),
     ("source",   {"kind": "nmos"},   "kind must be pmos"),
     ("ncascode", {"l": 0.449},       "below the hv minimum of 0.45"),
@@ -347,3 +349,11 @@ def test_column_pairs_mirrored_and_apart():
     placed = sorted((x - w / 2, x + w / 2) for entries in columns.values() for x, w in entries)
     for (_, high), (low, _) in zip(placed, placed[1:]):
         assert low - high >= fc_ota.TRACK_SPACE - 1e-9
+
+
+def test_column_pair_takes_the_wider_either_order(monkeypatch):
+    for left, right in ((0.30, 0.90), (0.90, 0.30)):
+        monkeypatch.setitem(fc_ota.WIDTHS, "OUTN", (0.40, left))
+        monkeypatch.setitem(fc_ota.WIDTHS, "OUTP", (0.40, right))
+        columns = fc_ota.column_plan()
+        assert columns["OUTN"][0][1] == columns["OUTP"][0][1] == 0.90

@@ -2,6 +2,7 @@
 # fc_ota.py  layout of the folded-cascode OTA
 # ----------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -153,7 +154,8 @@ def check_sizes(sizes):
             raise LayoutError(f"{name}: ng must be a whole number of at least 1, not {ng!r}")
         for key in ("w", "l"):
             value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
                 raise LayoutError(f"{name}: {key} must be a positive number, not {value!r}")
         if entry["l"] < LEAST_L[kind] - 1e-9:
             raise LayoutError(f"{name}: l = {entry['l']} um is below the hv minimum of {LEAST_L[kind]} um")
