@@ -91,10 +91,9 @@ COLUMNS = (
     ("VDD",   "VDD"),
 )
 
-PARTNERS = {}
-for left, right in COLUMNS:
-    if right is not None and right != left:
-        PARTNERS[left], PARTNERS[right] = right, left
+# left net and right net of each mirrored pair, both ways
+PARTNERS = {net: other for left, right in COLUMNS if right not in (None, left)
+            for net, other in ((left, right), (right, left))}
 
 # net: Metal2 track width, Metal3 column width (um)
 WIDTHS = {
