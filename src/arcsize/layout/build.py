@@ -23,9 +23,10 @@ def build_cell(cell, sizes, outdir):
     target = Path(outdir) / f"{cell}.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
     # write to a temporary name first, so a failed draw loses nothing
+    # name the format, which the .partial suffix hides from KLayout
     partial = target.with_suffix(".gds.partial")
     options = db.SaveLayoutOptions()
-    options.format = "GDS2"      # name the format, the suffix hides it
+    options.format = "GDS2"
     layout.write(str(partial), options)
     partial.replace(target)
     return target
