@@ -35,9 +35,12 @@ def main(argv=None):
     layout.set_defaults(run=command_layout)
 
     arguments = parser.parse_args(argv)
+    from arcsize.layout.centroid import PatternError
+    from arcsize.layout.draw import DrawError
+    from arcsize.layout.kit import KitError
     try:
         arguments.run(arguments)
-    except render.RenderError as error:
+    except (render.RenderError, PatternError, DrawError, KitError) as error:
         print(f"arcsize: {error}", file=sys.stderr)
         return 2
     return 0
