@@ -16,6 +16,7 @@ SWING_LEVELS      = (1.0, -1.0)   # differential output, V
 SWING_TOLERANCE_V = 0.005     # reached level against the forced one
 NOISE_POINTS      = (("noise_1mhz", "1e6"), ("noise_10khz", "1e4"))
 AMP_NOISE_STARTS  = (("amp_out_1hz", "1"), ("amp_out_10khz", "1e4"))
+DIODE_GUESS_V     = 1.0       # starting point of the bias diode nodes
 RAW = ("idd_a", "a0_db", "ugf_hz", "loop_hz", "loop_phase_deg",
        "noise_1mhz", "noise_10khz", "amp_out_1hz", "amp_out_10khz")
 
@@ -51,6 +52,7 @@ def deck(header, netlist, vdd, sizes, cap):
         c1_ff             = f"{c1_ff:.3f}",
         c2_ff             = f"{c2_ff:.3f}",
         amp_load_pf       = f"{amp_load_pf:.4f}",
+        diode_guess_v     = DIODE_GUESS_V,
     )
 
 

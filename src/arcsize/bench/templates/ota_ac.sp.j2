@@ -53,6 +53,10 @@ campn  ampn  0     {{ amp_load_pf }}p
 * cold corners fall back to a transient op that the 1 F caps mislead
 .nodeset v(inp)={{ vcm }} v(inn)={{ vcm }} v(outp)={ {{ vcm }}+level/2 } v(outn)={ {{ vcm }}-level/2 }
 .nodeset v(sump)={{ vcm }} v(sumn)={{ vcm }} v(ampp)={{ vcm }} v(ampn)={{ vcm }}
+* bias diodes near threshold plus overdrive; without them ss_cold on
+* the extracted netlist fails every operating-point method
+.nodeset v(ibias)={{ diode_guess_v }} v(vbn)={{ diode_guess_v }} v(cmfb)={{ diode_guess_v }}
+.nodeset v(ibias2)={{ diode_guess_v }} v(vbn2)={{ diode_guess_v }} v(cmfb2)={{ diode_guess_v }}
 * cold corners need more operating-point iterations; gmin lowered so
 * that it does not pull the 1 TOhm summing-node holds off VCM
 .option itl1=1000 gmin=1e-15
