@@ -1,0 +1,175 @@
+.. ----------------------------------------------------------------------
+.. cells.rst  fc_ota and cap_array, design and measured figures
+.. ----------------------------------------------------------------------
+
+=====================
+fc_ota and cap_array
+=====================
+
+1 fc_ota
+========
+
+fc_ota is the fully differential folded-cascode OTA of the residue stage. An NMOS input pair
+with a 180 uA tail folds into PMOS sources of 180 uA each, so that each side carries 90 uA
+through its PMOS and NMOS cascodes. The NMOS sinks are split in two equal halves. One half is
+biased by VBN and the other by the CMFB input, so at balance the CMFB node sits at VBN, which
+the cell exports as the reference of the switched-capacitor CMFB. All bias voltages come from
+the 10 uA reference current into IBIAS, through NMOS and PMOS mirrors and two diode-connected
+cascode bias devices. Input and output common mode are both 1.5 V, which keeps both cascode
+pairs saturated at a 1.0 V differential output swing down to a 3.0 V supply.
+
+The first-cut sizes below are read by the template and the layout generator from
+src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - W
+     - L
+     - fingers
+   * - input pair
+     - M1, M2
+     - 48
+     - 0.6
+     - 8
+   * - tail
+     - M0
+     - 54
+     - 1.0
+     - 18
+   * - PMOS sources
+     - MP1, MP2
+     - 72
+     - 1.0
+     - 12
+   * - PMOS cascodes
+     - MPC1, MPC2
+     - 64
+     - 1.0
+     - 8
+   * - NMOS cascodes
+     - MNC1, MNC2
+     - 48
+     - 1.0
+     - 8
+   * - sinks, VBN and CMFB halves
+     - MN1, MN2, MN1C, MN2C
+     - 12
+     - 2.0
+     - 2
+
+The layout stacks eight guard-ringed groups in one column, mirrored about its vertical axis.
+The input pair is drawn as ABBA over BAAB with a dummy finger at each row end. The cell
+measures 37.6 um by 105.9 um.
+
+2 cap_array
+===========
+
+cap_array holds C1 (16 units) and C2 (15 units) of both half-circuits as cap_cmim units of
+5.6 um by 5.6 um, about 47.9 fF each. The 62 active units fill a 9 by 7 core whose centre
+place is a dummy, and a full ring of dummy units surrounds the core. The pattern below is the
+one the generator draws (1P is C1 of the positive side, 2N is C2 of the negative side, and
+dashes are dummies). The centroids of all four capacitors fall on the array centre.
+
+::
+
+    -- -- -- -- -- -- -- -- -- -- --
+    -- 1P 2N 1N 2P 2N 1N 2N 1N 2P --
+    -- 1N 2P 1P 1N 1P 2P 1P 2P 1P --
+    -- 1P 2N 1N 2P 2N 1N 2N 1P 2N --
+    -- 1N 2P 1P 2N -- 2P 1P 2P 1N --
+    -- 2N 1P 2N 1N 2P 2N 1N 2N 1P --
+    -- 1P 2P 1P 2P 1P 1N 1P 2P 1N --
+    -- 2P 1N 2N 1N 2N 2P 1N 2N 1P --
+    -- -- -- -- -- -- -- -- -- -- --
+
+Top plates are joined on TopMetal1 into a SUMP bus and a SUMN bus. Bottom plates run on
+Metal4 tracks to their collectors. Every active unit sits in a hole of a Metal5 sheet tied to
+DUMMY, so each unit sees the same surroundings. The array measures 15,481 um2.
+
+3 Measured figures
+==================
+
+The design rows are measured on the extracted netlists by the ota and cap benches. The table
+gives the least and greatest figure over the ten corners of the full set (the three CI corners
+and the seven of residue_stage.corners-full.toml), and the corner of the worst one. The run
+was `signoff run signoff/residue_stage.toml -D corners=full` at commit a52daf8, and every row
+was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - least
+     - greatest
+     - worst at
+   * - design_ota_dc_gain (dB)
+     - 73 min
+     - 78.42
+     - 80.05
+     - ss_hot_low
+   * - design_ota_swing_gain (dB)
+     - 70 min
+     - 72.80
+     - 78.77
+     - ss_hot_low
+   * - design_ota_phase_margin (deg)
+     - 60 min
+     - 85.67
+     - 85.86
+     - ff_bcs
+   * - design_ota_ugf (MHz)
+     - 50 min
+     - 61.94
+     - 78.55
+     - ss_hot_low
+   * - design_ota_noise_density (nV/rtHz)
+     - 12 max
+     - 8.45
+     - 11.45
+     - ss_hot_low
+   * - design_ota_amp_noise (uV rms)
+     - 80 max
+     - 61.39
+     - 76.63
+     - ss_hot_low
+   * - design_ota_supply (mA)
+     - 0.6 max
+     - 0.447
+     - 0.463
+     - ff_bcs
+   * - design_cap_ratio (%)
+     - 0.1 max
+     - 0.0036
+     - 0.0045
+     - ff_hot_low
+   * - design_cap_cs_side (pF)
+     - 1.26 min
+     - 1.356
+     - 1.648
+     - ff_bcs
+
+The limits follow from the stage budgets. The 73 dB of DC gain gives 66 dB of loop gain at a
+feedback factor of 0.47. The 50 MHz unity-gain frequency keeps linear settling inside the
+settling budget that slewing leaves at ss_wcs. The amplify-phase share of 80 uV leaves room
+for about 87 uV of sampled kT/C noise at 85 C with bcs capacitors within the 120 uV of the
+specification, and 12 nV/rtHz is the white density that gives that share over the noise
+bandwidth of a 50 MHz OTA. The supply row keeps the OTA within a quarter of the stage's
+2.5 mA. The capacitor sum of 1.26 pF is the first-cut Cs of 1.40 pF at its bcs value.
+
+4 Bench method
+==============
+
+The ota bench runs one ngspice process a corner. The OTA's DC point is closed through 1 GH
+inductors from each output to the opposite input, so that AC above 1 Hz sees the open loop,
+and an ideal bench amplifier closes the CMFB loop. Gain, unity-gain frequency and phase margin
+come from the open-loop AC response into 2.3 pF a side, and the gain at the swing ends from
+the same response with the differential output forced to +1.0 V and -1.0 V. A second copy of
+the OTA sits in the amplify-phase network of C1 and C2, with its summing nodes held at 1.5 V
+through noiseless 1 TOhm resistors, and its output noise is integrated from 1 Hz and divided
+by the ideal gain (C1 + C2)/C1. The cap bench drives each bottom-plate port with 1 V at 1 MHz
+while every other port is held, and takes each coupling capacitance from the current into the
+summing node.
