@@ -41,27 +41,31 @@ differ mostly in that step and in DRC and bench time under other load on the mac
 2 Split
 =======
 
-The first part uses a small share of the budget. The split below is the first-cut split of
-the plan, with this part's measured share beside it.
+The first part uses a small share of the budget. The table gives the wall time of each step
+as the two runs printed it (pytest's own count and signoff's time for each check), in the
+order 8 cores, then 2 cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - part
+   * - step
      - planned CPU-minutes
-     - measured here
-   * - install, unit and proof tests
-     - 5
-     - under 0.5
-   * - sizing, netlists, layout and views
-     - 5
-     - under 0.1
-   * - signoff DRC, LVS and RC extraction
-     - 10
-     - under 0.5 for two cells
-   * - benches at three corners, 40 mismatch samples
-     - 35
-     - under 1, OTA and array benches only
+     - wall time in the runs
+   * - unit tests (175)
+     - 5 with install
+     - 9.2 s, 4.1 s
+   * - DRC of two cells
+     - 10 with LVS and extraction
+     - 6 s, 14 s
+   * - LVS of two cells
+     - (above)
+     - 1 s, 1 s
+   * - extraction, rc for fc_ota and c for cap_array
+     - (above)
+     - 2 s, 6 s
+   * - ota and cap benches at three corners
+     - 35 with mismatch
+     - 49 s, 19 s
    * - faults
      - 25
      - none built yet
