@@ -11,8 +11,10 @@ SOURCES   := $(wildcard src/arcsize/*.py src/arcsize/*/*.py src/arcsize/data/*.y
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=netlists/%.spice)
 
-export PDK_ROOT ?= /opt/pdk
-export PDK      := ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
 
 .PHONY: all install netlist update-netlists layout test signoff signoff-full clean
 

@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 
 def corner_header(folder, process="tt", cap="typ", temp=27):

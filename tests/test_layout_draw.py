@@ -2,12 +2,10 @@
 # test_layout_draw.py  shared drawing primitives
 # ----------------------------------------------------------------------
 
-import os
 
 import klayout.db as db
 import pytest
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from arcsize.layout import draw, kit      # noqa: E402
 

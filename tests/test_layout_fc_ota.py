@@ -3,12 +3,10 @@
 # ----------------------------------------------------------------------
 
 import copy
-import os
 
 import klayout.db as db
 import pytest
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from arcsize.layout import build, fc_ota, kit          # noqa: E402
 from arcsize.netlist import render                     # noqa: E402

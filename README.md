@@ -11,8 +11,12 @@ sign-off judges. The first design is the residue stage of a 1-bit-per-stage pipe
 On a fresh machine two commands do all the set-up. Each installs the Python package it needs
 (`pip install -e .`).
 
-    make          # main job on specs/stage1.yaml: netlists, layouts, sign-off
+    make          # main job: netlists, layouts, sign-off
     make test     # unit and bench tests
+
+The main job is meant to size the stage from specs/stage1.yaml. The sizing core that reads
+it is not built yet, so `make` renders and draws the first-cut sizes of
+src/arcsize/data/first_cut.yaml. PDK_ROOT must name the folder that holds ihp-sg13g2.
 
 The tools below must be on the machine. A missing one stops the run with its name.
 
