@@ -50,6 +50,7 @@ def test_figures_convert_units():
 def test_swing_gain_is_the_lower_end(first, second):
     result = ota.figures(raw_figures(swing1_db=first, swing2_db=second), GAIN)
     assert result["swing_gain_db"] == pytest.approx(71.2)
+    assert result["swing_drop_db"] == pytest.approx(79.5 - 71.2)
 
 
 @pytest.mark.parametrize("reached, fails", [(0.9951, False), (0.9949, True), (1.0051, True)])

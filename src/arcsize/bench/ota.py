@@ -4,6 +4,7 @@
 
 import math
 import sys
+from pathlib import Path
 
 from arcsize.bench import common
 from arcsize.netlist import render
@@ -36,8 +37,8 @@ def deck(header, netlist, vdd, sizes, cap):
     amp_load_pf = sizes["load_pf"] - c1_ff * (1 - beta) / 1000
     return common.render(
         "ota_ac.sp.j2",
-        header            = header,
-        netlist           = netlist,
+        header            = Path(header).resolve(),
+        netlist           = Path(netlist).resolve(),
         vdd               = vdd,
         ibias_ua          = sizes["ibias_ua"],
         vcm               = sizes["vcm_v"],
@@ -80,6 +81,7 @@ def figures(raw, gain, levels=SWING_LEVELS):
     return {
         "a0_db":         raw["a0_db"],
         "swing_gain_db": min(swing),
+        "swing_drop_db": raw["a0_db"] - min(swing),
         "ugf_mhz":       raw["ugf_hz"] / 1e6,
         "pm_deg":        180 + phase,
         "noise_nv":      raw["noise_1mhz"] * 1e9,
