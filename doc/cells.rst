@@ -51,9 +51,9 @@ src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
      - 8
    * - NMOS cascodes
      - MNC1, MNC2
-     - 48
+     - 72
      - 1.0
-     - 8
+     - 12
    * - sinks, VBN and CMFB halves
      - MN1, MN2, MN1C, MN2C
      - 12
@@ -95,8 +95,7 @@ DUMMY, so each unit sees the same surroundings. The array measures 15,481 um2.
 The design rows are measured on the extracted netlists by the ota and cap benches. The table
 gives the least and greatest figure over the ten corners of the full set (the three CI corners
 and the seven of residue_stage.corners-full.toml), and the corner of the worst one. The run
-was `signoff run signoff/residue_stage.toml -D corners=full` at commit a52daf8, and every row
-was met.
+was `signoff run signoff/residue_stage.toml -D corners=full` at commit 1a3ba3c.
 
 .. list-table::
    :header-rows: 1
@@ -108,23 +107,28 @@ was met.
      - worst at
    * - design_ota_dc_gain (dB)
      - 73 min
-     - 78.42
-     - 80.05
+     - 78.23
+     - 79.69
      - ss_hot_low
    * - design_ota_swing_gain (dB)
      - 70 min
-     - 72.80
-     - 78.77
+     - 73.25
+     - 78.58
+     - ss_hot_low
+   * - design_ota_swing_drop (dB)
+     - 3 max
+     - 1.11
+     - 4.99
      - ss_hot_low
    * - design_ota_phase_margin (deg)
      - 60 min
-     - 85.67
-     - 85.86
+     - 85.69
+     - 85.87
      - ff_bcs
    * - design_ota_ugf (MHz)
      - 50 min
-     - 61.94
-     - 78.55
+     - 61.68
+     - 78.22
      - ss_hot_low
    * - design_ota_noise_density (nV/rtHz)
      - 12 max
@@ -133,8 +137,8 @@ was met.
      - ss_hot_low
    * - design_ota_amp_noise (uV rms)
      - 80 max
-     - 61.39
-     - 76.63
+     - 61.40
+     - 76.61
      - ss_hot_low
    * - design_ota_supply (mA)
      - 0.6 max
@@ -151,6 +155,13 @@ was met.
      - 1.356
      - 1.648
      - ff_bcs
+
+Every row is met at the three CI corners. The swing drop is not met at the two 3.0 V, 85 C
+corners, with 4.99 dB at ss_hot_low and 4.39 dB at ff_hot_low. There the PMOS sources and
+cascodes share 1.0 V of headroom above the 2.0 V output, and their saturation voltages rise
+with temperature. The gain at the swing ends stays at 73.25 dB or more, which is still 66 dB
+of loop gain at a feedback factor of 0.47. The row stays in signoff/pending for the full
+corner set until the sizing core re-sizes the PMOS side at its worst corner.
 
 The limits follow from the stage budgets. The 73 dB of DC gain gives 66 dB of loop gain at a
 feedback factor of 0.47. The 50 MHz unity-gain frequency keeps linear settling inside the

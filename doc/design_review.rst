@@ -110,10 +110,11 @@ simulation that shows it, where the part exists.
        exist.
    * - 2
      - Noise integrated from 10 kHz leaves out the OTA's flicker noise below it.
-     - Holds, but smaller than the case supposes for this OTA. On the fc_ota schematic the
-       amplify-phase noise at the stage input read 71.1 uV from 1 Hz against 67.5 uV from
-       10 kHz at tt, and 78.5 uV against 74.1 uV at ss_hot_low (OTA bench, schematic runs
-       of this first part).
+     - Holds, but smaller than the case supposes for this OTA. On the extracted fc_ota the
+       amplify-phase noise at the stage input read 69.3 uV from 1 Hz against 65.6 uV from
+       10 kHz at tt, and 76.6 uV against 72.1 uV at ss_hot_low (ota bench in
+       `signoff run -D corners=full` at commit 1a3ba3c). The flicker below 10 kHz adds about
+       6 % to the figure.
      - The OTA bench integrates from 1 Hz with noiseless holds (design_ota_amp_noise), and
        prints the 10 kHz figure beside it. The stage noise bench, the sizing estimate and
        the trnoise check must start at the same 1 Hz. They are not built yet.
