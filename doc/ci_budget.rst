@@ -11,10 +11,10 @@ CI budget
 
 CI must end within 60 minutes on a machine with 2 cores, so .ci/run is held to about 80
 CPU-minutes. Each run below is `/usr/bin/time -v bash .ci/run` in a fresh clone with the
-locked specification beside it, an empty HOME and CI=true. Both ran the 175 tests, built both
+locked specification beside it, an empty HOME and CI=true. Each ran the 175 tests, built both
 netlists and layouts, and ran `signoff run` whole on the three CI corners (tt, ss_wcs and
 ff_bcs), with DRC, LVS and extraction of fc_ota and cap_array and the ota and cap benches at
-each corner. Both ended in SIGNOFF OPEN with exit 0.
+each corner. Each ended in SIGNOFF OPEN with exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +34,21 @@ each corner. Both ended in SIGNOFF OPEN with exit 0.
      - 41 s
      - 0.9 CPU-minutes
      - 0.52 GB
+   * - e1e235a
+     - 2 (taskset)
+     - 37 s
+     - 0.9 CPU-minutes
+     - 0.55 GB
 
-The first run includes a pip build of the editable package in a new clone. The two runs
-differ mostly in that step and in DRC and bench time under other load on the machine.
+The first run includes a pip build of the editable package in a new clone. The runs differ
+mostly in that step and in DRC and bench time under other load on the machine.
 
 2 Split
 =======
 
 The first part uses a small share of the budget. The table gives the wall time of each step
-as the two runs printed it (pytest's own count and signoff's time for each check), in the
-order 8 cores, then 2 cores.
+as the first two runs printed it (pytest's own count and signoff's time for each check), in
+the order 8 cores, then 2 cores.
 
 .. list-table::
    :header-rows: 1
