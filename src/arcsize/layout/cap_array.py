@@ -7,6 +7,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from arcsize.layout import centroid, kit
+from arcsize.layout.draw import Canvas, box, snap
+from arcsize.layout.draw import to_dbu as dbu
 from arcsize.netlist.render import RenderError
 
 # ==== drawing rules (um) ===============================================
@@ -16,7 +18,6 @@ from arcsize.netlist.render import RenderError
 # run on TopMetal1 over the sheet and the bottom-plate tracks on Metal4 under
 # it, and the sheet keeps them from the other capacitors' plates.
 
-GRID          = 0.005     # kit manufacturing grid
 MIM_ENCLOSURE = 0.60      # Metal5 plate beyond MIM, MIM.c, as the PCell draws it
 PLATE_GAP     = 0.60      # bottom plate to DUMMY sheet, M5.f past 10 um plates
 SHEET_X       = 1.00      # DUMMY sheet between columns
@@ -65,18 +66,6 @@ def read_sizes(sizes):
     for key in ("c1_units", "c2_units"):
         values[key] = sizes.get(key)
     return values
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def dbu(value):
-    return round(snap(value) / kit.DBU)
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
 
 
 # ==== unit and frame ===================================================
@@ -185,8 +174,9 @@ def draw(layout, sizes):
     ports.update(draw_summing_buses(frame, shapes))
     sheet = frame.sheet_box
     ports["DUMMY"] = ("Metal5", sheet.left + PIN, sheet.bottom + PIN)
+    canvas = Canvas(layout, top)
     for name, (metal, x, y) in ports.items():
-        pin(layout, top, metal, name, x, y)
+        canvas.pin(metal, name, x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
     return top
 
 
@@ -321,13 +311,6 @@ def draw_summing_buses(frame, shapes):
         "SUMP": ("TopMetal1", west - COLLECTOR / 2, middle),
         "SUMN": ("TopMetal1", east + COLLECTOR / 2, middle),
     }
-
-
-def pin(layout, cell, metal, name, x, y):
-    # pin and text datatypes of the metal
-    index = kit.layer(layout, metal, kit.PIN_DATATYPE)
-    cell.shapes(index).insert(box(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2))
-    kit.label(layout, cell, metal, name, snap(x), snap(y))
 
 
 # ==== report ===========================================================

@@ -91,9 +91,3 @@ def pcell(layout, name, **parameters):
 def layer(layout, name, datatype=None):
     number, kind = LAYERS[name]
     return layout.layer(number, kind if datatype is None else datatype)
-
-
-def label(layout, cell, metal, text, x_um, y_um):
-    # pin shape is drawn by the caller; text on the metal's text datatype
-    index = layer(layout, metal, TEXT_DATATYPE)
-    cell.shapes(index).insert(db.Text(text, db.Trans(round(x_um / DBU), round(y_um / DBU))))
