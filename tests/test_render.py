@@ -78,6 +78,9 @@ def test_missing_cell_fails(tmp_path, sizes):
     ("ng", 2.5, "ng must be"),
     ("w", -1.0, "w must be"),
     ("kind", "npn", "kind must be"),
+    ("kind", "pmos", "kind must be nmos"),
+    ("w", float("inf"), "w must be"),
+    ("w", True, "w must be"),
 ])
 def test_bad_device_entry_fails(tmp_path, sizes, key, value, message):
     data = copy.deepcopy(sizes)
@@ -86,13 +89,13 @@ def test_bad_device_entry_fails(tmp_path, sizes, key, value, message):
         render.load_sizes(sizes_file(tmp_path, data))
 
 
-@pytest.mark.parametrize("kind, length, fails", [
-    ("nmos", 0.44, True), ("nmos", 0.45, False),
-    ("pmos", 0.39, True), ("pmos", 0.40, False),
+@pytest.mark.parametrize("group, length, fails", [
+    ("tail", 0.44, True), ("tail", 0.45, False),
+    ("bias_vcp", 0.39, True), ("bias_vcp", 0.40, False),
 ])
-def test_hv_minimum_length(tmp_path, sizes, kind, length, fails):
+def test_hv_minimum_length(tmp_path, sizes, group, length, fails):
     data = copy.deepcopy(sizes)
-    data["fc_ota"]["devices"]["tail"].update(kind=kind, l=length)
+    data["fc_ota"]["devices"][group]["l"] = length
     path = sizes_file(tmp_path, data)
     if fails:
         with pytest.raises(render.RenderError, match="hv minimum"):

@@ -2,7 +2,6 @@
 # fc_ota.py  layout of the folded-cascode OTA
 # ----------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -45,17 +44,9 @@ DEVICES = {
     "MB8":  ("bias_vcn",      "VCN",   "VCN",   "VSS"),
 }
 
-KINDS = {
-    "input": "nmos", "tail": "nmos", "source": "pmos", "pcascode": "pmos",
-    "ncascode": "nmos", "sink": "nmos", "sink_cmfb": "nmos",
-    "bias_tail": "nmos", "bias_pmirror": "nmos", "bias_pdiode": "pmos",
-    "bias_nmirror": "pmos", "bias_ndiode": "nmos", "bias_vcp_sink": "nmos",
-    "bias_vcp": "pmos", "bias_vcn_src": "pmos", "bias_vcn": "nmos",
-}
+KINDS = render.DEVICE_KINDS
 
 PCELLS   = {"nmos": "nmosHV", "pmos": "pmosHV"}
-LEAST_L  = {"nmos": 0.45, "pmos": 0.40}
-LEAST_W  = 0.30                          # finger, kit Wmin
 DUMMY    = "dummy"
 PORTS    = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUTP", "OUTN", "CMFB", "VBN")
 
@@ -138,31 +129,13 @@ def check_sizes(sizes):
     if not isinstance(sizes, dict):
         raise LayoutError(f"{where}: expected a mapping with devices")
     devices = sizes.get("devices")
-    if not isinstance(devices, dict):
-        raise LayoutError(f"{where}: devices missing")
-    checked = {}
-    for group, kind in KINDS.items():
-        name = f"{where}: devices.{group}"
-        entry = devices.get(group)
-        if not isinstance(entry, dict):
-            raise LayoutError(f"{name} missing")
-        if entry.get("kind") != kind:
-            raise LayoutError(f"{name}: kind must be {kind}, not {entry.get('kind')!r}")
-        ng = entry.get("ng")
-        if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
-            raise LayoutError(f"{name}: ng must be a whole number of at least 1, not {ng!r}")
-        for key in ("w", "l"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
-                raise LayoutError(f"{name}: {key} must be a positive number, not {value!r}")
-        if entry["l"] < LEAST_L[kind] - 1e-9:
-            raise LayoutError(f"{name}: l = {entry['l']} um is below the hv minimum of {LEAST_L[kind]} um")
-        finger = finger_width(entry["w"], ng)
-        if finger < LEAST_W - 1e-9:
-            raise LayoutError(f"{name}: finger width {entry['w'] / ng:.4f} um is below {LEAST_W} um")
-        checked[group] = {"kind": kind, "w": float(entry["w"]), "l": primitives.snap(entry["l"]), "ng": ng}
-    return checked
+    try:
+        render.check_devices(where, devices)
+    except render.RenderError as error:
+        raise LayoutError(str(error)) from None
+    return {group: {"kind": kind, "w": float(devices[group]["w"]),
+                    "l": primitives.snap(devices[group]["l"]), "ng": devices[group]["ng"]}
+            for group, kind in KINDS.items()}
 
 
 def finger_width(w, ng):

@@ -2,6 +2,7 @@
 # render.py  render cell templates into SPICE schematics
 # ----------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -36,26 +37,46 @@ def load_sizes(path=SIZES):
     return data
 
 
+# device groups the fc_ota template draws, with their kind
+DEVICE_KINDS = {
+    "input": "nmos", "tail": "nmos", "source": "pmos", "pcascode": "pmos",
+    "ncascode": "nmos", "sink": "nmos", "sink_cmfb": "nmos",
+    "bias_tail": "nmos", "bias_pmirror": "nmos", "bias_pdiode": "pmos",
+    "bias_nmirror": "pmos", "bias_ndiode": "nmos", "bias_vcp_sink": "nmos",
+    "bias_vcp": "pmos", "bias_vcn_src": "pmos", "bias_vcn": "nmos",
+}
+LEAST_L      = {"nmos": 0.45, "pmos": 0.40}    # hv devices, architecture section 6
+LEAST_FINGER = 0.30                            # kit Wmin
+GRID         = 0.005                           # kit manufacturing grid
+
+
+def positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0)
+
+
 def check_devices(path, devices):
     if not isinstance(devices, dict) or not devices:
         raise RenderError(f"{path}: fc_ota.devices missing")
-    for group, device in devices.items():
+    for group, kind in DEVICE_KINDS.items():
         where = f"{path}: fc_ota.devices.{group}"
+        device = devices.get(group)
         if not isinstance(device, dict):
-            raise RenderError(f"{where}: expected kind, w, l and ng")
-        if device.get("kind") not in ("nmos", "pmos"):
-            raise RenderError(f"{where}: kind must be nmos or pmos")
-        for key in ("w", "l"):
-            value = device.get(key)
-            if not isinstance(value, (int, float)) or value <= 0:
-                raise RenderError(f"{where}: {key} must be a positive number")
+            raise RenderError(f"{where} missing")
+        if device.get("kind") != kind:
+            raise RenderError(f"{where}: kind must be {kind}, not {device.get('kind')!r}")
         ng = device.get("ng")
         if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
-            raise RenderError(f"{where}: ng must be a whole number of at least 1")
-        # hv minimum lengths, architecture section 6
-        least = 0.45 if device["kind"] == "nmos" else 0.40
-        if device["l"] < least:
-            raise RenderError(f"{where}: l = {device['l']} um is below the hv minimum of {least} um")
+            raise RenderError(f"{where}: ng must be a whole number of at least 1, not {ng!r}")
+        for key in ("w", "l"):
+            if not positive(device.get(key)):
+                raise RenderError(f"{where}: {key} must be a positive number, not {device.get(key)!r}")
+        if device["l"] < LEAST_L[kind] - 1e-9:
+            raise RenderError(f"{where}: l = {device['l']} um is below the hv minimum of {LEAST_L[kind]} um")
+        # fingers under Wmin lose their contacts in the PCell
+        finger = round(device["w"] / ng / GRID) * GRID
+        if finger < LEAST_FINGER - 1e-9:
+            raise RenderError(f"{where}: finger width {device['w'] / ng:.4f} um is below {LEAST_FINGER} um")
 
 
 # ==== rendering ========================================================
