@@ -2,17 +2,11 @@
 # test_bench_cap.py  cap_array coupling bench and its figures
 # ----------------------------------------------------------------------
 
-import os
-import string
-from pathlib import Path
-
 import pytest
 
 from arcsize.bench import cap
 from arcsize.netlist import render
-
-ROOT    = Path(__file__).resolve().parent.parent
-CASES   = Path(__file__).resolve().parent / "cases"
+from conftest import ROOT, corner_header
 
 # cap_cmim of the kit's capacitors_mod.lib, typical corner
 AREA_FF_UM2      = 1.5
@@ -117,22 +111,13 @@ def test_netlist_without_the_cell_or_a_port_fails(text, problem):
 
 # ==== simulation =======================================================
 
-def typical_header(folder):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must name the kit for the simulation tests"
-    text = string.Template((CASES / "cap_typical.lib.in").read_text()).substitute(PDK_ROOT=root)
-    header = Path(folder) / "cap_typical.lib"
-    header.write_text(text)
-    return header
-
-
 def hand_count_ff(units, width, length):
     return units * (AREA_FF_UM2 * width * length + PERIMETER_FF_UM * 2 * (width + length))
 
 
 def test_schematic_matches_the_hand_count(tmp_path):
     sizes = render.load_sizes()["cap_array"]
-    values = cap.measure(typical_header(tmp_path), ROOT / "netlists" / "cap_array.spice", tmp_path / "run")
+    values = cap.measure(corner_header(tmp_path), ROOT / "netlists" / "cap_array.spice", tmp_path / "run")
     width, length = sizes["unit_w"], sizes["unit_l"]
     expected = {
         "c1p_ff": hand_count_ff(sizes["c1_units"], width, length),
@@ -148,7 +133,7 @@ def test_command_fails_on_a_broken_netlist(tmp_path):
     netlist = tmp_path / "broken.spice"
     netlist.write_text(".subckt cap_array SUMP SUMN C1P C2P C1N C2N DUMMY\n"
                        "X1 SUMP C1P no_such_model w=5.6u l=5.6u\n.ends cap_array\n")
-    status = cap.main(["--header", str(typical_header(tmp_path)), "--netlist", str(netlist),
+    status = cap.main(["--header", str(corner_header(tmp_path)), "--netlist", str(netlist),
                        "--dir", str(tmp_path / "run")])
     assert status != 0
 
