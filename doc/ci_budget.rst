@@ -11,7 +11,7 @@ CI budget
 
 CI must end within 60 minutes on a machine with 2 cores, so .ci/run is held to about 80
 CPU-minutes. Each run below is `/usr/bin/time -v bash .ci/run` in a fresh clone with the
-locked specification beside it, an empty HOME and CI=true. Each ran the 175 tests, built both
+locked specification beside it, an empty HOME and CI=true. Each ran the unit tests (175, and 178 in the last run), built both
 netlists and layouts, and ran `signoff run` whole on the three CI corners (tt, ss_wcs and
 ff_bcs), with DRC, LVS and extraction of fc_ota and cap_array and the ota and cap benches at
 each corner. Each ended in SIGNOFF OPEN with exit 0.
@@ -38,6 +38,11 @@ each corner. Each ended in SIGNOFF OPEN with exit 0.
      - 2 (taskset)
      - 37 s
      - 0.9 CPU-minutes
+     - 0.55 GB
+   * - 1722287
+     - 2 (taskset)
+     - 32 s
+     - 0.7 CPU-minutes
      - 0.55 GB
 
 The first run includes a pip build of the editable package in a new clone. The runs differ
