@@ -18,6 +18,7 @@ GAIN = 1.9375
 def raw_figures(**changes):
     raw = {
         "idd_a":          4.6e-4,
+        "cmfb_offset_v":  -4.0e-3,
         "a0_db":          79.5,
         "ugf_hz":         7.2e7,
         "loop_hz":        3.4e7,
@@ -44,6 +45,8 @@ def test_figures_convert_units():
     assert result["noise_nv"] == pytest.approx(10.0)
     assert result["idd_ma"] == pytest.approx(0.46)
     assert result["amp_noise_uv"] == pytest.approx(138.0 / GAIN)
+    assert result["cmfb_offset_mv"] == pytest.approx(4.0)
+    assert result["cmfb_signed_mv"] == pytest.approx(-4.0)
 
 
 @pytest.mark.parametrize("first, second", [(77.8, 71.2), (71.2, 77.8)])

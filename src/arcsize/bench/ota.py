@@ -18,7 +18,7 @@ SWING_TOLERANCE_V = 0.005     # reached level against the forced one
 NOISE_POINTS      = (("noise_1mhz", "1e6"), ("noise_10khz", "1e4"))
 AMP_NOISE_STARTS  = (("amp_out_1hz", "1"), ("amp_out_10khz", "1e4"))
 DIODE_GUESS_V     = 1.0       # starting point of the bias diode nodes
-RAW = ("idd_a", "a0_db", "ugf_hz", "loop_hz", "loop_phase_deg",
+RAW = ("idd_a", "cmfb_offset_v", "a0_db", "ugf_hz", "loop_hz", "loop_phase_deg",
        "noise_1mhz", "noise_10khz", "amp_out_1hz", "amp_out_10khz")
 
 
@@ -87,6 +87,9 @@ def figures(raw, gain, levels=SWING_LEVELS):
         "noise_nv":      raw["noise_1mhz"] * 1e9,
         "noise_10khz_nv": raw["noise_10khz"] * 1e9,
         "idd_ma":        raw["idd_a"] * 1e3,
+        # CMFB half against VBN at balance, either sign
+        "cmfb_offset_mv": abs(raw["cmfb_offset_v"]) * 1e3,
+        "cmfb_signed_mv": raw["cmfb_offset_v"] * 1e3,
         # amplify-phase noise referred to the stage input, R1 of the review
         "amp_noise_uv":  raw["amp_out_1hz"] / gain * 1e6,
         "amp_noise_10khz_uv": raw["amp_out_10khz"] / gain * 1e6,
@@ -102,14 +105,19 @@ def expected_for(levels):
 
 # ==== signoff entry ====================================================
 
-def measure():
-    header, netlist, folder = common.signoff_inputs()
-    all_sizes = render.load_sizes()
+def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES):
+    """Figures of one corner; netlist holds fc_ota and cap_array."""
+    all_sizes = render.load_sizes(sizes_path)
     sizes, cap = all_sizes["fc_ota"], all_sizes["cap_array"]
-    text = deck(header, netlist, common.supply(), sizes, cap)
-    raw = ngspice.run(text, folder, "ota_ac", common.corner(), expect=expected())
+    text = deck(header, netlist, vdd, sizes, cap)
+    raw = ngspice.run(text, folder, "ota_ac", corner, expect=expected())
     c1_ff, c2_ff = amplify_network(cap)
     return figures(raw, (c1_ff + c2_ff) / c1_ff)
+
+
+def measure():
+    header, netlist, folder = common.signoff_inputs()
+    return run_bench(header, netlist, folder, common.corner(), common.supply())
 
 
 if __name__ == "__main__":

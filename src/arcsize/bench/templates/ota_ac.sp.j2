@@ -69,6 +69,8 @@ set noaskquit
 op
 let idd = -i(vdd)
 echo "idd_a = $&idd"
+let cmfb_offset = v(cmfb) - v(vbn)
+echo "cmfb_offset_v = $&cmfb_offset"
 
 * ==== open loop at zero output ========================================
 ac dec {{ points_per_decade }} 1 {{ stop_hz }}
