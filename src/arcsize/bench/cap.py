@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# cap.py  coupling capacitance of each cap_array capacitor
+# cap.py  couplings, ratio and parasitics of cap_array
 # ----------------------------------------------------------------------
 
 import argparse
@@ -18,14 +18,30 @@ CELL         = "cap_array"
 FREQUENCY_HZ = 1e6
 TEMPLATES    = Path(__file__).resolve().parent / "templates"
 
-# bottom-plate port, its summing node, printed figure
+PORTS  = ("SUMP", "SUMN", "C1P", "C2P", "C1N", "C2N", "DUMMY")
+DRIVEN = ("SUMP", "SUMN", "C1P", "C2P", "C1N", "C2N")
+
+# summing node, C1 plate, C2 plate of each side
+SIDES = {"P": ("SUMP", "C1P", "C2P"), "N": ("SUMN", "C1N", "C2N")}
+OTHER = {"P": "N", "N": "P"}
+
+RECIPROCITY_REL = 0.01       # C(a, b) against C(b, a)
+RECIPROCITY_FF  = 0.01
+
+
+def coupling(driven, port):
+    return f"c_{driven}_{port}".lower()
+
+
+RAW = tuple(coupling(driven, port) for driven in DRIVEN for port in PORTS)
+
+# C1 and C2 of each side, seen from the bottom plate
 CAPACITORS = (
     ("C1P", "SUMP", "c1p_ff"),
     ("C2P", "SUMP", "c2p_ff"),
     ("C1N", "SUMN", "c1n_ff"),
     ("C2N", "SUMN", "c2n_ff"),
 )
-PORTS   = ("SUMP", "SUMN", "C1P", "C2P", "C1N", "C2N", "DUMMY")
 FIGURES = tuple(figure for _, _, figure in CAPACITORS)
 
 
@@ -66,41 +82,83 @@ def unit_counts(sizes_path=render.SIZES):
 
 # ==== deck =============================================================
 
-def deck(header, netlist, ports):
-    environment = jinja2.Environment(
+def environment():
+    return jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(TEMPLATES)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
     )
-    copies = [{"driven": port, "summing": summing, "figure": figure}
-              for port, summing, figure in CAPACITORS]
-    return environment.get_template("cap.sp.j2").render(
+
+
+def deck(header, netlist, ports):
+    return environment().get_template("cap.sp.j2").render(
         header=Path(header).resolve(), netlist=Path(netlist).resolve(), ports=ports,
-        copies=copies, cell=CELL, frequency=f"{FREQUENCY_HZ:g}")
+        driven=DRIVEN, cell=CELL, frequency=f"{FREQUENCY_HZ:g}")
 
 
 # ==== figures ==========================================================
 
-def summarise(figures, c1_units, c2_units):
-    """The four capacitances, the worse side's ratio error and the smaller side's Cs."""
+def read_couplings(figures):
+    """Every coupling in fF; a missing, garbled or negative one fails."""
     values = {}
-    for name in FIGURES:
+    for name in RAW:
         if name not in figures:
             raise BenchError(f"figure {name} missing")
         value = figures[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"figure {name} is not a number: {value!r}")
-        if value <= 0:
+        if value < 0:
             raise BenchError(f"figure {name} = {value} is not a capacitance")
         values[name] = float(value)
-    ideal = c2_units / c1_units
-    errors = [abs((values[c2] / values[c1]) / ideal - 1) * 100
-              for c1, c2 in (("c1p_ff", "c2p_ff"), ("c1n_ff", "c2n_ff"))]
-    sides = [values["c1p_ff"] + values["c2p_ff"], values["c1n_ff"] + values["c2n_ff"]]
-    values["ratio_error_pct"] = max(errors)
-    values["cs_side_pf"]      = min(sides) / 1000
+    for port in DRIVEN:
+        if values[coupling(port, port)] <= 0:
+            raise BenchError(f"port {port} has no capacitance at all")
+    # a linear passive array couples alike in both directions
+    for first in DRIVEN:
+        for second in DRIVEN:
+            forward, backward = values[coupling(first, second)], values[coupling(second, first)]
+            if first < second and abs(forward - backward) > RECIPROCITY_FF + RECIPROCITY_REL * max(forward, backward):
+                raise BenchError(f"couplings {first}-{second} disagree: {forward:.4g} fF driven from "
+                                 f"{first}, {backward:.4g} fF from {second}")
     return values
+
+
+def array_figures(figures, c1_units, c2_units):
+    """Capacitors, ratio, Cs a side and the parasitics of both sides, in fF and pF."""
+    values = read_couplings(figures)
+
+    def between(driven, port):
+        return values[coupling(driven, port)]
+
+    result = {figure: between(plate, summing) for plate, summing, figure in CAPACITORS}
+    for figure in FIGURES:
+        if result[figure] <= 0:
+            raise BenchError(f"figure {figure} = {result[figure]} is not a capacitance")
+    ideal = c2_units / c1_units
+    errors = [abs((result[c2] / result[c1]) / ideal - 1) * 100
+              for c1, c2 in (("c1p_ff", "c2p_ff"), ("c1n_ff", "c2n_ff"))]
+    sides = [result["c1p_ff"] + result["c2p_ff"], result["c1n_ff"] + result["c2n_ff"]]
+    result["ratio_error_pct"] = max(errors)
+    result["cs_side_pf"]      = min(sides) / 1000
+
+    for side, (summing, first, second) in SIDES.items():
+        other = SIDES[OTHER[side]]
+        # SUMP-SUMN counts twice in the differential half-circuit
+        parasitic = (between(summing, summing) - between(summing, first) - between(summing, second)
+                     + between(summing, other[0]))
+        result[f"sum_parasitic_{side.lower()}_ff"] = parasitic
+        for plate in (first, second):
+            own = between(plate, plate) - between(plate, summing)
+            result[f"plate_{plate.lower()}_ff"] = own + sum(between(plate, net) for net in other)
+    result["sum_parasitic_ff"] = max(result["sum_parasitic_p_ff"], result["sum_parasitic_n_ff"])
+    result["plate_parasitic_ff"] = max(result[f"plate_{plate.lower()}_ff"]
+                                       for plate in ("C1P", "C2P", "C1N", "C2N"))
+    return result
+
+
+def summarise(figures, c1_units, c2_units):
+    return array_figures(figures, c1_units, c2_units)
 
 
 def read_log(text, c1_units, c2_units):
@@ -120,7 +178,7 @@ def measure(header, netlist, folder, corner="", sizes_path=render.SIZES):
     ports = subckt_ports(Path(netlist).read_text())
     text = deck(header, netlist, ports)
     try:
-        figures = ngspice.run(text, folder, "cap", corner=corner, expect=FIGURES)
+        figures = ngspice.run(text, folder, "cap", corner=corner, expect=RAW)
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
     return summarise(figures, c1_units, c2_units)

@@ -13,43 +13,31 @@ from arcsize.netlist.render import RenderError
 
 # ==== drawing rules (um) ===============================================
 
-# Set every active unit in a hole of a Metal5 sheet tied to DUMMY, so that
-# each unit sees the same neighbours whatever the pattern. The summing buses
-# run on TopMetal1 over the sheet and the bottom-plate tracks on Metal4 under
-# it, and the sheet keeps them from the other capacitors' plates.
+# Each side's units sit under one TopMetal1 sheet that is their top plate,
+# the P block above the middle dummy row and the N block below it. The
+# sheets leave east through widened gaps beside that row, so the two
+# summing nodes never run side by side and no grounded metal lies under
+# them. Bottom plates run on Metal4 tracks under their own row to Metal3
+# collectors on the east edge, where every port leaves.
 
 MIM_ENCLOSURE = 0.60      # Metal5 plate beyond MIM, MIM.c, as the PCell draws it
-PLATE_GAP     = 0.60      # bottom plate to DUMMY sheet, M5.f past 10 um plates
-SHEET_X       = 1.00      # DUMMY sheet between columns
-BUS_WIDTH     = 1.64      # TopMetal1 summing bus, TM1.a
-BUS_SPACE     = 1.64      # SUMP bus to SUMN bus, TM1.b
-BUS_MARGIN    = 1.00      # sheet beyond each bus edge, shields the plates
-STUB_WIDTH    = 1.64      # top-plate stub, TM1.a
-TRACK_WIDTH   = 0.50      # Metal4 bottom-plate track
-TRACK_PITCH   = 0.90      # inner to outer track of a column
-TRACK_EDGE    = 0.25      # outer track inside the plate edge
-TRACK_TO_STUB = 0.40      # inner track beside the stub, least
+PLATE_GAP     = 0.60      # plate to plate, M5.f
+SHEET_REACH   = 0.30      # sheet beyond MIM; 0.44 at most for TM1.b to a dummy
+TM1_WIDTH     = 1.64      # TM1.a
+TM1_SPACE     = 1.64      # TM1.b
+EXIT_WIDTH    = 2.00      # summing exit beside the middle row
+TOPVIA_SIZE   = 0.42      # TV1.a
+TRACK_WIDTH   = 0.30      # Metal4 bottom-plate track
+TRACK_OFFSET  = 0.80      # track from the row centre
+TRACK_EDGE    = 0.25      # track inside the plate edge
 VIA4_SIZE     = 0.19      # V4.a
 VIA4_PITCH    = 0.50
-VIA4_COUNT    = 4         # Via4 a unit
-VIA4_END      = 0.10      # track beyond its last Via4
-TOPVIA_SIZE   = 0.42      # TV1.a
-TOPVIA_ENCL   = 0.42      # TopMetal1 around TopVia1, TV1.d
-DUMMY_VIA_GAP = 0.80      # dummy tie TopVia1 beyond its own MIM, at most
-DUMMY_VIA_MIN = 0.50      # dummy tie TopVia1 beyond its own MIM, least
-TM1_SPACE     = 1.64      # TM1.b
-TM1_TO_MIM    = 0.60      # MIM.e
-COLLECTOR     = 2.00      # bottom collector and summing collector width
-TRACK_INSET   = 0.20      # track end inside a Metal5 collector
-EDGE_SPACE    = 0.60      # collector to the DUMMY sheet
-SUM_REACH     = 2.00      # summing collector beyond the sheet
+VIA4_COUNT    = 4         # Via4 a unit, along its track
+BAR_WIDTH     = 1.00      # Metal3 collector
+BAR_SPACE     = 0.60
+COLLECTOR_GAP = 1.00      # ring plate to first collector
 PIN           = 1.00      # pin square
 
-SHEET_Y       = 2 * BUS_MARGIN + 2 * BUS_WIDTH + BUS_SPACE    # channel sheet height
-
-# positive side exits south and stubs north, negative side the reverse
-SOUTH = (centroid.C1P, centroid.C2P)
-NORTH = (centroid.C1N, centroid.C2N)
 
 
 # ==== sizes ============================================================
@@ -60,7 +48,7 @@ def read_sizes(sizes):
     values = {}
     for key in ("unit_w", "unit_l"):
         value = sizes.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise RenderError(f"cap_array.{key} must be a positive number of um, got {value!r}")
         values[key] = float(value)
     for key in ("c1_units", "c2_units"):
@@ -68,55 +56,78 @@ def read_sizes(sizes):
     return values
 
 
-# ==== unit and frame ===================================================
+def pattern(values):
+    try:
+        return centroid.generate(values["c1_units"], values["c2_units"])
+    except centroid.PatternError as error:
+        raise RenderError(f"cap_array: {error}") from None
+
+
+# ==== frame ============================================================
 
 @dataclass
 class Frame:
     mim:      db.DBox     # unit boxes at the unit origin
     plate:    db.DBox     # Metal5 bottom plate
     top:      db.DBox     # TopMetal1 top plate
-    pitch_x:  float
-    pitch_y:  float
-    columns:  int
-    rows:     int
+    xs:       list        # unit origin of each column
+    ys:       list        # unit origin of each row
+    negative: list        # N block rows
+    middle:   int         # middle dummy row
+    positive: list        # P block rows
 
-    def origin(self, column, row):
-        return column * self.pitch_x, row * self.pitch_y
+    def box(self, which, column, row):
+        shape = getattr(self, which)
+        return db.DBox(self.xs[column] + shape.left, self.ys[row] + shape.bottom,
+                       self.xs[column] + shape.right, self.ys[row] + shape.top)
 
     def centre(self, column, row):
-        x, y = self.origin(column, row)
-        return snap(x + self.mim.center().x), snap(y + self.mim.center().y)
+        return (snap(self.xs[column] + self.mim.center().x),
+                snap(self.ys[row] + self.mim.center().y))
 
     @property
-    def sheet_box(self):
-        # half a channel beyond the ring
-        half_x = PLATE_GAP + SHEET_X / 2
-        half_y = PLATE_GAP + SHEET_Y / 2
-        left   = self.plate.left - half_x
-        bottom = self.plate.bottom - half_y
-        right  = (self.columns - 1) * self.pitch_x + self.plate.right + half_x
-        top    = (self.rows - 1) * self.pitch_y + self.plate.top + half_y
-        return db.DBox(left, bottom, right, top)
+    def east(self):
+        # outer edge of the second collector
+        return snap(self.xs[-1] + self.plate.right + COLLECTOR_GAP + 2 * BAR_WIDTH + BAR_SPACE)
 
-    def track_offsets(self):
-        # Keep the two nets of one side at equal distance from the centred
-        # stub, so that a stub couples to the C1 and C2 tracks alike.
-        outer = self.plate.width() / 2 - TRACK_EDGE - TRACK_WIDTH / 2
-        inner = outer - TRACK_PITCH
-        return {
-            centroid.C1P: -snap(inner),
-            centroid.C2P: +snap(inner),
-            centroid.C1N: -snap(outer),
-            centroid.C2N: +snap(outer),
-        }
+    def bars(self):
+        first = snap(self.xs[-1] + self.plate.right + COLLECTOR_GAP)
+        second = snap(first + BAR_WIDTH + BAR_SPACE)
+        return (first, first + BAR_WIDTH), (second, second + BAR_WIDTH)
 
-    def channel(self, row):
-        # sheet strip between row and row + 1, bottom and top
-        bottom = row * self.pitch_y + self.plate.top + PLATE_GAP
-        return bottom, bottom + SHEET_Y
+    def exit_lines(self):
+        # TopMetal1 band of each side's exit, bottom and top
+        middle = self.ys[self.middle]
+        above = snap(middle + self.top.top + TM1_SPACE)
+        below = snap(middle + self.top.bottom - TM1_SPACE)
+        return {"P": (above, above + EXIT_WIDTH), "N": (below - EXIT_WIDTH, below)}
 
 
-def unit_frame(layout, unit, grid):
+def exit_gap_extra(mim_height, pitch_y, inset):
+    # mim gap that fits the exit with TM1.b to both neighbours' top plates
+    gap = 2 * (TM1_SPACE - inset) + EXIT_WIDTH
+    return snap(max(0.0, gap - (pitch_y - mim_height)))
+
+
+def origins(values, grid, inset):
+    """Unit origins of each column and row, in um."""
+    plate_w = values["unit_w"] + 2 * MIM_ENCLOSURE
+    plate_h = values["unit_l"] + 2 * MIM_ENCLOSURE
+    pitch_x = snap(plate_w + PLATE_GAP)
+    pitch_y = snap(plate_h + PLATE_GAP)
+    extra = exit_gap_extra(values["unit_l"], pitch_y, inset)
+    negative, middle, positive = centroid.layout_rows(grid)
+    xs = [snap(column * pitch_x) for column in range(len(grid[0]))]
+    ys, y = [], 0.0
+    for row in range(len(grid)):
+        if row in (middle, positive[0]):
+            y += extra
+        ys.append(snap(y))
+        y += pitch_y
+    return xs, ys
+
+
+def unit_frame(layout, unit, values, grid):
     boxes = {}
     for name in ("MIM", "Metal5", "TopMetal1"):
         index = kit.layer(layout, name)
@@ -126,198 +137,268 @@ def unit_frame(layout, unit, grid):
     mim, plate, top = boxes["MIM"], boxes["Metal5"], boxes["TopMetal1"]
     if mim.left != 0 or mim.bottom != 0:
         raise RenderError(f"cmim PCell MIM does not start at the origin: {mim}")
-    inner = plate.width() / 2 - TRACK_EDGE - TRACK_WIDTH - TRACK_PITCH
-    if inner - STUB_WIDTH / 2 < TRACK_TO_STUB - 1e-9:
-        least = mim.width() + 2 * (TRACK_TO_STUB - inner + STUB_WIDTH / 2)
-        raise RenderError(f"cap_array: unit_w = {mim.width():g} um leaves no room for four "
-                          f"Metal4 tracks beside the stub, at least {least:.2f} um")
-    pitch_x = snap(plate.width() + 2 * PLATE_GAP + SHEET_X)
-    pitch_y = snap(plate.height() + 2 * PLATE_GAP + SHEET_Y)
-    return Frame(mim, plate, top, pitch_x, pitch_y, len(grid[0]), len(grid))
+    inset = top.left - mim.left
+    if plate != mim.enlarged(MIM_ENCLOSURE, MIM_ENCLOSURE) or top != mim.enlarged(-inset, -inset):
+        raise RenderError(f"cmim PCell plates differ from the assumed enclosure: "
+                          f"Metal5 {plate}, TopMetal1 {top}")
+    # the top plate carries the 1.64 um links
+    if min(top.width(), top.height()) < TM1_WIDTH - 1e-9:
+        least = mim.width() - top.width() + TM1_WIDTH
+        raise RenderError(f"cap_array: the cmim top plate of a {mim.width():g} um unit is "
+                          f"{top.width():g} um wide, too narrow for a {TM1_WIDTH} um TopMetal1 link "
+                          f"(about {least:.2f} um of unit at the least)")
+    xs, ys = origins(values, grid, inset)
+    negative, middle, positive = centroid.layout_rows(grid)
+    return Frame(mim, plate, top, xs, ys, negative, middle, positive)
 
 
-def pitches(sizes):
-    """Unit pitch in x and y of the drawn array, for centroid reports."""
+def drawn_frame(layout, values, grid):
+    unit = kit.pcell(layout, "cmim", w=f"{values['unit_w']:g}u", l=f"{values['unit_l']:g}u")
+    return unit, unit_frame(layout, unit, values, grid)
+
+
+def positions(sizes):
+    """Unit origins of the drawn array, for centroid reports."""
     values = read_sizes(sizes)
-    plate_x = values["unit_w"] + 2 * MIM_ENCLOSURE
-    plate_y = values["unit_l"] + 2 * MIM_ENCLOSURE
-    return snap(plate_x + 2 * PLATE_GAP + SHEET_X), snap(plate_y + 2 * PLATE_GAP + SHEET_Y)
+    grid = pattern(values)
+    _, frame = drawn_frame(kit.new_layout(), values, grid)
+    return frame.xs, frame.ys
 
 
 # ==== drawing ==========================================================
 
 def draw(layout, sizes):
     values = read_sizes(sizes)
+    grid = pattern(values)
+    unit, frame = drawn_frame(layout, values, grid)
     try:
-        grid = centroid.generate(values["c1_units"], values["c2_units"])
-        centroid.check_pattern(grid, values["c1_units"], values["c2_units"], *pitches(sizes))
+        centroid.check_pattern(grid, values["c1_units"], values["c2_units"], frame.xs, frame.ys)
     except centroid.PatternError as error:
         raise RenderError(f"cap_array: {error}") from None
-
-    unit = kit.pcell(layout, "cmim", w=f"{values['unit_w']:g}u", l=f"{values['unit_l']:g}u")
-    frame = unit_frame(layout, unit, grid)
-    if (frame.pitch_x, frame.pitch_y) != pitches(sizes):
-        raise RenderError(f"cmim PCell plate differs from the assumed enclosure: {frame.plate}")
     top = layout.create_cell("cap_array")
-    shapes = {name: top.shapes(kit.layer(layout, name))
-              for name in ("Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")}
-
-    for row, labels in enumerate(grid):
-        for column, label in enumerate(labels):
-            x, y = frame.origin(column, row)
-            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(db.Vector(dbu(x), dbu(y)))))
-
-    draw_sheet(frame, grid, shapes)
-    draw_top_plates(frame, grid, shapes)
-    ports = {}
-    ports.update(draw_bottom_plates(frame, grid, shapes))
-    ports.update(draw_summing_buses(frame, shapes))
-    sheet = frame.sheet_box
-    ports["DUMMY"] = ("Metal5", sheet.left + PIN, sheet.bottom + PIN)
     canvas = Canvas(layout, top)
+    for row, labels in enumerate(grid):
+        for column, _ in enumerate(labels):
+            origin = db.Vector(dbu(frame.xs[column]), dbu(frame.ys[row]))
+            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(origin)))
+
+    draw_dummies(canvas, frame, grid)
+    ports = {}
+    for side in ("P", "N"):
+        ports.update(draw_sheet(canvas, frame, grid, side))
+        ports.update(draw_bottom_plates(canvas, frame, grid, side))
+    ports["DUMMY"] = draw_dummy_exit(canvas, frame)
     for name, (metal, x, y) in ports.items():
         canvas.pin(metal, name, x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
     return top
 
 
-def draw_sheet(frame, grid, shapes):
-    # holes round active plates only, dummy plates merge
-    sheet = db.Region(box(*frame_edges(frame.sheet_box)))
-    holes = db.Region()
+# ==== dummies ==========================================================
+
+def dummy_links(frame, grid):
+    """Neighbouring dummy places to join, less the two the exits pass."""
+    east = len(grid[0]) - 1
+    crossed = {((east, frame.negative[-1]), (east, frame.middle)),
+               ((east, frame.middle), (east, frame.positive[0]))}
+    links = []
     for row, labels in enumerate(grid):
         for column, label in enumerate(labels):
-            if label == centroid.DUMMY:
+            if label != centroid.DUMMY:
                 continue
-            x, y = frame.origin(column, row)
-            plate = frame.plate
-            holes.insert(box(x + plate.left - PLATE_GAP, y + plate.bottom - PLATE_GAP,
-                             x + plate.right + PLATE_GAP, y + plate.top + PLATE_GAP))
-    shapes["Metal5"].insert(sheet - holes)
+            for other in ((column + 1, row), (column, row + 1)):
+                x, y = other
+                if y < len(grid) and x < len(labels) and grid[y][x] == centroid.DUMMY:
+                    if ((column, row), other) not in crossed:
+                        links.append(((column, row), other))
+    return links
 
 
-def frame_edges(dbox):
+def draw_dummies(canvas, frame, grid):
+    # plates merged, top plates bridged, one TopVia1 a bridge
+    for (column, row), (other_column, other_row) in dummy_links(frame, grid):
+        first = frame.box("plate", column, row)
+        second = frame.box("plate", other_column, other_row)
+        cx, cy = frame.centre(column, row)
+        mim_first = frame.box("mim", column, row)
+        mim_second = frame.box("mim", other_column, other_row)
+        top_first = frame.box("top", column, row)
+        top_second = frame.box("top", other_column, other_row)
+        if other_row == row:
+            canvas.rect("Metal5", first.right, first.bottom, second.left, first.top)
+            canvas.rect("TopMetal1", top_first.right, cy - TM1_WIDTH / 2,
+                        top_second.left, cy + TM1_WIDTH / 2)
+            vx, vy = (mim_first.right + mim_second.left) / 2, cy
+        else:
+            canvas.rect("Metal5", first.left, first.top, first.right, second.bottom)
+            canvas.rect("TopMetal1", cx - TM1_WIDTH / 2, top_first.top,
+                        cx + TM1_WIDTH / 2, top_second.bottom)
+            vx, vy = cx, (mim_first.top + mim_second.bottom) / 2
+        vx, vy = snap(vx), snap(vy)
+        canvas.rect("TopVia1", vx - TOPVIA_SIZE / 2, vy - TOPVIA_SIZE / 2,
+                    vx + TOPVIA_SIZE / 2, vy + TOPVIA_SIZE / 2)
+
+
+def draw_dummy_exit(canvas, frame):
+    # middle-row ring unit's top plate east to the edge
+    east = len(frame.xs) - 1
+    top = frame.box("top", east, frame.middle)
+    _, cy = frame.centre(east, frame.middle)
+    canvas.rect("TopMetal1", top.right - TM1_WIDTH, cy - TM1_WIDTH / 2, frame.east, cy + TM1_WIDTH / 2)
+    return ("TopMetal1", frame.east - PIN / 2, cy)
+
+
+# ==== summing sheets ===================================================
+
+def draw_sheet(canvas, frame, grid, side):
+    labels = centroid.SIDES[side]
+    rows = frame.positive if side == "P" else frame.negative
+    active = {(column, row) for row in rows for column, label in enumerate(grid[row]) if label in labels}
+    near = rows[0] if side == "P" else rows[-1]
+    far = rows[-1] if side == "P" else rows[0]
+    toward = -1 if side == "P" else +1          # row step toward the middle row
+    low, high = frame.exit_lines()[side]
+    band_edge = low if side == "P" else high
+    half = TM1_WIDTH / 2
+    sheet = db.Region()
+
+    for column, row in active:
+        plate = frame.box("top", column, row)
+        cx, _ = frame.centre(column, row)
+        inner = plate.bottom if side == "P" else plate.top
+        outer = plate.top if side == "P" else plate.bottom
+        sheet.insert(box(*edges(plate)))
+        # one narrow link toward the middle row, to the next unit or the band
+        if row == near:
+            sheet.insert(box(cx - half, inner, cx + half, band_edge))
+        elif (column, row + toward) in active:
+            other = frame.box("top", column, row + toward)
+            sheet.insert(box(cx - half, inner, cx + half, other.top if side == "P" else other.bottom))
+        # Give the far row a stub over its outer plate band, as far as TM1.b
+        # to the ring allows, so that its units see what a link gives the others.
+        if row == far:
+            length = stub_length(frame, row, row - toward)
+            sheet.insert(box(cx - half, outer, cx + half, outer + (length if side == "P" else -length)))
+
+    for (column, row), (other, _) in row_links(active, near, toward):
+        cy = frame.centre(column, row)[1]
+        first, second = sorted((frame.box("top", column, row), frame.box("top", other, row)),
+                               key=lambda shape: shape.left)
+        sheet.insert(box(first.right, cy - half, second.left, cy + half))
+
+    along = sorted(column for column, row in active if row == near)
+    if not along:
+        raise RenderError(f"cap_array: side {side} has no unit beside the middle row")
+    start = frame.centre(along[0], near)[0] - half
+    sheet.insert(box(start, low, frame.east, high))
+    canvas.region("TopMetal1", sheet.merged())
+    name = "SUMP" if side == "P" else "SUMN"
+    return {name: ("TopMetal1", frame.east - PIN / 2, (low + high) / 2)}
+
+
+def stub_length(frame, row, outer_row):
+    # top-plate gap to the ring row less TM1.b
+    first, second = frame.box("top", 0, row), frame.box("top", 0, outer_row)
+    gap = max(second.bottom - first.top, first.bottom - second.top)
+    return snap(gap - TM1_SPACE)
+
+
+def row_links(active, near, toward):
+    """Row neighbours that join units a dummy cuts from the exit band."""
+    reached = {(column, row) for column, row in active if row == near}
+    changed = True
+    while changed:
+        changed = False
+        for column, row in sorted(active - reached, key=lambda place: abs(place[1] - near)):
+            if (column, row + toward) in reached:
+                reached.add((column, row))
+                changed = True
+    links = []
+    while active - reached:
+        joined = False
+        for column, row in sorted(active - reached):
+            for other in (column - 1, column + 1):
+                if (other, row) in reached:
+                    links.append(((column, row), (other, row)))
+                    reached.add((column, row))
+                    joined = True
+                    break
+            if joined:
+                break
+        if not joined:
+            raise RenderError("cap_array: a unit has no path to the exit band")
+        # units above a newly joined one follow its column
+        changed = True
+        while changed:
+            changed = False
+            for column, row in sorted(active - reached):
+                if (column, row + toward) in reached:
+                    reached.add((column, row))
+                    changed = True
+    return links
+
+
+def edges(dbox):
     return dbox.left, dbox.bottom, dbox.right, dbox.top
 
 
-def draw_top_plates(frame, grid, shapes):
-    plate = frame.top
-    for row, labels in enumerate(grid):
-        for column, label in enumerate(labels):
-            x, y = frame.origin(column, row)
-            cx, _ = frame.centre(column, row)
-            if label in SOUTH:
-                # stub north to SUMP bus
-                bus_bottom = frame.channel(row)[0] + BUS_MARGIN
-                shapes["TopMetal1"].insert(box(cx - STUB_WIDTH / 2, y + plate.top - STUB_WIDTH,
-                                               cx + STUB_WIDTH / 2, bus_bottom + BUS_WIDTH))
-            elif label in NORTH:
-                # stub south to SUMN bus
-                bus_top = frame.channel(row - 1)[1] - BUS_MARGIN
-                shapes["TopMetal1"].insert(box(cx - STUB_WIDTH / 2, bus_top - BUS_WIDTH,
-                                               cx + STUB_WIDTH / 2, y + plate.bottom + STUB_WIDTH))
-            else:
-                draw_dummy_tie(frame, x, y, shapes)
+# ==== bottom plates ====================================================
+
+def track_offsets(side):
+    # C1 track toward the far ring row, C2 toward the middle row
+    if side == "P":
+        return {centroid.C1P: +TRACK_OFFSET, centroid.C2P: -TRACK_OFFSET}
+    return {centroid.C1N: -TRACK_OFFSET, centroid.C2N: +TRACK_OFFSET}
 
 
-def draw_dummy_tie(frame, x, y, shapes):
-    # top plate east to the sheet, pad clear of the next unit
-    cy = snap(y + frame.mim.center().y)
-    pad = TOPVIA_SIZE + TOPVIA_ENCL
-    via_left = min(frame.mim.right + DUMMY_VIA_GAP,
-                   frame.pitch_x + frame.top.left - TM1_SPACE - pad,
-                   frame.pitch_x - TM1_TO_MIM - pad)
-    if via_left < frame.mim.right + DUMMY_VIA_MIN - 1e-9:
-        raise RenderError("cap_array: no room for the dummy tie between units")
-    via_left = x + via_left
-    via = box(via_left, cy - TOPVIA_SIZE / 2, via_left + TOPVIA_SIZE, cy + TOPVIA_SIZE / 2)
-    shapes["TopVia1"].insert(via)
-    reach = via_left + TOPVIA_SIZE + TOPVIA_ENCL
-    half = max(STUB_WIDTH, TOPVIA_SIZE + 2 * TOPVIA_ENCL) / 2
-    shapes["TopMetal1"].insert(box(x + frame.top.right - STUB_WIDTH, cy - half, reach, cy + half))
+def draw_bottom_plates(canvas, frame, grid, side):
+    first_label, second_label = centroid.SIDES[side]
+    rows = frame.positive if side == "P" else frame.negative
+    offsets = track_offsets(side)
+    (bar1_left, bar1_right), (bar2_left, bar2_right) = frame.bars()
+    ends = {first_label: bar1_right, second_label: bar2_right}
+    bars = {first_label: (bar1_left, bar1_right), second_label: (bar2_left, bar2_right)}
+    start = frame.box("plate", 1, rows[0]).left + TRACK_EDGE
+    spans = {label: [] for label in (first_label, second_label)}
 
+    for row in rows:
+        _, cy = frame.centre(0, row)
+        for label, offset in offsets.items():
+            y = snap(cy + offset)
+            canvas.rect("Metal4", start, y - TRACK_WIDTH / 2, ends[label], y + TRACK_WIDTH / 2)
+            left, right = bars[label]
+            canvas.vias("Metal3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            spans[label].append(y)
+            for column, name in enumerate(grid[row]):
+                if name == label:
+                    via_row(canvas, frame.centre(column, row)[0], y)
 
-def draw_bottom_plates(frame, grid, shapes):
-    sheet = frame.sheet_box
-    # near collector Metal5, far one Metal4 under it
-    south_near = (sheet.bottom - EDGE_SPACE - COLLECTOR, sheet.bottom - EDGE_SPACE)
-    south_far  = (south_near[0] - EDGE_SPACE - COLLECTOR, south_near[0] - EDGE_SPACE)
-    north_near = (sheet.top + EDGE_SPACE, sheet.top + EDGE_SPACE + COLLECTOR)
-    north_far  = (north_near[1] + EDGE_SPACE, north_near[1] + EDGE_SPACE + COLLECTOR)
-    collectors = {
-        centroid.C1P: ("Metal5", south_near),
-        centroid.C2P: ("Metal4", south_far),
-        centroid.C1N: ("Metal5", north_near),
-        centroid.C2N: ("Metal4", north_far),
-    }
-    for net, (metal, (low, high)) in collectors.items():
-        shapes[metal].insert(box(sheet.left, low, sheet.right, high))
-
-    for column in range(frame.columns):
-        for net, offset in frame.track_offsets().items():
-            units = [row for row in range(frame.rows) if grid[row][column] == net]
-            if not units:
-                continue
-            cx = frame.centre(column, 0)[0] + offset
-            metal, (low, high) = collectors[net]
-            inset = TRACK_INSET if metal == "Metal5" else 0
-            if net in SOUTH:
-                start = low + inset
-                end   = frame.centre(column, max(units))[1] + via_stack_half()
-            else:
-                start = frame.centre(column, min(units))[1] - via_stack_half()
-                end   = high - inset
-            shapes["Metal4"].insert(box(cx - TRACK_WIDTH / 2, start, cx + TRACK_WIDTH / 2, end))
-            for row in units:
-                via_stack(shapes, cx, frame.centre(column, row)[1])
-            if metal == "Metal5":
-                via_stack(shapes, cx, (low + high) / 2, count=2)
-
-    ports = {}
-    for net, (metal, (low, high)) in collectors.items():
-        ports[net] = (metal, sheet.left + PIN, (low + high) / 2)
-    return ports
-
-
-def via_stack_half(count=VIA4_COUNT):
-    return ((count - 1) * VIA4_PITCH + VIA4_SIZE) / 2 + VIA4_END
-
-
-def via_stack(shapes, cx, cy, count=VIA4_COUNT):
-    # Via4 column along the track
-    first = cy - (count - 1) * VIA4_PITCH / 2
-    for number in range(count):
-        vy = first + number * VIA4_PITCH
-        shapes["Via4"].insert(box(cx - VIA4_SIZE / 2, vy - VIA4_SIZE / 2,
-                                  cx + VIA4_SIZE / 2, vy + VIA4_SIZE / 2))
-
-
-def draw_summing_buses(frame, shapes):
-    sheet = frame.sheet_box
-    west = sheet.left - SUM_REACH
-    east = sheet.right + SUM_REACH
-    lowest, highest = None, None
-    for row in range(frame.rows - 1):
-        bottom, top = frame.channel(row)
-        sump = (bottom + BUS_MARGIN, bottom + BUS_MARGIN + BUS_WIDTH)
-        sumn = (top - BUS_MARGIN - BUS_WIDTH, top - BUS_MARGIN)
-        shapes["TopMetal1"].insert(box(west, sump[0], sheet.right - BUS_MARGIN, sump[1]))
-        shapes["TopMetal1"].insert(box(sheet.left + BUS_MARGIN, sumn[0], east, sumn[1]))
-        lowest = sump[0] if lowest is None else lowest
-        highest = sumn[1]
-    shapes["TopMetal1"].insert(box(west - COLLECTOR, lowest, west, highest))
-    shapes["TopMetal1"].insert(box(east, lowest, east + COLLECTOR, highest))
-    middle = (lowest + highest) / 2
+    # C1 leaves on Metal4 along its own track, over the C2 bar
+    near = rows[0] if side == "P" else rows[-1]
+    _, cy = frame.centre(0, near)
+    first_y = snap(cy + offsets[first_label])
+    second_y = snap(cy + offsets[second_label])
+    canvas.rect("Metal4", bar1_left, first_y - PIN / 2, frame.east, first_y + PIN / 2)
+    for label, (left, right) in bars.items():
+        canvas.rect("Metal3", left, min(spans[label]) - PIN / 2, right, max(spans[label]) + PIN / 2)
     return {
-        "SUMP": ("TopMetal1", west - COLLECTOR / 2, middle),
-        "SUMN": ("TopMetal1", east + COLLECTOR / 2, middle),
+        first_label:  ("Metal4", frame.east - PIN / 2, first_y),
+        second_label: ("Metal3", (bar2_left + bar2_right) / 2, second_y),
     }
+
+
+def via_row(canvas, cx, cy, count=VIA4_COUNT):
+    # Via4 row along the track
+    first = cx - (count - 1) * VIA4_PITCH / 2
+    for number in range(count):
+        vx = snap(first + number * VIA4_PITCH)
+        canvas.rect("Via4", vx - VIA4_SIZE / 2, cy - VIA4_SIZE / 2, vx + VIA4_SIZE / 2, cy + VIA4_SIZE / 2)
 
 
 # ==== report ===========================================================
 
 def centroid_report(sizes):
-    """C1 to C2 centroid distance of each side and of each capacitor to the centre, um."""
+    """C1 to C2 centroid distance of each side and of each capacitor to its side's centre, um."""
     values = read_sizes(sizes)
-    grid = centroid.generate(values["c1_units"], values["c2_units"])
-    pitch_x, pitch_y = pitches(sizes)
-    return centroid.centroid_distances(grid, pitch_x, pitch_y)
+    grid = pattern(values)
+    xs, ys = positions(sizes)
+    return centroid.centroid_distances(grid, xs, ys)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import numbers
 
 C1P   = "C1P"
 C2P   = "C2P"
@@ -13,9 +14,11 @@ DUMMY = "DUMMY"
 CAPACITORS = (C1P, C2P, C1N, C2N)
 LABELS     = CAPACITORS + (DUMMY,)
 PAIRS      = ((C1P, C2P), (C1N, C2N))      # C1 and C2 of each side
+SIDES      = {"P": (C1P, C2P), "N": (C1N, C2N)}
 
-MAX_CORE   = 25        # core columns or rows, dummy ring excluded
-LIMIT_UM   = 0.1       # C1 to C2 centroid distance, architecture section 6
+MAX_COLUMNS = 25       # block columns, dummy ring excluded
+MAX_ROWS    = 11       # block rows a side
+LIMIT_UM    = 0.1      # C1 to C2 centroid distance, architecture section 6
 
 
 class PatternError(Exception):
@@ -29,128 +32,71 @@ def check_count(name, value):
         raise PatternError(f"{name} must be a whole number of units, got {value!r}")
     if value < 1:
         raise PatternError(f"{name} must be at least 1 unit, got {value}")
-    # a single unit sits only at the centre, which both sides would need
-    if value == 1:
-        raise PatternError(f"{name} = 1 cannot share a common centroid: both sides "
-                           f"would need the one centre place")
     return value
 
 
-def core_shapes(units):
-    # odd sides, so the centre is a place; squarest first, then fewest places
+# ==== block of one side ================================================
+
+# Each side fills a block of its own: rows of that side only, so that one
+# TopMetal1 sheet joins its top plates. The block is point symmetric, so C1
+# and C2 share the block centre. Spare places are dummies at the row ends,
+# where they reach the ring; a dummy inside the sheet could not be tied.
+# Two odd counts have no such block: only one of them can take the centre.
+
+def block_shapes(c1_units, c2_units):
+    """Block (columns, rows) candidates, fewest array places first."""
+    odd = (c1_units % 2) + (c2_units % 2)
     shapes = []
-    for columns in range(1, MAX_CORE + 1, 2):
-        for rows in range(1, columns + 1, 2):
-            if columns * rows - 1 >= units:
-                shapes.append((columns, rows))
-    return sorted(shapes, key=lambda shape: (shape[0], shape[0] * shape[1]))
+    for rows in range(1, MAX_ROWS + 1):
+        for columns in range(2, MAX_COLUMNS + 1):
+            # an odd count takes the centre place
+            centre = columns % 2 == 1 and rows % 2 == 1
+            if centre != (odd > 0):
+                continue
+            spare = rows * columns - c1_units - c2_units
+            if spare < 0 or spare % 2 or spare // 2 > rows:
+                continue
+            places = (columns + 2) * (2 * rows + 3)
+            shapes.append((places, abs((columns + 2) - (2 * rows + 3)), rows, columns))
+    return [(columns, rows) for _, _, rows, columns in sorted(shapes)]
 
 
-# ==== pattern ==========================================================
+def place_block(columns, rows, first, second, c1_units, c2_units):
+    """Labels of one block, row 0 at the bottom, or None where it cannot hold them."""
+    labels = {}
+    free = {(x, y) for x in range(columns) for y in range(rows)}
 
-def generate(c1_units, c2_units):
-    """Label grid, row 0 at the bottom, with a full ring of dummies."""
-    check_count("c1_units", c1_units)
-    check_count("c2_units", c2_units)
-    units = 2 * (c1_units + c2_units)
-    shapes = core_shapes(units)
-    if not shapes:
-        largest = (MAX_CORE * MAX_CORE - 1) // 2
-        raise PatternError(
-            f"c1_units + c2_units = {c1_units + c2_units} does not fit a core of "
-            f"{MAX_CORE} x {MAX_CORE} places (at most {largest} a side)")
-    for columns, rows in shapes:
-        core = place(columns, rows, c1_units, c2_units)
-        if core is not None:
-            return ring(core)
-    raise PatternError(
-        f"no core up to {MAX_CORE} x {MAX_CORE} holds C1 = {c1_units} and C2 = {c2_units} "
-        f"with a common centroid")
+    def reflect(point):
+        return (columns - 1 - point[0], rows - 1 - point[1])
 
+    odd = [label for label, count in ((first, c1_units), (second, c2_units)) if count % 2]
+    if odd:
+        centre = (columns // 2, rows // 2)
+        labels[centre] = odd[0]
+        free.discard(centre)
 
-def place(columns, rows, c1_units, c2_units):
-    # offsets from the centre place
-    half_x, half_y = columns // 2, rows // 2
-    offsets = [(x, y) for y in range(-half_y, half_y + 1) for x in range(-half_x, half_x + 1)]
-    labels = {(0, 0): DUMMY}
-    free = set(offsets) - {(0, 0)}
-
-    # odd count: triple on the positive side, reflection on the negative
-    for first, second, count in ((C1P, C1N, c1_units), (C2P, C2N, c2_units)):
-        if count % 2:
-            triple = find_triple(free, half_x, half_y)
-            if triple is None:
-                return None
-            for point in triple:
-                labels[point] = first
-                labels[reflect(point)] = second
-                free -= {point, reflect(point)}
-
-    wanted = {
-        C1P: c1_units // 2 - (c1_units % 2),
-        C1N: c1_units // 2 - (c1_units % 2),
-        C2P: c2_units // 2 - (c2_units % 2),
-        C2N: c2_units // 2 - (c2_units % 2),
-    }
-    pairs = sorted({min(point, reflect(point)) for point in free}, key=pair_order)
-    spare = len(pairs) - sum(wanted.values())
-    if spare < 0:
+    wanted = {first: c1_units, second: c2_units}
+    for point, label in labels.items():
+        wanted[label] -= 1
+    pairs = sorted({min(point, reflect(point)) for point in free}, key=lambda p: (p[1], p[0]))
+    spare = len(pairs) - (wanted[first] + wanted[second]) // 2
+    ends = [point for point in pairs if point[0] in (0, columns - 1)]
+    if spare < 0 or spare > len(ends):
         return None
-    # spare pairs to the outer corners
-    for point in sorted(pairs, key=lambda p: (-distance_from_centre(p), pair_order(p)))[:spare]:
+    # spare pairs to the ends of the block's middle rows
+    ends.sort(key=lambda p: (abs(p[1] - (rows - 1) / 2), p[1], p[0]))
+    for point in ends[:spare]:
         labels[point] = labels[reflect(point)] = DUMMY
         pairs.remove(point)
-    assign_pairs(pairs, wanted, labels)
-    spread_pairs(pairs, labels)
-    grid = [[labels[(x, y)] for x in range(-half_x, half_x + 1)]
-            for y in range(-half_y, half_y + 1)]
-    return grid
+    left = {label: count // 2 for label, count in wanted.items()}
+    assign_pairs(pairs, left, labels, reflect, (first, second))
+    spread_pairs(pairs, labels, reflect)
+    return [[labels[(x, y)] for x in range(columns)] for y in range(rows)]
 
 
-def reflect(point):
-    return (-point[0], -point[1])
-
-
-def pair_order(point):
-    # serpentine rows from the bottom
-    x, y = point
-    return (y, x if y % 2 == 0 else -x)
-
-
-def distance_from_centre(point):
-    return math.hypot(point[0], point[1])
-
-
-def find_triple(free, half_x, half_y):
-    # sum zero, reflection free, nearest the centre first
-    candidates = sorted((p for p in free if p > (0, 0)), key=lambda p: (distance_from_centre(p), p))
-    best = None
-    for a in candidates:
-        for b in free:
-            c = (-a[0] - b[0], -a[1] - b[1])
-            if c not in free or len({a, b, c}) < 3:
-                continue
-            if abs(c[0]) > half_x or abs(c[1]) > half_y:
-                continue
-            triple = {a, b, c}
-            mirror = {reflect(p) for p in triple}
-            if triple & mirror or not mirror <= free:
-                continue
-            # no two places side by side
-            if any(abs(p[0] - q[0]) + abs(p[1] - q[1]) == 1 for p in triple for q in triple):
-                continue
-            spread = max(distance_from_centre(p) for p in triple)
-            key = (spread, sorted(triple))
-            if best is None or key < best[0]:
-                best = (key, sorted(triple))
-    return None if best is None else best[1]
-
-
-def assign_pairs(pairs, wanted, labels):
+def assign_pairs(pairs, left, labels, reflect, order):
     # fewest like neighbours, then largest share left
-    total = {label: max(count, 1) for label, count in wanted.items()}
-    left = dict(wanted)
-    order = (C1P, C2P, C1N, C2N)
+    total = {label: max(count, 1) for label, count in left.items()}
     for point in pairs:
         mirror = reflect(point)
 
@@ -163,7 +109,7 @@ def assign_pairs(pairs, wanted, labels):
         left[choice] -= 1
 
 
-def spread_pairs(pairs, labels):
+def spread_pairs(pairs, labels, reflect):
     # pair swaps while the score falls
     improved = True
     while improved:
@@ -173,22 +119,22 @@ def spread_pairs(pairs, labels):
                 a, b = pairs[first], pairs[second]
                 if labels[a] == labels[b]:
                     continue
-                before = pair_likeness(a, labels) + pair_likeness(b, labels)
-                swap(a, b, labels)
-                after = pair_likeness(a, labels) + pair_likeness(b, labels)
+                before = pair_likeness(a, labels, reflect) + pair_likeness(b, labels, reflect)
+                swap(a, b, labels, reflect)
+                after = pair_likeness(a, labels, reflect) + pair_likeness(b, labels, reflect)
                 if after < before:
                     improved = True
                 else:
-                    swap(a, b, labels)
+                    swap(a, b, labels, reflect)
 
 
-def swap(a, b, labels):
+def swap(a, b, labels, reflect):
     first, second = labels[a], labels[b]
     labels[a] = labels[reflect(a)] = second
     labels[b] = labels[reflect(b)] = first
 
 
-def pair_likeness(point, labels):
+def pair_likeness(point, labels, reflect):
     label = labels[point]
     return likeness(point, label, labels) + likeness(reflect(point), label, labels)
 
@@ -204,10 +150,46 @@ def likeness(point, label, labels):
     return score
 
 
-def ring(core):
-    width = len(core[0]) + 2
+# ==== whole array ======================================================
+
+def generate(c1_units, c2_units):
+    """Label grid, row 0 at the bottom: ring, N block, dummy row, P block, ring."""
+    check_count("c1_units", c1_units)
+    check_count("c2_units", c2_units)
+    if c1_units % 2 and c2_units % 2:
+        raise PatternError(f"C1 = {c1_units} and C2 = {c2_units} are both odd: only one of them "
+                           f"can take the block centre, so they cannot share a common centroid")
+    shapes = block_shapes(c1_units, c2_units)
+    if not shapes:
+        raise PatternError(
+            f"c1_units + c2_units = {c1_units + c2_units} does not fit a block of "
+            f"{MAX_COLUMNS} x {MAX_ROWS} places a side")
+    for columns, rows in shapes:
+        block = place_block(columns, rows, C1P, C2P, c1_units, c2_units)
+        if block is not None:
+            return assemble(block)
+    raise PatternError(
+        f"no block up to {MAX_COLUMNS} x {MAX_ROWS} holds C1 = {c1_units} and C2 = {c2_units} "
+        f"with a common centroid")
+
+
+def assemble(block):
+    # N block is the P block mirrored about the middle dummy row
+    other = {C1P: C1N, C2P: C2N, DUMMY: DUMMY}
+    width = len(block[0]) + 2
     edge = [DUMMY] * width
-    return [edge] + [[DUMMY] + row + [DUMMY] for row in core] + [list(edge)]
+    positive = [[DUMMY] + row + [DUMMY] for row in block]
+    negative = [[other[label] for label in row] for row in reversed(positive)]
+    return [list(edge)] + negative + [list(edge)] + positive + [list(edge)]
+
+
+def layout_rows(grid):
+    """Row indices of the N block, the middle dummy row and the P block."""
+    check_grid(grid)
+    rows = (len(grid) - 3) // 2
+    if len(grid) < 5 or len(grid) != 2 * rows + 3:
+        raise PatternError(f"grid of {len(grid)} rows has no two blocks and a middle row")
+    return list(range(1, rows + 1)), rows + 1, list(range(rows + 2, 2 * rows + 2))
 
 
 # ==== centroids ========================================================
@@ -238,27 +220,54 @@ def counts(grid):
     return found
 
 
+def coordinates(pitch, count, name):
+    # a number is a uniform pitch, a sequence one coordinate a place
+    if isinstance(pitch, numbers.Real) and not isinstance(pitch, bool):
+        return [index * float(pitch) for index in range(count)]
+    if not isinstance(pitch, (list, tuple)) or len(pitch) != count:
+        raise PatternError(f"{name} must be a pitch or {count} coordinates, got {pitch!r}")
+    for value in pitch:
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise PatternError(f"{name} holds a coordinate that is not a number: {value!r}")
+    return [float(value) for value in pitch]
+
+
 def centroid(grid, label, pitch_x=1.0, pitch_y=1.0):
-    """Mean place of label, in the units of the pitches; column 0, row 0 at 0."""
+    """Mean place of label; pitches are numbers or per-column and per-row coordinates."""
     check_grid(grid)
+    xs = coordinates(pitch_x, len(grid[0]), "pitch_x")
+    ys = coordinates(pitch_y, len(grid), "pitch_y")
     places = [(x, y) for y, row in enumerate(grid) for x, name in enumerate(row) if name == label]
     if not places:
         raise PatternError(f"grid has no unit of {label}")
-    return (pitch_x * sum(x for x, _ in places) / len(places),
-            pitch_y * sum(y for _, y in places) / len(places))
+    return (sum(xs[x] for x, _ in places) / len(places),
+            sum(ys[y] for _, y in places) / len(places))
 
 
 def centroids(grid, pitch_x=1.0, pitch_y=1.0):
     return {label: centroid(grid, label, pitch_x, pitch_y) for label in CAPACITORS}
 
 
+def side_centre(grid, side, pitch_x=1.0, pitch_y=1.0):
+    # centre of the bounding box of one side's units
+    xs = coordinates(pitch_x, len(grid[0]), "pitch_x")
+    ys = coordinates(pitch_y, len(grid), "pitch_y")
+    places = [(xs[x], ys[y]) for y, row in enumerate(grid) for x, name in enumerate(row)
+              if name in SIDES[side]]
+    if not places:
+        raise PatternError(f"grid has no unit of side {side}")
+    return ((min(p[0] for p in places) + max(p[0] for p in places)) / 2,
+            (min(p[1] for p in places) + max(p[1] for p in places)) / 2)
+
+
 def centroid_distances(grid, pitch_x=1.0, pitch_y=1.0):
-    """Distance between the C1 and C2 centroids of each side, and of each to the centre."""
+    """Distance between the C1 and C2 centroids of each side, and of each to its side's centre."""
     found = centroids(grid, pitch_x, pitch_y)
-    centre = (pitch_x * (len(grid[0]) - 1) / 2, pitch_y * (len(grid) - 1) / 2)
     distances = {f"{first}_{second}": math.dist(found[first], found[second]) for first, second in PAIRS}
-    for label in CAPACITORS:
-        distances[f"{label}_centre"] = math.dist(found[label], centre)
+    for side, labels in SIDES.items():
+        centre = side_centre(grid, side, pitch_x, pitch_y)
+        for label in labels:
+            distances[f"{label}_centre"] = math.dist(found[label], centre)
     return distances
 
 
@@ -268,14 +277,31 @@ def dummy_ring_complete(grid):
     return len(grid) >= 3 and len(grid[0]) >= 3 and all(label == DUMMY for label in edges)
 
 
+def sides_apart(grid):
+    """Each row holds one side only, and the P rows lie above the N rows."""
+    check_grid(grid)
+    highest_n, lowest_p = -1, len(grid)
+    for number, row in enumerate(grid):
+        present = {side for side, labels in SIDES.items() if any(label in labels for label in row)}
+        if len(present) > 1:
+            return False
+        if "N" in present:
+            highest_n = max(highest_n, number)
+        if "P" in present:
+            lowest_p = min(lowest_p, number)
+    return highest_n < lowest_p
+
+
 def check_pattern(grid, c1_units, c2_units, pitch_x, pitch_y, limit=LIMIT_UM):
-    """Counts, dummy ring and C1 to C2 centroid distance; raises on the first fault."""
+    """Counts, dummy ring, side rows and C1 to C2 centroid distance; raises on the first fault."""
     found = counts(grid)
     for label, count in ((C1P, c1_units), (C1N, c1_units), (C2P, c2_units), (C2N, c2_units)):
         if found[label] != count:
             raise PatternError(f"{label} has {found[label]} units, expected {count}")
     if not dummy_ring_complete(grid):
         raise PatternError("dummy ring is not complete")
+    if not sides_apart(grid):
+        raise PatternError("a row holds units of both sides, or the sides overlap")
     for name, distance in centroid_distances(grid, pitch_x, pitch_y).items():
         if name.endswith("_centre"):
             continue
