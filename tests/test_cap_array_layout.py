@@ -12,12 +12,14 @@ from arcsize.netlist.render import RenderError
 PORTS = {
     "SUMP":  "TopMetal1",
     "SUMN":  "TopMetal1",
-    "C1P":   "Metal5",
-    "C2P":   "Metal4",
-    "C1N":   "Metal5",
-    "C2N":   "Metal4",
-    "DUMMY": "Metal5",
+    "C1P":   "Metal4",
+    "C2P":   "Metal3",
+    "C1N":   "Metal4",
+    "C2N":   "Metal3",
+    "DUMMY": "TopMetal1",
 }
+
+SUMMING_APART_UM = 8.0       # SUMP to SUMN sheet, least
 
 
 @pytest.fixture(scope="module")
@@ -36,9 +38,8 @@ def drawn(sizes):
 def test_every_place_holds_one_unit_at_its_pitch(sizes, drawn):
     layout, top = drawn
     grid = centroid.generate(sizes["c1_units"], sizes["c2_units"])
-    pitch_x, pitch_y = cap_array.pitches(sizes)
-    expected = {(round(column * pitch_x / kit.DBU), round(row * pitch_y / kit.DBU))
-                for row in range(len(grid)) for column in range(len(grid[0]))}
+    xs, ys = cap_array.positions(sizes)
+    expected = {(round(x / kit.DBU), round(y / kit.DBU)) for y in ys for x in xs}
     found = [instance.trans.disp for instance in top.each_inst()]
     assert all(layout.cell(instance.cell_index).name.startswith("cmim") for instance in top.each_inst())
     assert {(point.x, point.y) for point in found} == expected
@@ -68,6 +69,39 @@ def test_each_port_labelled_on_its_pin(drawn, port, metal):
     assert not (probe & metal_shapes).is_empty()
 
 
+def pin_point(layout, top, port):
+    metal = PORTS[port]
+    texts = [shape.text for shape in top.shapes(kit.layer(layout, metal, kit.TEXT_DATATYPE)).each()
+             if shape.is_text() and shape.text.string == port]
+    return texts[0].trans.disp
+
+
+def test_every_port_leaves_on_the_east_edge(drawn):
+    layout, top = drawn
+    east = top.bbox().right
+    for port in PORTS:
+        assert east - pin_point(layout, top, port).x <= round(1.0 / kit.DBU), port
+
+
+def test_summing_sheets_kept_apart(drawn):
+    # each sheet is the TopMetal1 polygon under its pin
+    layout, top = drawn
+    metal = db.Region(top.shapes(kit.layer(layout, "TopMetal1"))).merged()
+    sheets = {}
+    for port in ("SUMP", "SUMN"):
+        point = pin_point(layout, top, port)
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        sheets[port] = metal.interacting(probe)
+        assert sheets[port].count() == 1
+    near = sheets["SUMP"].separation_check(sheets["SUMN"], round(SUMMING_APART_UM / kit.DBU))
+    assert near.is_empty()
+
+
+def test_pattern_rows_keep_to_one_side(sizes):
+    grid = centroid.generate(sizes["c1_units"], sizes["c2_units"])
+    assert centroid.sides_apart(grid)
+
+
 # ==== sizes ============================================================
 
 @pytest.mark.parametrize("changes, problem", [
@@ -77,8 +111,9 @@ def test_each_port_labelled_on_its_pin(drawn, port, metal):
     ({"unit_l": None}, "unit_l"),
     ({"c1_units": "16"}, "c1_units"),
     ({"c2_units": 0}, "c2_units"),
-    ({"c1_units": 157, "c2_units": 156}, "does not fit"),
-    ({"unit_w": 4.5, "unit_l": 4.5}, "at least 4.54 um"),
+    ({"c1_units": 139, "c2_units": 138}, "does not fit"),
+    ({"c1_units": 15, "c2_units": 15}, "both odd"),
+    ({"unit_w": 2.2, "unit_l": 2.2}, "too narrow for a 1.64 um TopMetal1 link"),
 ])
 def test_garbled_or_oversized_sizes_fail(sizes, changes, problem):
     changed = dict(sizes)
@@ -87,8 +122,9 @@ def test_garbled_or_oversized_sizes_fail(sizes, changes, problem):
         cap_array.draw(kit.new_layout(), changed)
 
 
-def test_smallest_unit_with_four_tracks_draws(sizes):
-    changed = dict(sizes, unit_w=4.55, unit_l=4.55)
+def test_smallest_unit_with_a_link_draws(sizes):
+    # the PCell insets its top plate by 0.47 um at 2.2 um and 0.24 um at 3 um
+    changed = dict(sizes, unit_w=2.6, unit_l=2.6)
     assert cap_array.draw(kit.new_layout(), changed).name == "cap_array"
 
 

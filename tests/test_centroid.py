@@ -11,36 +11,34 @@ SHORT = {"1P": C1P, "2P": C2P, "1N": C1N, "2N": C2N, "--": DUMMY}
 
 # ==== hand placement ===================================================
 
-# C1 = 16 and C2 = 15 a side in a 9 x 7 core inside the dummy ring, centre
-# place (5, 4) a dummy. Rows are written top first; columns 0 to 10.
+# C1 = 16 and C2 = 15 a side. Each side fills a 11 x 3 block with dummies at
+# the ends of its middle row; the N block is the P block mirrored about the
+# middle dummy row. Rows are written top first; columns 0 to 12.
 HAND = """
-    -- -- -- -- -- -- -- -- -- -- --
-    -- 2P 1N 2N 1N 2N 2P 1N 2N 1P --
-    -- 1P 2P 1P 2P 1P 1N 1P 2P 1N --
-    -- 2N 1P 2N 1N 2P 2N 1N 2N 1P --
-    -- 1N 2P 1P 2N -- 2P 1P 2P 1N --
-    -- 1P 2N 1N 2P 2N 1N 2N 1P 2N --
-    -- 1N 2P 1P 1N 1P 2P 1P 2P 1P --
-    -- 1P 2N 1N 2P 2N 1N 2N 1N 2P --
-    -- -- -- -- -- -- -- -- -- -- --
+    -- -- -- -- -- -- -- -- -- -- -- -- --
+    -- 2P 1P 2P 1P 2P 1P 2P 1P 2P 1P 1P --
+    -- -- 2P 1P 2P 1P 2P 1P 2P 1P 2P -- --
+    -- 1P 1P 2P 1P 2P 1P 2P 1P 2P 1P 2P --
+    -- -- -- -- -- -- -- -- -- -- -- -- --
+    -- 1N 1N 2N 1N 2N 1N 2N 1N 2N 1N 2N --
+    -- -- 2N 1N 2N 1N 2N 1N 2N 1N 2N -- --
+    -- 2N 1N 2N 1N 2N 1N 2N 1N 2N 1N 1N --
+    -- -- -- -- -- -- -- -- -- -- -- -- --
 """
 
-# Column and row sums of each capacitor, row by row from row 7 down to row 1.
-#   C1P  x: 9 + 16 + 11 + 10 + 9 + 24 + 1          = 80,  80 / 16 = 5
-#        y: 7 + 24 + 10 + 8 + 6 + 8 + 1            = 64,  64 / 16 = 4
-#   C2P  x: 7 + 14 + 5 + 16 + 4 + 16 + 13          = 75,  75 / 15 = 5
-#        y: 14 + 18 + 5 + 12 + 3 + 6 + 2           = 60,  60 / 15 = 4
-#   C1N  x: 13 + 15 + 11 + 10 + 9 + 5 + 17         = 80,  80 / 16 = 5
-#        y: 21 + 12 + 10 + 8 + 6 + 4 + 3           = 64,  64 / 16 = 4
-#   C2N  x: 16 + 0 + 18 + 4 + 23 + 0 + 14          = 75,  75 / 15 = 5
-#        y: 21 + 0 + 20 + 4 + 12 + 0 + 3           = 60,  60 / 15 = 4
-# C2P holds the triple (6, 4), (5, 5), (4, 3), whose sum (15, 12) is three
-# times the centre; C2N holds its reflection (4, 4), (5, 3), (6, 5).
-HAND_CENTROID = (5.0, 4.0)
-C2P_TRIPLE    = ((6, 4), (5, 5), (4, 3))
-C2N_TRIPLE    = ((4, 4), (5, 3), (6, 5))
+# Column and row sums of each capacitor, from the top row of its block down.
+#   C1P  x: (2 + 4 + 6 + 8 + 10 + 11) + (3 + 5 + 7 + 9) + (1 + 2 + 4 + 6 + 8 + 10)
+#          = 41 + 24 + 31 = 96,  96 / 16 = 6
+#        y: 6 x 7 + 4 x 6 + 6 x 5 = 96,  96 / 16 = 6
+#   C2P  x: (1 + 3 + 5 + 7 + 9) + (2 + 4 + 6 + 8 + 10) + (3 + 5 + 7 + 9 + 11)
+#          = 25 + 30 + 35 = 90,  90 / 15 = 6
+#        y: 5 x 7 + 5 x 6 + 5 x 5 = 90,  90 / 15 = 6
+#   C1N  x: 31 + 24 + 41 = 96,  y: 6 x 3 + 4 x 2 + 6 x 1 = 32,  centroid (6, 2)
+#   C2N  x: 35 + 30 + 25 = 90,  y: 5 x 3 + 5 x 2 + 5 x 1 = 30,  centroid (6, 2)
+P_CENTROID = (6.0, 6.0)
+N_CENTROID = (6.0, 2.0)
 
-PITCH_X, PITCH_Y = 9.0, 14.92      # drawn pitch at w = l = 5.6 um
+PITCH_X, PITCH_Y = 7.4, 7.4      # drawn pitch at w = l = 5.6 um
 
 
 def hand_grid():
@@ -56,81 +54,134 @@ def test_generated_pattern_is_the_hand_placement():
 
 def test_hand_centroids_by_arithmetic():
     grid = hand_grid()
-    for label in (C1P, C2P, C1N, C2N):
-        assert centroid.centroid(grid, label) == pytest.approx(HAND_CENTROID, abs=1e-12)
+    for label in (C1P, C2P):
+        assert centroid.centroid(grid, label) == pytest.approx(P_CENTROID, abs=1e-12)
+    for label in (C1N, C2N):
+        assert centroid.centroid(grid, label) == pytest.approx(N_CENTROID, abs=1e-12)
     scaled = centroid.centroid(grid, C1P, PITCH_X, PITCH_Y)
-    assert scaled == pytest.approx((5 * PITCH_X, 4 * PITCH_Y), abs=1e-9)
+    assert scaled == pytest.approx((6 * PITCH_X, 6 * PITCH_Y), abs=1e-9)
 
 
-def test_triples_of_the_odd_capacitors():
+def test_centroids_with_the_widened_exit_rows():
+    # rows 4 and 5 moved up 2.92 um, rows 6 to 8 by twice that
     grid = hand_grid()
-    assert all(grid[y][x] == C2P for x, y in C2P_TRIPLE)
-    assert all(grid[y][x] == C2N for x, y in C2N_TRIPLE)
-    assert tuple(map(sum, zip(*C2P_TRIPLE))) == (15, 12)
+    xs = [column * PITCH_X for column in range(13)]
+    ys = [row * PITCH_Y + 2.92 * (row >= 4) + 2.92 * (row >= 5) for row in range(9)]
+    assert centroid.centroid(grid, C1P, xs, ys) == pytest.approx((6 * PITCH_X, 6 * PITCH_Y + 5.84))
+    assert centroid.centroid(grid, C2N, xs, ys) == pytest.approx((6 * PITCH_X, 2 * PITCH_Y))
+    assert all(distance < 1e-9 for distance in centroid.centroid_distances(grid, xs, ys).values())
+
+
+def test_centre_places_hold_the_odd_capacitor():
+    grid = hand_grid()
+    assert grid[6][6] == C2P and grid[2][6] == C2N
+
+
+def test_each_block_is_point_symmetric():
+    grid = hand_grid()
+    for (low, high) in ((5, 7), (1, 3)):
+        for y in range(low, high + 1):
+            for x in range(1, 12):
+                assert grid[y][x] == grid[low + high - y][12 - x], (x, y)
 
 
 def test_counts_of_each_label():
-    assert centroid.counts(hand_grid()) == {C1P: 16, C2P: 15, C1N: 16, C2N: 15, DUMMY: 37}
+    assert centroid.counts(hand_grid()) == {C1P: 16, C2P: 15, C1N: 16, C2N: 15, DUMMY: 55}
+
+
+def test_rows_of_the_blocks():
+    assert centroid.layout_rows(hand_grid()) == ([1, 2, 3], 4, [5, 6, 7])
+    with pytest.raises(PatternError, match="two blocks"):
+        centroid.layout_rows(hand_grid()[:-1])
 
 
 def test_dummy_ring_complete_and_broken():
     grid = hand_grid()
     assert centroid.dummy_ring_complete(grid)
-    for x, y in ((0, 3), (10, 5), (4, 0), (6, 8)):
+    for x, y in ((0, 3), (12, 5), (4, 0), (6, 8)):
         broken = [list(row) for row in grid]
-        broken[y][x], broken[1][1] = C1P, DUMMY
+        broken[y][x], broken[5][1] = C1P, DUMMY
         assert not centroid.dummy_ring_complete(broken)
         with pytest.raises(PatternError, match="dummy ring"):
             centroid.check_pattern(broken, 16, 15, PITCH_X, PITCH_Y)
 
 
-def test_no_like_units_side_by_side():
+def test_sides_must_keep_to_their_rows():
     grid = hand_grid()
+    assert centroid.sides_apart(grid)
+    # a C1N unit in a P row, a C2P unit swapped for it
+    mixed = [list(row) for row in grid]
+    mixed[5][3], mixed[1][2] = C1N, C2P
+    assert not centroid.sides_apart(mixed)
+    with pytest.raises(PatternError, match="both sides"):
+        centroid.check_pattern(mixed, 16, 15, PITCH_X, PITCH_Y)
+    # whole blocks exchanged: each row holds one side, but N lies above P
+    swapped = [[{C1P: C1N, C2P: C2N, C1N: C1P, C2N: C2P}.get(label, label) for label in row]
+               for row in grid]
+    assert not centroid.sides_apart(swapped)
+
+
+def test_like_neighbours_only_where_the_colours_force_them():
+    # The block has 17 places of one chequer colour and 14 of the other, so
+    # no chequerboard holds 16 and 15 units: two C1 units sit beside a C1
+    # unit, at the ends of the outer rows of each block.
+    grid = hand_grid()
+    pairs = []
     for y, row in enumerate(grid):
         for x, label in enumerate(row):
             if label == DUMMY:
                 continue
-            if x + 1 < len(row):
-                assert row[x + 1] != label, (x, y)
-            if y + 1 < len(grid):
-                assert grid[y + 1][x] != label, (x, y)
+            if x + 1 < len(row) and row[x + 1] == label:
+                pairs.append(((x, y), label))
+            if y + 1 < len(grid) and grid[y + 1][x] == label:
+                pairs.append(((x, y), label))
+    assert sorted(pairs) == [((1, 3), C1N), ((1, 5), C1P), ((10, 1), C1N), ((10, 7), C1P)]
 
 
-@pytest.mark.parametrize("c1_units, c2_units", [(2, 2), (3, 2), (2, 3), (3, 3), (8, 7), (16, 16), (20, 19)])
+@pytest.mark.parametrize("c1_units, c2_units", [(2, 2), (3, 2), (2, 3), (8, 7), (16, 16), (20, 19), (16, 1)])
 def test_other_counts_keep_a_common_centroid(c1_units, c2_units):
     grid = centroid.generate(c1_units, c2_units)
     centroid.check_pattern(grid, c1_units, c2_units, PITCH_X, PITCH_Y)
     assert all(distance < 1e-9 for distance in centroid.centroid_distances(grid, PITCH_X, PITCH_Y).values())
 
 
+def test_single_unit_takes_the_block_centre():
+    grid = centroid.generate(16, 1)
+    negative, middle, positive = centroid.layout_rows(grid)
+    centre_row = positive[len(positive) // 2]
+    assert grid[centre_row][len(grid[0]) // 2] == C2P
+    assert centroid.counts(grid)[C2P] == 1
+
+
 # ==== limits ===========================================================
 
 def test_largest_array_fits():
-    grid = centroid.generate(156, 156)
-    assert (len(grid[0]), len(grid)) == (centroid.MAX_CORE + 2, centroid.MAX_CORE + 2)
-    centroid.check_pattern(grid, 156, 156, PITCH_X, PITCH_Y)
+    grid = centroid.generate(138, 137)
+    assert (len(grid[0]), len(grid)) == (centroid.MAX_COLUMNS + 2, 2 * centroid.MAX_ROWS + 3)
+    centroid.check_pattern(grid, 138, 137, PITCH_X, PITCH_Y)
 
 
-@pytest.mark.parametrize("c1_units, c2_units", [(157, 156), (156, 157)])
+@pytest.mark.parametrize("c1_units, c2_units", [(139, 138), (138, 139), (138, 138)])
 def test_one_unit_past_the_largest_array(c1_units, c2_units):
     with pytest.raises(PatternError, match="does not fit"):
         centroid.generate(c1_units, c2_units)
 
 
-def test_single_unit_has_no_common_centroid():
-    with pytest.raises(PatternError, match="common centroid"):
-        centroid.generate(16, 1)
+@pytest.mark.parametrize("c1_units, c2_units", [(1, 1), (3, 3), (15, 17)])
+def test_two_odd_counts_have_no_common_centroid(c1_units, c2_units):
+    with pytest.raises(PatternError, match="both odd"):
+        centroid.generate(c1_units, c2_units)
 
 
-@pytest.mark.parametrize("pitch, passes", [(0.319, True), (0.321, False)])
+@pytest.mark.parametrize("pitch, passes", [(1.599, True), (1.601, False)])
 def test_centroid_distance_just_inside_and_past_the_limit(pitch, passes):
-    # C1P (1, 1) and the centre dummy swap: the C1P centroid moves by
-    # (4, 3) / 16 places, 5 / 16 of a pitch, which is 0.1 um at 0.32 um
+    # C1P (1, 5) and the dummy above it swap: the C1P centroid moves by
+    # one row in 16 units, 1 / 16 of a pitch, which is 0.1 um at 1.6 um
     grid = [list(row) for row in hand_grid()]
-    grid[1][1], grid[4][5] = DUMMY, C1P
-    assert centroid.centroid(grid, C1P) == pytest.approx((5 + 4 / 16, 4 + 3 / 16))
+    grid[5][1], grid[6][1] = DUMMY, C1P
+    assert centroid.centroid(grid, C1P) == pytest.approx((6, 6 + 1 / 16))
     distance = centroid.centroid_distances(grid, pitch, pitch)["C1P_C2P"]
-    assert distance == pytest.approx(pitch * 5 / 16)
+    assert distance == pytest.approx(pitch / 16)
     if passes:
         centroid.check_pattern(grid, 16, 15, pitch, pitch)
     else:
@@ -156,6 +207,14 @@ def test_wrong_types_fail(c1_units, c2_units):
 def test_garbled_grid_fails(grid):
     with pytest.raises(PatternError):
         centroid.counts(grid)
+
+
+@pytest.mark.parametrize("pitch_x, pitch_y", [([0.0] * 12, PITCH_Y), (PITCH_X, [0.0] * 10),
+                                              (PITCH_X, [0.0] * 8 + ["1"]), (True, PITCH_Y),
+                                              (PITCH_X, [0.0] * 8 + [float("nan")])])
+def test_garbled_coordinates_fail(pitch_x, pitch_y):
+    with pytest.raises(PatternError, match="pitch"):
+        centroid.centroid(hand_grid(), C1P, pitch_x, pitch_y)
 
 
 def test_wrong_counts_in_a_grid_fail():
