@@ -8,20 +8,14 @@ from typing import NamedTuple
 
 import jinja2
 
+from arcsize.bench.ota import BETA_HZ, CMFB_GAIN, DIODE_GUESS_V, POINTS_PER_DECADE, STOP_HZ
 from arcsize.sim import ngspice
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 # ==== bench conditions =================================================
 
-# settings of the ota bench's balance point
-CMFB_GAIN         = 20          # bench error amplifier, V/V
-DIODE_GUESS_V     = 1.0         # starting point of the bias diode nodes
-POINTS_PER_DECADE = 40
-STOP_HZ           = 1e10
-
-# loop copies
-BETA_HZ           = 1e6         # feedback factor read point
+# loop copies; the balance point takes the ota bench's settings
 REPLICA_HOLD_PF   = 1e4         # replica OTA outputs, AC ground
 STRESS_LOAD_PF    = 0.0         # next stage removed
 
