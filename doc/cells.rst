@@ -68,26 +68,76 @@ measures 37.6 um by 105.9 um.
 ===========
 
 cap_array holds C1 (16 units) and C2 (15 units) of both half-circuits as cap_cmim units of
-5.6 um by 5.6 um, about 47.9 fF each. The 62 active units fill a 9 by 7 core whose centre
-place is a dummy, and a full ring of dummy units surrounds the core. The pattern below is the
-one the generator draws (1P is C1 of the positive side, 2N is C2 of the negative side, and
-dashes are dummies). The centroids of all four capacitors fall on the array centre.
+5.6 um by 5.6 um, about 47.9 fF each. Each side fills a block of its own, 11 units wide and
+3 rows high, so that every row holds units of one side only. The P block lies above a middle
+row of dummies and the N block, its mirror image, below it. A full ring of dummy units
+surrounds the array. The pattern below is the one the generator draws (1P is C1 of the
+positive side, 2N is C2 of the negative side, and dashes are dummies).
 
 ::
 
-    -- -- -- -- -- -- -- -- -- -- --
-    -- 1P 2N 1N 2P 2N 1N 2N 1N 2P --
-    -- 1N 2P 1P 1N 1P 2P 1P 2P 1P --
-    -- 1P 2N 1N 2P 2N 1N 2N 1P 2N --
-    -- 1N 2P 1P 2N -- 2P 1P 2P 1N --
-    -- 2N 1P 2N 1N 2P 2N 1N 2N 1P --
-    -- 1P 2P 1P 2P 1P 1N 1P 2P 1N --
-    -- 2P 1N 2N 1N 2N 2P 1N 2N 1P --
-    -- -- -- -- -- -- -- -- -- -- --
+    -- -- -- -- -- -- -- -- -- -- -- -- --
+    -- 2P 1P 2P 1P 2P 1P 2P 1P 2P 1P 1P --
+    -- -- 2P 1P 2P 1P 2P 1P 2P 1P 2P -- --
+    -- 1P 1P 2P 1P 2P 1P 2P 1P 2P 1P 2P --
+    -- -- -- -- -- -- -- -- -- -- -- -- --
+    -- 1N 1N 2N 1N 2N 1N 2N 1N 2N 1N 2N --
+    -- -- 2N 1N 2N 1N 2N 1N 2N 1N 2N -- --
+    -- 2N 1N 2N 1N 2N 1N 2N 1N 2N 1N 1N --
+    -- -- -- -- -- -- -- -- -- -- -- -- --
 
-Top plates are joined on TopMetal1 into a SUMP bus and a SUMN bus. Bottom plates run on
-Metal4 tracks to their collectors. Every active unit sits in a hole of a Metal5 sheet tied to
-DUMMY, so each unit sees the same surroundings. The array measures 15,481 um2.
+Each block is point symmetric about its centre place, which holds a C2 unit, so C1 and C2
+of a side share that centre exactly. The two spare places of a block are dummies at the ends
+of its middle row, where they reach the ring. The block has 17 places of one chequer colour
+and 14 of the other, so no chequerboard holds 16 and 15 units. Two C1 units of each side
+therefore sit beside another C1 unit, at the ends of the outer rows.
+
+The top plates of a side are joined by TopMetal1 links 1.64 um wide, one from each unit to
+the unit below it (P) or above it (N). The row next to the middle row links on into a
+TopMetal1 exit 2.0 um wide, which runs east in a widened gap beside the middle dummy row.
+The two exits are 8.3 um apart with the dummy row between them, and no dummy metal lies
+under either. Units of the outer row carry a short stub over their outer plate band, as far
+as the spacing rule to the ring allows, so that they see nearly the coupling that a link
+gives the other units. The two units above the middle-row dummies join their row neighbour
+through a link at the row centre. Bottom plates are tapped by four Via4 cuts on one of two
+Metal4 tracks 0.3 um wide, which run under the plate centre of each row, 0.8 um above and
+below it. The tracks end on two Metal3 collectors east of the ring.
+
+All seven ports leave on the east edge, which faces the OTA in the stage floorplan. SUMP and
+SUMN leave on TopMetal1 at their exits, C1P and C1N on Metal4, C2P and C2N on Metal3 and
+DUMMY on TopMetal1 from the ring unit of the middle row. The dummy plates are merged on
+Metal5 and bridged on TopMetal1, with one TopVia1 in each bridge. The pitch is the plate
+width plus the 0.6 um Metal5 space, 7.4 um, and the two exit gaps add 2.92 um each. The cell
+measures 99.2 um by 71.8 um, 7,127 um2.
+
+The links, stubs and tracks follow from extractions of variants of the array, drawn while
+the generator was written and not kept in it. The tracks under the plate gaps and the uneven
+TopMetal1 around the units of the outer rows set the C2/C1 error, because both couple to C1
+and C2 alike rather than in proportion to their units. The table below gives the figures of
+those variants at tt from `signoff extract`, with the C2/C1 error worked out from the
+extracted couplings. The last row is the drawn array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - C2/C1 error (%)
+     - SUMP parasitic (fF)
+   * - one TopMetal1 sheet over each block, tracks 0.5 um wide at 1.5 um off centre
+     - 0.07
+     - 25.2
+   * - links of unit width along columns and rows, same tracks
+     - 0.061
+     - 22.6
+   * - links of unit width along columns only, same tracks
+     - 0.058
+     - 21.8
+   * - as above with outer-row stubs, tracks 0.3 um wide at 0.8 um off centre
+     - 0.028
+     - 23.5
+   * - links 1.64 um wide, outer-row stubs, tracks 0.3 um wide at 0.8 um off centre
+     - 0.020
+     - 22.8
 
 3 Measured figures
 ==================

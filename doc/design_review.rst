@@ -118,3 +118,48 @@ simulation that shows it, where the part exists.
      - The OTA bench integrates from 1 Hz with noiseless holds (design_ota_amp_noise), and
        prints the 10 kHz figure beside it. The stage noise bench, the sizing estimate and
        the trnoise check must start at the same 1 Hz. They are not built yet.
+
+3 Review of the first cells
+===========================
+
+A review of the signed-off fc_ota and cap_array, run on their extracted netlists at ss, 3.0 V
+and 85 C with wcs capacitors, found five faults. The table gives each with its failing case,
+the repair and the rows and tests that cover it. The figures after the repair are the
+worst over the ten corners of `signoff run signoff/residue_stage.toml -D corners=full`, as
+doc/cells.rst gives them with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - repair
+     - rows and tests
+   * - 1
+     - SUMP and SUMN ran side by side on TopMetal1 over a DUMMY sheet, 339 fF a side in the
+       differential half-circuit, and the feedback factor fell from about 0.49 to 0.40.
+     - high
+     - cap_array redrawn as one block a side under its own TopMetal1 links, the two exits
+       8.3 um apart beside a dummy row, and no DUMMY metal under a summing node. The
+       summing-node parasitic is 22.8 fF a side and each bottom plate's 81.4 fF. The ota
+       bench takes the feedback factor from the extracted array and the OTA's input
+       capacitance, 0.473 at tt, and checks it against a copy whose summing nodes divide a
+       driven output.
+     - design_cap_sum_parasitic and design_cap_plate_parasitic (120 fF each). The parasitic
+       sums against a hand-placed netlist and the feedback factor's checks in
+       tests/test_bench_cap.py and tests/test_bench_ota.py, and the sheets' spacing in
+       tests/test_cap_array_layout.py.
+   * - 2
+     - 62 active units filled 12.6 % of a 15,481 um2 cell, the summing channel 46 % of the
+       pitch.
+     - medium
+     - The pitch is the Metal5 plate and its 0.6 um space. The cell measures 7,127 um2.
+     - design_cap_area (8,000 um2).
+   * - 3
+     - SUMP left on the west edge and SUMN on the east, the bottom plates on the south and
+       north, about 145 um apart.
+     - medium-low
+     - Every port leaves on the east edge, which faces the OTA.
+     - tests/test_cap_array_layout.py, every pin within 1 um of the east edge.

@@ -13,16 +13,15 @@ from arcsize.netlist.render import RenderError
 
 # ==== drawing rules (um) ===============================================
 
-# Each side's units sit under one TopMetal1 sheet that is their top plate,
-# the P block above the middle dummy row and the N block below it. The
-# sheets leave east through widened gaps beside that row, so the two
-# summing nodes never run side by side and no grounded metal lies under
+# Each side's top plates are joined by narrow TopMetal1 links into one
+# net, the P block above the middle dummy row and the N block below it.
+# Both leave east through widened gaps beside that row, so the two
+# summing nodes never run side by side and no dummy metal lies under
 # them. Bottom plates run on Metal4 tracks under their own row to Metal3
 # collectors on the east edge, where every port leaves.
 
 MIM_ENCLOSURE = 0.60      # Metal5 plate beyond MIM, MIM.c, as the PCell draws it
 PLATE_GAP     = 0.60      # plate to plate, M5.f
-SHEET_REACH   = 0.30      # sheet beyond MIM; 0.44 at most for TM1.b to a dummy
 TM1_WIDTH     = 1.64      # TM1.a
 TM1_SPACE     = 1.64      # TM1.b
 EXIT_WIDTH    = 2.00      # summing exit beside the middle row
@@ -37,7 +36,6 @@ BAR_WIDTH     = 1.00      # Metal3 collector
 BAR_SPACE     = 0.60
 COLLECTOR_GAP = 1.00      # ring plate to first collector
 PIN           = 1.00      # pin square
-
 
 
 # ==== sizes ============================================================
@@ -185,7 +183,7 @@ def draw(layout, sizes):
     draw_dummies(canvas, frame, grid)
     ports = {}
     for side in ("P", "N"):
-        ports.update(draw_sheet(canvas, frame, grid, side))
+        ports.update(draw_summing(canvas, frame, grid, side))
         ports.update(draw_bottom_plates(canvas, frame, grid, side))
     ports["DUMMY"] = draw_dummy_exit(canvas, frame)
     for name, (metal, x, y) in ports.items():
@@ -247,9 +245,9 @@ def draw_dummy_exit(canvas, frame):
     return ("TopMetal1", frame.east - PIN / 2, cy)
 
 
-# ==== summing sheets ===================================================
+# ==== summing nodes ====================================================
 
-def draw_sheet(canvas, frame, grid, side):
+def draw_summing(canvas, frame, grid, side):
     labels = centroid.SIDES[side]
     rows = frame.positive if side == "P" else frame.negative
     active = {(column, row) for row in rows for column, label in enumerate(grid[row]) if label in labels}
@@ -259,38 +257,38 @@ def draw_sheet(canvas, frame, grid, side):
     low, high = frame.exit_lines()[side]
     band_edge = low if side == "P" else high
     half = TM1_WIDTH / 2
-    sheet = db.Region()
+    metal = db.Region()
 
     for column, row in active:
         plate = frame.box("top", column, row)
         cx, _ = frame.centre(column, row)
         inner = plate.bottom if side == "P" else plate.top
         outer = plate.top if side == "P" else plate.bottom
-        sheet.insert(box(*edges(plate)))
+        metal.insert(box(*edges(plate)))
         # one narrow link toward the middle row, to the next unit or the band
         if row == near:
-            sheet.insert(box(cx - half, inner, cx + half, band_edge))
+            metal.insert(box(cx - half, inner, cx + half, band_edge))
         elif (column, row + toward) in active:
             other = frame.box("top", column, row + toward)
-            sheet.insert(box(cx - half, inner, cx + half, other.top if side == "P" else other.bottom))
+            metal.insert(box(cx - half, inner, cx + half, other.top if side == "P" else other.bottom))
         # Give the far row a stub over its outer plate band, as far as TM1.b
         # to the ring allows, so that its units see what a link gives the others.
         if row == far:
             length = stub_length(frame, row, row - toward)
-            sheet.insert(box(cx - half, outer, cx + half, outer + (length if side == "P" else -length)))
+            metal.insert(box(cx - half, outer, cx + half, outer + (length if side == "P" else -length)))
 
     for (column, row), (other, _) in row_links(active, near, toward):
         cy = frame.centre(column, row)[1]
         first, second = sorted((frame.box("top", column, row), frame.box("top", other, row)),
                                key=lambda shape: shape.left)
-        sheet.insert(box(first.right, cy - half, second.left, cy + half))
+        metal.insert(box(first.right, cy - half, second.left, cy + half))
 
     along = sorted(column for column, row in active if row == near)
     if not along:
         raise RenderError(f"cap_array: side {side} has no unit beside the middle row")
     start = frame.centre(along[0], near)[0] - half
-    sheet.insert(box(start, low, frame.east, high))
-    canvas.region("TopMetal1", sheet.merged())
+    metal.insert(box(start, low, frame.east, high))
+    canvas.region("TopMetal1", metal.merged())
     name = "SUMP" if side == "P" else "SUMN"
     return {name: ("TopMetal1", frame.east - PIN / 2, (low + high) / 2)}
 
@@ -304,37 +302,29 @@ def stub_length(frame, row, outer_row):
 
 def row_links(active, near, toward):
     """Row neighbours that join units a dummy cuts from the exit band."""
-    reached = {(column, row) for column, row in active if row == near}
+    reached = follow_columns(active, {place for place in active if place[1] == near}, toward)
+    links = []
+    while active - reached:
+        joined = next(((place, (other, place[1])) for place in sorted(active - reached)
+                       for other in (place[0] - 1, place[0] + 1) if (other, place[1]) in reached), None)
+        if joined is None:
+            raise RenderError("cap_array: a unit has no path to the exit band")
+        links.append(joined)
+        reached = follow_columns(active, reached | {joined[0]}, toward)
+    return links
+
+
+def follow_columns(active, reached, toward):
+    # units reach the band through the unit on their middle-row side
+    reached = set(reached)
     changed = True
     while changed:
         changed = False
-        for column, row in sorted(active - reached, key=lambda place: abs(place[1] - near)):
+        for column, row in active - reached:
             if (column, row + toward) in reached:
                 reached.add((column, row))
                 changed = True
-    links = []
-    while active - reached:
-        joined = False
-        for column, row in sorted(active - reached):
-            for other in (column - 1, column + 1):
-                if (other, row) in reached:
-                    links.append(((column, row), (other, row)))
-                    reached.add((column, row))
-                    joined = True
-                    break
-            if joined:
-                break
-        if not joined:
-            raise RenderError("cap_array: a unit has no path to the exit band")
-        # units above a newly joined one follow its column
-        changed = True
-        while changed:
-            changed = False
-            for column, row in sorted(active - reached):
-                if (column, row + toward) in reached:
-                    reached.add((column, row))
-                    changed = True
-    return links
+    return reached
 
 
 def edges(dbox):
