@@ -184,3 +184,99 @@ through noiseless 1 TOhm resistors, and its output noise is integrated from 1 Hz
 by the ideal gain (C1 + C2)/C1. The cap bench drives each bottom-plate port with 1 V at 1 MHz
 while every other port is held, and takes each coupling capacitance from the current into the
 summing node.
+
+The step bench closes fc_ota in the amplify-phase network of cap_array. SUMP drives INN and
+SUMN drives INP, the C1 plates return to the outputs of their own sides, and ideal sources
+step the C2 plates. Each plate moves by 1.0 V times C1/C2 of its side, so that the
+differential output steps from -1.0 V to +1.0 V. An AC analysis of two array copies in the
+same ngspice process gives C1, C2 and the total capacitance of each summing node before the
+transient starts. The feedback factor is C1 over that total, so it leaves out the input
+capacitance of the OTA. Each output carries 2.3 pF less C1 (1 - beta) as the next-stage
+load. The summing nodes are held at 1.5 V through noiseless 1 TOhm resistors with gmin at
+1e-15 S, and .ic starts the outputs at the low end. The step edge comes 50 ns after the
+start and is held for 1 us, with time steps of 0.5 ns at most. The final value is the mean
+of the last 10 ns of the hold. The settling time runs from the edge to the last time that
+the differential output lies outside 1 mV of the final value. The slew rate is the mean
+slope from 30 % to 70 % of the step. The bench fails when the output moves more than 1 mV in
+the 20 ns before the edge, when the step is more than 1 % from 2.0 V, and when the output
+leaves the band within 200 ns of the end of the hold.
+
+With ARCSIZE_STEP_ARRAY=ideal (or --array ideal) the bench puts 16 and 15 kit cap_cmim units
+of 5.6 um by 5.6 um in place of cap_array, with no wiring. These follow the capacitor corner.
+At typical each unit is 47.94 fF.
+
+5 Closed-loop step
+==================
+
+The step bench has no row yet. The stage settling row needs the switches and the stage, so
+`signoff run` leaves the bench out with a note. The table below gives the figures of
+`signoff sim signoff/residue_stage.toml step` at tt and at ss_hot_low, the latter with
+-D corners=full. The ideal-unit rows ran with ARCSIZE_STEP_ARRAY=ideal and the schematic
+rows with --schematic. Every run used -j 2 at commit ed2cc5e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fc_ota
+     - array
+     - settle (ns)
+     - step (V)
+     - slew (V/us)
+     - tau (ns)
+   * - tt
+     - schematic
+     - schematic
+     - 52.50
+     - 1.9995
+     - 72.2
+     - 4.27
+   * - tt
+     - extracted
+     - ideal units
+     - 52.94
+     - 1.9978
+     - 71.8
+     - 4.34
+   * - tt
+     - extracted
+     - extracted
+     - 55.73
+     - 1.9978
+     - 69.5
+     - 4.56
+   * - ss_hot_low
+     - schematic
+     - schematic
+     - 56.95
+     - 1.9994
+     - 71.8
+     - 4.91
+   * - ss_hot_low
+     - extracted
+     - ideal units
+     - 57.40
+     - 1.9978
+     - 71.4
+     - 4.97
+   * - ss_hot_low
+     - extracted
+     - extracted
+     - 60.38
+     - 1.9978
+     - 69.0
+     - 5.23
+
+The redrawn array adds 3.0 ns at ss_hot_low to the step with ideal units. The review
+measured 56.5 ns with ideal C1 and C2 and 71.3 ns with the old array at the same corner. Over the
+ten corners of the full set, run as the same command with -D corners=full and no --corner,
+the extracted step settles in 53.9 ns (ss_cold) to 60.4 ns (ss_hot_low).
+
+On the extracted fc_ota the step is 1.9975 V to 1.9980 V over the ten corners. At tt and
+ss_hot_low that is 1.6 mV to 1.7 mV short of the schematic. In a probe copy of the tt deck the
+summing-node error moved by only 0.23 mV over the step, so loop gain does not explain it. The
+extracted fc_ota couples OUTP to INN by 0.84 fF and OUTN to INN by 0.19 fF,
+and the mirror pair alike on INP. By hand count that adds about 0.65 fF to C1 of each side,
+0.085 % or 1.7 mV of the step, since the plate steps follow C2/C1 of the array alone. No run
+has yet removed those capacitors to confirm it. The shortfall is about 0.08 % of full scale,
+more than the 1 mV settling band.
