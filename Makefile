@@ -16,7 +16,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-.PHONY: all install netlist update-netlists layout test signoff signoff-full clean
+.PHONY: all install netlist update-netlists layout test signoff signoff-full step clean
 
 # ==== main job =========================================================
 
@@ -50,6 +50,10 @@ signoff: netlist layout
 
 signoff-full: netlist layout
 	signoff run $(CONFIG) -D corners=full
+
+# closed-loop step on the extracted cells, every corner of the full set
+step: netlist layout
+	signoff sim $(CONFIG) step -D corners=full
 
 clean:
 	rm -rf build spec

@@ -43,6 +43,7 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 | layout | build/gds/CELL.gds for every cell |
 | signoff | `signoff run` on the CI corners (tt, ss_wcs, ff_bcs) |
 | signoff-full | the same on the full corner set of residue_stage.corners-full.toml |
+| step | the closed-loop step of fc_ota and cap_array at every corner of the full set |
 | test | the tests under tests/ |
 
 ## 3 Cells
