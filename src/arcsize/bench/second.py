@@ -6,12 +6,10 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
-import jinja2
-
+from arcsize.bench.common import render
 from arcsize.bench.ota import BETA_HZ, CMFB_GAIN, DIODE_GUESS_V, POINTS_PER_DECADE, STOP_HZ
 from arcsize.sim import ngspice
 
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 # ==== bench conditions =================================================
 
@@ -294,15 +292,6 @@ def read_netlist(netlist):
 
 
 # ==== decks ============================================================
-
-def render(template, **values):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return environment.get_template(template).render(**values)
-
 
 def bench_values(header, netlist, vdd, sizes):
     return {
