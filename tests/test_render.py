@@ -38,10 +38,10 @@ def test_header_names_generator_and_source(sizes):
 
 def test_fc_ota_devices_follow_sizes(sizes):
     changed = copy.deepcopy(sizes)
-    changed["fc_ota"]["devices"]["input"]["w"] = 64.0
+    changed["fc_ota"]["devices"]["input"]["w"] = 80.0
     changed["fc_ota"]["devices"]["input"]["ng"] = 16
     text = render.render("fc_ota", changed)
-    assert "XM1 FOLDN INP TAIL VSS sg13_hv_nmos w=64u l=0.6u ng=16 m=1" in text
+    assert "XM1 FOLDN INP TAIL VSS sg13_hv_nmos w=80u l=0.6u ng=16 m=1" in text
     assert text.count("sg13_hv_") == 22
 
 
@@ -50,6 +50,41 @@ def test_cap_array_counts_follow_sizes(sizes):
     changed["cap_array"]["c2_units"] = 14
     text = render.render("cap_array", changed)
     assert "XC2P SUMP C2P cap_cmim" in text and "m=14" in text
+
+
+# ==== first-cut mirrors ================================================
+
+# mirror families of fc_ota: reference diode first, then its copies
+MIRRORS = {
+    "IBIAS": ("bias_tail", "tail", "bias_pmirror", "bias_vcp_sink"),
+    "VBP":   ("bias_pdiode", "source", "bias_nmirror", "bias_vcn_src"),
+    "VBN":   ("bias_ndiode", "sink", "sink_cmfb"),
+}
+
+
+def ratio(devices, group, reference):
+    return (devices[group]["w"] / devices[group]["l"]) / (devices[reference]["w"] / devices[reference]["l"])
+
+
+@pytest.mark.parametrize("family", sorted(MIRRORS))
+def test_mirror_family_shares_one_length(sizes, family):
+    devices = sizes["fc_ota"]["devices"]
+    lengths = {group: devices[group]["l"] for group in MIRRORS[family]}
+    assert len(set(lengths.values())) == 1, lengths
+
+
+def test_mirror_ratios_give_the_branch_currents(sizes):
+    fc = sizes["fc_ota"]
+    devices, ibias = fc["devices"], fc["ibias_ua"]
+    assert ibias * ratio(devices, "tail", "bias_tail") == pytest.approx(fc["tail_ua"])
+    source = ibias * ratio(devices, "bias_pmirror", "bias_tail") * ratio(devices, "source", "bias_pdiode")
+    assert source == pytest.approx(fc["source_ua"])
+    # the VBN half of each sink carries half of what the source leaves; the
+    # sink reference is re-ratioed by at most 2 % for unequal drain voltages
+    vbn = ibias * ratio(devices, "bias_pmirror", "bias_tail") * ratio(devices, "bias_nmirror", "bias_pdiode")
+    half = vbn * ratio(devices, "sink", "bias_ndiode")
+    assert half == pytest.approx((fc["source_ua"] - fc["tail_ua"] / 2) / 2, rel=0.02)
+    assert ratio(devices, "sink_cmfb", "sink") == pytest.approx(1.0)
 
 
 # ==== bad input ========================================================
