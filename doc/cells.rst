@@ -18,6 +18,19 @@ the 10 uA reference current into IBIAS, through NMOS and PMOS mirrors and two di
 cascode bias devices. Input and output common mode are both 1.5 V, which keeps both cascode
 pairs saturated at a 1.0 V differential output swing down to a 3.0 V supply.
 
+At 3.0 V with the outputs at 1.0 V and 2.0 V each side has 1.0 V for a current source and its
+cascode. The PMOS sources and NMOS sinks keep the Vdsat their noise asks for, about 0.32 V and
+0.36 V at 85 C, and VCP and VCN leave them 0.12 V to 0.15 V above it. The cascodes, whose noise
+hardly counts, are wide enough for a Vdsat of 0.17 V to 0.22 V and take the remaining 0.51 V
+to 0.54 V, so that at the swing end they still stand over 0.3 V above their Vdsat.
+
+The mirrors do not run at equal drain voltages: MB1 sits 1.3 V to 1.7 V above MB0 and the
+tail, and the sinks about 0.5 V below their VBN diode. The NMOS mirrors of IBIAS are therefore
+2 um long and the sinks and their diode 3 um, which keeps each error to a few per cent, and
+MB3 is 0.75 % under three times MB2 for what remains at 27 C. The CMFB half then sits within
+4.3 mV of VBN at every corner. The rest moves with temperature and with the supply, about
+7 mV/V through MB1; a cascode on MB1 would remove the supply part.
+
 The first-cut sizes below are read by the template and the layout generator from
 src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
 
@@ -31,14 +44,14 @@ src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
      - fingers
    * - input pair
      - M1, M2
-     - 48
+     - 64
      - 0.6
      - 8
    * - tail
      - M0
-     - 54
-     - 1.0
-     - 18
+     - 108
+     - 2.0
+     - 12
    * - PMOS sources
      - MP1, MP2
      - 72
@@ -46,23 +59,53 @@ src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
      - 12
    * - PMOS cascodes
      - MPC1, MPC2
-     - 64
+     - 128
      - 1.0
      - 8
    * - NMOS cascodes
      - MNC1, MNC2
-     - 72
+     - 144
      - 1.0
      - 12
    * - sinks, VBN and CMFB halves
      - MN1, MN2, MN1C, MN2C
-     - 12
-     - 2.0
+     - 18
+     - 3.0
      - 2
+   * - IBIAS diode and its bias mirrors
+     - MB0, MB1, MB5
+     - 6
+     - 2.0
+     - 1
+   * - PMOS source diode, VCN source
+     - MB2, MB7
+     - 4
+     - 1.0
+     - 1
+   * - VBN mirror
+     - MB3
+     - 11.91
+     - 1.0
+     - 3
+   * - VBN diode
+     - MB4
+     - 12
+     - 3.0
+     - 2
+   * - VCP diode
+     - MB6
+     - 2.2
+     - 2.0
+     - 1
+   * - VCN diode
+     - MB8
+     - 1.5
+     - 3.0
+     - 1
 
 The layout stacks eight guard-ringed groups in one column, mirrored about its vertical axis.
 The input pair is drawn as ABBA over BAAB with a dummy finger at each row end. The cell
-measures 37.6 um by 105.9 um.
+measures 37.6 um by 139.9 um.
 
 2 cap_array
 ===========
@@ -95,7 +138,7 @@ DUMMY, so each unit sees the same surroundings. The array measures 15,481 um2.
 The design rows are measured on the extracted netlists by the ota and cap benches. The table
 gives the least and greatest figure over the ten corners of the full set (the three CI corners
 and the seven of residue_stage.corners-full.toml), and the corner of the worst one. The run
-was `signoff run signoff/residue_stage.toml -D corners=full` at commit 1a3ba3c.
+was `signoff run signoff/residue_stage.toml -D corners=full` at commit 23df250.
 
 .. list-table::
    :header-rows: 1
@@ -107,44 +150,49 @@ was `signoff run signoff/residue_stage.toml -D corners=full` at commit 1a3ba3c.
      - worst at
    * - design_ota_dc_gain (dB)
      - 73 min
-     - 78.23
-     - 79.69
+     - 80.60
+     - 82.28
      - ss_hot_low
    * - design_ota_swing_gain (dB)
      - 70 min
-     - 73.25
-     - 78.58
+     - 78.49
+     - 81.47
      - ss_hot_low
    * - design_ota_swing_drop (dB)
      - 3 max
-     - 1.11
-     - 4.99
+     - 0.82
+     - 2.11
      - ss_hot_low
    * - design_ota_phase_margin (deg)
      - 60 min
-     - 85.69
-     - 85.87
+     - 83.68
+     - 84.04
      - ff_bcs
    * - design_ota_ugf (MHz)
      - 50 min
-     - 61.68
-     - 78.22
+     - 67.66
+     - 85.32
      - ss_hot_low
    * - design_ota_noise_density (nV/rtHz)
      - 12 max
-     - 8.45
-     - 11.45
+     - 7.40
+     - 10.04
      - ss_hot_low
    * - design_ota_amp_noise (uV rms)
      - 80 max
-     - 61.40
-     - 76.61
+     - 58.77
+     - 73.09
      - ss_hot_low
    * - design_ota_supply (mA)
      - 0.6 max
-     - 0.447
-     - 0.463
+     - 0.433
+     - 0.439
      - ff_bcs
+   * - design_ota_cmfb_offset (mV)
+     - 10 max
+     - 0.14
+     - 4.28
+     - ss_cold
    * - design_cap_ratio (%)
      - 0.1 max
      - 0.0036
@@ -156,12 +204,16 @@ was `signoff run signoff/residue_stage.toml -D corners=full` at commit 1a3ba3c.
      - 1.648
      - ff_bcs
 
-Every row is met at the three CI corners. The swing drop is not met at the two 3.0 V, 85 C
-corners, with 4.99 dB at ss_hot_low and 4.39 dB at ff_hot_low. There the PMOS sources and
-cascodes share 1.0 V of headroom above the 2.0 V output, and their saturation voltages rise
-with temperature. The gain at the swing ends stays at 73.25 dB or more, which is still 66 dB
-of loop gain at a feedback factor of 0.47. The row stays in signoff/pending for the full
-corner set until the sizing core re-sizes the PMOS side at its worst corner.
+Every row is met at all ten corners. The swing drop is largest at the two 3.0 V, 85 C
+corners, 2.11 dB at ss_hot_low and 1.90 dB at ff_hot_low, where the sources and sinks stand
+0.12 V to 0.15 V and the cascodes over 0.3 V above their Vdsat at the swing ends. The CMFB
+half sits between 4.07 mV below VBN (ff_hot_low) and 4.28 mV above it (ss_cold); the offset
+row holds the absolute value. The amplify-phase noise keeps 9 % of margin, the noise density
+16 %, the unity-gain frequency 35 % and the phase margin 23 degrees, so a feedback factor of
+0.46 instead of 0.47 moves them by well under that (0.15 % more amplify-phase noise on the
+schematic).
+The input pair is 64 um wide for that noise margin, which adds about 20 fF a side to the
+input capacitance that the feedback factor of the stage will see.
 
 The limits follow from the stage budgets. The 73 dB of DC gain gives 66 dB of loop gain at a
 feedback factor of 0.47. The 50 MHz unity-gain frequency keeps linear settling inside the
