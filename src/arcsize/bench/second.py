@@ -15,7 +15,9 @@ from arcsize.sim import ngspice
 
 # loop copies; the balance point takes the ota bench's settings
 REPLICA_HOLD_PF   = 1e4         # replica OTA outputs, AC ground
-STRESS_LOAD_PF    = 0.0         # next stage removed
+# Keep 0.2 pF of next stage: with none, the wider fc_ota's 10 ps step
+# stops ngspice on a time step too small at the fold node.
+STRESS_LOAD_PF    = 0.2         # next stage cut to 0.2 pF
 
 # closed-loop step
 STEP_V            = 0.010       # differential, on the C2 bottom plates
