@@ -85,6 +85,7 @@ def deck(header, netlist, vdd, sizes, cap_sizes, array="netlist", ports=cap.PORT
         step_v        = STEP_V,
         start_p       = f"{vcm - STEP_V / 4:.6g}",
         start_n       = f"{vcm + STEP_V / 4:.6g}",
+        start_shift   = f"{STEP_V / 4:.6g}",
         edge_ns       = EDGE_NS,
         rise_ps       = RISE_PS,
         print_ns      = PRINT_NS,

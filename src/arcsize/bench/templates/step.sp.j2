@@ -42,16 +42,20 @@ cloadp outp   0      {load_p}
 cloadn outn   0      {load_n}
 
 * ==== settled start ===================================================
-* summing nodes held at VCM through noiseless 1 TOhm
-* outputs start at the low end by .ic, released at time zero
-rholdp sump   vcmhold 1e12 noisy=0
-rholdn sumn   vcmhold 1e12 noisy=0
-vcmhold vcmhold 0    {{ vcm }}
-.ic v(outp)={{ start_p }} v(outn)={{ start_n }} v(sump)={{ vcm }} v(sumn)={{ vcm }}
+* Hold each summing node through a noiseless 100 GOhm to its own output,
+* shifted by half the start level. The DC loop then balances the OTA
+* with the outputs at the low end; an .ic there fails every operating
+* point method at ss_cold. At 1 TOhm the gate leakage moved the start
+* by 0.24 V; 100 GOhm leaves 24 mV, and its 0.15 s time constant takes
+* about 12 uV from the step over the 1 us hold.
+vshiftp shiftp outp  {{ start_shift }}
+vshiftn shiftn outn  -{{ start_shift }}
+rholdp sump   shiftp 1e11 noisy=0
+rholdn sumn   shiftn 1e11 noisy=0
 * bias diodes near threshold plus overdrive, as the ota bench
 .nodeset v(ibias)={{ diode_guess_v }} v(vbn)={{ diode_guess_v }} v(cmfb)={{ diode_guess_v }}
-.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
-* gmin lowered so that it does not pull the 1 TOhm holds off VCM
+.nodeset v(outp)={{ start_p }} v(outn)={{ start_n }} v(sump)={{ vcm }} v(sumn)={{ vcm }}
+* gmin lowered so that it does not pull the 1 TOhm holds off their level
 .option itl1=1000 gmin=1e-15
 
 * ==== array copies for its capacitances ===============================
