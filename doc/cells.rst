@@ -24,12 +24,12 @@ cascode. The PMOS sources and NMOS sinks keep the Vdsat their noise asks for, ab
 hardly counts, are wide enough for a Vdsat of 0.17 V to 0.22 V and take the remaining 0.51 V
 to 0.54 V, so that at the swing end they still stand over 0.3 V above their Vdsat.
 
-The mirrors do not run at equal drain voltages: MB1 sits 1.3 V to 1.7 V above MB0 and the
+The mirrors do not run at equal drain voltages. MB1 sits 1.3 V to 1.7 V above MB0 and the
 tail, and the sinks about 0.5 V below their VBN diode. The NMOS mirrors of IBIAS are therefore
 2 um long and the sinks and their diode 3 um, which keeps each error to a few per cent, and
 MB3 is 0.75 % under three times MB2 for what remains at 27 C. The CMFB half then sits within
 4.3 mV of VBN at every corner. The rest moves with temperature and with the supply, about
-7 mV/V through MB1; a cascode on MB1 would remove the supply part.
+7 mV/V through MB1. A cascode on MB1 would remove the supply part.
 
 The first-cut sizes below are read by the template and the layout generator from
 src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
@@ -185,10 +185,11 @@ extracted couplings. The last row is the drawn array.
 3 Measured figures
 ==================
 
-The design rows are measured on the extracted netlists by the ota and cap benches. The table
-gives the least and greatest figure over the ten corners of the full set (the three CI corners
-and the seven of residue_stage.corners-full.toml), and the corner of the worst one. The run
-was `signoff run signoff/residue_stage.toml -D corners=full` at commit 23df250.
+The design rows are measured on the extracted netlists by the ota and cap benches, and the
+area by signoff. The table gives the least and greatest figure over the ten corners of the
+full set (the three CI corners and the seven of residue_stage.corners-full.toml), and the
+corner of the worst one. The run was `signoff run signoff/residue_stage.toml -D corners=full`
+at commit 3ce7fe0, which ended SIGNOFF OPEN on the stage rows of signoff/pending alone.
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +216,9 @@ was `signoff run signoff/residue_stage.toml -D corners=full` at commit 23df250.
      - ss_hot_low
    * - design_ota_phase_margin (deg)
      - 60 min
-     - 83.68
-     - 84.04
-     - ff_bcs
+     - 83.72
+     - 84.09
+     - ff_wcs
    * - design_ota_ugf (MHz)
      - 50 min
      - 67.66
@@ -230,14 +231,14 @@ was `signoff run signoff/residue_stage.toml -D corners=full` at commit 23df250.
      - ss_hot_low
    * - design_ota_amp_noise (uV rms)
      - 80 max
-     - 58.77
-     - 73.09
+     - 58.00
+     - 72.16
      - ss_hot_low
    * - design_ota_supply (mA)
      - 0.6 max
      - 0.433
      - 0.439
-     - ff_bcs
+     - ff_wcs
    * - design_ota_cmfb_offset (mV)
      - 10 max
      - 0.14
@@ -245,25 +246,37 @@ was `signoff run signoff/residue_stage.toml -D corners=full` at commit 23df250.
      - ss_cold
    * - design_cap_ratio (%)
      - 0.1 max
-     - 0.0036
-     - 0.0045
+     - 0.0184
+     - 0.0224
      - ff_hot_low
    * - design_cap_cs_side (pF)
      - 1.26 min
-     - 1.356
-     - 1.648
+     - 1.362
+     - 1.654
      - ff_bcs
+   * - design_cap_sum_parasitic (fF)
+     - 120 max
+     - 22.80
+     - 22.81
+     - tt
+   * - design_cap_plate_parasitic (fF)
+     - 120 max
+     - 81.38
+     - 81.39
+     - ss_hot_low
+   * - design_cap_area (um2)
+     - 8,000 max
+     - 7,127
+     - 7,127
+     - all
 
 Every row is met at all ten corners. The swing drop is largest at the two 3.0 V, 85 C
 corners, 2.11 dB at ss_hot_low and 1.90 dB at ff_hot_low, where the sources and sinks stand
 0.12 V to 0.15 V and the cascodes over 0.3 V above their Vdsat at the swing ends. The CMFB
-half sits between 4.07 mV below VBN (ff_hot_low) and 4.28 mV above it (ss_cold); the offset
-row holds the absolute value. The amplify-phase noise keeps 9 % of margin, the noise density
-16 %, the unity-gain frequency 35 % and the phase margin 23 degrees, so a feedback factor of
-0.46 instead of 0.47 moves them by well under that (0.15 % more amplify-phase noise on the
-schematic).
-The input pair is 64 um wide for that noise margin, which adds about 20 fF a side to the
-input capacitance that the feedback factor of the stage will see.
+half sits between 4.07 mV below VBN (ff_hot_low) and 4.28 mV above it (ss_cold), and the
+offset row holds the absolute value. The ten corners stop at 3.3 V for the typical process,
+and the offset moves by about 7 mV/V with the supply, so the 3.6 V end of the operating range
+is not yet measured.
 
 The limits follow from the stage budgets. The 73 dB of DC gain gives 66 dB of loop gain at a
 feedback factor of 0.47. The 50 MHz unity-gain frequency keeps linear settling inside the
@@ -271,50 +284,138 @@ settling budget that slewing leaves at ss_wcs. The amplify-phase share of 80 uV 
 for about 87 uV of sampled kT/C noise at 85 C with bcs capacitors within the 120 uV of the
 specification, and 12 nV/rtHz is the white density that gives that share over the noise
 bandwidth of a 50 MHz OTA. The supply row keeps the OTA within a quarter of the stage's
-2.5 mA. The capacitor sum of 1.26 pF is the first-cut Cs of 1.40 pF at its bcs value.
+2.5 mA. The capacitor sum of 1.26 pF is the first-cut Cs of 1.40 pF at its bcs value. The
+120 fF of summing-node parasitic costs about 3 % of feedback factor, and the 120 fF on a
+bottom plate is about 8 % of its capacitor.
 
-4 Bench method
-==============
+4 Feedback factor
+=================
 
-The ota bench runs one ngspice process a corner. The OTA's DC point is closed through 1 GH
-inductors from each output to the opposite input, so that AC above 1 Hz sees the open loop,
-and an ideal bench amplifier closes the CMFB loop. Gain, unity-gain frequency and phase margin
-come from the open-loop AC response into 2.3 pF a side, and the gain at the swing ends from
-the same response with the differential output forced to +1.0 V and -1.0 V. A second copy of
-the OTA sits in the amplify-phase network of C1 and C2, with its summing nodes held at 1.5 V
-through noiseless 1 TOhm resistors, and its output noise is integrated from 1 Hz and divided
-by the ideal gain (C1 + C2)/C1. The cap bench drives each bottom-plate port with 1 V at 1 MHz
-while every other port is held, and takes each coupling capacitance from the current into the
-summing node.
+The ota bench measures the feedback factor C1 / (C1 + C2 + Cpar + Cin) of each side from the
+extracted array and the extracted OTA at each corner, and uses the lower side in its amplify
+network and its loop point. C1 and C2 are the couplings from each bottom plate to its summing
+node, Cpar is the rest of the summing node's capacitance with the SUMP-SUMN coupling counted
+twice, and Cin is the OTA's input capacitance at its balance point. A copy of the OTA whose
+outputs are driven with the summing nodes on its inputs gives the same factor directly, and
+the bench fails when the two differ by more than 2 %. The table below gives the figures of
+the run of section 3.
+.. list-table::
+   :header-rows: 1
 
-The step bench closes fc_ota in the amplify-phase network of cap_array. SUMP drives INN and
-SUMN drives INP, the C1 plates return to the outputs of their own sides, and ideal sources
-step the C2 plates. Each plate moves by 1.0 V times C1/C2 of its side, so that the
-differential output steps from -1.0 V to +1.0 V. An AC analysis of two array copies in the
-same ngspice process gives C1, C2 and the total capacitance of each summing node before the
-transient starts. The feedback factor is C1 over that total, so it leaves out the input
-capacitance of the OTA. Each output carries 2.3 pF less C1 (1 - beta) as the next-stage
-load. The summing nodes are held at 1.5 V through noiseless 1 TOhm resistors with gmin at
-1e-15 S, and .ic starts the outputs at the low end. The step edge comes 50 ns after the
-start and is held for 1 us, with time steps of 0.5 ns at most. The final value is the mean
-of the last 10 ns of the hold. The settling time runs from the edge to the last time that
-the differential output lies outside 1 mV of the final value. The slew rate is the mean
-slope from 30 % to 70 % of the step. The bench fails when the output moves more than 1 mV in
-the 20 ns before the edge, when the step is more than 1 % from 2.0 V, and when the output
-leaves the band within 200 ns of the end of the hold.
+   * - corner
+     - C1 (fF)
+     - C2 (fF)
+     - Cpar (fF)
+     - Cin (fF)
+     - beta
+     - beta, driven copy
+     - A0 beta (dB)
+   * - tt
+     - 778.2
+     - 729.7
+     - 22.8
+     - 145.9
+     - 0.4641
+     - 0.4641
+     - 74.90
+   * - ss_wcs
+     - 853.4
+     - 800.3
+     - 22.8
+     - 142.5
+     - 0.4692
+     - 0.4692
+     - 74.94
+   * - ff_bcs
+     - 702.9
+     - 659.1
+     - 22.8
+     - 149.6
+     - 0.4581
+     - 0.4581
+     - 74.83
+   * - ss_hot_low
+     - 853.6
+     - 800.4
+     - 22.8
+     - 141.3
+     - 0.4695
+     - 0.4695
+     - 74.03
+   * - ss_cold
+     - 853.3
+     - 800.1
+     - 22.8
+     - 146.1
+     - 0.4683
+     - 0.4683
+     - 75.69
+   * - ff_hot_low
+     - 703.1
+     - 659.3
+     - 22.8
+     - 148.3
+     - 0.4585
+     - 0.4585
+     - 73.92
 
-With ARCSIZE_STEP_ARRAY=ideal (or --array ideal) the bench puts 16 and 15 kit cap_cmim units
-of 5.6 um by 5.6 um in place of cap_array, with no wiring. These follow the capacitor corner.
-At typical each unit is 47.94 fF.
+The other four corners lie inside these figures. The feedback factor is 0.458 to 0.470,
+against 0.40 with the first array. The input pair, widened to 64 um for noise margin, now
+brings the larger share of the parasitic, about 146 fF a side against the array's 22.8 fF.
+The loop gain A0 beta at zero output stays at 73.9 dB or more.
 
-5 Closed-loop step
+5 Second figures
+================
+
+Each kind of OTA figure that the bench reports is compared once with a second figure at tt,
+27 C and 3.3 V on the schematic, in tests/test_ota_second_figures.py. The DC gain is set
+against gm_in times the output resistance from the devices' operating point, body effect of
+the cascodes included. The unity-gain frequency is set against gm_in / (2 pi C_out), with
+C_out the load and the cascodes' drain capacitances. The phase margin is set against the
+overshoot of a small closed-loop step in the amplify network, by the second-order relation,
+with the next stage cut to 0.2 pF so that the loop overshoots. The table below gives the
+figures of `pytest -s tests/test_ota_second_figures.py` at commit 3ce7fe0. A factor of 2 in
+any figure falls far outside each tolerance.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - second figure
+     - tolerance
+   * - DC gain (dB)
+     - 81.63
+     - 81.94
+     - 1 dB
+   * - unity-gain frequency (MHz)
+     - 77.91
+     - 81.44
+     - 10 %
+   * - phase margin at 2.3 pF (deg), a copy of the bench's method
+     - 83.35
+     - 83.35
+     - 1 deg
+   * - phase margin at 0.2 pF (deg), against 0.94 % overshoot
+     - 68.11
+     - 71.04
+     - 8 deg
+
+The second-order relation leaves out the right-half-plane zero that the C1 feedthrough puts
+near 230 MHz, which the bench's phase margin leaves out as well. By hand it costs about
+8 degrees at the loop crossing near 35 MHz. The stressed comparison agrees within 3 degrees,
+and no test measures that zero on its own.
+
+6 Closed-loop step
 ==================
 
-The step bench has no row yet. The stage settling row needs the switches and the stage, so
-`signoff run` leaves the bench out with a note. The table below gives the figures of
-`signoff sim signoff/residue_stage.toml step` at tt and at ss_hot_low, the latter with
--D corners=full. The ideal-unit rows ran with ARCSIZE_STEP_ARRAY=ideal and the schematic
-rows with --schematic. Every run used -j 2 at commit ed2cc5e.
+The step bench closes fc_ota in the amplify network of cap_array and steps the differential
+output by 2.0 V, from the low end to the high end of full scale. It has no row, since the
+stage settling row needs the switches and the stage, so `signoff run` leaves it out with a
+note and `make step` runs it with `signoff sim`. The table below repeats the review's step
+at ss_hot_low (ss, wcs capacitors, 85 C, 3.0 V) and gives tt beside it. Each row is
+`signoff sim signoff/residue_stage.toml step -D corners=full` at commit aa98b16, with
+--schematic for the schematic rows and ARCSIZE_STEP_ARRAY=ideal for the rows with ideal
+units (16 and 15 cap_cmim units of the drawn size, no wiring). The switches are ideal.
 
 .. list-table::
    :header-rows: 1
@@ -322,63 +423,101 @@ rows with --schematic. Every run used -j 2 at commit ed2cc5e.
    * - corner
      - fc_ota
      - array
-     - settle (ns)
+     - settle to 1 mV (ns)
      - step (V)
      - slew (V/us)
      - tau (ns)
    * - tt
      - schematic
      - schematic
-     - 52.50
+     - 50.00
+     - 1.9996
+     - 72.2
+     - 3.80
+   * - tt
+     - extracted
+     - ideal units
+     - 50.44
+     - 1.9976
+     - 71.9
+     - 3.88
+   * - tt
+     - extracted
+     - extracted
+     - 53.08
+     - 1.9976
+     - 69.5
+     - 4.08
+   * - ss_hot_low
+     - schematic
+     - schematic
+     - 53.72
      - 1.9995
      - 72.2
-     - 4.27
-   * - tt
-     - extracted
-     - ideal units
-     - 52.94
-     - 1.9978
-     - 71.8
      - 4.34
-   * - tt
-     - extracted
-     - extracted
-     - 55.73
-     - 1.9978
-     - 69.5
-     - 4.56
-   * - ss_hot_low
-     - schematic
-     - schematic
-     - 56.95
-     - 1.9994
-     - 71.8
-     - 4.91
    * - ss_hot_low
      - extracted
      - ideal units
-     - 57.40
-     - 1.9978
-     - 71.4
-     - 4.97
+     - 54.20
+     - 1.9977
+     - 71.8
+     - 4.42
    * - ss_hot_low
      - extracted
      - extracted
-     - 60.38
-     - 1.9978
-     - 69.0
-     - 5.23
+     - 56.98
+     - 1.9977
+     - 69.4
+     - 4.65
 
-The redrawn array adds 3.0 ns at ss_hot_low to the step with ideal units. The review
-measured 56.5 ns with ideal C1 and C2 and 71.3 ns with the old array at the same corner. Over the
-ten corners of the full set, run as the same command with -D corners=full and no --corner,
-the extracted step settles in 53.9 ns (ss_cold) to 60.4 ns (ss_hot_low).
+The extracted array adds 2.8 ns at ss_hot_low to the step with ideal units. The review
+measured 56.5 ns with ideal C1 and C2, 64.6 ns with the old summing-node parasitics and
+71.3 ns with the old extracted array at the same corner, on the fc_ota of that time. Over
+the ten corners the extracted step settles in 51.5 ns (ss_cold) to 57.0 ns (ss_hot_low),
+which leaves 23 ns of the 80 ns for the switches, the non-overlap and the CMFB.
 
-On the extracted fc_ota the step is 1.9975 V to 1.9980 V over the ten corners. At tt and
-ss_hot_low that is 1.6 mV to 1.7 mV short of the schematic. In a probe copy of the tt deck the
-summing-node error moved by only 0.23 mV over the step, so loop gain does not explain it. The
-extracted fc_ota couples OUTP to INN by 0.84 fF and OUTN to INN by 0.19 fF,
-and the mirror pair alike on INP. By hand count that adds about 0.65 fF to C1 of each side,
-0.085 % or 1.7 mV of the step, since the plate steps follow C2/C1 of the array alone. No run
-has yet removed those capacitors to confirm it. The shortfall is about 0.08 % of full scale,
-more than the 1 mV settling band.
+On the extracted fc_ota the step is 1.9973 V to 1.9978 V over the ten corners, about 2 mV
+short of the schematic's. On the fc_ota of commit ed2cc5e the extraction coupled each output
+to the summing inputs by about 1 fF, 0.84 fF to the input of its own feedback and 0.19 fF to
+the other. By hand count that adds about 0.65 fF to C1 of each side, 0.085 % or 1.7 mV of the
+step, since the plate steps follow C2/C1 of the array alone. No run has removed those
+capacitors to confirm it, and the count was not repeated on the present fc_ota. The settling
+time is measured to the step's own final value, so the shortfall does not enter it.
+
+7 Bench method
+==============
+
+The ota bench runs one ngspice process a corner on the extracted fc_ota and cap_array. The
+OTA's DC point is closed through 1 GH inductors from each output to the opposite input, so
+that AC above 1 Hz sees the open loop, and an ideal bench amplifier closes the CMFB loop.
+Gain, unity-gain frequency and phase margin come from the open-loop AC response into 2.3 pF
+a side, and the gain at the swing ends from the same response with the differential output
+forced to +1.0 V and -1.0 V. The loop point is where the open-loop gain falls to one over the
+measured feedback factor.
+
+An AC analysis at 1 MHz comes first. Six copies of cap_array, each with one port driven and
+every other port held, give every coupling of the array. A copy of the OTA with its outputs
+driven differentially at 1.5 V and its inputs on the summing nodes of a further array gives
+the OTA's input capacitance and the feedback factor directly. The bench then sets the
+next-stage load of the amplify copy to 2.3 pF less C1 (1 - beta).
+
+The amplify copy puts the OTA in the flip-around network of cap_array, C1 from each output to
+its summing node and C2 from the summing node to the noise source. Each summing node is held
+through a noiseless 1 TOhm to its own output, so that the DC loop balances the OTA. A hold at
+1.5 V left the input offset and the gate leakage open loop, and the extracted OTA railed.
+Its output noise is integrated from 1 Hz and divided by (C1 + C2)/C1 of the extracted array.
+The cap bench is the same set of six array copies on cap_array alone at 1 MHz.
+
+The step bench holds each summing node through a noiseless 100 GOhm to its own output,
+shifted by half the start level, so that the DC loop balances the OTA with the outputs at the
+low end. An .ic there failed every operating-point method at ss_cold. The same AC analysis of
+two array copies gives C1, C2 and each summing node's total capacitance. Each C2 plate then
+steps by 1.0 V times C1/C2 of its side, and each output carries 2.3 pF less C1 (1 - beta) as
+the next-stage load, where beta is C1 over the summing node's total and so leaves out the
+OTA's input capacitance. The step edge comes 50 ns after the start and is held for 1 us, with
+time steps of 0.5 ns at most. The final value is the mean of the last 10 ns of the hold, and
+the settling time runs from the edge to the last time that the differential output lies
+outside 1 mV of it. The slew rate is the mean slope from 30 % to 70 % of the step. The bench
+fails when the output moves more than 1 mV in the 20 ns before the edge, when the step is
+more than 1 % from 2.0 V, and when the output leaves the band within 200 ns of the end of the
+hold.

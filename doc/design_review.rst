@@ -163,3 +163,28 @@ doc/cells.rst gives them with the run that made them.
      - medium-low
      - Every port leaves on the east edge, which faces the OTA.
      - tests/test_cap_array_layout.py, every pin within 1 um of the east edge.
+   * - 4
+     - The bias mirrors ran at unequal drain voltages, so the PMOS sources gave 187 to
+       200 uA against a 175 to 177 uA tail and the CMFB half sat 17 to 33 mV above VBN.
+     - medium-low
+     - The NMOS mirrors of IBIAS are 2 um long, the sinks and their diode 3 um, and MB3 is
+       re-ratioed 0.75 % under three times MB2. The CMFB half sits within 4.28 mV of VBN.
+       It still moves about 7 mV/V with the supply, and 3.6 V is not one of the ten corners.
+     - design_ota_cmfb_offset (10 mV), and the mirror lengths and ratios in
+       tests/test_render.py.
+   * - 5
+     - At 3.0 V and 85 C the PMOS cascodes and sources stood about 0.2 V above their Vdsat
+       at a 2.0 V output, and the swing drop reached 4.99 dB at ss_hot_low.
+     - medium
+     - Sources and sinks keep the Vdsat their noise asks for, with 0.12 V to 0.15 V above
+       it, and the cascodes are wide for 0.17 V to 0.22 V of Vdsat and take the rest of the
+       1.0 V. The swing drop is 2.11 dB at ss_hot_low and 1.90 dB at ff_hot_low.
+     - design_ota_swing_drop (3 dB) at every corner of the full set. Its pending row for
+       the full set is dropped.
+
+The review also asked for second figures of the OTA rows that had none. The DC gain, the
+unity-gain frequency and the phase margin are each compared at tt with a hand figure or a
+second simulation in tests/test_ota_second_figures.py, as doc/cells.rst gives them. Its
+closed-loop step of 2.0 V settled in 56.5 ns with ideal C1 and C2 and in 71.3 ns with the
+old array at ss_hot_low. The step bench gives 54.2 ns with ideal units and 57.0 ns with the
+redrawn array on the present fc_ota.
