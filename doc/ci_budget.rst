@@ -11,8 +11,8 @@ CI budget
 
 CI must end within 60 minutes on a machine with 2 cores, so .ci/run is held to about 80
 CPU-minutes. Each run below is `/usr/bin/time -v bash .ci/run` in a fresh clone with the
-locked specification beside it, an empty HOME and CI=true. Each ran the unit tests (175, and 178 in the last run), built both
-netlists and layouts, and ran `signoff run` whole on the three CI corners (tt, ss_wcs and
+locked specification beside it, an empty HOME and CI=true. Each ran the unit tests (175 to
+341 of them), built both netlists and layouts, and ran `signoff run` whole on the three CI corners (tt, ss_wcs and
 ff_bcs), with DRC, LVS and extraction of fc_ota and cap_array and the ota and cap benches at
 each corner. Each ended in SIGNOFF OPEN with exit 0.
 
@@ -44,9 +44,16 @@ each corner. Each ended in SIGNOFF OPEN with exit 0.
      - 32 s
      - 0.7 CPU-minutes
      - 0.55 GB
+   * - f57a59a
+     - 2 (taskset)
+     - 2 min 36 s
+     - 3.8 CPU-minutes
+     - 1.37 GB
 
 The first run includes a pip build of the editable package in a new clone. The runs differ
-mostly in that step and in DRC and bench time under other load on the machine.
+mostly in that step and in DRC and bench time under other load on the machine. From f57a59a
+on, the ota bench holds the extracted cap_array beside three copies of the extracted OTA and
+runs 341 tests, which brings the run to about 4 CPU-minutes.
 
 2 Split
 =======
@@ -60,22 +67,22 @@ the order 8 cores, then 2 cores.
 
    * - step
      - planned CPU-minutes
-     - wall time in the runs
-   * - unit tests (175)
+     - wall time in the runs, and at f57a59a
+   * - unit tests (175, then 341)
      - 5 with install
-     - 9.2 s, 4.1 s
+     - 9.2 s, 4.1 s, 18.4 s
    * - DRC of two cells
      - 10 with LVS and extraction
-     - 6 s, 14 s
+     - 6 s, 14 s, 28 s
    * - LVS of two cells
      - (above)
-     - 1 s, 1 s
+     - 1 s, 1 s, 2 s
    * - extraction, rc for fc_ota and c for cap_array
      - (above)
-     - 2 s, 6 s
+     - 2 s, 6 s, 12 s
    * - ota and cap benches at three corners
      - 35 with mismatch
-     - 49 s, 19 s
+     - 49 s, 19 s, 97 s
    * - faults
      - 25
      - none built yet
