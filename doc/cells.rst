@@ -274,9 +274,12 @@ Every row is met at all ten corners. The swing drop is largest at the two 3.0 V,
 corners, 2.11 dB at ss_hot_low and 1.90 dB at ff_hot_low, where the sources and sinks stand
 0.12 V to 0.15 V and the cascodes over 0.3 V above their Vdsat at the swing ends. The CMFB
 half sits between 4.07 mV below VBN (ff_hot_low) and 4.28 mV above it (ss_cold), and the
-offset row holds the absolute value. The ten corners stop at 3.3 V for the typical process,
-and the offset moves by about 7 mV/V with the supply, so the 3.6 V end of the operating range
-is not yet measured.
+offset row holds the absolute value. The offset moves by about 7 mV/V with the supply, and
+the corner set reaches 3.0 V but not 3.6 V. `signoff sim signoff/residue_stage.toml ota -D
+corners=full --at vdd=3.6` at commit 8b6e44c ran the ota bench at all ten corners with a 3.6 V
+supply. The offset there reaches 5.97 mV at ss_cold, and every other design_ota row holds
+with the margins of the table above (81.29 dB of DC gain, 0.94 dB of swing drop and
+72.26 uV of amplify-phase noise at the worst).
 
 The limits follow from the stage budgets. The 73 dB of DC gain gives 66 dB of loop gain at a
 feedback factor of 0.47. The 50 MHz unity-gain frequency keeps linear settling inside the

@@ -169,7 +169,8 @@ doc/cells.rst gives them with the run that made them.
      - medium-low
      - The NMOS mirrors of IBIAS are 2 um long, the sinks and their diode 3 um, and MB3 is
        re-ratioed 0.75 % under three times MB2. The CMFB half sits within 4.28 mV of VBN.
-       It still moves about 7 mV/V with the supply, and 3.6 V is not one of the ten corners.
+       It still moves about 7 mV/V with the supply, and reaches 5.97 mV at ss_cold with a
+       3.6 V supply, which is not one of the ten corners.
      - design_ota_cmfb_offset (10 mV), and the mirror lengths and ratios in
        tests/test_render.py.
    * - 5
