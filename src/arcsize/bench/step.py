@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from arcsize.bench import cap, common
+from arcsize.bench.ota import CMFB_GAIN, DIODE_GUESS_V
 from arcsize.netlist import render
 from arcsize.sim import ngspice
 
@@ -20,9 +21,6 @@ ARRAYS         = ("netlist", "ideal")   # cap_array of the netlist, or ideal uni
 ARRAY_VARIABLE = "ARCSIZE_STEP_ARRAY"
 IDEAL_CELL     = "step_ideal_array"
 DRIVEN         = ("SUMP", "SUMN")       # array copies for the capacitances
-FREQUENCY_HZ   = 1e6
-CMFB_GAIN      = 20                     # bench error amplifier, V/V
-DIODE_GUESS_V  = 1.0
 
 STEP_V         = 2.0                    # differential output, -1.0 V to +1.0 V
 BAND_V         = 1e-3                   # 0.05 % of the 2.0 V full scale
@@ -91,7 +89,7 @@ def deck(header, netlist, vdd, sizes, cap_sizes, array="netlist", ports=cap.PORT
         print_ns      = PRINT_NS,
         stop_ns       = EDGE_NS + HOLD_NS,
         max_step_ns   = MAX_STEP_NS,
-        frequency     = f"{FREQUENCY_HZ:g}",
+        frequency     = f"{cap.FREQUENCY_HZ:g}",
         diode_guess_v = DIODE_GUESS_V,
         wave          = WAVE,
     )
