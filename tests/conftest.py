@@ -24,6 +24,24 @@ def corner_header(folder, process="tt", cap="typ", temp=27):
     return path
 
 
+def coupling_figures(pairs, ground=None):
+    """Raw cap bench figures of a linear array from its couplings and ground parts, fF."""
+    from arcsize.bench import cap
+    matrix = {}
+    for (first, second), value in pairs.items():
+        matrix[(first, second)] = matrix[(second, first)] = value
+    raw = {}
+    for driven in cap.DRIVEN:
+        total = (ground or {}).get(driven, 0.0)
+        for port in cap.PORTS:
+            if port != driven:
+                value = matrix.get((driven, port), 0.0)
+                raw[cap.coupling(driven, port)] = value
+                total += value
+        raw[cap.coupling(driven, driven)] = total
+    return raw
+
+
 @pytest.fixture
 def needs_ngspice():
     if shutil.which("ngspice") is None:

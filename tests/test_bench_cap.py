@@ -6,7 +6,7 @@ import pytest
 
 from arcsize.bench import cap
 from arcsize.netlist import render
-from conftest import ROOT, corner_header
+from conftest import ROOT, corner_header, coupling_figures
 
 # cap_cmim of the kit's capacitors_mod.lib, typical corner
 AREA_FF_UM2      = 1.5
@@ -18,22 +18,9 @@ CAPACITORS = {("C1P", "SUMP"): 16.0, ("C2P", "SUMP"): 15.0, ("C1N", "SUMN"): 16.
 
 
 def couplings(pairs=None, ground=None):
-    """Raw bench figures of a linear array from its couplings and ground parts."""
     between = dict(CAPACITORS)
     between.update(pairs or {})
-    matrix = {}
-    for (first, second), value in between.items():
-        matrix[(first, second)] = matrix[(second, first)] = value
-    raw = {}
-    for driven in cap.DRIVEN:
-        total = (ground or {}).get(driven, 0.0)
-        for port in cap.PORTS:
-            if port != driven:
-                value = matrix.get((driven, port), 0.0)
-                raw[cap.coupling(driven, port)] = value
-                total += value
-        raw[cap.coupling(driven, driven)] = total
-    return raw
+    return coupling_figures(between, ground)
 
 
 def figures(**changes):

@@ -10,8 +10,7 @@ import pytest
 from arcsize.bench import cap, common, ota
 from arcsize.netlist import render
 from arcsize.sim import ngspice
-from conftest import ROOT, corner_header
-from test_bench_cap import couplings
+from conftest import ROOT, corner_header, coupling_figures
 
 GAIN = 1.9375
 
@@ -21,7 +20,7 @@ BETA  = 768.0 / (768.0 + 720.0 + 100.0)
 
 
 def raw_figures(**changes):
-    raw = couplings(ARRAY)
+    raw = coupling_figures(ARRAY)
     raw.update({
         "cin_p_ff":       100.0,
         "cin_n_ff":       100.0,
@@ -87,7 +86,7 @@ def test_summing_parasitic_lowers_the_feedback_factor():
     pairs.update({("SUMP", "DUMMY"): 20.0, ("SUMN", "DUMMY"): 20.0, ("SUMP", "SUMN"): 4.0})
     beta = 768.0 / (768.0 + 720.0 + 28.0 + 100.0)
     raw = raw_figures(beta_loop=beta, beta_direct=beta)
-    raw.update(couplings(pairs))
+    raw.update(coupling_figures(pairs))
     result = figures(raw)
     assert result["cpar_ff"] == pytest.approx(28.0)
     assert result["beta"] == pytest.approx(beta)

@@ -124,7 +124,7 @@ def read_couplings(figures):
     return values
 
 
-def array_figures(figures, c1_units, c2_units):
+def summarise(figures, c1_units, c2_units):
     """Capacitors, ratio, Cs a side and the parasitics of both sides, in fF and pF."""
     values = read_couplings(figures)
 
@@ -155,10 +155,6 @@ def array_figures(figures, c1_units, c2_units):
     result["plate_parasitic_ff"] = max(result[f"plate_{plate.lower()}_ff"]
                                        for plate in ("C1P", "C2P", "C1N", "C2N"))
     return result
-
-
-def summarise(figures, c1_units, c2_units):
-    return array_figures(figures, c1_units, c2_units)
 
 
 def read_log(text, c1_units, c2_units):

@@ -72,7 +72,7 @@ def expected():
 
 def feedback(raw, c1_units, c2_units):
     """Feedback factor C1 / (C1 + C2 + Cpar + Cin) of each side and its checks."""
-    array = cap.array_figures(raw, c1_units, c2_units)
+    array = cap.summarise(raw, c1_units, c2_units)
     betas, gains, inputs = {}, [], []
     for side, (_, first, second) in cap.SIDES.items():
         c1, c2 = array[f"{first.lower()}_ff"], array[f"{second.lower()}_ff"]
