@@ -287,9 +287,8 @@ settling budget that slewing leaves at ss_wcs. The amplify-phase share of 80 uV 
 for about 87 uV of sampled kT/C noise at 85 C with bcs capacitors within the 120 uV of the
 specification, and 12 nV/rtHz is the white density that gives that share over the noise
 bandwidth of a 50 MHz OTA. The supply row keeps the OTA within a quarter of the stage's
-2.5 mA. The capacitor sum of 1.26 pF is the first-cut Cs of 1.40 pF at its bcs value. The
-120 fF of summing-node parasitic costs about 3 % of feedback factor, and the 120 fF on a
-bottom plate is about 8 % of its capacitor.
+2.5 mA. The capacitor sum of 1.26 pF is the first-cut Cs of 1.40 pF at its bcs value. At its
+limit of 120 fF the summing-node parasitic would take about 5 % from the feedback factor.
 
 4 Feedback factor
 =================
@@ -302,6 +301,7 @@ twice, and Cin is the OTA's input capacitance at its balance point. A copy of th
 outputs are driven with the summing nodes on its inputs gives the same factor directly, and
 the bench fails when the two differ by more than 2 %. The table below gives the figures of
 the run of section 3.
+
 .. list-table::
    :header-rows: 1
 
@@ -379,6 +379,7 @@ overshoot of a small closed-loop step in the amplify network, by the second-orde
 with the next stage cut to 0.2 pF so that the loop overshoots. The table below gives the
 figures of `pytest -s tests/test_ota_second_figures.py` at commit 3ce7fe0. A factor of 2 in
 any figure falls far outside each tolerance.
+
 .. list-table::
    :header-rows: 1
 
