@@ -145,7 +145,7 @@ doc/cells.rst gives them with the run that made them.
        8.3 um apart beside a dummy row, and no DUMMY metal under a summing node. The
        summing-node parasitic is 22.8 fF a side and each bottom plate's 81.4 fF. The ota
        bench takes the feedback factor from the extracted array and the OTA's input
-       capacitance, 0.473 at tt, and checks it against a copy whose summing nodes divide a
+       capacitance, 0.464 at tt, and checks it against a copy whose summing nodes divide a
        driven output.
      - design_cap_sum_parasitic and design_cap_plate_parasitic (120 fF each). The parasitic
        sums against a hand-placed netlist and the feedback factor's checks in
