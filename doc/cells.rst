@@ -509,6 +509,8 @@ The amplify copy puts the OTA in the flip-around network of cap_array, C1 from e
 its summing node and C2 from the summing node to the noise source. Each summing node is held
 through a noiseless 1 TOhm to its own output, so that the DC loop balances the OTA. A hold at
 1.5 V left the input offset and the gate leakage open loop, and the extracted OTA railed.
+The gate leakage through the holds still leaves the outputs 0.24 V apart at tt on the
+extracted netlist, well inside the 1.0 V of swing that the swing rows judge.
 Its output noise is integrated from 1 Hz and divided by (C1 + C2)/C1 of the extracted array.
 The cap bench is the same set of six array copies on cap_array alone at 1 MHz.
 
