@@ -52,6 +52,14 @@ def figures(raw):
     return ota.figures(raw, 16, 15)
 
 
+def judged(raw, fails, message):
+    if fails:
+        with pytest.raises(common.BenchError, match=message):
+            figures(raw)
+    else:
+        figures(raw)
+
+
 # ==== post-processing ==================================================
 
 def test_figures_convert_units():
@@ -94,23 +102,13 @@ def test_summing_parasitic_lowers_the_feedback_factor():
 
 @pytest.mark.parametrize("scale, fails", [(1.0009, False), (1.0011, True)])
 def test_deck_must_use_the_bench_feedback_factor(scale, fails):
-    raw = raw_figures(beta_loop=BETA * scale)
-    if fails:
-        with pytest.raises(common.BenchError, match="the deck used"):
-            figures(raw)
-    else:
-        figures(raw)
+    judged(raw_figures(beta_loop=BETA * scale), fails, "the deck used")
 
 
 @pytest.mark.parametrize("scale, fails", [(1 / 1.0199, False), (1 / 1.0201, True), (1 / 0.9801, False),
                                           (1 / 0.9799, True)])
 def test_driven_copy_must_agree_with_the_capacitances(scale, fails):
-    raw = raw_figures(beta_direct=BETA * scale)
-    if fails:
-        with pytest.raises(common.BenchError, match="driven copy"):
-            figures(raw)
-    else:
-        figures(raw)
+    judged(raw_figures(beta_direct=BETA * scale), fails, "driven copy")
 
 
 @pytest.mark.parametrize("name, value", [("cin_p_ff", 0.0), ("cin_n_ff", -5.0), ("amp_load_f", 0.0),

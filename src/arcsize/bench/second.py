@@ -8,6 +8,8 @@ from typing import NamedTuple
 
 from arcsize.bench.common import render
 from arcsize.bench.ota import BETA_HZ, CMFB_GAIN, DIODE_GUESS_V, POINTS_PER_DECADE, STOP_HZ
+from arcsize.layout.fc_ota import DEVICES
+from arcsize.netlist.render import DEVICE_KINDS
 from arcsize.sim import ngspice
 
 
@@ -46,15 +48,11 @@ ARRAY    = "cap_array"
 OUTPUT   = "OUTN"
 KINDS    = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
-# signal-path roles of the OUTN half: instance, drain, source, kind
-ROLES = {
-    "input":     ("XM1",   "FOLDN", "TAIL",  "nmos"),
-    "source":    ("XMP1",  "FOLDN", "VDD",   "pmos"),
-    "pcascode":  ("XMPC1", "OUTN",  "FOLDN", "pmos"),
-    "ncascode":  ("XMNC1", "OUTN",  "SRCN",  "nmos"),
-    "sink":      ("XMN1",  "SRCN",  "VSS",   "nmos"),
-    "sink_cmfb": ("XMN1C", "SRCN",  "VSS",   "nmos"),
-}
+# signal-path roles of the OUTN half: instance, drain, source, kind,
+# taken from the connectivity table that the layout generator keeps
+HALF  = ("M1", "MP1", "MPC1", "MNC1", "MN1", "MN1C")
+ROLES = {DEVICES[name][0]: (f"X{name}", DEVICES[name][1], DEVICES[name][3], DEVICE_KINDS[DEVICES[name][0]])
+         for name in HALF}
 HAND_NODES   = ("FOLDN", "SRCN", "OUTN")
 CONDUCTANCES = ("gm", "gds", "gmb")
 CAPACITANCES = ("cdd", "cgdol", "cjd")     # PSP drain self, overlap, junction
