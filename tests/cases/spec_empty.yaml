@@ -1,0 +1,3 @@
+# ----------------------------------------------------------------------
+# spec_empty.yaml  specification with no keys
+# ----------------------------------------------------------------------

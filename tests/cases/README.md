@@ -6,3 +6,8 @@ PDK_ROOT, so that no machine path is committed.
 | file | use |
 |---|---|
 | cap_array_parasitic.spice | cap_array with wiring capacitors placed by hand, whose parasitic sums its header gives |
+| spec_empty.yaml | stage specification with its banner and no keys |
+| spec_list.yaml | stage specification written as a list, not a mapping |
+| spec_garbled.yaml | stage specification with an unclosed bracket, not YAML |
+| spec_duplicate_key.yaml | stage specification with target_gain given twice, both values valid |
+| spec_text_number.yaml | stage specification whose sample rate 5e6 YAML 1.1 reads as text |
