@@ -20,7 +20,8 @@ REMOVE  = object()
 
 KEYS = (
     "name", "sample_rate_hz", "supply_v", "full_scale_vppd", "noise_budget_vrms",
-    "settling_accuracy_pct", "settling_time_s", "target_gain", "temperature_min_c",
+    "settling_accuracy_pct", "settling_time_s", "target_gain", "gain_min", "gain_max",
+    "temperature_min_c",
     "temperature_max_c", "supply_min_v", "supply_max_v",
 )
 
@@ -117,7 +118,9 @@ def test_message_names_file_key_and_value(tmp_path):
     ("full_scale_vppd",       1e-6,    False),
 ])
 def test_limit_of_key(tmp_path, key, value, fails):
-    path = spec_file(tmp_path, **{key: value})
+    # a target near a bound takes a window around it, so only the bound judges
+    window = ({"gain_min": 1.00005, "gain_max": 1.99995} if key == "target_gain" else {})
+    path = spec_file(tmp_path, **{key: value}, **window)
     if fails:
         refused(path, f"{key}: must be")
     else:
@@ -340,9 +343,34 @@ def test_gain_outside_the_lock_window_is_reported(tmp_path, side):
     rows = gain_rows()
     gain = (max(row["min"] for row in rows) - 0.005 if side == "below"
             else min(row["max"] for row in rows) + 0.005)
-    findings = spec.looser_than(spec.load(spec_file(tmp_path, target_gain=gain)), LOCK)
-    assert len(findings) == 1
-    assert f"target_gain: {gain:g} is {side} residue_gain" in findings[0]
+    window = {"gain_min": gain - 0.001, "gain_max": gain + 0.001}
+    findings = spec.looser_than(spec.load(spec_file(tmp_path, target_gain=gain, **window)), LOCK)
+    targets = [line for line in findings if line.startswith("target_gain")]
+    assert len(targets) == 1
+    assert f"target_gain: {gain:g} is {side} residue_gain" in targets[0]
+
+
+@pytest.mark.parametrize("key, step, side", [
+    ("gain_min", -0.001, "below"),
+    ("gain_min", +0.001, None),
+    ("gain_max", +0.001, "above"),
+    ("gain_max", -0.001, None),
+])
+def test_window_wider_than_the_lock_is_reported(tmp_path, key, step, side):
+    rows = gain_rows()
+    edge = (max(row["min"] for row in rows) if key == "gain_min"
+            else min(row["max"] for row in rows))
+    findings = spec.looser_than(spec.load(spec_file(tmp_path, **{key: edge + step})), LOCK)
+    if side is None:
+        assert findings == []
+    else:
+        assert len(findings) == 1 and findings[0].startswith(f"{key}: ")
+        assert f"is {side} residue_gain" in findings[0]
+
+
+@pytest.mark.parametrize("target", [1.90, 1.98])
+def test_target_on_its_own_window_edge_is_refused(tmp_path, target):
+    refused(spec_file(tmp_path, target_gain=target), "target_gain", "strictly inside")
 
 
 @pytest.mark.parametrize("key, figure", [
@@ -425,8 +453,12 @@ def test_good_lock_of_the_tests_passes(tmp_path):
 def test_gain_window_takes_greatest_minimum_and_least_maximum(tmp_path, order, gain, finding):
     gains = SKEWED_GAIN_ROWS if order == "forward" else SKEWED_GAIN_ROWS[::-1]
     rows = GOOD_ROWS[:2] + gains
-    stage = spec.load(spec_file(tmp_path, target_gain=gain))
-    findings = spec.looser_than(stage, [lock_file(tmp_path, rows=rows)])
+    # the spec's own window sits inside the skewed one, so only the target judges
+    stage = spec.load(spec_file(tmp_path, target_gain=gain, gain_min=1.935, gain_max=1.945)
+                      if gain == 1.94 else
+                      spec_file(tmp_path, target_gain=gain, gain_min=gain - 0.001, gain_max=gain + 0.001))
+    findings = [line for line in spec.looser_than(stage, [lock_file(tmp_path, rows=rows)])
+                if line.startswith("target_gain")]
     if finding is None:
         assert findings == []
     else:

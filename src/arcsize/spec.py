@@ -49,6 +49,8 @@ class StageSpec(BaseModel):
     settling_accuracy_pct: float = Field(gt=0)
     settling_time_s:       float = Field(gt=0)
     target_gain:           float = Field(gt=1, lt=2)
+    gain_min:              float = Field(gt=1, lt=2)
+    gain_max:              float = Field(gt=1, lt=2)
     temperature_min_c:     float
     temperature_max_c:     float
     supply_min_v:          float = Field(gt=0)
@@ -68,6 +70,10 @@ class StageSpec(BaseModel):
             if getattr(self, low) > getattr(self, high):
                 failures.append((low, f"must not be above {high} = {figure(getattr(self, high))} "
                                       f"(got {figure(getattr(self, low))})"))
+        if not self.gain_min < self.target_gain < self.gain_max:
+            failures.append(("target_gain", f"must lie strictly inside gain_min to gain_max, "
+                                            f"{figure(self.gain_min)} to {figure(self.gain_max)} "
+                                            f"(got {figure(self.target_gain)})"))
         if not self.supply_min_v <= self.supply_v <= self.supply_max_v:
             failures.append(("supply_v", f"must lie within supply_min_v to supply_max_v, "
                                          f"{figure(self.supply_min_v)} V to {figure(self.supply_max_v)} V "
@@ -302,6 +308,12 @@ def looser_than(spec, limits_paths):
                         f"{reading(floor)} of {floor_path}")
     if above(spec.target_gain, ceiling):
         findings.append(f"target_gain: {reading(spec.target_gain)} is above {ceiling_row} max "
+                        f"{reading(ceiling)} of {ceiling_path}")
+    if above(floor, spec.gain_min):
+        findings.append(f"gain_min: {reading(spec.gain_min)} is below {floor_row} min "
+                        f"{reading(floor)} of {floor_path}")
+    if above(spec.gain_max, ceiling):
+        findings.append(f"gain_max: {reading(spec.gain_max)} is above {ceiling_row} max "
                         f"{reading(ceiling)} of {ceiling_path}")
 
     # operating range

@@ -1,0 +1,407 @@
+# ----------------------------------------------------------------------
+# ota.py  folded-cascode OTA sized from the lookup tables
+# ----------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from arcsize.sizing import gmid
+from arcsize.sizing.noise import BOLTZMANN, KELVIN
+
+# ==== design rules =====================================================
+
+IBIAS_A          = 10e-6     # reference current into IBIAS
+SIDE_STEP_A      = 5e-6      # side current rounded up to half of IBIAS
+REFERENCE_RATIO  = 3         # VBN diode current over IBIAS
+NOISE_FACTOR     = 2.0       # white noise of pair, sources and sinks over the pair alone
+SOURCE_MARGIN_V  = 0.13      # source and sink Vds above their Vdsat
+CASCODE_VDSAT_V  = 0.20      # cascodes at the hot corners
+CASCODE_MARGIN_V = 0.30      # cascode Vds above Vdsat at the swing end
+TAIL_GM_ID       = 7.0       # 1/V, tail and its mirrors
+FINGER_MAX_UM    = 10.0
+FINGER_STEP_UM   = 0.05
+GRID_UM          = 0.005
+LEAST_FINGER_UM  = 0.30
+
+# Lengths: the signal path is short for speed and small Cin; the tail
+# and sinks mirror IBIAS across drain voltages 0.5 V to 1.7 V apart, so
+# they are long. Each role still has to reach its intrinsic gain.
+#   role: kind, length, least gm/gds
+ROLES = {
+    "input":    ("nmos", 0.60, 40),
+    "tail":     ("nmos", 2.00, 40),
+    "source":   ("pmos", 1.00, 30),
+    "pcascode": ("pmos", 1.00, 100),
+    "ncascode": ("nmos", 1.00, 60),
+    "sink":     ("nmos", 3.00, 40),
+}
+# diode lengths of the cascode bias, long for narrow devices at IBIAS
+VCP_DIODE_L = 2.00
+VCN_DIODE_L = 3.00
+
+VGS_SPAN  = (0.0, 3.3)
+BISECTION = 60               # steps, far below the grid's 25 mV
+
+
+class SizingError(Exception):
+    pass
+
+
+# ==== corners ==========================================================
+
+@dataclass(frozen=True)
+class Corner:
+    name:     str            # signoff corner it stands for
+    table:    str            # lookup-table corner
+    supply_v: float
+    cap:      str            # cornerCAP.lib section
+
+    @property
+    def temperature_c(self):
+        return gmid.CORNERS[self.table][1]
+
+
+def corners(spec):
+    low, high = spec.supply_min_v, spec.supply_v
+    return {
+        "tt":         Corner("tt",         "tt",      high, "typ"),
+        "ss_wcs":     Corner("ss_wcs",     "ss",      high, "wcs"),
+        "ff_bcs":     Corner("ff_bcs",     "ff",      high, "bcs"),
+        "ss_hot_low": Corner("ss_hot_low", "ss_hot",  low,  "wcs"),
+        "ff_hot_low": Corner("ff_hot_low", "ff_hot",  low,  "bcs"),
+        "ss_cold":    Corner("ss_cold",    "ss_cold", high, "wcs"),
+    }
+
+
+class Tables:
+    """Device tables of the corners in use, loaded once."""
+
+    def __init__(self, loader=None):
+        self.loader = loader or gmid.load
+        self.cache = {}
+
+    def get(self, kind, corner):
+        key = (kind, corner.table)
+        if key not in self.cache:
+            self.cache[key] = self.loader(kind, corner.table)
+        return self.cache[key]
+
+
+# ==== operating points =================================================
+
+def at_density(table, length, id_w, vds, vsb):
+    """Device values where the current density is id_w, by bisection on VGS."""
+    low, high = VGS_SPAN
+    try:
+        top = table.point(length, high, vds, vsb)["id_w"]
+    except gmid.TableError as error:
+        raise SizingError(f"{table.kind}: {error}") from None
+    if not 0 < id_w < top:
+        raise SizingError(f"{table.kind} L = {length} um: current density {id_w:.4g} A/um "
+                          f"out of reach (top {top:.4g} A/um at VGS {high} V)")
+    for _ in range(BISECTION):
+        middle = (low + high) / 2
+        if table.point(length, middle, vds, vsb)["id_w"] < id_w:
+            low = middle
+        else:
+            high = middle
+    values = dict(table.point(length, (low + high) / 2, vds, vsb))
+    values["vgs"] = (low + high) / 2
+    return values
+
+
+def at_gm_id(table, length, gm_id, vds, vsb):
+    try:
+        return dict(table.at_gm_id(length, gm_id, vds, vsb))
+    except gmid.TableError as error:
+        raise SizingError(f"{table.kind} L = {length} um, gm/Id {gm_id:.3g}: {error}") from None
+
+
+# ==== widths ===========================================================
+
+def snap(value, step=GRID_UM):
+    return round(round(value / step) * step, 6)
+
+
+def fingers(width, even):
+    count = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+    if even and count % 2:
+        count += 1
+    return count
+
+
+def device(kind, width, length, even=True, count=None):
+    ng = count or fingers(width, even)
+    finger = max(LEAST_FINGER_UM, snap(width / ng, FINGER_STEP_UM))
+    return {"kind": kind, "w": snap(finger * ng), "l": length, "ng": ng}
+
+
+def copy(kind, width, length):
+    """Bias copy of a main device, on the kit grid so its ratio holds."""
+    ng = fingers(width, even=False)
+    finger = snap(width / ng)
+    if finger < LEAST_FINGER_UM:
+        raise SizingError(f"bias device of {width:.4g} um is below the kit's finger width")
+    return {"kind": kind, "w": snap(finger * ng), "l": length, "ng": ng}
+
+
+# ==== sizing ===========================================================
+
+@dataclass
+class Ota:
+    i_side_a:   float
+    gm_id_in:   float
+    vcm_v:      float
+    devices:    dict
+    voltages:   dict                     # design-corner node voltages
+    checks:     dict = field(default_factory=dict)
+
+
+def size(spec, tables, i_side_a, gm_id_in):
+    """Every device of fc_ota for a side current and an input gm/Id."""
+    all_corners = corners(spec)
+    design = all_corners["tt"]
+    hot = [all_corners["ss_hot_low"], all_corners["ff_hot_low"]]
+    n, p = tables.get("nmos", design), tables.get("pmos", design)
+    i_side = i_side_a
+    i_tail, i_source = 2 * i_side, 2 * i_side
+    vcm = spec.supply_min_v / 2
+    swing = spec.full_scale_vppd / 4
+    checks = {}
+
+    # ---- sources and sinks: quiet, noise factor shared equally
+    quiet = gm_id_in * (NOISE_FACTOR - 1) / 3
+    l_src, l_sink = ROLES["source"][1], ROLES["sink"][1]
+    source_point = at_gm_id(p, l_src, quiet, 0.45, 0.0)
+    w_source = i_source / source_point["id_w"]
+    sink_point = at_gm_id(n, l_sink, quiet, 0.45, 0.0)
+    w_sink_half = i_side / 2 / sink_point["id_w"]
+    vdsat_source = max(at_density(tables.get("pmos", c), l_src, i_source / w_source, 0.45, 0.0)["vdsat"]
+                       for c in hot + [design])
+    vdsat_sink = max(at_density(tables.get("nmos", c), l_sink, i_side / 2 / w_sink_half, 0.45, 0.0)["vdsat"]
+                     for c in hot + [design])
+    vsd_source = vdsat_source + SOURCE_MARGIN_V
+    vds_sink = vdsat_sink + SOURCE_MARGIN_V
+
+    # ---- cascodes: wide for CASCODE_VDSAT_V at the hot corners
+    w_pcascode = width_for_vdsat(tables, "pmos", ROLES["pcascode"][1], i_side,
+                                 vcm - 0.0, vsd_source, hot + [design])
+    w_ncascode = width_for_vdsat(tables, "nmos", ROLES["ncascode"][1], i_side,
+                                 vcm - vds_sink, vds_sink, hot + [design])
+
+    # ---- input pair, its source node from its own VGS
+    l_in = ROLES["input"][1]
+    v_tail = vcm - 0.8
+    for _ in range(4):
+        input_point = at_gm_id(n, l_in, gm_id_in, spec.supply_v - vsd_source - v_tail, v_tail)
+        v_tail = vcm - input_point["vgs"]
+    w_input = i_side / input_point["id_w"]
+
+    # ---- tail
+    l_tail = ROLES["tail"][1]
+    tail_point = at_gm_id(n, l_tail, TAIL_GM_ID, v_tail, 0.0)
+    w_tail = i_tail / tail_point["id_w"]
+
+    devices = {
+        "input":     device("nmos", w_input, l_in),
+        "tail":      device("nmos", w_tail, l_tail),
+        "source":    device("pmos", w_source, l_src),
+        "pcascode":  device("pmos", w_pcascode, ROLES["pcascode"][1]),
+        "ncascode":  device("nmos", w_ncascode, ROLES["ncascode"][1]),
+        "sink":      device("nmos", w_sink_half, l_sink),
+    }
+    devices["sink_cmfb"] = dict(devices["sink"])
+
+    # ---- bias from IBIAS
+    ratio_tail = i_tail / IBIAS_A
+    ratio_source = i_source / IBIAS_A
+    devices["bias_tail"]     = copy("nmos", devices["tail"]["w"] / ratio_tail, l_tail)
+    devices["bias_pmirror"]  = dict(devices["bias_tail"])
+    devices["bias_vcp_sink"] = dict(devices["bias_tail"])
+    devices["bias_pdiode"]   = copy("pmos", devices["source"]["w"] / ratio_source, l_src)
+    devices["bias_vcn_src"]  = dict(devices["bias_pdiode"])
+    sink_ratio = i_side / (REFERENCE_RATIO * IBIAS_A)
+    devices["bias_ndiode"]   = copy("nmos", 2 * devices["sink"]["w"] / sink_ratio, l_sink)
+
+    voltages = {"vcm": vcm, "v_tail": v_tail, "vsd_source": vsd_source, "vds_sink": vds_sink,
+                "vdsat_source": vdsat_source, "vdsat_sink": vdsat_sink}
+    devices["bias_vcp"] = cascode_diode(tables, design, "pmos", devices["pcascode"], i_side,
+                                        vcm, vsd_source, VCP_DIODE_L, spec.supply_v)
+    devices["bias_vcn"] = cascode_diode(tables, design, "nmos", devices["ncascode"], i_side,
+                                        vcm, vds_sink, VCN_DIODE_L, spec.supply_v)
+    devices["bias_nmirror"] = balanced_nmirror(tables, design, devices, i_side, voltages, spec.supply_v)
+
+    # ---- headroom and intrinsic gain
+    for corner in hot:
+        checks.update(headroom(spec, tables, corner, devices, i_side, voltages, swing))
+    for role, (kind, length, least) in ROLES.items():
+        gain = intrinsic(tables, design, devices, role, i_side, voltages, spec.supply_v)
+        checks[f"intrinsic_{role}"] = gain
+        if gain < least:
+            raise SizingError(f"{role}: intrinsic gain {gain:.1f} below {least} at L = {length} um")
+    return Ota(i_side, gm_id_in, vcm, devices, voltages, checks)
+
+
+def width_for_vdsat(tables, kind, length, current, vds, vsb, over):
+    """Width whose worst Vdsat over the corners is CASCODE_VDSAT_V."""
+    def worst(width):
+        return max(at_density(tables.get(kind, c), length, current / width, vds, vsb)["vdsat"]
+                   for c in over)
+    low, high = 1.0, 2000.0
+    if worst(high) > CASCODE_VDSAT_V:
+        raise SizingError(f"{kind} cascode cannot reach Vdsat {CASCODE_VDSAT_V} V below {high} um")
+    for _ in range(BISECTION // 2):
+        middle = math.sqrt(low * high)
+        if worst(middle) > CASCODE_VDSAT_V:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def cascode_diode(tables, corner, kind, cascode, current, vcm, margin_v, length, supply_v):
+    """Diode at IBIAS whose VGS is the cascode's VGS plus the Vds it leaves below."""
+    table = tables.get(kind, corner)
+    point = at_density(table, cascode["l"], current / cascode["w"], vcm - margin_v
+                       if kind == "nmos" else supply_v - margin_v - vcm, margin_v)
+    target = point["vgs"] + margin_v
+    diode = table.point(length, target, target, 0.0)
+    return copy(kind, IBIAS_A / diode["id_w"], length)
+
+
+def balanced_nmirror(tables, corner, devices, i_side, voltages, supply_v):
+    """VBN mirror ratioed so that both sink halves carry the branch at CMFB = VBN."""
+    n, p = tables.get("nmos", corner), tables.get("pmos", corner)
+    d = devices
+    # IBIAS diode and its copies
+    b0 = at_density(n, d["bias_tail"]["l"], IBIAS_A / d["bias_tail"]["w"], 0.9, 0.0)
+    for _ in range(3):
+        b0 = at_density(n, d["bias_tail"]["l"], IBIAS_A / d["bias_tail"]["w"], b0["vgs"], 0.0)
+    vgs0 = b0["vgs"]
+    tail = n.point(d["tail"]["l"], vgs0, voltages["v_tail"], 0.0)["id_w"] * d["tail"]["w"]
+    # MB1 into the VBP diode
+    vsg2 = 1.0
+    for _ in range(4):
+        i_b1 = n.point(d["bias_pmirror"]["l"], vgs0, supply_v - vsg2, 0.0)["id_w"] * d["bias_pmirror"]["w"]
+        vsg2 = diode_vgs(p, d["bias_pdiode"], i_b1)
+    source = p.point(d["source"]["l"], vsg2, voltages["vsd_source"], 0.0)["id_w"] * d["source"]["w"]
+    needed = source - tail / 2
+    # VBN diode against the sinks of both halves
+    sink_w = d["sink"]["w"] + d["sink_cmfb"]["w"]
+    vgs4 = 1.0
+    for _ in range(6):
+        sink_density = needed / sink_w
+        vgs4 = at_density(n, d["sink"]["l"], sink_density, voltages["vds_sink"], 0.0)["vgs"]
+        reference = n.point(d["bias_ndiode"]["l"], vgs4, vgs4, 0.0)["id_w"] * d["bias_ndiode"]["w"]
+    per_um = p.point(d["bias_pdiode"]["l"], vsg2, supply_v - vgs4, 0.0)["id_w"]
+    width = reference / per_um
+    voltages.update({"vgs_reference": vgs0, "vsg_vbp": vsg2, "vgs_vbn": vgs4,
+                     "i_tail": tail, "i_source": source, "i_reference_n": reference})
+    return copy("pmos", width, d["bias_pdiode"]["l"])
+
+
+def diode_vgs(table, diode, current):
+    point = at_density(table, diode["l"], current / diode["w"], 1.0, 0.0)
+    for _ in range(3):
+        point = at_density(table, diode["l"], current / diode["w"], point["vgs"], 0.0)
+    return point["vgs"]
+
+
+# ==== evaluation =======================================================
+
+def operating_points(tables, corner, devices, i_side, voltages, supply_v):
+    """Values of each signal device at a corner, currents as designed."""
+    n, p = tables.get("nmos", corner), tables.get("pmos", corner)
+    d, v = devices, voltages
+    vcm = v["vcm"]
+    points = {}
+    points["input"] = at_density(n, d["input"]["l"], i_side / d["input"]["w"], 2.0, 0.6)
+    v_tail = vcm - points["input"]["vgs"]
+    v_fold = supply_v - v["vsd_source"]
+    points["input"] = at_density(n, d["input"]["l"], i_side / d["input"]["w"], v_fold - v_tail, v_tail)
+    points["tail"] = at_density(n, d["tail"]["l"], 2 * i_side / d["tail"]["w"], v_tail, 0.0)
+    points["source"] = at_density(p, d["source"]["l"], 2 * i_side / d["source"]["w"], v["vsd_source"], 0.0)
+    points["pcascode"] = at_density(p, d["pcascode"]["l"], i_side / d["pcascode"]["w"],
+                                    v_fold - vcm, v["vsd_source"])
+    points["ncascode"] = at_density(n, d["ncascode"]["l"], i_side / d["ncascode"]["w"],
+                                    vcm - v["vds_sink"], v["vds_sink"])
+    points["sink"] = at_density(n, d["sink"]["l"], i_side / 2 / d["sink"]["w"], v["vds_sink"], 0.0)
+    points["v_tail"] = v_tail
+    return points
+
+
+def intrinsic(tables, corner, devices, role, i_side, voltages, supply_v):
+    point = operating_points(tables, corner, devices, i_side, voltages, supply_v)[role]
+    return point["gm_id"] / point["gds_id"]
+
+
+def headroom(spec, tables, corner, devices, i_side, voltages, swing):
+    points = operating_points(tables, corner, devices, i_side, voltages, corner.supply_v)
+    top = corner.supply_v - (voltages["vcm"] + swing) - voltages["vsd_source"]
+    bottom = voltages["vcm"] - swing - voltages["vds_sink"]
+    tail_room = points["v_tail"] - points["tail"]["vdsat"]
+    result = {
+        f"top_margin_{corner.name}":    top - points["pcascode"]["vdsat"],
+        f"bottom_margin_{corner.name}": bottom - points["ncascode"]["vdsat"],
+        f"tail_margin_{corner.name}":   tail_room,
+    }
+    for name, value in result.items():
+        least = SOURCE_MARGIN_V if name.startswith("tail") else CASCODE_MARGIN_V
+        if value < least:
+            raise SizingError(f"{name}: {value:.3f} V above Vdsat, {least} V needed")
+    return result
+
+
+def predict(ota, tables, corner, load_f, beta):
+    """A0, unity-gain frequency, phase margin, noise and current at a corner."""
+    d, i_side = ota.devices, ota.i_side_a
+    points = operating_points(tables, corner, d, i_side, ota.voltages, corner.supply_v)
+    gm = {role: points[role]["gm_id"] * current for role, current in
+          (("input", i_side), ("source", 2 * i_side), ("pcascode", i_side),
+           ("ncascode", i_side), ("sink", i_side))}
+    gds = {role: points[role]["gds_id"] * current for role, current in
+           (("input", i_side), ("source", 2 * i_side), ("pcascode", i_side),
+            ("ncascode", i_side), ("sink", i_side))}
+    up = gm["pcascode"] / gds["pcascode"] / (gds["source"] + gds["input"])
+    down = gm["ncascode"] / gds["ncascode"] / gds["sink"]
+    rout = up * down / (up + down)
+    a0 = gm["input"] * rout
+    output_f = output_capacitance(points, d)
+    ugf = gm["input"] / (2 * math.pi * (load_f + output_f))
+    fold_f = (points["pcascode"]["cgg_w"] * d["pcascode"]["w"]
+              + points["input"]["cgg_w"] * d["input"]["w"] * 0.25
+              + points["source"]["cgg_w"] * d["source"]["w"] * 0.25)
+    fold_hz = gm["pcascode"] / (2 * math.pi * fold_f)
+    loop_hz = beta * ugf
+    pm = 90 - math.degrees(math.atan(loop_hz / fold_hz))
+    # white and flicker drain noise of pair, sources and sinks, both halves
+    white = 2 * sum(points[role]["sid_w"] * d[role]["w"] * count for role, count in
+                    (("input", 1), ("source", 1), ("sink", 2))) / gm["input"] ** 2
+    flicker = 2 * sum(points[role]["sfl_w"] * d[role]["w"] * count for role, count in
+                      (("input", 1), ("source", 1), ("sink", 2))) / gm["input"] ** 2
+    thermal = 4 * BOLTZMANN * (corner.temperature_c + KELVIN)
+    excess = white * gm["input"] / (2 * thermal * points["input"]["gamma"])
+    # both sources, IBIAS itself, the VBP, VCP and VCN branches and the VBN reference
+    supply = 2 * 2 * i_side + (4 + REFERENCE_RATIO) * IBIAS_A
+    return {
+        "a0_db":            20 * math.log10(a0),
+        "ugf_hz":           ugf,
+        "gbw_hz":           gm["input"] / (2 * math.pi * load_f),
+        "fold_pole_hz":     fold_hz,
+        "pm_deg":           pm,
+        "gm_in_s":          gm["input"],
+        "gm_id_in":         points["input"]["gm_id"],
+        "cin_f":            points["input"]["cgg_w"] * d["input"]["w"],
+        "output_f":         output_f,
+        "white_v2_hz":      white,
+        "flicker_v2":       flicker,
+        "noise_factor":     excess,
+        "idd_a":            supply,
+        "vdsat_input":      points["input"]["vdsat"],
+    }
+
+
+def output_capacitance(points, devices):
+    # gate-referred estimate of the two cascode drains, no junction table
+    return 0.3 * (points["pcascode"]["cgg_w"] * devices["pcascode"]["w"]
+                  + points["ncascode"]["cgg_w"] * devices["ncascode"]["w"])
