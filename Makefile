@@ -7,7 +7,8 @@ PYTHON    ?= python3
 ARCSIZE   := PYTHONPATH=src $(PYTHON) -m arcsize.cli
 CONFIG    := signoff/residue_stage.toml
 CELLS     := fc_ota cap_array
-SOURCES   := $(wildcard src/arcsize/*.py src/arcsize/*/*.py src/arcsize/data/*.yaml src/arcsize/netlist/templates/*.j2)
+DESIGN    := build/$(basename $(notdir $(SPEC)))/design.json
+SIZING    := $(wildcard src/arcsize/spec.py src/arcsize/sizing/*.py src/arcsize/sizing/templates/*.j2)
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=netlists/%.spice)
 
@@ -16,11 +17,11 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-.PHONY: all install netlist update-netlists layout test signoff signoff-full step clean
+.PHONY: all install size tables netlist update-netlists layout test signoff signoff-full step clean
 
 # ==== main job =========================================================
 
-all: install netlist layout signoff
+all: install size netlist layout signoff
 
 install: build/.installed
 
@@ -28,21 +29,32 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	@mkdir -p build && touch $@
 
+# ==== sizing ===========================================================
+
+# device tables of the kit, cached under build/tables/ by kit key
+tables: install
+	PYTHONPATH=src $(PYTHON) -m arcsize.sizing.gmid build --jobs 2
+
+size: $(DESIGN)
+
+$(DESIGN): $(SPEC) $(SIZING) build/.installed
+	$(ARCSIZE) size $(SPEC)
+
 # ==== views ============================================================
 
 # fresh render; signoff's [[rebuilt]] holds netlists/ equal to it
-netlist: install
-	$(ARCSIZE) netlist --outdir build/netlists
+netlist: size
+	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir build/netlists
 
-update-netlists: install
-	$(ARCSIZE) netlist --outdir netlists
+update-netlists: size
+	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir netlists
 
-layout: install
-	$(ARCSIZE) layout --outdir build/gds $(CELLS)
+layout: size
+	$(ARCSIZE) layout --sizes $(DESIGN) --outdir build/gds $(CELLS)
 
 # ==== checks ===========================================================
 
-test: install
+test: size
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

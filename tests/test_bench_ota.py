@@ -161,7 +161,7 @@ def test_infinite_figure_fails():
 
 
 def test_amplify_network_hand_count():
-    cap = render.load_sizes()["cap_array"]
+    cap = {"unit_w": 5.6, "unit_l": 5.6, "c1_units": 16, "c2_units": 15}
     c1_ff, c2_ff = ota.amplify_network(cap)
     # 5.6 um unit: 1.5 x 31.36 + 0.04 x 22.4 = 47.936 fF
     assert c1_ff == pytest.approx(16 * 47.936)

@@ -133,7 +133,7 @@ def test_sizes_must_be_a_mapping():
         cap_array.draw(kit.new_layout(), [5.6, 5.6, 16, 15])
 
 
-def test_centroid_report_at_the_first_cut(sizes):
+def test_centroid_report_at_the_design(sizes):
     report = cap_array.centroid_report(sizes)
     assert report["C1P_C2P"] < 1e-9 and report["C1N_C2N"] < 1e-9
     assert all(value < 1e-9 for value in report.values())

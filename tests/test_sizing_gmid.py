@@ -421,7 +421,7 @@ def test_sweep_output_fills_the_tables(tmp_path):
 
 
 @pytest.mark.parametrize("rows, change, message", [
-    (203, None, "203 rows of 24 values, expected 204 of 24"),
+    (203, None, "203 rows of 28 values, expected 204 of 28"),
     (0, None, "0 rows"),
     (None, lambda text: text.replace("1.00000000e-06", "nan", 1), r"\[ide\] is nan in row 1"),
     (None, lambda text: text.replace("1.00000000e-06", "1.0e-06xyz", 1), "unparsed line"),
@@ -441,13 +441,16 @@ def test_missing_sweep_output_fails(tmp_path):
 
 
 def test_derived_values_by_hand():
+    # ide gm gmb gds cgg cgsol cgdol cjd vth vdss sid sfl
     raw = {name: np.array([value]) for name, value in zip(gmid.RAW, (
-        -2e-5, 4e-4, 2e-6, 20e-15, 3e-15, 2e-15, -0.7, -0.2, 5e-24, 1e-18))}
+        -2e-5, 4e-4, -8e-5, 2e-6, 20e-15, 3e-15, 2e-15, 6e-15, -0.7, -0.2, 5e-24, 1e-18))}
     data = gmid.derive(raw, 27)
     assert data["id_w"][0] == pytest.approx(2e-6)
     assert data["gm_id"][0] == pytest.approx(20)
     assert data["gds_id"][0] == pytest.approx(0.1)
     assert data["cgg_w"][0] == pytest.approx(2.5e-15)
+    assert data["gmb_id"][0] == pytest.approx(4)
+    assert data["cdd_w"][0] == pytest.approx(0.8e-15)
     assert data["ft"][0] == pytest.approx(4e-4 / (2 * math.pi * 25e-15))
     assert (data["vth"][0], data["vdsat"][0]) == (0.7, 0.2)
     assert data["sid_w"][0] == pytest.approx(5e-25)

@@ -13,6 +13,11 @@ def command_netlist(arguments):
         print(f"wrote {path}")
 
 
+def command_size(arguments):
+    from arcsize.sizing import stage
+    print(f"wrote {stage.write(arguments.spec, arguments.outdir, arguments.jobs)}")
+
+
 def command_layout(arguments):
     from arcsize.layout import build
     for path in build.build_all(arguments.outdir, arguments.sizes, arguments.cells):
@@ -22,6 +27,12 @@ def command_layout(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arcsize")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size the stage into build/NAME/design.json")
+    size.add_argument("spec")
+    size.add_argument("--outdir", default="build")
+    size.add_argument("--jobs", type=int, default=2, help="table corners built at once")
+    size.set_defaults(run=command_size)
 
     netlist = commands.add_parser("netlist", help="render the cell schematics")
     netlist.add_argument("--sizes", default=str(render.SIZES))
@@ -38,9 +49,10 @@ def main(argv=None):
     from arcsize.layout.centroid import PatternError
     from arcsize.layout.draw import DrawError
     from arcsize.layout.kit import KitError
+    from arcsize.sizing import sizing_errors
     try:
         arguments.run(arguments)
-    except (render.RenderError, PatternError, DrawError, KitError) as error:
+    except (render.RenderError, PatternError, DrawError, KitError) + sizing_errors() as error:
         print(f"arcsize: {error}", file=sys.stderr)
         return 2
     return 0

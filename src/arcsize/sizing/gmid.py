@@ -23,7 +23,7 @@ import numpy as np
 from arcsize.sim import ngspice
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-TABLES    = Path("build") / "tables"
+TABLES    = Path(__file__).resolve().parents[3] / "build" / "tables"
 FIXTURE   = Path("tests") / "cases" / "sg13_hv_tt_subset.csv"
 
 
@@ -42,7 +42,7 @@ KIT_FILES = (
 KEY_DIGITS = 12
 
 # bump on any change of deck or formulas, the kit key would not see it
-FORMAT     = 1
+FORMAT     = 2
 
 # name: (cornerMOShv.lib section, temperature in C)
 CORNERS = {
@@ -69,14 +69,16 @@ KELVIN    = 273.15
 TOLERANCE = 1e-9          # axis bounds, V and um
 
 # PSP operating-point values the deck saves, ide the drain current
-RAW = ("ide", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss", "sid", "sfl")
+RAW = ("ide", "gm", "gmb", "gds", "cgg", "cgsol", "cgdol", "cjd", "vth", "vdss", "sid", "sfl")
 
 QUANTITIES = (
     "id_w",      # A/um
     "gm_id",     # 1/V
     "gds_id",    # 1/V
+    "gmb_id",    # 1/V, body transconductance
     "ft",        # Hz
     "cgg_w",     # F/um, overlaps included
+    "cdd_w",     # F/um, drain junction and gate-drain overlap, one finger
     "vth",       # V
     "vdsat",     # V
     "sid_w",     # A^2/Hz/um
@@ -276,8 +278,10 @@ def derive(raw, temperature_c):
             "id_w":   current / WIDTH_UM,
             "gm_id":  raw["gm"] / current,
             "gds_id": raw["gds"] / current,
+            "gmb_id": np.abs(raw["gmb"]) / current,
             "ft":     raw["gm"] / (2 * math.pi * gate),
             "cgg_w":  gate / WIDTH_UM,
+            "cdd_w":  (raw["cjd"] + raw["cgdol"]) / WIDTH_UM,
             "vth":    np.abs(raw["vth"]),
             "vdsat":  np.abs(raw["vdss"]),
             "sid_w":  raw["sid"] / WIDTH_UM,

@@ -82,11 +82,14 @@ class Cmim:
     def unit(self, side_um):
         return self.area_f_um2 * side_um ** 2 + self.perimeter_f_um * 4 * side_um
 
+    def exact_side(self, unit_f):
+        """Square side whose capacitance is unit_f, um."""
+        a, p = self.area_f_um2, 4 * self.perimeter_f_um
+        return (-p + math.sqrt(p * p + 4 * a * unit_f)) / (2 * a)
+
     def side_for(self, unit_f):
         """Square side whose capacitance is unit_f, rounded up to UNIT_STEP."""
-        a, p = self.area_f_um2, 4 * self.perimeter_f_um
-        side = (-p + math.sqrt(p * p + 4 * a * unit_f)) / (2 * a)
-        steps = math.ceil(side / UNIT_STEP - 1e-9)
+        steps = math.ceil(self.exact_side(unit_f) / UNIT_STEP - 1e-9)
         return max(UNIT_LEAST, round(steps * UNIT_STEP, 6))
 
 

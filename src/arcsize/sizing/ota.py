@@ -4,6 +4,9 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
 
 from arcsize.sizing import gmid
 from arcsize.sizing.noise import BOLTZMANN, KELVIN
@@ -18,6 +21,7 @@ SOURCE_MARGIN_V  = 0.13      # source and sink Vds above their Vdsat
 CASCODE_VDSAT_V  = 0.20      # cascodes at the hot corners
 CASCODE_MARGIN_V = 0.30      # cascode Vds above Vdsat at the swing end
 TAIL_GM_ID       = 7.0       # 1/V, tail and its mirrors
+ROUNDING_V       = 0.005     # headroom given up to width rounding
 FINGER_MAX_UM    = 10.0
 FINGER_STEP_UM   = 0.05
 GRID_UM          = 0.005
@@ -39,8 +43,7 @@ ROLES = {
 VCP_DIODE_L = 2.00
 VCN_DIODE_L = 3.00
 
-VGS_SPAN  = (0.0, 3.3)
-BISECTION = 60               # steps, far below the grid's 25 mV
+BISECTION = 40               # width search steps
 
 
 class SizingError(Exception):
@@ -90,23 +93,25 @@ class Tables:
 # ==== operating points =================================================
 
 def at_density(table, length, id_w, vds, vsb):
-    """Device values where the current density is id_w, by bisection on VGS."""
-    low, high = VGS_SPAN
+    """Device values where the current density is id_w, VGS solved on the table."""
     try:
-        top = table.point(length, high, vds, vsb)["id_w"]
+        curve = table.curve("id_w", length, vds, vsb)        # log A/um along VGS
     except gmid.TableError as error:
         raise SizingError(f"{table.kind}: {error}") from None
-    if not 0 < id_w < top:
-        raise SizingError(f"{table.kind} L = {length} um: current density {id_w:.4g} A/um "
-                          f"out of reach (top {top:.4g} A/um at VGS {high} V)")
-    for _ in range(BISECTION):
-        middle = (low + high) / 2
-        if table.point(length, middle, vds, vsb)["id_w"] < id_w:
-            low = middle
-        else:
-            high = middle
-    values = dict(table.point(length, (low + high) / 2, vds, vsb))
-    values["vgs"] = (low + high) / 2
+    # start above the leakage floor, where the current only rises
+    start = int(np.argmin(curve))
+    rising = curve[start:]
+    target = math.log(id_w) if id_w > 0 else -math.inf
+    if not rising[0] < target < rising[-1] or np.any(np.diff(rising) <= 0):
+        raise SizingError(f"{table.kind} {table.corner} L = {length} um: current density "
+                          f"{id_w:.4g} A/um out of reach (top {math.exp(rising[-1]):.4g} A/um)")
+    index = int(np.argmax(rising >= target))
+    low, high = rising[index - 1], rising[index]
+    vgs_axis = table.vgs[start:]
+    vgs = float(vgs_axis[index - 1] + (target - low) / (high - low)
+                * (vgs_axis[index] - vgs_axis[index - 1]))
+    values = dict(table.point(length, vgs, vds, vsb))
+    values["vgs"] = vgs
     return values
 
 
@@ -130,15 +135,19 @@ def fingers(width, even):
     return count
 
 
-def device(kind, width, length, even=True, count=None):
+def device(kind, width, length, even=True, count=None, exact=False):
     ng = count or fingers(width, even)
+    if exact:
+        return {"kind": kind, "w": width, "l": length, "ng": ng}
     finger = max(LEAST_FINGER_UM, snap(width / ng, FINGER_STEP_UM))
     return {"kind": kind, "w": snap(finger * ng), "l": length, "ng": ng}
 
 
-def copy(kind, width, length):
+def copy(kind, width, length, exact=False):
     """Bias copy of a main device, on the kit grid so its ratio holds."""
     ng = fingers(width, even=False)
+    if exact:
+        return {"kind": kind, "w": width, "l": length, "ng": ng}
     finger = snap(width / ng)
     if finger < LEAST_FINGER_UM:
         raise SizingError(f"bias device of {width:.4g} um is below the kit's finger width")
@@ -157,8 +166,12 @@ class Ota:
     checks:     dict = field(default_factory=dict)
 
 
-def size(spec, tables, i_side_a, gm_id_in):
-    """Every device of fc_ota for a side current and an input gm/Id."""
+def size(spec, tables, i_side_a, gm_id_in, exact=False):
+    """Every device of fc_ota for a side current and an input gm/Id.
+
+    exact keeps widths off the finger grid, so that a fixed-point
+    iteration over them sees a smooth function.
+    """
     all_corners = corners(spec)
     design = all_corners["tt"]
     hot = [all_corners["ss_hot_low"], all_corners["ff_hot_low"]]
@@ -169,17 +182,15 @@ def size(spec, tables, i_side_a, gm_id_in):
     swing = spec.full_scale_vppd / 4
     checks = {}
 
-    # ---- sources and sinks: quiet, noise factor shared equally
+    # ---- sources and sinks: quiet, within the room the cascodes leave
     quiet = gm_id_in * (NOISE_FACTOR - 1) / 3
+    room = min(c.supply_v for c in hot) - vcm - swing
+    ceiling = room - SOURCE_MARGIN_V - CASCODE_VDSAT_V - CASCODE_MARGIN_V
     l_src, l_sink = ROLES["source"][1], ROLES["sink"][1]
-    source_point = at_gm_id(p, l_src, quiet, 0.45, 0.0)
-    w_source = i_source / source_point["id_w"]
-    sink_point = at_gm_id(n, l_sink, quiet, 0.45, 0.0)
-    w_sink_half = i_side / 2 / sink_point["id_w"]
-    vdsat_source = max(at_density(tables.get("pmos", c), l_src, i_source / w_source, 0.45, 0.0)["vdsat"]
-                       for c in hot + [design])
-    vdsat_sink = max(at_density(tables.get("nmos", c), l_sink, i_side / 2 / w_sink_half, 0.45, 0.0)["vdsat"]
-                     for c in hot + [design])
+    w_source = width_for_current(tables, "pmos", l_src, i_source, quiet, ceiling, design, hot)
+    w_sink_half = width_for_current(tables, "nmos", l_sink, i_side / 2, quiet, ceiling, design, hot)
+    vdsat_source = worst_vdsat(tables, "pmos", l_src, i_source / w_source, hot + [design])
+    vdsat_sink = worst_vdsat(tables, "nmos", l_sink, i_side / 2 / w_sink_half, hot + [design])
     vsd_source = vdsat_source + SOURCE_MARGIN_V
     vds_sink = vdsat_sink + SOURCE_MARGIN_V
 
@@ -203,33 +214,33 @@ def size(spec, tables, i_side_a, gm_id_in):
     w_tail = i_tail / tail_point["id_w"]
 
     devices = {
-        "input":     device("nmos", w_input, l_in),
-        "tail":      device("nmos", w_tail, l_tail),
-        "source":    device("pmos", w_source, l_src),
-        "pcascode":  device("pmos", w_pcascode, ROLES["pcascode"][1]),
-        "ncascode":  device("nmos", w_ncascode, ROLES["ncascode"][1]),
-        "sink":      device("nmos", w_sink_half, l_sink),
+        "input":     device("nmos", w_input, l_in, exact=exact),
+        "tail":      device("nmos", w_tail, l_tail, exact=exact),
+        "source":    device("pmos", w_source, l_src, exact=exact),
+        "pcascode":  device("pmos", w_pcascode, ROLES["pcascode"][1], exact=exact),
+        "ncascode":  device("nmos", w_ncascode, ROLES["ncascode"][1], exact=exact),
+        "sink":      device("nmos", w_sink_half, l_sink, exact=exact),
     }
     devices["sink_cmfb"] = dict(devices["sink"])
 
     # ---- bias from IBIAS
     ratio_tail = i_tail / IBIAS_A
     ratio_source = i_source / IBIAS_A
-    devices["bias_tail"]     = copy("nmos", devices["tail"]["w"] / ratio_tail, l_tail)
+    devices["bias_tail"]     = copy("nmos", devices["tail"]["w"] / ratio_tail, l_tail, exact=exact)
     devices["bias_pmirror"]  = dict(devices["bias_tail"])
     devices["bias_vcp_sink"] = dict(devices["bias_tail"])
-    devices["bias_pdiode"]   = copy("pmos", devices["source"]["w"] / ratio_source, l_src)
+    devices["bias_pdiode"]   = copy("pmos", devices["source"]["w"] / ratio_source, l_src, exact=exact)
     devices["bias_vcn_src"]  = dict(devices["bias_pdiode"])
     sink_ratio = i_side / (REFERENCE_RATIO * IBIAS_A)
-    devices["bias_ndiode"]   = copy("nmos", 2 * devices["sink"]["w"] / sink_ratio, l_sink)
+    devices["bias_ndiode"]   = copy("nmos", 2 * devices["sink"]["w"] / sink_ratio, l_sink, exact=exact)
 
     voltages = {"vcm": vcm, "v_tail": v_tail, "vsd_source": vsd_source, "vds_sink": vds_sink,
                 "vdsat_source": vdsat_source, "vdsat_sink": vdsat_sink}
     devices["bias_vcp"] = cascode_diode(tables, design, "pmos", devices["pcascode"], i_side,
-                                        vcm, vsd_source, VCP_DIODE_L, spec.supply_v)
+                                        vcm, vsd_source, VCP_DIODE_L, spec.supply_v, exact)
     devices["bias_vcn"] = cascode_diode(tables, design, "nmos", devices["ncascode"], i_side,
-                                        vcm, vds_sink, VCN_DIODE_L, spec.supply_v)
-    devices["bias_nmirror"] = balanced_nmirror(tables, design, devices, i_side, voltages, spec.supply_v)
+                                        vcm, vds_sink, VCN_DIODE_L, spec.supply_v, exact)
+    devices["bias_nmirror"] = balanced_nmirror(tables, design, devices, i_side, voltages, spec.supply_v, exact)
 
     # ---- headroom and intrinsic gain
     for corner in hot:
@@ -242,34 +253,45 @@ def size(spec, tables, i_side_a, gm_id_in):
     return Ota(i_side, gm_id_in, vcm, devices, voltages, checks)
 
 
-def width_for_vdsat(tables, kind, length, current, vds, vsb, over):
-    """Width whose worst Vdsat over the corners is CASCODE_VDSAT_V."""
+def worst_vdsat(tables, kind, length, density, over, vds=0.45, vsb=0.0):
+    return max(at_density(tables.get(kind, c), length, density, vds, vsb)["vdsat"] for c in over)
+
+
+def width_for_current(tables, kind, length, current, gm_id, ceiling, design, hot):
+    """Width at gm_id, widened until the hot Vdsat is under the ceiling."""
+    width = current / at_gm_id(tables.get(kind, design), length, gm_id, 0.45, 0.0)["id_w"]
+    if worst_vdsat(tables, kind, length, current / width, hot + [design]) <= ceiling:
+        return width
+    return width_for_vdsat(tables, kind, length, current, 0.45, 0.0, hot + [design], ceiling)
+
+
+def width_for_vdsat(tables, kind, length, current, vds, vsb, over, target=CASCODE_VDSAT_V):
+    """Width whose worst Vdsat over the corners is the target."""
     def worst(width):
-        return max(at_density(tables.get(kind, c), length, current / width, vds, vsb)["vdsat"]
-                   for c in over)
-    low, high = 1.0, 2000.0
-    if worst(high) > CASCODE_VDSAT_V:
-        raise SizingError(f"{kind} cascode cannot reach Vdsat {CASCODE_VDSAT_V} V below {high} um")
+        return worst_vdsat(tables, kind, length, current / width, over, vds, vsb)
+    low, high = 0.5, 2000.0
+    if worst(high) > target:
+        raise SizingError(f"{kind} L = {length} um cannot reach Vdsat {target:.3f} V below {high} um")
     for _ in range(BISECTION // 2):
         middle = math.sqrt(low * high)
-        if worst(middle) > CASCODE_VDSAT_V:
+        if worst(middle) > target:
             low = middle
         else:
             high = middle
     return high
 
 
-def cascode_diode(tables, corner, kind, cascode, current, vcm, margin_v, length, supply_v):
+def cascode_diode(tables, corner, kind, cascode, current, vcm, margin_v, length, supply_v, exact=False):
     """Diode at IBIAS whose VGS is the cascode's VGS plus the Vds it leaves below."""
     table = tables.get(kind, corner)
     point = at_density(table, cascode["l"], current / cascode["w"], vcm - margin_v
                        if kind == "nmos" else supply_v - margin_v - vcm, margin_v)
     target = point["vgs"] + margin_v
     diode = table.point(length, target, target, 0.0)
-    return copy(kind, IBIAS_A / diode["id_w"], length)
+    return copy(kind, IBIAS_A / diode["id_w"], length, exact)
 
 
-def balanced_nmirror(tables, corner, devices, i_side, voltages, supply_v):
+def balanced_nmirror(tables, corner, devices, i_side, voltages, supply_v, exact=False):
     """VBN mirror ratioed so that both sink halves carry the branch at CMFB = VBN."""
     n, p = tables.get("nmos", corner), tables.get("pmos", corner)
     d = devices
@@ -297,7 +319,7 @@ def balanced_nmirror(tables, corner, devices, i_side, voltages, supply_v):
     width = reference / per_um
     voltages.update({"vgs_reference": vgs0, "vsg_vbp": vsg2, "vgs_vbn": vgs4,
                      "i_tail": tail, "i_source": source, "i_reference_n": reference})
-    return copy("pmos", width, d["bias_pdiode"]["l"])
+    return copy("pmos", width, d["bias_pdiode"]["l"], exact)
 
 
 def diode_vgs(table, diode, current):
@@ -305,6 +327,75 @@ def diode_vgs(table, diode, current):
     for _ in range(3):
         point = at_density(table, diode["l"], current / diode["w"], point["vgs"], 0.0)
     return point["vgs"]
+
+
+# ==== simulated trim ===================================================
+
+TRIM_PASSES    = 3
+TRIM_CMFB_GAIN = 100         # bench error amplifier, V/V
+TRIM_TOLERANCE_V = 0.5e-3    # hot and cold offsets centred on VBN
+
+
+def trim_reference(spec, design, folder):
+    """Re-ratio the VBN mirror on the schematic, so CMFB sits at VBN.
+
+    The tables come from 10 um single-finger devices, so narrow bias
+    devices and the sinks' drain voltage leave the table balance about
+    2 % off. Each pass simulates the two ends of the operating range,
+    hot at the lowest supply and cold at the nominal one, and centres the
+    sink halves between them, since the balance drifts with temperature.
+    """
+    from arcsize.netlist import render
+    from arcsize.sim import ngspice
+    ends = {"hot": ("ff_hot", spec.supply_min_v), "cold": ("ss_cold", spec.supply_v)}
+    mirror = design.devices["bias_nmirror"]
+    history = []
+    for index in range(TRIM_PASSES):
+        sizes = {"fc_ota": {"devices": design.devices}}
+        netlist = render.render("fc_ota", sizes).split("\n", 1)[1]
+        shifts, offsets = [], {}
+        for end, (table, supply_v) in ends.items():
+            section, temperature_c = gmid.CORNERS[table]
+            deck = render_template(
+                "trim.sp.j2", section=section, temperature_c=temperature_c, netlist=netlist,
+                supply_v=supply_v, ibias_ua=IBIAS_A * 1e6, vcm=design.vcm_v,
+                cmfb_gain=TRIM_CMFB_GAIN)
+            figures = ngspice.run(deck, Path(folder) / f"trim{index}_{end}", "trim", table,
+                                  expect=("sink_reference_a", "sink_control_a", "cmfb_offset_v"))
+            reference, control = figures["sink_reference_a"], figures["sink_control_a"]
+            if not (reference > 0 and control > 0):
+                raise SizingError(f"trim at {table}: sink halves carry {reference:.4g} A and {control:.4g} A")
+            # width step that would null this end, and the offset it moves
+            shifts.append((math.log((reference + control) / 2 / reference), figures["cmfb_offset_v"]))
+            offsets[end] = figures["cmfb_offset_v"]
+        history.append((mirror["w"], offsets))
+        if abs(sum(offsets.values())) <= TRIM_TOLERANCE_V:
+            break
+        # offset is linear in log width at each end; centre the two
+        slopes = [offset / step for step, offset in shifts if abs(step) > 1e-6]
+        if len(slopes) != len(shifts):
+            break
+        ratio = math.exp(sum(offsets.values()) / sum(slopes))
+        mirror = dict(mirror, w=snap(mirror["w"] * ratio))
+        design.devices["bias_nmirror"] = mirror
+    else:
+        raise SizingError("trim of the VBN mirror did not settle in "
+                          f"{TRIM_PASSES} passes: " + "; ".join(
+                              f"{w:g} um gives " + ", ".join(f"{end} {value * 1e3:+.2f} mV"
+                                                              for end, value in offsets.items())
+                              for w, offsets in history))
+    design.checks["trim_passes"] = len(history)
+    for end, value in history[-1][1].items():
+        design.checks[f"trim_offset_{end}_mv"] = value * 1e3
+    return design
+
+
+def render_template(name, **values):
+    import jinja2
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(Path(__file__).resolve().parent / "templates")),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(name).render(**values)
 
 
 # ==== evaluation =======================================================
@@ -347,7 +438,8 @@ def headroom(spec, tables, corner, devices, i_side, voltages, swing):
     }
     for name, value in result.items():
         least = SOURCE_MARGIN_V if name.startswith("tail") else CASCODE_MARGIN_V
-        if value < least:
+        # widths rounded to the finger step move Vdsat by a few mV
+        if value < least - ROUNDING_V:
             raise SizingError(f"{name}: {value:.3f} V above Vdsat, {least} V needed")
     return result
 
@@ -362,16 +454,18 @@ def predict(ota, tables, corner, load_f, beta):
     gds = {role: points[role]["gds_id"] * current for role, current in
            (("input", i_side), ("source", 2 * i_side), ("pcascode", i_side),
             ("ncascode", i_side), ("sink", i_side))}
-    up = gm["pcascode"] / gds["pcascode"] / (gds["source"] + gds["input"])
-    down = gm["ncascode"] / gds["ncascode"] / gds["sink"]
+    # cascodes gain by gm + gmb, their sources ride on the folding nodes
+    boost = {role: points[role]["gm_id"] + points[role]["gmb_id"] for role in ("pcascode", "ncascode")}
+    up = boost["pcascode"] / points["pcascode"]["gds_id"] / (gds["source"] + gds["input"])
+    down = boost["ncascode"] / points["ncascode"]["gds_id"] / gds["sink"]
     rout = up * down / (up + down)
     a0 = gm["input"] * rout
     output_f = output_capacitance(points, d)
     ugf = gm["input"] / (2 * math.pi * (load_f + output_f))
     fold_f = (points["pcascode"]["cgg_w"] * d["pcascode"]["w"]
-              + points["input"]["cgg_w"] * d["input"]["w"] * 0.25
-              + points["source"]["cgg_w"] * d["source"]["w"] * 0.25)
-    fold_hz = gm["pcascode"] / (2 * math.pi * fold_f)
+              + points["input"]["cdd_w"] * d["input"]["w"]
+              + points["source"]["cdd_w"] * d["source"]["w"])
+    fold_hz = boost["pcascode"] * i_side / (2 * math.pi * fold_f)
     loop_hz = beta * ugf
     pm = 90 - math.degrees(math.atan(loop_hz / fold_hz))
     # white and flicker drain noise of pair, sources and sinks, both halves
@@ -402,6 +496,6 @@ def predict(ota, tables, corner, load_f, beta):
 
 
 def output_capacitance(points, devices):
-    # gate-referred estimate of the two cascode drains, no junction table
-    return 0.3 * (points["pcascode"]["cgg_w"] * devices["pcascode"]["w"]
-                  + points["ncascode"]["cgg_w"] * devices["ncascode"]["w"])
+    # drain junctions and overlaps of the two cascodes, one-finger density
+    return (points["pcascode"]["cdd_w"] * devices["pcascode"]["w"]
+            + points["ncascode"]["cdd_w"] * devices["ncascode"]["w"])

@@ -1,0 +1,252 @@
+# ----------------------------------------------------------------------
+# stage.py  sizing chain of the residue stage to design.json
+# ----------------------------------------------------------------------
+
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+from arcsize import spec as specification
+from arcsize.sizing import feedback, gmid, noise, ota, settling
+
+NOISE_AIM     = 0.95         # total aimed at this share of the budget, worst corner
+WIRING_SHARE  = 0.02         # summing-node wiring against Cs
+CMFB_SHARE    = 0.10         # CMFB capacitors on each output against Cs
+GM_ID_INPUT   = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0)
+PM_LEAST_DEG  = 65.0         # predicted, before extraction
+A0_MARGIN_DB  = 6.0          # over the loop-gain need, worst corner
+
+# corners of each budget; every figure is also predicted at the rest
+NOISE_CORNER    = "ff_hot_low"     # 85 C and bcs, review finding R3
+SETTLING_CORNERS = ("ss_wcs", "ss_hot_low")
+
+
+class StageError(Exception):
+    pass
+
+
+# ==== one candidate ====================================================
+
+def loop_gain_need_db(spec):
+    # static error of the settling accuracy, 1/2000 at 0.05 %
+    return -20 * math.log10(spec.settling_accuracy_pct / 100)
+
+
+class Candidate:
+    """Fixed point of one input gm/Id over Cs, Cin, load, current and noise."""
+
+    def __init__(self, spec, tables, c1, c2, gm_id_in):
+        self.spec, self.tables = spec, tables
+        self.c1, self.c2, self.units = c1, c2, c1 + c2
+        self.gm_id_in = gm_id_in
+        self.corners = ota.corners(spec)
+        self.allocation = settling.allocation(spec.half_period_s, spec.settling_time_s)
+        self.cmim = {name: noise.cmim(name) for name in ("typ", "bcs", "wcs")}
+
+    # ---- capacitors
+    def capacitors(self, side_um, corner):
+        unit = self.cmim[corner.cap].unit(side_um)
+        return self.c1 * unit, self.c2 * unit
+
+    def unit_side(self, state, exact=False):
+        corner = self.corners[NOISE_CORNER]
+        gain = self.spec.target_gain
+        budget = (NOISE_AIM * self.spec.noise_budget_vrms) ** 2
+        sampled = budget - state["amp_v2"] / gain ** 2
+        cs_scale = self.cmim[corner.cap].unit(5.0) / self.cmim["typ"].unit(5.0)
+        cp = state["cin_f"] + WIRING_SHARE * state["cs_f"] * cs_scale
+        least = noise.least_cs(sampled, cp, corner.temperature_c)
+        model = self.cmim[corner.cap]
+        # the iteration runs on the exact side; the drawn side is rounded up
+        return model.exact_side(least / self.units) if exact else model.side_for(least / self.units)
+
+    def network(self, side_um, corner, cin_f):
+        c1, c2 = self.capacitors(side_um, corner)
+        cs = c1 + c2
+        cpar = WIRING_SHARE * cs
+        beta = feedback.beta(c1, c2, cin_f, cpar)
+        return {"c1_f": c1, "c2_f": c2, "cs_f": cs, "cpar_f": cpar, "beta": beta,
+                # next stage samples on the same Cs; C1 hangs off the output
+                "load_f": cs + c1 * (1 - beta) + CMFB_SHARE * cs}
+
+    # ---- one step of the iteration
+    def step(self, state):
+        side = self.unit_side(state, exact=True)
+        design = ota.size(self.spec, self.tables, state["i_side_a"], self.gm_id_in, exact=True)
+        currents, amp, cin_worst = [], [], 0.0
+        for name in SETTLING_CORNERS:
+            corner = self.corners[name]
+            first = ota.predict(design, self.tables, corner, 1e-12, 0.5)
+            net = self.network(side, corner, first["cin_f"])
+            load = net["load_f"] + first["output_f"]
+            currents.append(settling.side_current(
+                load, self.allocation.aim_s, net["beta"], first["gm_id_in"],
+                self.spec.vref_v, self.spec.settling_error_side_v))
+        corner = self.corners[NOISE_CORNER]
+        first = ota.predict(design, self.tables, corner, 1e-12, 0.5)
+        net = self.network(side, corner, first["cin_f"])
+        load = net["load_f"] + first["output_f"]
+        amp = noise.amplify_output_power(first["white_v2_hz"], first["flicker_v2"],
+                                         net["beta"], first["gm_in_s"], load)
+        cin_worst = max(ota.predict(design, self.tables, self.corners[name], 1e-12, 0.5)["cin_f"]
+                        for name in ("tt", NOISE_CORNER))
+        typical = self.network(side, self.corners["tt"], cin_worst)
+        return {"cs_f": typical["cs_f"], "cin_f": cin_worst, "i_side_a": max(currents),
+                "amp_v2": amp}
+
+    def solve(self):
+        start = {"cs_f": 1.4e-12, "cin_f": 0.1e-12, "i_side_a": 80e-6, "amp_v2": 1e-8}
+        state, count = feedback.fixed_point(self.step, start, limit=feedback.ITERATION_LIMIT)
+        self.iterations = count
+        return state
+
+
+# ==== whole chain ======================================================
+
+def size(spec, tables=None, trim_folder=None):
+    """Every size and predicted figure of fc_ota and cap_array.
+
+    Without trim_folder the VBN mirror keeps its table ratio and no
+    simulation runs.
+    """
+    tables = tables or ota.Tables()
+    need_db = loop_gain_need_db(spec)
+    window = (spec.gain_min, spec.gain_max)
+    c1, c2 = feedback.counts(spec.target_gain, window)
+    results, refused = [], {}
+    for gm_id_in in GM_ID_INPUT:
+        candidate = Candidate(spec, tables, c1, c2, gm_id_in)
+        try:
+            state = candidate.solve()
+            built = build(candidate, state)
+        except (ota.SizingError, noise.NoiseError, settling.SettlingError,
+                feedback.FeedbackError) as error:
+            refused[gm_id_in] = str(error).splitlines()[0]
+            continue
+        worst_pm = min(p["pm_deg"] for p in built["predictions"].values())
+        worst_loop = min(p["loop_gain_db"] for p in built["predictions"].values())
+        if worst_pm < PM_LEAST_DEG:
+            refused[gm_id_in] = f"phase margin {worst_pm:.1f} deg below {PM_LEAST_DEG}"
+            continue
+        if worst_loop < need_db + A0_MARGIN_DB:
+            refused[gm_id_in] = (f"loop gain {worst_loop:.1f} dB below {need_db:.1f} dB "
+                                 f"plus {A0_MARGIN_DB} dB")
+            continue
+        results.append((built, candidate, state))
+    if not results:
+        reasons = "\n".join(f"  gm/Id {key:g}: {value}" for key, value in refused.items())
+        raise StageError(f"no input gm/Id gives a design:\n{reasons}")
+    # least supply current, then the smaller input pair
+    chosen = min(results, key=lambda item: (item[0]["fc_ota"]["source_ua"], item[0]["gm_id_input"]))
+    best = chosen[0] if trim_folder is None else build(chosen[1], chosen[2], trim_folder)
+    best["candidates"] = {f"{item['gm_id_input']:g}": item["fc_ota"]["source_ua"] for item, _, _ in results}
+    best["refused"] = {f"{key:g}": value for key, value in refused.items()}
+    # gain window at the worst A0
+    ratio = (best["cap_array"]["cin_ff"] + best["cap_array"]["cpar_ff"]) / best["cap_array"]["cs_ff"]
+    a0_values = [feedback.from_db(p["a0_db"]) for p in best["predictions"].values()]
+    low, high = feedback.worst_gains(c1, c2, ratio, a0_values)
+    if not (window[0] <= low and high <= window[1]):
+        raise StageError(f"gain {low:.4f} to {high:.4f} leaves the window {window[0]} to {window[1]}")
+    best["gain"] = {"counted": (c1 + c2) / c1, "worst_low": low, "worst_high": high}
+    return best
+
+
+def build(candidate, state, trim_folder=None):
+    """Sizes at the fixed point, current rounded, figures at every corner."""
+    spec, tables = candidate.spec, candidate.tables
+    i_side = math.ceil(state["i_side_a"] / ota.SIDE_STEP_A - 1e-9) * ota.SIDE_STEP_A
+    design = ota.size(spec, tables, i_side, candidate.gm_id_in)
+    if trim_folder is not None:
+        ota.trim_reference(spec, design, trim_folder)
+    side = candidate.unit_side(state)
+    predictions, noise_figures = {}, {}
+    for name, corner in candidate.corners.items():
+        first = ota.predict(design, tables, corner, 1e-12, 0.5)
+        net = candidate.network(side, corner, first["cin_f"])
+        figures = ota.predict(design, tables, corner, net["load_f"], net["beta"])
+        load = net["load_f"] + figures["output_f"]
+        amp = noise.amplify_output_power(figures["white_v2_hz"], figures["flicker_v2"],
+                                         net["beta"], figures["gm_in_s"], load)
+        sampled = noise.sampled_power(net["cs_f"], net["cpar_f"] + figures["cin_f"],
+                                      corner.temperature_c)
+        total = noise.input_power(sampled, amp, spec.target_gain)
+        settle = settling.settle_time(load, i_side, net["beta"], figures["gm_id_in"],
+                                      spec.vref_v, spec.settling_error_side_v)
+        figures.update({
+            "beta":             net["beta"],
+            "load_f":           load,
+            "loop_gain_db":     figures["a0_db"] + feedback.db(net["beta"]),
+            "settle_s":         settle,
+            "sampled_uv":       math.sqrt(sampled) * 1e6,
+            "amp_out_uv":       math.sqrt(amp) * 1e6,
+            "amp_input_uv":     math.sqrt(amp) / spec.target_gain * 1e6,
+            "input_noise_uv":   math.sqrt(total) * 1e6,
+        })
+        predictions[name] = figures
+    tt = candidate.network(side, candidate.corners["tt"], predictions["tt"]["cin_f"])
+    return {
+        "gm_id_input": candidate.gm_id_in,
+        "fc_ota": {
+            "ibias_ua":  round(ota.IBIAS_A * 1e6, 6),
+            "tail_ua":   round(2 * i_side * 1e6, 6),
+            "source_ua": round(2 * i_side * 1e6, 6),
+            "vcm_v":     design.vcm_v,
+            "load_pf":   round(tt["load_f"] * 1e12, 4),
+            "devices":   design.devices,
+        },
+        "cap_array": {
+            "unit_w":    side,
+            "unit_l":    side,
+            "c1_units":  candidate.c1,
+            "c2_units":  candidate.c2,
+            "cs_ff":     tt["cs_f"] * 1e15,
+            "cin_ff":    predictions["tt"]["cin_f"] * 1e15,
+            "cpar_ff":   tt["cpar_f"] * 1e15,
+        },
+        "operating_point": design.voltages,
+        "checks": design.checks,
+        "budgets": {
+            "settling_aim_ns":   candidate.allocation.aim_s * 1e9,
+            "settling_budget_ns": candidate.allocation.budget_s * 1e9,
+            "noise_aim_uv":      NOISE_AIM * spec.noise_budget_vrms * 1e6,
+            "loop_gain_need_db": loop_gain_need_db(spec),
+        },
+        "iterations": candidate.iterations,
+        "predictions": predictions,
+    }
+
+
+# ==== design.json ======================================================
+
+def table_corners(spec):
+    return sorted({corner.table for corner in ota.corners(spec).values()})
+
+
+def write(spec_path, outdir="build", jobs=2):
+    """Size the stage of spec_path into OUTDIR/NAME/design.json; nothing on failure."""
+    spec_path = Path(spec_path)
+    stage = specification.load(spec_path)
+    gmid.build(table_corners(stage), jobs=jobs)
+    design = size(stage, trim_folder=Path(outdir) / "runs" / "size" / stage.name)
+    design = {
+        "generator": f"arcsize size {spec_path.as_posix()}",
+        "spec_file": spec_path.name,
+        "kit_key":   gmid.kit_key(),
+        "spec":      stage.model_dump(),
+        **design,
+    }
+    target = Path(outdir) / stage.name / "design.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=".design.", suffix=".json")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(design, stream, indent=2, sort_keys=False)
+            stream.write("\n")
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, target)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return target
