@@ -28,23 +28,35 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        as 68.6 uV and the halved capacitor passed.
      - high
      - Only the amplify-phase part is divided by the gain.
-     - The OTA bench refers its amplify-phase noise to the input by the gain alone
-       (design_ota_amp_noise, tests/test_bench_ota.py). The formula test, the trnoise second
-       simulation and the sampling_cap_halved fault come with the sizing core and the noise
-       bench, not built yet.
+     - test_review_r1_divides_only_the_amplify_part_by_the_gain in
+       tests/test_sizing_equations.py works the review's case (85 uV and 102 uV at G 1.9365
+       give 100 uV), and test_review_r1_total_divides_only_the_amplify_part in
+       tests/test_sizing_stage.py holds every predicted total of design.json to the formula.
+       The OTA bench refers its amplify-phase noise to the input by the gain alone
+       (design_ota_amp_noise). The trnoise second simulation and the sampling_cap_halved fault
+       come with the noise bench, not built yet.
    * - R2
      - The settling budget left out slewing, so 50 uA a side settled in 87 to 91 ns at ss_wcs.
      - high
-     - Slewing and linear settling are sized together at ss_wcs, about 90 uA a side.
-     - fc_ota carries 90 uA a side and its unity-gain row (design_ota_ugf, 50 MHz) follows
-       from the combined budget. The settling.py hand test, the settling bench and the
+     - Slewing and linear settling are sized together at ss_wcs.
+     - test_review_r2_slewing_and_linear_settling in tests/test_sizing_equations.py works the
+       review's case (27.5 ns of slewing and 52.1 ns of linear settling), and
+       test_review_r2_settling_counts_slewing_at_the_slow_corners in tests/test_sizing_stage.py
+       checks that the sizing core meets its 64 ns aim at ss_wcs and ss_hot_low with slewing
+       counted. The sized fc_ota carries 70 uA a side. The settling bench and the
        tail_half_width fault are not built yet.
    * - R3
      - Cs sized at 27 C and nominal capacitance gave up to 139 uV at ff_hot_low.
      - high
      - Noise budgeted at 85 C with bcs capacitors, Cs of 1.4 to 1.55 pF a side.
-     - cap_array holds 31 units of about 48 fF a side, and design_cap_cs_side holds it at
-       every corner. The noise bench at ff_bcs and ff_hot_low is not built yet.
+     - The sizing core solves Cs at ff_hot_low (85 C, bcs) with the summing-node parasitic and
+       the amplify share, and test_review_r3_noise_is_sized_at_85c_with_bcs in
+       tests/test_sizing_stage.py checks that this corner is the worst, that it meets the aim
+       and that 27 C with typical capacitors would have asked for a unit capacitance at least 9 %
+       smaller. The sized array holds 31 units of 5.9 um, 1.65 pF a side, above the plan's
+       1.4 to 1.55 pF, since the core aims the total at 114 uV (95 % of the budget) with its own
+       amplify share of 73 uV and 185 fF on the summing node. The noise bench at ff_bcs and
+       ff_hot_low is not built yet.
    * - R4
      - One warm-up cycle could not start the switched-capacitor CMFB.
      - high
@@ -64,8 +76,10 @@ covers it in this project. Where that test belongs to a part not built yet, the 
      - Parallel chunks loaded the corner models four times.
      - medium
      - All conversions of a corner in one ngspice process.
-     - Each OTA bench run is one ngspice process for all analyses of its corner. The runner
-       test that counts processes comes with the batch runner, not built yet.
+     - Each OTA bench run is one ngspice process for all analyses of its corner, and the
+       sizing core's lookup tables take one ngspice process a corner, which
+       test_one_ngspice_process_a_corner in tests/test_sizing_gmid.py counts.
+       The runner test of the stage benches comes with the batch runner, not built yet.
    * - R7
      - One C2 unit removed from one side left the gain at 1.906, inside the window.
      - medium

@@ -131,6 +131,40 @@ def test_chosen_input_gm_id_needs_the_least_current(design):
     assert design["gm_id_input"] == min(key for key, value in currents.items() if value == least)
 
 
+def built_result(source_ua, gm_id):
+    return ({"fc_ota": {"source_ua": source_ua}, "gm_id_input": gm_id}, None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_least_current(order):
+    results = [built_result(150.0, 12.0), built_result(140.0, 17.0), built_result(160.0, 11.0)][::order]
+    assert stage.choose(results)[0]["gm_id_input"] == 17.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_breaks_a_tie_by_the_smaller_pair(order):
+    results = [built_result(140.0, 18.0), built_result(140.0, 16.0), built_result(150.0, 12.0)][::order]
+    assert stage.choose(results)[0]["gm_id_input"] == 16.0
+
+
+class FixedVdsat:
+    """Stand-in tables whose Vdsat depends on the corner alone."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def get(self, kind, corner):
+        return self.values[corner]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_vdsat_is_the_greatest_over_corners(monkeypatch, order):
+    corners = ["tt", "ss_hot_low", "ff_hot_low"][::order]
+    values = {"tt": 0.30, "ss_hot_low": 0.36, "ff_hot_low": 0.33}
+    monkeypatch.setattr(ota, "at_density", lambda table, *args: {"vdsat": table})
+    assert ota.worst_vdsat(FixedVdsat(values), "nmos", 1.0, 1e-6, corners) == 0.36
+
+
 def test_trim_centres_the_cmfb_half_on_vbn_over_temperature(design):
     hot, cold = design["checks"]["trim_offset_hot_mv"], design["checks"]["trim_offset_cold_mv"]
     # opposite signs, neither end far from VBN
@@ -242,6 +276,16 @@ def simulated(tmp_path_factory):
         netlist.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text()
                                    for cell in ("fc_ota", "cap_array")))
         results[name] = ota_bench.run_bench(header, netlist, folder, name, 3.3, DESIGN)
+    design = json.loads(DESIGN.read_text())
+    for name, measured in results.items():
+        predicted = design["predictions"][name]
+        # table of doc/sizing.rst, shown with pytest -s
+        print(f"\n{name:8s} A0 {predicted['a0_db']:.2f} / {measured['a0_db']:.2f} dB"
+              f"  UGF {predicted_ugf(design, name) / 1e6:.1f} / {measured['ugf_mhz']:.1f} MHz"
+              f"  IDD {predicted['idd_a'] * 1e3:.3f} / {measured['idd_ma']:.3f} mA"
+              f"  Cin {predicted['cin_f'] * 1e15:.1f} / {measured['cin_ff']:.1f} fF"
+              f"  PM {predicted['pm_deg']:.1f} / {measured['pm_deg']:.1f} deg"
+              f"  amplify noise {predicted['amp_input_uv']:.1f} / {measured['amp_noise_uv']:.1f} uV")
     return results
 
 

@@ -138,8 +138,7 @@ def size(spec, tables=None, trim_folder=None):
     if not results:
         reasons = "\n".join(f"  gm/Id {key:g}: {value}" for key, value in refused.items())
         raise StageError(f"no input gm/Id gives a design:\n{reasons}")
-    # least supply current, then the smaller input pair
-    chosen = min(results, key=lambda item: (item[0]["fc_ota"]["source_ua"], item[0]["gm_id_input"]))
+    chosen = choose(results)
     best = chosen[0] if trim_folder is None else build(chosen[1], chosen[2], trim_folder)
     best["candidates"] = {f"{item['gm_id_input']:g}": item["fc_ota"]["source_ua"] for item, _, _ in results}
     best["refused"] = {f"{key:g}": value for key, value in refused.items()}
@@ -151,6 +150,11 @@ def size(spec, tables=None, trim_folder=None):
         raise StageError(f"gain {low:.4f} to {high:.4f} leaves the window {window[0]} to {window[1]}")
     best["gain"] = {"counted": (c1 + c2) / c1, "worst_low": low, "worst_high": high}
     return best
+
+
+def choose(results):
+    """Least supply current, then the smaller input pair."""
+    return min(results, key=lambda item: (item[0]["fc_ota"]["source_ua"], item[0]["gm_id_input"]))
 
 
 def build(candidate, state, trim_folder=None):

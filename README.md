@@ -11,12 +11,14 @@ sign-off judges. The first design is the residue stage of a 1-bit-per-stage pipe
 On a fresh machine two commands do all the set-up. Each installs the Python package it needs
 (`pip install -e .`).
 
-    make          # main job: netlists, layouts, sign-off
-    make test     # unit and bench tests
+    make          # main job: sizing, netlists, layouts, sign-off
+    make test     # unit and bench tests, after sizing
 
-The main job is meant to size the stage from specs/stage1.yaml. The sizing core that reads
-it is not built yet, so `make` renders and draws the first-cut sizes of
-src/arcsize/data/first_cut.yaml. PDK_ROOT must name the folder that holds ihp-sg13g2.
+The main job sizes the stage from specs/stage1.yaml into build/stage1/design.json, renders
+and draws the cells from it and runs sign-off. `arcsize size specs/NAME.yaml` sizes another
+stage into build/NAME/design.json, while the benches and the sign-off configuration serve
+stage1. The first run builds the kit's device tables under build/tables/, about two
+minutes on two cores. PDK_ROOT must name the folder that holds ihp-sg13g2.
 
 The tools below must be on the machine. A missing one stops the run with its name.
 
@@ -38,6 +40,8 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 
 | target | result |
 |---|---|
+| tables | device tables of the kit under build/tables/, one ngspice run a corner |
+| size | build/NAME/design.json from the specification, `arcsize size specs/NAME.yaml` |
 | netlist | fresh schematics in build/netlists/ |
 | update-netlists | the committed schematics in netlists/ |
 | layout | build/gds/CELL.gds for every cell |
@@ -49,10 +53,11 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 ## 3 Cells
 
 The cells built so far are fc_ota, the fully differential folded-cascode OTA with its bias,
-and cap_array, the C1 and C2 unit array of both half-circuits. Their first-cut sizes live in
-src/arcsize/data/first_cut.yaml, which the templates and the layout generators read. The
+and cap_array, the C1 and C2 unit array of both half-circuits. The sizing core writes their
+sizes to build/stage1/design.json, which the templates and the layout generators read. The
 committed schematics in netlists/ are generated from it and are the schematics that LVS
-holds the layouts to.
+holds the layouts to. doc/sizing.rst gives the sizing method and its predictions, and
+doc/cells.rst the cells and their measured figures.
 
 ## 4 Repository
 
