@@ -12,7 +12,7 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores, so .ci/run is held to about 80
 CPU-minutes. Each run below is `/usr/bin/time -v bash .ci/run` in a fresh clone with the
 locked specification beside it, an empty HOME and CI=true. Each ran the unit tests (175 to
-341 of them), built both netlists and layouts, and ran `signoff run` whole on the three CI corners (tt, ss_wcs and
+638 of them), built both netlists and layouts, and ran `signoff run` whole on the three CI corners (tt, ss_wcs and
 ff_bcs), with DRC, LVS and extraction of fc_ota and cap_array and the ota and cap benches at
 each corner. Each ended in SIGNOFF OPEN with exit 0.
 
@@ -49,18 +49,27 @@ each corner. Each ended in SIGNOFF OPEN with exit 0.
      - 2 min 36 s
      - 3.8 CPU-minutes
      - 1.37 GB
+   * - 411ee17
+     - 2 (taskset)
+     - 4 min 7 s
+     - 6.0 CPU-minutes
+     - 0.98 GB
 
 The first run includes a pip build of the editable package in a new clone. The runs differ
 mostly in that step and in DRC and bench time under other load on the machine. From f57a59a
 on, the ota bench holds the extracted cap_array beside three copies of the extracted OTA and
-runs 341 tests, which brings the run to about 4 CPU-minutes.
+runs 341 tests, which brings the run to about 4 CPU-minutes. From 411ee17 on, `make test`
+first sizes the stage. That builds the device tables of six corners (one ngspice run each,
+about 40 s of CPU apiece) and runs the sizing chain with its two trim simulations. The run
+did not time that step alone. With the installs and the drawing of the layouts it took
+about 1.8 minutes, what the run spent outside the tests and signoff.
 
 2 Split
 =======
 
 The first part uses a small share of the budget. The table gives the wall time of each step
 as the first two runs printed it (pytest's own count and signoff's time for each check), in
-the order 8 cores, then 2 cores.
+the order 8 cores, then 2 cores, then the runs at f57a59a and 411ee17.
 
 .. list-table::
    :header-rows: 1
@@ -68,21 +77,24 @@ the order 8 cores, then 2 cores.
    * - step
      - planned CPU-minutes
      - wall time in the runs, and at f57a59a
-   * - unit tests (175, then 341)
+   * - sizing, tables included (from 411ee17)
+     - not planned
+     - not timed alone, about 1.8 min with installs and drawing at 411ee17
+   * - unit tests (175, then 341, then 638)
      - 5 with install
-     - 9.2 s, 4.1 s, 18.4 s
+     - 9.2 s, 4.1 s, 18.4 s, 34.5 s
    * - DRC of two cells
      - 10 with LVS and extraction
-     - 6 s, 14 s, 28 s
+     - 6 s, 14 s, 28 s, 19 s
    * - LVS of two cells
      - (above)
-     - 1 s, 1 s, 2 s
+     - 1 s, 1 s, 2 s, 3 s
    * - extraction, rc for fc_ota and c for cap_array
      - (above)
-     - 2 s, 6 s, 12 s
+     - 2 s, 6 s, 12 s, 11 s
    * - ota and cap benches at three corners
      - 35 with mismatch
-     - 49 s, 19 s, 97 s
+     - 49 s, 19 s, 97 s, 50 s
    * - faults
      - 25
      - none built yet

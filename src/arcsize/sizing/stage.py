@@ -232,7 +232,7 @@ def write(spec_path, outdir="build", jobs=2):
     """Size the stage of spec_path into OUTDIR/NAME/design.json; nothing on failure."""
     spec_path = Path(spec_path)
     stage = specification.load(spec_path)
-    gmid.build(table_corners(stage), jobs=jobs)
+    gmid.build(table_corners(stage), jobs=jobs, report=gmid.progress)
     design = size(stage, trim_folder=Path(outdir) / "runs" / "size" / stage.name)
     design = {
         "generator": f"arcsize size {spec_path.as_posix()}",
