@@ -245,8 +245,9 @@ def size(spec, tables, i_side_a, gm_id_in, exact=False):
     # ---- headroom and intrinsic gain
     for corner in hot:
         checks.update(headroom(spec, tables, corner, devices, i_side, voltages, swing))
+    points = operating_points(tables, design, devices, i_side, voltages, spec.supply_v)
     for role, (kind, length, least) in ROLES.items():
-        gain = intrinsic(tables, design, devices, role, i_side, voltages, spec.supply_v)
+        gain = points[role]["gm_id"] / points[role]["gds_id"]
         checks[f"intrinsic_{role}"] = gain
         if gain < least:
             raise SizingError(f"{role}: intrinsic gain {gain:.1f} below {least} at L = {length} um")
@@ -310,11 +311,8 @@ def balanced_nmirror(tables, corner, devices, i_side, voltages, supply_v, exact=
     needed = source - tail / 2
     # VBN diode against the sinks of both halves
     sink_w = d["sink"]["w"] + d["sink_cmfb"]["w"]
-    vgs4 = 1.0
-    for _ in range(6):
-        sink_density = needed / sink_w
-        vgs4 = at_density(n, d["sink"]["l"], sink_density, voltages["vds_sink"], 0.0)["vgs"]
-        reference = n.point(d["bias_ndiode"]["l"], vgs4, vgs4, 0.0)["id_w"] * d["bias_ndiode"]["w"]
+    vgs4 = at_density(n, d["sink"]["l"], needed / sink_w, voltages["vds_sink"], 0.0)["vgs"]
+    reference = n.point(d["bias_ndiode"]["l"], vgs4, vgs4, 0.0)["id_w"] * d["bias_ndiode"]["w"]
     per_um = p.point(d["bias_pdiode"]["l"], vsg2, supply_v - vgs4, 0.0)["id_w"]
     width = reference / per_um
     voltages.update({"vgs_reference": vgs0, "vsg_vbp": vsg2, "vgs_vbn": vgs4,
@@ -419,11 +417,6 @@ def operating_points(tables, corner, devices, i_side, voltages, supply_v):
     points["sink"] = at_density(n, d["sink"]["l"], i_side / 2 / d["sink"]["w"], v["vds_sink"], 0.0)
     points["v_tail"] = v_tail
     return points
-
-
-def intrinsic(tables, corner, devices, role, i_side, voltages, supply_v):
-    point = operating_points(tables, corner, devices, i_side, voltages, supply_v)[role]
-    return point["gm_id"] / point["gds_id"]
 
 
 def headroom(spec, tables, corner, devices, i_side, voltages, swing):
