@@ -212,6 +212,13 @@ def test_side_current_inverts_the_settling_time():
     assert settling.settle_time(2.3e-12, current, 0.47, 10.0, 1.0, 0.5e-3) == pytest.approx(64e-9)
 
 
+def test_slew_rate_and_bandwidth_by_hand():
+    # 50 uA a side into 1.8 pF: 27.8 V/us a side, 55.6 V/us differential
+    assert settling.slew_rate(1.8e-12, 50e-6) == pytest.approx(55.56e6, rel=1e-3)
+    # beta 0.5, gm/Id 10 at 50 uA, 1.8 pF: 0.5 mS x 0.5 / (2 pi 1.8 pF) = 22.1 MHz
+    assert settling.closed_loop_bandwidth(1.8e-12, 50e-6, 0.5, 10.0) == pytest.approx(22.10e6, rel=1e-3)
+
+
 def test_allocation_takes_comparator_and_gaps_out_of_the_half_period():
     # 100 ns less 10 ns and two 5 ns gaps: 80 ns, aimed at 64 ns
     share = settling.allocation(100e-9, 80e-9)

@@ -68,6 +68,18 @@ def step_factor(vsr, step_v, error_v):
     return step_v - vsr + vsr * math.log(vsr / error_v)
 
 
+def slew_rate(load_f, i_side_a):
+    """Differential output slew rate, both sides moving at I_side / C, V/s."""
+    check(load_f, i_side_a, 1.0, 0.5)
+    return 2 * i_side_a / load_f
+
+
+def closed_loop_bandwidth(load_f, i_side_a, beta, gm_id):
+    """One-pole closed-loop bandwidth beta gm / (2 pi C), Hz."""
+    check(load_f, i_side_a, 1.0, 0.5)
+    return beta * gm_id * i_side_a / (2 * math.pi * load_f)
+
+
 def side_current(load_f, time_s, beta, gm_id, step_v, error_v):
     """Current a side that settles the step in time_s, A."""
     if time_s <= 0:
