@@ -10,7 +10,7 @@ fc_ota and cap_array
 ========
 
 fc_ota is the fully differential folded-cascode OTA of the residue stage. An NMOS input pair
-with a 180 uA tail folds into PMOS sources of 180 uA each, so that each side carries 90 uA
+with a 140 uA tail folds into PMOS sources of 140 uA each, so that each side carries 70 uA
 through its PMOS and NMOS cascodes. The NMOS sinks are split in two equal halves. One half is
 biased by VBN and the other by the CMFB input, so at balance the CMFB node sits at VBN, which
 the cell exports as the reference of the switched-capacitor CMFB. All bias voltages come from
@@ -18,21 +18,36 @@ the 10 uA reference current into IBIAS, through NMOS and PMOS mirrors and two di
 cascode bias devices. Input and output common mode are both 1.5 V, which keeps both cascode
 pairs saturated at a 1.0 V differential output swing down to a 3.0 V supply.
 
+The sizes are those that `make size` writes to build/stage1/design.json from
+specs/stage1.yaml, and the template and the layout generator read them from there. The Sizing
+core datasheet gives the method. The input pair runs at a gm/Id of 16 /V. The PMOS sources and
+NMOS sinks run at the gm/Id that holds the white noise of pair, sources and sinks to twice
+the pair's alone, 5.3 /V, and are widened where their Vdsat at the hot corners would not
+leave the cascodes room. The cascodes are wide enough for a Vdsat of 0.20 V at the hot
+corners, so that they stand at least 0.30 V above it at the swing end. The tail runs at a
+gm/Id of 7 /V. Lengths follow the role, 0.6 um for the input pair, 1.0 um for the sources and
+cascodes, 2.0 um for the tail and 3.0 um for the sinks, and the bias copies take the length
+of the device they copy. The VCP and VCN diodes are 2 um and 3 um long.
+
 At 3.0 V with the outputs at 1.0 V and 2.0 V each side has 1.0 V for a current source and its
-cascode. The PMOS sources and NMOS sinks keep the Vdsat their noise asks for, about 0.32 V and
-0.36 V at 85 C, and VCP and VCN leave them 0.12 V to 0.15 V above it. The cascodes, whose noise
-hardly counts, are wide enough for a Vdsat of 0.17 V to 0.22 V and take the remaining 0.51 V
-to 0.54 V, so that at the swing end they still stand over 0.3 V above their Vdsat.
+cascode. The sources and sinks need no widening in this design. Their Vdsat is at most 0.29 V
+and 0.34 V, both at ss_hot_low, and VCP and VCN leave them 0.13 V above it. The PMOS cascodes
+take the remaining 0.58 V and the NMOS cascodes 0.53 V, so that at the swing end they stand
+0.38 V and 0.33 V above their Vdsat at ss_hot_low. These voltages are the sizing core's, from
+its device tables, as build/stage1/design.json records them.
 
-The mirrors do not run at equal drain voltages. MB1 sits 1.3 V to 1.7 V above MB0 and the
-tail, and the sinks about 0.5 V below their VBN diode. The NMOS mirrors of IBIAS are therefore
-2 um long and the sinks and their diode 3 um, which keeps each error to a few per cent, and
-MB3 is 0.75 % under three times MB2 for what remains at 27 C. The CMFB half then sits within
-4.3 mV of VBN at every corner. The rest moves with temperature and with the supply, about
-7 mV/V through MB1. A cascode on MB1 would remove the supply part.
+The mirrors do not run at equal drain voltages. At 3.3 V MB1 sits about 1.4 V above MB0 and
+1.6 V above the tail, and the sinks about 0.5 V below their VBN diode. The NMOS mirrors of
+IBIAS are therefore 2 um long and the sinks and their diode 3 um. Each bias copy is its main
+device scaled by the current ratio, with its finger width on the kit's 5 nm grid so that the
+ratio holds. MB3 alone is set by simulation. `make size` runs the schematic at ff, 85 C and
+3.0 V and at ss, -40 C and 3.3 V, and re-ratios MB3 until the CMFB half sits as far below VBN
+at the hot end as above it at the cold end. MB3 came out at 16.125 um, 1.1 % over three times
+MB2, with the CMFB half 4.50 mV below VBN at the hot end and 4.32 mV above it at the cold end.
+The offset also moves with the supply, as section 3 gives.
 
-The first-cut sizes below are read by the template and the layout generator from
-src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
+The sizes below are those of build/stage1/design.json at commit a0ac3cb. Widths and lengths
+are in um, and W is the width of all fingers together.
 
 .. list-table::
    :header-rows: 1
@@ -44,78 +59,81 @@ src/arcsize/data/first_cut.yaml. Widths and lengths are in um.
      - fingers
    * - input pair
      - M1, M2
-     - 64
+     - 76.4
      - 0.6
      - 8
    * - tail
      - M0
-     - 108
+     - 82.0
      - 2.0
-     - 12
+     - 10
    * - PMOS sources
      - MP1, MP2
-     - 72
-     - 1.0
-     - 12
-   * - PMOS cascodes
-     - MPC1, MPC2
-     - 128
+     - 74.4
      - 1.0
      - 8
+   * - PMOS cascodes
+     - MPC1, MPC2
+     - 129.5
+     - 1.0
+     - 14
    * - NMOS cascodes
      - MNC1, MNC2
-     - 144
+     - 53.7
      - 1.0
-     - 12
+     - 6
    * - sinks, VBN and CMFB halves
      - MN1, MN2, MN1C, MN2C
-     - 18
+     - 16.4
      - 3.0
      - 2
    * - IBIAS diode and its bias mirrors
      - MB0, MB1, MB5
-     - 6
+     - 5.855
      - 2.0
      - 1
    * - PMOS source diode, VCN source
      - MB2, MB7
-     - 4
+     - 5.315
      - 1.0
      - 1
    * - VBN mirror
      - MB3
-     - 11.91
+     - 16.125
      - 1.0
-     - 3
+     - 2
    * - VBN diode
      - MB4
-     - 12
+     - 14.06
      - 3.0
      - 2
    * - VCP diode
      - MB6
-     - 2.2
+     - 2.43
      - 2.0
      - 1
    * - VCN diode
      - MB8
-     - 1.5
+     - 1.01
      - 3.0
      - 1
 
 The layout stacks eight guard-ringed groups in one column, mirrored about its vertical axis.
 The input pair is drawn as ABBA over BAAB with a dummy finger at each row end. The cell
-measures 37.6 um by 139.9 um.
+measures 43.2 um by 140.0 um, 6,041 um2, by the bounding box of build/gds/fc_ota.gds from
+`make layout` at commit a0ac3cb.
 
 2 cap_array
 ===========
 
 cap_array holds C1 (16 units) and C2 (15 units) of both half-circuits as cap_cmim units of
-5.6 um by 5.6 um, about 47.9 fF each. Each side fills a block of its own, 11 units wide and
-3 rows high, so that every row holds units of one side only. The P block lies above a middle
-row of dummies and the N block, its mirror image, below it. A full ring of dummy units
-surrounds the array. The pattern below is the one the generator draws (1P is C1 of the
-positive side, 2N is C2 of the negative side, and dashes are dummies).
+5.9 um by 5.9 um, the unit side that `make size` writes to build/stage1/design.json. At
+1.5 fF/um2 times the area plus 40 aF/um times the perimeter a unit is 53.2 fF, and C1 + C2 is
+1.648 pF a side as drawn. Each side fills a block of its own, 11 units wide and 3 rows high,
+so that every row holds units of one side only. The P block lies above a middle row of
+dummies and the N block, its mirror image, below it. A full ring of dummy units surrounds the
+array. The pattern below is the one the generator draws (1P is C1 of the positive side, 2N is
+C2 of the negative side, and dashes are dummies).
 
 ::
 
@@ -150,15 +168,20 @@ All seven ports leave on the east edge, which faces the OTA in the stage floorpl
 SUMN leave on TopMetal1 at their exits, C1P and C1N on Metal4, C2P and C2N on Metal3 and
 DUMMY on TopMetal1 from the ring unit of the middle row. The dummy plates are merged on
 Metal5 and bridged on TopMetal1, with one TopVia1 in each bridge. The pitch is the plate
-width plus the 0.6 um Metal5 space, 7.4 um, and the two exit gaps add 2.92 um each. The cell
-measures 99.2 um by 71.8 um, 7,127 um2.
+width plus the 0.6 um Metal5 space, 7.7 um, and the two exit gaps add 2.62 um each. The cell
+measures 103.1 um by 73.9 um, 7,623 um2, by the bounding box of build/gds/cap_array.gds from
+`make layout` at commit a0ac3cb.
 
 The links, stubs and tracks follow from extractions of variants of the array, drawn while
-the generator was written and not kept in it. The tracks under the plate gaps and the uneven
+the generator was written and not kept in it. Those variants were drawn and extracted on the
+5.6 um unit of the hand-sized array, before the sizing core set the unit to 5.9 um, and they
+have not been repeated on the present unit. The tracks under the plate gaps and the uneven
 TopMetal1 around the units of the outer rows set the C2/C1 error, because both couple to C1
 and C2 alike rather than in proportion to their units. The table below gives the figures of
 those variants at tt from `signoff extract`, with the C2/C1 error worked out from the
-extracted couplings. The last row is the drawn array.
+extracted couplings. The last row is the drawing the generator makes, on the 5.6 um unit.
+On the present 5.9 um unit the cap bench gives a C2/C1 error of 0.0159 % and a summing-node
+parasitic of 23.66 fF at tt, in the run of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +212,8 @@ The design rows are measured on the extracted netlists by the ota and cap benche
 area by signoff. The table gives the least and greatest figure over the ten corners of the
 full set (the three CI corners and the seven of residue_stage.corners-full.toml), and the
 corner of the worst one. The run was `signoff run signoff/residue_stage.toml -D corners=full`
-at commit 3ce7fe0, which ended SIGNOFF OPEN on the stage rows of signoff/pending alone.
+at commit 2ef5325, whose netlists and sizes equal those of commit a0ac3cb. It ended SIGNOFF
+OPEN on the stage rows of signoff/pending alone.
 
 .. list-table::
    :header-rows: 1
@@ -201,85 +225,89 @@ at commit 3ce7fe0, which ended SIGNOFF OPEN on the stage rows of signoff/pending
      - worst at
    * - design_ota_dc_gain (dB)
      - 73 min
-     - 80.60
-     - 82.28
+     - 84.28
+     - 85.32
      - ss_hot_low
    * - design_ota_swing_gain (dB)
      - 70 min
-     - 78.49
-     - 81.47
+     - 81.88
+     - 84.43
      - ss_hot_low
    * - design_ota_swing_drop (dB)
      - 3 max
-     - 0.82
-     - 2.11
+     - 0.89
+     - 2.40
      - ss_hot_low
    * - design_ota_phase_margin (deg)
      - 60 min
-     - 83.72
-     - 84.09
+     - 83.35
+     - 83.73
      - ff_wcs
    * - design_ota_ugf (MHz)
      - 50 min
-     - 67.66
-     - 85.32
+     - 62.82
+     - 79.90
      - ss_hot_low
    * - design_ota_noise_density (nV/rtHz)
      - 12 max
-     - 7.40
-     - 10.04
+     - 7.30
+     - 9.99
      - ss_hot_low
    * - design_ota_amp_noise (uV rms)
      - 80 max
-     - 58.00
-     - 72.16
+     - 56.59
+     - 70.39
      - ss_hot_low
    * - design_ota_supply (mA)
      - 0.6 max
-     - 0.433
-     - 0.439
-     - ff_wcs
+     - 0.354
+     - 0.359
+     - ff_bcs and ff_wcs
    * - design_ota_cmfb_offset (mV)
      - 10 max
-     - 0.14
-     - 4.28
-     - ss_cold
+     - 0.68
+     - 6.78
+     - ff_hot_low
    * - design_cap_ratio (%)
      - 0.1 max
-     - 0.0184
-     - 0.0224
-     - ff_hot_low
+     - 0.0145
+     - 0.0177
+     - ff_bcs and ss_bcs
    * - design_cap_cs_side (pF)
      - 1.26 min
-     - 1.362
-     - 1.654
-     - ff_bcs
+     - 1.507
+     - 1.832
+     - ff_bcs and ss_bcs
    * - design_cap_sum_parasitic (fF)
      - 120 max
-     - 22.80
-     - 22.81
-     - tt
+     - 23.65
+     - 23.66
+     - tt, sf and fs
    * - design_cap_plate_parasitic (fF)
      - 120 max
-     - 81.38
-     - 81.39
-     - ss_hot_low
+     - 85.11
+     - 85.12
+     - ss_cold
    * - design_cap_area (um2)
      - 8,000 max
-     - 7,127
-     - 7,127
+     - 7,623
+     - 7,623
      - all
 
 Every row is met at all ten corners. The swing drop is largest at the two 3.0 V, 85 C
-corners, 2.11 dB at ss_hot_low and 1.90 dB at ff_hot_low, where the sources and sinks stand
-0.12 V to 0.15 V and the cascodes over 0.3 V above their Vdsat at the swing ends. The CMFB
-half sits between 4.07 mV below VBN (ff_hot_low) and 4.28 mV above it (ss_cold), and the
-offset row holds the absolute value. The offset moves by about 7 mV/V with the supply, and
-the corner set reaches 3.0 V but not 3.6 V. `signoff sim signoff/residue_stage.toml ota -D
-corners=full --at vdd=3.6` at commit 8b6e44c ran the ota bench at all ten corners with a 3.6 V
-supply. The offset there reaches 5.97 mV at ss_cold, and every other design_ota row holds
-with the margins of the table above (81.29 dB of DC gain, 0.94 dB of swing drop and
-72.26 uV of amplify-phase noise at the worst).
+corners, 2.40 dB at ss_hot_low and 2.11 dB at ff_hot_low, where the sizing core leaves the
+sources and sinks 0.13 V and the cascodes 0.33 V to 0.38 V above their Vdsat at the swing
+ends. The CMFB half sits between 6.78 mV below VBN (ff_hot_low) and 1.99 mV above it
+(ss_cold), and the offset row holds the absolute value. It lies below VBN at the other eight
+corners. The trim of section 1 left the schematic 4.50 mV below VBN at its hot end and
+4.32 mV above it at its cold end, so the extracted cell sits about 2.3 mV lower at both ends.
+
+The corner set reaches 3.0 V but not 3.6 V. `signoff sim signoff/residue_stage.toml ota -D
+corners=full --at vdd=3.6 -j 2` at commit a0ac3cb ran the ota bench at all ten corners with a
+3.6 V supply. Every design_ota row is met there, with 85.03 dB of DC gain, 1.57 dB of swing
+drop and 70.46 uV of amplify-phase noise at the worst. Against the same corners in the run of
+the table the CMFB half rises by 5.2 mV/V to 6.7 mV/V of supply, and it reaches 3.56 mV above
+VBN at ss_cold.
 
 The limits follow from the stage budgets. The 73 dB of DC gain gives 66 dB of loop gain at a
 feedback factor of 0.47. The 50 MHz unity-gain frequency keeps linear settling inside the
@@ -287,8 +315,10 @@ settling budget that slewing leaves at ss_wcs. The amplify-phase share of 80 uV 
 for about 87 uV of sampled kT/C noise at 85 C with bcs capacitors within the 120 uV of the
 specification, and 12 nV/rtHz is the white density that gives that share over the noise
 bandwidth of a 50 MHz OTA. The supply row keeps the OTA within a quarter of the stage's
-2.5 mA. The capacitor sum of 1.26 pF is the first-cut Cs of 1.40 pF at its bcs value. At its
-limit of 120 fF the summing-node parasitic would take about 5 % from the feedback factor.
+2.5 mA. The capacitor-sum limit of 1.26 pF was set as the first cut's Cs of 1.40 pF at its
+bcs value. The sized array's Cs is larger, 1.648 pF a side as drawn and 1.507 pF to 1.832 pF
+extracted over the ten corners. At its limit of 120 fF the summing-node parasitic would take
+about 5 % from the feedback factor.
 
 4 Feedback factor
 =================
@@ -314,58 +344,58 @@ the run of section 3.
      - beta, driven copy
      - A0 beta (dB)
    * - tt
-     - 778.2
-     - 729.7
-     - 22.8
-     - 145.9
-     - 0.4641
-     - 0.4641
-     - 74.90
+     - 861.5
+     - 807.8
+     - 23.7
+     - 166.5
+     - 0.4633
+     - 0.4633
+     - 78.35
    * - ss_wcs
-     - 853.4
-     - 800.3
-     - 22.8
-     - 142.5
-     - 0.4692
-     - 0.4692
-     - 74.94
+     - 945.0
+     - 886.1
+     - 23.7
+     - 162.7
+     - 0.4684
+     - 0.4684
+     - 78.45
    * - ff_bcs
-     - 702.9
-     - 659.1
-     - 22.8
-     - 149.6
-     - 0.4581
-     - 0.4581
-     - 74.83
+     - 777.9
+     - 729.4
+     - 23.7
+     - 170.5
+     - 0.4572
+     - 0.4572
+     - 78.23
    * - ss_hot_low
-     - 853.6
-     - 800.4
-     - 22.8
-     - 141.3
-     - 0.4695
-     - 0.4695
-     - 74.03
+     - 945.2
+     - 886.3
+     - 23.7
+     - 160.8
+     - 0.4689
+     - 0.4689
+     - 77.70
    * - ss_cold
-     - 853.3
-     - 800.1
-     - 22.8
-     - 146.1
-     - 0.4683
-     - 0.4683
-     - 75.69
+     - 944.8
+     - 885.9
+     - 23.7
+     - 167.7
+     - 0.4672
+     - 0.4672
+     - 78.71
    * - ff_hot_low
-     - 703.1
-     - 659.3
-     - 22.8
-     - 148.3
-     - 0.4585
-     - 0.4585
-     - 73.92
+     - 778.1
+     - 729.6
+     - 23.7
+     - 168.5
+     - 0.4577
+     - 0.4577
+     - 77.50
 
-The other four corners lie inside these figures. The feedback factor is 0.458 to 0.470,
-against 0.40 with the first array. The input pair, widened to 64 um for noise margin, now
-brings the larger share of the parasitic, about 146 fF a side against the array's 22.8 fF.
-The loop gain A0 beta at zero output stays at 73.9 dB or more.
+The other four corners lie inside these figures, except that Cin reaches 170.6 fF at ff_wcs.
+The feedback factor is 0.457 to 0.469. The input pair of 76.4 um brings most of the
+parasitic, 161 fF to 171 fF a side against the array's 23.7 fF. The loop gain A0 beta at zero
+output stays at 77.5 dB or more, against the 66 dB that the stage needs.
 
 5 Second figures
 ================
@@ -374,11 +404,12 @@ Each kind of OTA figure that the bench reports is compared once with a second fi
 27 C and 3.3 V on the schematic, in tests/test_ota_second_figures.py. The DC gain is set
 against gm_in times the output resistance from the devices' operating point, body effect of
 the cascodes included. The unity-gain frequency is set against gm_in / (2 pi C_out), with
-C_out the load and the cascodes' drain capacitances. The phase margin is set against the
-overshoot of a small closed-loop step in the amplify network, by the second-order relation,
-with the next stage cut to 0.2 pF so that the loop overshoots. The table below gives the
-figures of `pytest -s tests/test_ota_second_figures.py` at commit 3ce7fe0. A factor of 2 in
-any figure falls far outside each tolerance.
+C_out the load and the cascodes' drain capacitances, 2.329 pF in all. The phase margin is set
+against the overshoot of a small closed-loop step in the amplify network, by the
+second-order relation, with the next stage cut to 0.2 pF so that the loop overshoots. The
+table below gives the figures of `PYTHONPATH=src python3 -m pytest -s
+tests/test_ota_second_figures.py` at commit a0ac3cb. A factor of 2 in any figure falls far
+outside each tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -388,26 +419,27 @@ any figure falls far outside each tolerance.
      - second figure
      - tolerance
    * - DC gain (dB)
-     - 81.63
-     - 81.94
+     - 85.04
+     - 85.30
      - 1 dB
    * - unity-gain frequency (MHz)
-     - 77.91
-     - 81.44
+     - 72.48
+     - 75.41
      - 10 %
-   * - phase margin at 2.3 pF (deg), a copy of the bench's method
-     - 83.35
-     - 83.35
+   * - phase margin at the bench load (deg), a copy of the bench's method
+     - 82.95
+     - 82.95
      - 1 deg
-   * - phase margin at 0.2 pF (deg), against 0.94 % overshoot
-     - 68.11
-     - 71.04
+   * - phase margin at 0.2 pF (deg), against 1.172 % overshoot
+     - 67.75
+     - 70.54
      - 8 deg
 
 The second-order relation leaves out the right-half-plane zero that the C1 feedthrough puts
-near 230 MHz, which the bench's phase margin leaves out as well. By hand it costs about
-8 degrees at the loop crossing near 35 MHz. The stressed comparison agrees within 3 degrees,
-and no test measures that zero on its own.
+at gm_in / (2 pi C1), which the bench's phase margin leaves out as well. With the pair's gm of
+1.103 mS from the test's operating point and the drawn C1 of 850.5 fF, the zero lies near
+206 MHz and by hand costs about 9 degrees at the bench's loop crossing near 34 MHz. The
+stressed comparison agrees within 3 degrees, and no test measures that zero on its own.
 
 6 Closed-loop step
 ==================
@@ -415,11 +447,14 @@ and no test measures that zero on its own.
 The step bench closes fc_ota in the amplify network of cap_array and steps the differential
 output by 2.0 V, from the low end to the high end of full scale. It has no row, since the
 stage settling row needs the switches and the stage, so `signoff run` leaves it out with a
-note and `make step` runs it with `signoff sim`. The table below repeats the review's step
-at ss_hot_low (ss, wcs capacitors, 85 C, 3.0 V) and gives tt beside it. Each row is
-`signoff sim signoff/residue_stage.toml step -D corners=full` at commit aa98b16, with
---schematic for the schematic rows and ARCSIZE_STEP_ARRAY=ideal for the rows with ideal
-units (16 and 15 cap_cmim units of the drawn size, no wiring). The switches are ideal.
+note and `make step` runs it with `signoff sim`. The table below repeats the step of section 3
+of Design review at ss_hot_low (ss, wcs capacitors, 85 C, 3.0 V) and gives tt beside it. The
+extracted rows come from `signoff sim signoff/residue_stage.toml step -D corners=full` at
+commit 2ef5325. The schematic rows come from the same command with `--corner tt,ss_hot_low
+--schematic -j 2`, and the rows with ideal units from it with `--corner tt,ss_hot_low -j 2`
+and ARCSIZE_STEP_ARRAY=ideal in the environment, both at commit a0ac3cb. Ideal units are 16
+and 15 cap_cmim units of the drawn size with no wiring, which is also what the schematic of
+cap_array holds. The switches are ideal.
 
 .. list-table::
    :header-rows: 1
@@ -434,59 +469,59 @@ units (16 and 15 cap_cmim units of the drawn size, no wiring). The switches are 
    * - tt
      - schematic
      - schematic
-     - 50.00
-     - 1.9996
-     - 72.2
-     - 3.80
+     - 59.28
+     - 1.9997
+     - 57.8
+     - 4.06
    * - tt
      - extracted
      - ideal units
-     - 50.44
-     - 1.9976
-     - 71.9
-     - 3.88
+     - 59.69
+     - 1.9977
+     - 57.6
+     - 4.14
    * - tt
      - extracted
      - extracted
-     - 53.08
-     - 1.9976
-     - 69.5
-     - 4.08
+     - 62.92
+     - 1.9977
+     - 55.6
+     - 4.37
    * - ss_hot_low
      - schematic
      - schematic
-     - 53.72
-     - 1.9995
-     - 72.2
-     - 4.34
-   * - ss_hot_low
-     - extracted
-     - ideal units
-     - 54.20
-     - 1.9977
-     - 71.8
-     - 4.42
-   * - ss_hot_low
-     - extracted
-     - extracted
-     - 56.98
-     - 1.9977
-     - 69.4
+     - 63.41
+     - 1.9997
+     - 57.7
      - 4.65
+   * - ss_hot_low
+     - extracted
+     - ideal units
+     - 63.85
+     - 1.9978
+     - 57.5
+     - 4.74
+   * - ss_hot_low
+     - extracted
+     - extracted
+     - 67.26
+     - 1.9979
+     - 55.5
+     - 4.99
 
-The extracted array adds 2.8 ns at ss_hot_low to the step with ideal units. The review
-measured 56.5 ns with ideal C1 and C2, 64.6 ns with the old summing-node parasitics and
-71.3 ns with the old extracted array at the same corner, on the fc_ota of that time. Over
-the ten corners the extracted step settles in 51.5 ns (ss_cold) to 57.0 ns (ss_hot_low),
-which leaves 23 ns of the 80 ns for the switches, the non-overlap and the CMFB.
+The extracted array adds 3.4 ns at ss_hot_low to the step with ideal units. Over the ten
+corners the extracted step settles in 61.3 ns (ss_cold) to 67.3 ns (ss_hot_low), which leaves
+about 13 ns of the 80 ns for the switches, the non-overlap and the CMFB. The hand-sized
+fc_ota of commit aa98b16, with a 180 uA tail, settled in 57.0 ns at ss_hot_low.
 
-On the extracted fc_ota the step is 1.9973 V to 1.9978 V over the ten corners, about 2 mV
-short of the schematic's. On the fc_ota of commit ed2cc5e the extraction coupled each output
-to the summing inputs by about 1 fF, 0.84 fF to the input of its own feedback and 0.19 fF to
-the other. By hand count that adds about 0.65 fF to C1 of each side, 0.085 % or 1.7 mV of the
-step, since the plate steps follow C2/C1 of the array alone. No run has removed those
-capacitors to confirm it, and the count was not repeated on the present fc_ota. The settling
-time is measured to the step's own final value, so the shortfall does not enter it.
+On the extracted fc_ota the step is 1.9975 V to 1.9979 V over the ten corners, about 2 mV
+short of the schematic's, with ideal units as with the extracted array. On the fc_ota of
+commit ed2cc5e the extraction coupled each output to the summing inputs by about 1 fF,
+0.84 fF to the input of its own feedback and 0.19 fF to the other. By hand count that adds
+about 0.65 fF to C1 of each side, 0.085 % or 1.7 mV of the step, since the plate steps follow
+C2/C1 of the array alone. No run has removed those capacitors to confirm it, and the count
+was not repeated on the present fc_ota. The settling time is measured to the step's own
+final value, so the shortfall does not enter it.
 
 7 Bench method
 ==============
@@ -494,23 +529,26 @@ time is measured to the step's own final value, so the shortfall does not enter 
 The ota bench runs one ngspice process a corner on the extracted fc_ota and cap_array. The
 OTA's DC point is closed through 1 GH inductors from each output to the opposite input, so
 that AC above 1 Hz sees the open loop, and an ideal bench amplifier closes the CMFB loop.
-Gain, unity-gain frequency and phase margin come from the open-loop AC response into 2.3 pF
-a side, and the gain at the swing ends from the same response with the differential output
-forced to +1.0 V and -1.0 V. The loop point is where the open-loop gain falls to one over the
+Gain, unity-gain frequency and phase margin come from the open-loop AC response into the
+effective load a side, and the gain at the swing ends from the same response with the
+differential output forced to +1.0 V and -1.0 V. The effective load is fc_ota.load_pf of
+build/stage1/design.json, which the sizing core works out at tt and which is 2.2683 pF for
+the present design. The loop point is where the open-loop gain falls to one over the
 measured feedback factor.
 
 An AC analysis at 1 MHz comes first. Six copies of cap_array, each with one port driven and
 every other port held, give every coupling of the array. A copy of the OTA with its outputs
 driven differentially at 1.5 V and its inputs on the summing nodes of a further array gives
 the OTA's input capacitance and the feedback factor directly. The bench then sets the
-next-stage load of the amplify copy to 2.3 pF less C1 (1 - beta).
+next-stage load of the amplify copy to the effective load less C1 (1 - beta), 1.806 pF at tt.
 
 The amplify copy puts the OTA in the flip-around network of cap_array, C1 from each output to
 its summing node and C2 from the summing node to the noise source. Each summing node is held
 through a noiseless 1 TOhm to its own output, so that the DC loop balances the OTA. A hold at
 1.5 V left the input offset and the gate leakage open loop, and the extracted OTA railed.
-The gate leakage through the holds still leaves the outputs 0.24 V apart at tt on the
-extracted netlist, well inside the 1.0 V of swing that the swing rows judge.
+The gate leakage through the holds leaves the outputs 0.06 mV apart at tt on the extracted
+netlist, far inside the 1.0 V of swing that the swing rows judge. That figure is the operating
+point of the tt deck of the run of section 3, run again by hand in ngspice at commit a0ac3cb.
 Its output noise is integrated from 1 Hz and divided by (C1 + C2)/C1 of the extracted array.
 The cap bench is the same set of six array copies on cap_array alone at 1 MHz.
 
@@ -518,12 +556,12 @@ The step bench holds each summing node through a noiseless 100 GOhm to its own o
 shifted by half the start level, so that the DC loop balances the OTA with the outputs at the
 low end. An .ic there failed every operating-point method at ss_cold. The same AC analysis of
 two array copies gives C1, C2 and each summing node's total capacitance. Each C2 plate then
-steps by 1.0 V times C1/C2 of its side, and each output carries 2.3 pF less C1 (1 - beta) as
-the next-stage load, where beta is C1 over the summing node's total and so leaves out the
-OTA's input capacitance. The step edge comes 50 ns after the start and is held for 1 us, with
-time steps of 0.5 ns at most. The final value is the mean of the last 10 ns of the hold, and
-the settling time runs from the edge to the last time that the differential output lies
-outside 1 mV of it. The slew rate is the mean slope from 30 % to 70 % of the step. The bench
-fails when the output moves more than 1 mV in the 20 ns before the edge, when the step is
-more than 1 % from 2.0 V, and when the output leaves the band within 200 ns of the end of the
-hold.
+steps by 1.0 V times C1/C2 of its side, and each output carries the effective load less
+C1 (1 - beta) as the next-stage load, where beta is C1 over the summing node's total and so
+leaves out the OTA's input capacitance. That load is 1.845 pF at tt on the extracted array.
+The step edge comes 50 ns after the start and is held for 1 us, with time steps of 0.5 ns at
+most. The final value is the mean of the last 10 ns of the hold, and the settling time runs
+from the edge to the last time that the differential output lies outside 1 mV of it. The
+slew rate is the mean slope from 30 % to 70 % of the step. The bench fails when the output
+moves more than 1 mV in the 20 ns before the edge, when the step is more than 1 % from 2.0 V,
+and when the output leaves the band within 200 ns of the end of the hold.
