@@ -139,8 +139,8 @@ simulation that shows it, where the part exists.
 A review of the signed-off fc_ota and cap_array, run on their extracted netlists at ss, 3.0 V
 and 85 C with wcs capacitors, found five faults. The table gives each with its failing case,
 the repair and the rows and tests that cover it. The figures after the repair are the
-worst over the ten corners of `signoff run signoff/residue_stage.toml -D corners=full`, as
-doc/cells.rst gives them with the run that made them.
+worst over the ten corners of `signoff run signoff/residue_stage.toml -D corners=full` at
+commit 3ce7fe0, on the hand-sized cells of that time.
 
 .. list-table::
    :header-rows: 1
@@ -201,5 +201,13 @@ The review also asked for second figures of the OTA rows that had none. The DC g
 unity-gain frequency and the phase margin are each compared at tt with a hand figure or a
 second simulation in tests/test_ota_second_figures.py, as doc/cells.rst gives them. Its
 closed-loop step of 2.0 V settled in 56.5 ns with ideal C1 and C2 and in 71.3 ns with the
-old array at ss_hot_low. The step bench gives 54.2 ns with ideal units and 57.0 ns with the
-redrawn array on the present fc_ota.
+old array at ss_hot_low. The step bench gave 54.2 ns with ideal units and 57.0 ns with the
+redrawn array on the hand-sized fc_ota.
+
+The sizing core has since replaced the hand sizes. The array generator and the headroom rule
+of findings 1, 2, 3 and 5 are its own, and for finding 4 it trims the VBN mirror by
+simulation. Over the ten corners of the full run at commit 2ef5325 the sized cells give a
+summing-node parasitic of 23.7 fF, an array of 7,623 um2, a swing drop of 2.40 dB at
+ss_hot_low and a CMFB half between 6.78 mV below VBN (ff_hot_low) and 1.99 mV above it
+(ss_cold). Their closed-loop step settles in 67.3 ns at ss_hot_low. doc/cells.rst gives
+every figure with its run.

@@ -295,7 +295,9 @@ The predicted input noise density at 1 MHz lies 6 % to 8 % above the measured on
 The settling prediction is the one-pole formula of section 3.2. The closed-loop step of fc_ota
 in the extracted array (`signoff sim signoff/residue_stage.toml step -D corners=full` at commit
 2ef5325) settles in 67.3 ns at ss_hot_low and 64.1 ns at ss_wcs, against the 63.6 ns and
-59.8 ns predicted, so the formula reads 6 % to 7 % short there. The step bench's own load
+59.8 ns predicted, so the formula reads 6 % to 7 % short there. Its slew rate is 55.5 V/us
+differential at ss_hot_low and 55.6 V/us at tt, against I_side / C_Leff of both sides,
+54.3 V/us and 59.4 V/us predicted. The step bench's own load
 leaves out the OTA input capacitance (doc/cells.rst, section 7), and neither holds the
 switches of the stage, which take what remains of the 80 ns.
 

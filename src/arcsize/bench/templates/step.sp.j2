@@ -46,8 +46,9 @@ cloadn outn   0      {load_n}
 * shifted by half the start level. The DC loop then balances the OTA
 * with the outputs at the low end; an .ic there fails every operating
 * point method at ss_cold. At 1 TOhm the gate leakage moved the start
-* by 0.24 V; 100 GOhm leaves 24 mV, and its 0.15 s time constant takes
-* about 12 uV from the step over the 1 us hold.
+* of the hand-sized fc_ota by 0.24 V; 100 GOhm leaves 24 mV, and its
+* 0.15 s time constant takes about 12 uV from the step over the 1 us
+* hold.
 vshiftp shiftp outp  {{ start_shift }}
 vshiftn shiftn outn  -{{ start_shift }}
 rholdp sump   shiftp 1e11 noisy=0
