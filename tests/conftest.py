@@ -8,7 +8,23 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parent.parent
+STAGE1 = ROOT / "specs" / "stage1.yaml"
+REMOVE = object()
+
+
+def stage_spec_file(tmp_path, **changes):
+    """Copy of specs/stage1.yaml with keys changed, or dropped by REMOVE."""
+    import yaml
+    data = yaml.safe_load(STAGE1.read_text())
+    for key, value in changes.items():
+        if value is REMOVE:
+            del data[key]
+        else:
+            data[key] = value
+    path = Path(tmp_path) / "stage.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
 
 
 def corner_header(folder, process="tt", cap="typ", temp=27):

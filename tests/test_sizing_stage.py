@@ -7,13 +7,12 @@ import math
 import shutil
 
 import pytest
-import yaml
 
 from arcsize import cli
 from arcsize import spec as specification
 from arcsize.bench import ota as ota_bench
 from arcsize.sizing import feedback, gmid, noise, ota, settling, stage
-from conftest import ROOT, corner_header
+from conftest import REMOVE, ROOT, corner_header, stage_spec_file
 
 STAGE1  = ROOT / "specs" / "stage1.yaml"
 DESIGN  = ROOT / "build" / "stage1" / "design.json"
@@ -36,16 +35,7 @@ def stage1():
     return specification.load(STAGE1)
 
 
-def spec_file(tmp_path, **changes):
-    data = yaml.safe_load(STAGE1.read_text())
-    for key, value in changes.items():
-        if value is None:
-            del data[key]
-        else:
-            data[key] = value
-    path = tmp_path / "stage.yaml"
-    path.write_text(yaml.safe_dump(data))
-    return path
+spec_file = stage_spec_file
 
 
 def files_under(folder):
@@ -56,7 +46,7 @@ def files_under(folder):
 
 @pytest.mark.parametrize("changes, words", [
     ({"colour": 3},                 ("colour", "unknown")),
-    ({"noise_budget_vrms": None},   ("noise_budget_vrms", "missing")),
+    ({"noise_budget_vrms": REMOVE}, ("noise_budget_vrms", "missing")),
     ({"supply_v": "3.3"},           ("supply_v",)),
     ({"target_gain": 2.0},          ("target_gain", "below 2")),
     ({"target_gain": 1.0},          ("target_gain",)),

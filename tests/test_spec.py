@@ -9,14 +9,13 @@ import pytest
 import yaml
 
 from arcsize import spec
-from conftest import ROOT
+from conftest import REMOVE, ROOT, stage_spec_file
 
 STAGE1  = ROOT / "specs" / "stage1.yaml"
 CASES   = ROOT / "tests" / "cases"
 LIMITS  = ROOT / "signoff" / "residue_stage.limits.toml"
 CORNERS = ROOT / "signoff" / "residue_stage.corners-full.toml"
 LOCK    = (LIMITS, CORNERS)
-REMOVE  = object()
 
 KEYS = (
     "name", "sample_rate_hz", "supply_v", "full_scale_vppd", "noise_budget_vrms",
@@ -30,16 +29,7 @@ def stage1_data():
     return yaml.safe_load(STAGE1.read_text())
 
 
-def spec_file(tmp_path, **changes):
-    data = stage1_data()
-    for key, value in changes.items():
-        if value is REMOVE:
-            del data[key]
-        else:
-            data[key] = value
-    path = tmp_path / "stage.yaml"
-    path.write_text(yaml.safe_dump(data))
-    return path
+spec_file = stage_spec_file
 
 
 def refused(path, *words):

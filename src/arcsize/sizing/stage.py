@@ -55,6 +55,7 @@ class Candidate:
         gain = self.spec.target_gain
         budget = (NOISE_AIM * self.spec.noise_budget_vrms) ** 2
         sampled = budget - state["amp_v2"] / gain ** 2
+        # wiring at the corner's capacitance, from the typical Cs of the iterate
         cs_scale = self.cmim[corner.cap].unit(5.0) / self.cmim["typ"].unit(5.0)
         cp = state["cin_f"] + WIRING_SHARE * state["cs_f"] * cs_scale
         least = noise.least_cs(sampled, cp, corner.temperature_c)
@@ -75,23 +76,22 @@ class Candidate:
     def step(self, state):
         side = self.unit_side(state, exact=True)
         design = ota.size(self.spec, self.tables, state["i_side_a"], self.gm_id_in, exact=True)
-        currents, amp, cin_worst = [], [], 0.0
+        # device figures only; the load and beta given here are not used
+        names = set(SETTLING_CORNERS) | {NOISE_CORNER, "tt"}
+        device = {name: ota.predict(design, self.tables, self.corners[name], 1e-12, 0.5)
+                  for name in names}
+        currents = []
         for name in SETTLING_CORNERS:
-            corner = self.corners[name]
-            first = ota.predict(design, self.tables, corner, 1e-12, 0.5)
-            net = self.network(side, corner, first["cin_f"])
-            load = net["load_f"] + first["output_f"]
+            net = self.network(side, self.corners[name], device[name]["cin_f"])
+            load = net["load_f"] + device[name]["output_f"]
             currents.append(settling.side_current(
-                load, self.allocation.aim_s, net["beta"], first["gm_id_in"],
+                load, self.allocation.aim_s, net["beta"], device[name]["gm_id_in"],
                 self.spec.vref_v, self.spec.settling_error_side_v))
-        corner = self.corners[NOISE_CORNER]
-        first = ota.predict(design, self.tables, corner, 1e-12, 0.5)
-        net = self.network(side, corner, first["cin_f"])
-        load = net["load_f"] + first["output_f"]
-        amp = noise.amplify_output_power(first["white_v2_hz"], first["flicker_v2"],
-                                         net["beta"], first["gm_in_s"], load)
-        cin_worst = max(ota.predict(design, self.tables, self.corners[name], 1e-12, 0.5)["cin_f"]
-                        for name in ("tt", NOISE_CORNER))
+        noisy = device[NOISE_CORNER]
+        net = self.network(side, self.corners[NOISE_CORNER], noisy["cin_f"])
+        amp = noise.amplify_output_power(noisy["white_v2_hz"], noisy["flicker_v2"], net["beta"],
+                                         noisy["gm_in_s"], net["load_f"] + noisy["output_f"])
+        cin_worst = max(device[name]["cin_f"] for name in ("tt", NOISE_CORNER))
         typical = self.network(side, self.corners["tt"], cin_worst)
         return {"cs_f": typical["cs_f"], "cin_f": cin_worst, "i_side_a": max(currents),
                 "amp_v2": amp}
