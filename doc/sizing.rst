@@ -175,7 +175,8 @@ hot and +4.32 mV cold on the schematic.
 For specs/stage1.yaml the core chooses an input gm/Id of 16, with 70 uA a side, a 140 uA tail
 and 140 uA sources, and a unit of 5.9 um. The iteration takes 20 steps. Inputs of 11 to 15
 need 75 to 90 uA a side, and 10 is refused for its loop gain. The table below gives the
-predicted figures of build/stage1/design.json at commit 2ef5325 (`make size`). The
+predicted figures of build/stage1/design.json at commit 659a7b0 (`make size`), the same as
+those of commit 2ef5325, whose cells the extracted runs below measured. The
 settling time is that of section 3.2, and the noise is the total of section 3.3 with Cs at
 each corner's capacitance.
 
@@ -258,7 +259,7 @@ cap_array at tt and ss_wcs and holds the prediction of design.json to it, A0 wit
 the unity-gain frequency, the supply current and the input capacitance within 20 %. The
 bench loads each output with fc_ota.load_pf at every corner, so the predicted unity-gain
 frequency is taken at that load. The table below gives the figures that
-`pytest -s tests/test_sizing_stage.py -k predicted` printed at commit 2ef5325, predicted first.
+`pytest -s tests/test_sizing_stage.py -k predicted` printed at commit 659a7b0, predicted first.
 Every case passes, and none is listed as a miss.
 
 .. list-table::
