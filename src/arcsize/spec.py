@@ -303,18 +303,15 @@ def looser_than(spec, limits_paths):
     ceilings = [bound(rows, paths, name, "max", GAIN_UNITS) + (name,) for name in GAIN_ROWS]
     floor,   _, _, floor_path,   floor_row   = max(floors, key=lambda entry: entry[0])
     ceiling, _, _, ceiling_path, ceiling_row = min(ceilings, key=lambda entry: entry[0])
-    if above(floor, spec.target_gain):
-        findings.append(f"target_gain: {reading(spec.target_gain)} is below {floor_row} min "
-                        f"{reading(floor)} of {floor_path}")
-    if above(spec.target_gain, ceiling):
-        findings.append(f"target_gain: {reading(spec.target_gain)} is above {ceiling_row} max "
-                        f"{reading(ceiling)} of {ceiling_path}")
-    if above(floor, spec.gain_min):
-        findings.append(f"gain_min: {reading(spec.gain_min)} is below {floor_row} min "
-                        f"{reading(floor)} of {floor_path}")
-    if above(spec.gain_max, ceiling):
-        findings.append(f"gain_max: {reading(spec.gain_max)} is above {ceiling_row} max "
-                        f"{reading(ceiling)} of {ceiling_path}")
+    # target and both window edges inside the lock's window
+    for key in ("target_gain", "gain_min", "gain_max"):
+        value = getattr(spec, key)
+        if above(floor, value) and key != "gain_max":
+            findings.append(f"{key}: {reading(value)} is below {floor_row} min "
+                            f"{reading(floor)} of {floor_path}")
+        if above(value, ceiling) and key != "gain_min":
+            findings.append(f"{key}: {reading(value)} is above {ceiling_row} max "
+                            f"{reading(ceiling)} of {ceiling_path}")
 
     # operating range
     for corner, path in corners:

@@ -26,11 +26,19 @@ class SimulationError(Exception):
 
 # ==== environment ======================================================
 
-def kit_spiceinit():
+def kit_folder():
+    """ngspice folder of ihp-sg13g2 under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT", "")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not root or not path.is_file():
-        raise SimulationError(f"kit .spiceinit not found under PDK_ROOT={root!r}")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not root or not folder.is_dir():
+        raise SimulationError(f"ihp-sg13g2 ngspice folder not found under PDK_ROOT={root!r}")
+    return folder
+
+
+def kit_spiceinit():
+    path = kit_folder() / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"kit .spiceinit not found: {path}")
     return path
 
 

@@ -92,10 +92,10 @@ LOGARITHMIC = ("id_w", "sid_w", "sfl_w")
 
 def kit_key():
     """Short sha256 of the kit files the tables depend on."""
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise TableError("PDK_ROOT is not set")
-    base = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    try:
+        base = ngspice.kit_folder()
+    except ngspice.SimulationError as error:
+        raise TableError(str(error)) from None
     digest = hashlib.sha256()
     for name in KIT_FILES:
         path = base / name
@@ -198,16 +198,22 @@ def sweep_vectors(grid):
     return names
 
 
-def render_deck(section, temperature_c, grid):
+def render_template(name, **values):
+    """A deck of sizing/templates/, strict about missing values."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(TEMPLATES)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+    return environment.get_template(name).render(**values)
+
+
+def render_deck(section, temperature_c, grid):
     vgs_start, vgs_stop, vgs_step = grid.vgs
     vds_start, vds_stop, vds_step = grid.vds
     # stop half a step late, a float sum must not drop the last point
-    return environment.get_template("table.sp.j2").render(
+    return render_template(
+        "table.sp.j2",
         section       = section,
         temperature_c = number(temperature_c),
         width_um      = number(WIDTH_UM),

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -94,11 +93,11 @@ class Cmim:
 
 
 def models_folder():
-    root = os.environ.get("PDK_ROOT", "")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not root or not folder.is_dir():
-        raise NoiseError(f"ihp-sg13g2 models not found under PDK_ROOT={root!r}")
-    return folder
+    from arcsize.sim import ngspice
+    try:
+        return ngspice.kit_folder() / "models"
+    except ngspice.SimulationError as error:
+        raise NoiseError(str(error)) from None
 
 
 NUMBER = r"[0-9.]+(?:[eE][-+]?[0-9]+)?"

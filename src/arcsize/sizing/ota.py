@@ -354,7 +354,7 @@ def trim_reference(spec, design, folder):
         shifts, offsets = [], {}
         for end, (table, supply_v) in ends.items():
             section, temperature_c = gmid.CORNERS[table]
-            deck = render_template(
+            deck = gmid.render_template(
                 "trim.sp.j2", section=section, temperature_c=temperature_c, netlist=netlist,
                 supply_v=supply_v, ibias_ua=IBIAS_A * 1e6, vcm=design.vcm_v,
                 cmfb_gain=TRIM_CMFB_GAIN)
@@ -386,14 +386,6 @@ def trim_reference(spec, design, folder):
     for end, value in history[-1][1].items():
         design.checks[f"trim_offset_{end}_mv"] = value * 1e3
     return design
-
-
-def render_template(name, **values):
-    import jinja2
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(Path(__file__).resolve().parent / "templates")),
-        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(name).render(**values)
 
 
 # ==== evaluation =======================================================
