@@ -42,7 +42,7 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="draw the cell layouts")
     layout.add_argument("--sizes", default=str(render.SIZES))
     layout.add_argument("--outdir", default="build/gds")
-    layout.add_argument("cells", nargs="*", default=list(render.CELLS))
+    layout.add_argument("cells", nargs="*", default=list(render.DRAWN))
     layout.set_defaults(run=command_layout)
 
     arguments = parser.parse_args(argv)

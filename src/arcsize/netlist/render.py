@@ -12,7 +12,8 @@ PACKAGE   = Path(__file__).resolve().parent.parent
 ROOT      = PACKAGE.parent.parent
 TEMPLATES = PACKAGE / "netlist" / "templates"
 SIZES     = ROOT / "build" / "stage1" / "design.json"
-CELLS     = ("fc_ota", "cap_array")
+CELLS     = ("fc_ota", "cap_array", "tg_switch", "sc_cmfb", "bias", "residue_stage")
+DRAWN     = ("fc_ota", "cap_array")
 
 
 class RenderError(Exception):
@@ -35,6 +36,7 @@ def load_sizes(path=SIZES):
         if not isinstance(data.get(cell), dict):
             raise RenderError(f"{path}: cell '{cell}' missing")
     check_devices(path, data["fc_ota"].get("devices"))
+    check_devices(path, data["bias"].get("devices"), "bias", BIAS_KINDS)
     return data
 
 
@@ -46,6 +48,10 @@ DEVICE_KINDS = {
     "bias_nmirror": "pmos", "bias_ndiode": "nmos", "bias_vcp_sink": "nmos",
     "bias_vcp": "pmos", "bias_vcn_src": "pmos", "bias_vcn": "nmos",
 }
+# device groups the bias template draws
+BIAS_KINDS = {group: DEVICE_KINDS.get(group, "nmos") for group in (
+    "input", "source", "pcascode", "ncascode", "sink", "sink_cmfb", "bias_pmirror",
+    "bias_pdiode", "bias_vcp_sink", "bias_vcp", "bias_vcn_src", "bias_vcn", "tail_half")}
 LEAST_L      = {"nmos": 0.45, "pmos": 0.40}    # hv devices, architecture section 6
 LEAST_FINGER = 0.30                            # kit Wmin
 GRID         = 0.005                           # kit manufacturing grid
@@ -56,11 +62,12 @@ def positive(value):
             and math.isfinite(value) and value > 0)
 
 
-def check_devices(path, devices):
+def check_devices(path, devices, cell="fc_ota", kinds=None):
+    kinds = kinds or DEVICE_KINDS
     if not isinstance(devices, dict) or not devices:
-        raise RenderError(f"{path}: fc_ota.devices missing")
-    for group, kind in DEVICE_KINDS.items():
-        where = f"{path}: fc_ota.devices.{group}"
+        raise RenderError(f"{path}: {cell}.devices missing")
+    for group, kind in kinds.items():
+        where = f"{path}: {cell}.devices.{group}"
         device = devices.get(group)
         if not isinstance(device, dict):
             raise RenderError(f"{where} missing")

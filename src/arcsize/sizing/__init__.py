@@ -5,6 +5,7 @@
 
 def sizing_errors():
     from arcsize import spec
-    from arcsize.sizing import feedback, gmid, noise, ota, settling, stage
+    from arcsize.sizing import clock, cmfb, feedback, gmid, noise, ota, settling, stage, switch
     return (spec.SpecError, feedback.FeedbackError, gmid.TableError, noise.NoiseError,
-            ota.SizingError, settling.SettlingError, stage.StageError)
+            ota.SizingError, settling.SettlingError, stage.StageError, clock.ClockError,
+            cmfb.CmfbError, switch.SwitchError)

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from arcsize import spec as specification
-from arcsize.sizing import feedback, gmid, noise, ota, settling
+from arcsize.sizing import clock, cmfb, feedback, gmid, noise, ota, settling, switch
 
 NOISE_AIM     = 0.95         # total aimed at this share of the budget, worst corner
 WIRING_SHARE  = 0.02         # summing-node wiring against Cs
@@ -225,6 +225,45 @@ def build(candidate, state, trim_folder=None):
     }
 
 
+# ==== switches, CMFB and bias ==========================================
+
+def peripherals(spec, design, folder):
+    """Clock, switch units, CMFB capacitors, replica bias and supply."""
+    phases = clock.clock(spec)
+    array = design["cap_array"]
+    c1_units, c2_units = array["c1_units"], array["c2_units"]
+    slow = noise.cmim("wcs").unit(array["unit_w"])
+    closed_loop = min(p["closed_loop_hz"] for p in design["predictions"].values())
+    switches = switch.size(
+        spec, phases, c1_units * slow, c2_units * slow,
+        cs_f=array["cs_ff"] * 1e-15, cp_f=(array["cin_ff"] + array["cpar_ff"]) * 1e-15,
+        closed_loop_hz=closed_loop, gain=design["gain"]["counted"],
+        vcm_v=design["fc_ota"]["vcm_v"], folder=folder)
+    units = switches.pop("units")
+    capacitors = cmfb.capacitors(array["cs_ff"] * 1e-15, noise.cmim("typ"))
+    devices = design["fc_ota"]["devices"]
+    ibias_ua = design["fc_ota"]["ibias_ua"]
+    # bias copies draw IBIAS three times; the replica one side's source
+    branches = {
+        "fc_ota_ua":  round(design["predictions"]["tt"]["idd_a"] * 1e6, 3),
+        "replica_ua": design["fc_ota"]["source_ua"],
+        "copies_ua":  3 * ibias_ua,
+    }
+    return {
+        "clock":       phases.as_ns(),
+        "tg_switch":   {key: switches[key] for key in ("nmos_w", "nmos_l", "pmos_w", "pmos_l")},
+        "switches":    {key: value for key, value in switches.items()
+                        if key not in ("nmos_w", "nmos_l", "pmos_w", "pmos_l")},
+        "sc_cmfb":     {**capacitors, **cmfb.switches(
+                            switches, max(switches["unit_worst_ohm"].values()),
+                            capacitors["refresh_ff"] * 1e-15, phases.amplify_s)},
+        "bias":        {"devices": cmfb.replica(devices)},
+        "residue_stage": {"units": units,
+                          "next_load_ff": round(array["cs_ff"], 3)},
+        "supply":      {**branches, "total_ua": round(sum(branches.values()), 3)},
+    }
+
+
 # ==== design.json ======================================================
 
 def table_corners(spec):
@@ -236,7 +275,9 @@ def write(spec_path, outdir="build", jobs=2):
     spec_path = Path(spec_path)
     stage = specification.load(spec_path)
     gmid.build(table_corners(stage), jobs=jobs, report=gmid.progress)
-    design = size(stage, trim_folder=Path(outdir) / "runs" / "size" / stage.name)
+    runs = Path(outdir) / "runs" / "size" / stage.name
+    design = size(stage, trim_folder=runs)
+    design.update(peripherals(stage, design, runs))
     design = {
         "generator": f"arcsize size {spec_path.as_posix()}",
         "spec_file": spec_path.name,

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------
+# settle.py  full-scale output step of residue_stage
+# ----------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from arcsize.bench import common, stage, step
+from arcsize.netlist import render
+
+# ==== bench settings ===================================================
+
+HOLD_NS    = 1000             # phi2 held for the final value
+FINAL_NS   = 10               # end of the hold averaged
+BAND_V     = 1e-3             # 0.05 % of the 2.0 V full scale
+STEP_ERROR = 0.01             # reached step against the full scale, relative
+SETTLED_NS = 200              # band held at least this long before the end
+STEPS      = (("rise", 1.0, 1), ("fall", -1.0, 0))   # name, input, digit
+
+
+def program(sizes, vdd):
+    """Warm-up at the low end, then both full-scale steps with long holds."""
+    warm = stage.warmup(sizes, -stage.VREF_V, 0)
+    measured = [stage.Conversion(vin, digit, HOLD_NS) for _, vin, digit in STEPS]
+    return stage.Program(sizes["clock"], warm, measured, sizes["fc_ota"]["vcm_v"], vdd)
+
+
+# ==== one step =========================================================
+
+def settle_figures(times, values, edge, end, previous, band=BAND_V, full_scale=stage.FULL_SCALE_V):
+    """Settling time of one step from edge to the end of its hold.
+
+    The step is the change from the previous conversion's residue: in
+    phi1 and the gap the open-loop OTA follows the summing-node kicks, so
+    the output at the edge is not the previous residue.
+    """
+    tail = (times >= end - FINAL_NS) & (times <= end)
+    if not np.any(tail):
+        raise common.BenchError(f"no point in the last {FINAL_NS} ns of the hold")
+    final = float(values[tail].mean())
+    size = final - previous
+    if abs(abs(size) - full_scale) > STEP_ERROR * full_scale:
+        raise common.BenchError(f"step of {size:+.4f} V is not full scale ({full_scale:g} V)")
+    settled = step.last_outside(times, values, final, band, edge)
+    if settled is None:
+        raise common.BenchError("output never leaves the band after the edge")
+    if settled > end - SETTLED_NS:
+        raise common.BenchError(f"output leaves the band at {settled - edge:.4g} ns, within "
+                                f"{SETTLED_NS} ns of the end of the hold: not settled")
+    return {"settle_ns": settled - edge, "step_v": size, "final_v": final}
+
+
+def worst(figures):
+    """Larger settling time of the named steps."""
+    if not figures:
+        raise common.BenchError("no step measured")
+    name = max(figures, key=lambda key: figures[key]["settle_ns"])
+    return name, figures[name]["settle_ns"]
+
+
+# ==== signoff entry ====================================================
+
+def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES):
+    sizes = render.load_sizes(sizes_path)
+    plan = program(sizes, vdd)
+    wave, start, _ = stage.run(header, netlist, folder, plan, "settle", corner, sizes)
+    first = len(plan.warmup)
+    steps = {}
+    for offset, (name, _, _) in enumerate(STEPS):
+        index = first + offset
+        edge = plan.phi2_rise(index) + plan.clock["edge_ns"] / 2
+        end = plan.read_time(index)
+        times, values = wave.window("output", edge - 5, end)
+        previous = wave.at("output", plan.read_time(index - 1))
+        steps[name] = settle_figures(times, values, edge, end, previous)
+    name, settle = worst(steps)
+    result = {"settle_ns": settle}
+    for key, figures in steps.items():
+        result[f"settle_{key}_ns"] = figures["settle_ns"]
+        result[f"step_{key}_v"] = figures["step_v"]
+    return {**result, **start}
+
+
+def measure():
+    header, netlist, folder = common.signoff_inputs()
+    return run_bench(header, netlist, folder, common.corner(), common.supply())
+
+
+def main():
+    return common.main_wrapper(measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
