@@ -12,7 +12,9 @@ from pathlib import Path
 TIMEOUT_S = 1800          # hung-process guard only, never a pass criterion
 LOG_TAIL  = 15
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+# a name and one token: a figure line, failed when the token is no number
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S*)\s*$")
+NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?inf|nan)$")
 FAILURE = re.compile(
     r"(^error|\berror:|could not find|no such|singular matrix|timestep too small"
     r"|failed|aborted|not found|unknown subckt|simulation interrupted)",
@@ -76,7 +78,10 @@ def run(deck, folder, name, corner="", expect=()):
     bad = [line for line in log.splitlines() if FAILURE.search(line) and not benign(line)]
     if bad:
         raise SimulationError(failure_text(deck_path, corner, bad[0].strip(), log))
-    figures = parse(log)
+    try:
+        figures = parse(log)
+    except SimulationError as error:
+        raise SimulationError(failure_text(deck_path, corner, str(error), log)) from None
     missing = [key for key in expect if key not in figures]
     if missing:
         raise SimulationError(failure_text(deck_path, corner, f"missing {', '.join(missing)}", log))
@@ -94,6 +99,8 @@ def parse(log):
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
+            if not NUMBER.match(match.group(2)):
+                raise SimulationError(f"garbled figure line {line.strip()!r}")
             value = float(match.group(2))
             if math.isnan(value):
                 raise SimulationError(f"figure {match.group(1)} is nan")
