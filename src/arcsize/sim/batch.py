@@ -15,7 +15,7 @@ from arcsize.sim import ngspice
 RUNS       = Path(__file__).resolve().parents[3] / "build" / "runs"
 SEED_LEAST = 1                  # ngspice takes seeds above 0
 SEED_MOST  = 2**31 - 1          # C int of the ngspice seed
-PART       = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
+PLAIN      = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
 
 CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 ENDC    = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
@@ -131,7 +131,7 @@ def settled_deck(job):
 def job_problems(job):
     problems = []
     for value, what in ((job.name, "name"), (job.corner, "corner")):
-        if not isinstance(value, str) or not PART.match(value):
+        if not isinstance(value, str) or not PLAIN.match(value):
             problems.append(f"{what} {value!r} is not a plain file name")
     if not isinstance(job.sample, int) or isinstance(job.sample, bool) or job.sample < 0:
         problems.append(f"sample {job.sample!r} is not a whole number 0 or above")
@@ -215,12 +215,13 @@ def run_jobs(jobs, batch=None, root=None, workers=1):
     build/runs/<batch> unless given. workers is the number of ngspice
     processes at once, each with one thread. A failed job gives a Result
     with error set and no figures; call check() to raise on any failure.
+    A batch of more than one job prints a line a finished job on stderr.
     """
     jobs = list(jobs)
     if not isinstance(workers, int) or isinstance(workers, bool) or workers < 1:
         raise BatchError(f"workers must be a whole number 1 or above, not {workers!r}")
     if root is None:
-        if not isinstance(batch, str) or not PART.match(batch):
+        if not isinstance(batch, str) or not PLAIN.match(batch):
             raise BatchError(f"batch {batch!r} is not a plain folder name, and no root is given")
         root = RUNS / batch
     decks = prepare(jobs, root)
