@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arcsize.sim import ngspice
+from arcsize.sim import batch, ngspice
 from arcsize.sizing import gmid
 from conftest import ROOT
 
@@ -320,10 +320,16 @@ def rebuilds(monkeypatch):
 
     def fake(corner, folder, key, grid):
         built.append((corner, key))
-        path = Path(folder) / f"{corner}.npz"
-        gmid.write_archive(path, corner, key, grid, {kind: gmid.DeviceTable.from_file(TABLE, kind) for kind in KINDS})
-        return path
-    monkeypatch.setattr(gmid, "build_corner", fake)
+
+        def post(figures, run_folder):
+            path = Path(folder) / f"{corner}.npz"
+            gmid.write_archive(path, corner, key, grid,
+                               {kind: gmid.DeviceTable.from_file(TABLE, kind) for kind in KINDS})
+            return figures
+        # the committed table in place of the sweeps, one tiny ngspice run a corner
+        deck = '* no sweep\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho "sweeps_written = 0"\n.endc\n.end\n'
+        return batch.Job("table", deck, corner, expect=("sweeps_written",), post=post)
+    monkeypatch.setattr(gmid, "corner_job", fake)
     return built
 
 

@@ -3,14 +3,12 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import concurrent.futures
 import hashlib
 import json
 import math
 import os
 import sys
 import threading
-import time
 import warnings
 import zipfile
 import zlib
@@ -20,7 +18,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from arcsize.sim import ngspice
+from arcsize.sim import batch, ngspice
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 TABLES    = Path(__file__).resolve().parents[3] / "build" / "tables"
@@ -583,33 +581,22 @@ def default_folder(key):
     return TABLES / key
 
 
-def build_corner(corner, folder, key, grid):
+def corner_job(corner, folder, key, grid):
+    """Batch job of one corner; its post writes the corner's archive."""
     section, temperature_c = CORNERS[corner]
-    run_folder = Path(folder) / "runs" / corner
-    run_folder.mkdir(parents=True, exist_ok=True)
-    for stale in run_folder.glob("sweep*.txt"):
-        stale.unlink()
-    deck = render_deck(section, temperature_c, grid)
-    try:
-        ngspice.run(deck, run_folder, "table", corner, expect=("sweeps_written",))
-    except ngspice.SimulationError as error:
-        raise TableError(f"corner {corner} failed: {error}") from None
-    try:
+
+    def post(figures, run_folder):
         raw = read_sweeps(run_folder, grid)
         tables = {kind: DeviceTable(kind, corner, grid.lengths(kind), grid.axis("vgs"), grid.axis("vds"),
                                     grid.axis("vsb"), derive(raw[kind], temperature_c), kit_key=key)
                   for kind in CELLS}
-    except TableError as error:
-        log_path = run_folder / "table.log"
-        log = log_path.read_text() if log_path.is_file() else ""
-        text = ngspice.failure_text(run_folder / "table.sp", corner, str(error), log)
-        raise TableError(f"corner {corner} failed: {text}") from None
-    path = Path(folder) / f"{corner}.npz"
-    write_archive(path, corner, key, grid, tables)
-    # keep deck and log, drop the bulky sweep text once stored
-    for done in run_folder.glob("sweep*.txt"):
-        done.unlink()
-    return path
+        write_archive(Path(folder) / f"{corner}.npz", corner, key, grid, tables)
+        # keep deck and log, drop the bulky sweep text once stored
+        for done in Path(run_folder).glob("sweep*.txt"):
+            done.unlink()
+        return figures
+    return batch.Job("table", render_deck(section, temperature_c, grid), corner,
+                     expect=("sweeps_written",), post=post)
 
 
 def build(corners=None, folder=None, jobs=1, grid=None, report=None):
@@ -632,24 +619,20 @@ def build(corners=None, folder=None, jobs=1, grid=None, report=None):
         elif corner not in missing:
             missing.append(corner)
 
-    def timed(corner):
-        start = time.monotonic()
-        path = build_corner(corner, folder, key, grid)
-        return path, time.monotonic() - start
-
     failures = []
     if missing:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(missing))) as pool:
-            futures = {pool.submit(timed, corner): corner for corner in missing}
-            for future in concurrent.futures.as_completed(futures):
-                corner = futures[future]
-                try:
-                    path, seconds = future.result()
-                except TableError as error:
-                    failures.append(str(error))
-                    report(corner, "failed", 0.0, folder / f"{corner}.npz")
-                else:
-                    report(corner, "built", seconds, path)
+        try:
+            results = batch.run_jobs([corner_job(corner, folder, key, grid) for corner in missing],
+                                     root=folder / "runs", workers=jobs)
+        except batch.BatchError as error:
+            raise TableError(str(error)) from None
+        for result in results:
+            path = folder / f"{result.corner}.npz"
+            if result.ok:
+                report(result.corner, "built", result.seconds, path)
+            else:
+                failures.append(f"corner {result.corner} failed: {result.error}")
+                report(result.corner, "failed", result.seconds, path)
     if failures:
         raise TableError("\n".join(failures))
     return folder
