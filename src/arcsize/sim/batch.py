@@ -212,7 +212,8 @@ def run_jobs(jobs, batch=None, root=None, workers=1):
     """Run every job on a pool of workers; return one Result a job, in job order.
 
     Each job runs in root/<corner> or root/<corner>_s<sample>, root being
-    build/runs/<batch> unless given. workers is the number of ngspice
+    build/runs/<batch> unless given, and the files already in that folder
+    are removed before the run. workers is the number of ngspice
     processes at once, each with one thread. A failed job gives a Result
     with error set and no figures; call check() to raise on any failure.
     A batch of more than one job prints a line a finished job on stderr.
