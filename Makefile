@@ -6,11 +6,10 @@ SPEC      ?= specs/stage1.yaml
 PYTHON    ?= python3
 ARCSIZE   := PYTHONPATH=src $(PYTHON) -m arcsize.cli
 CONFIG    := signoff/residue_stage.toml
-CELLS     := fc_ota cap_array
+DRAWN     := fc_ota cap_array
 DESIGN    := build/$(basename $(notdir $(SPEC)))/design.json
 SIZING    := $(wildcard src/arcsize/spec.py src/arcsize/sizing/*.py src/arcsize/sizing/templates/*.j2)
-GDS       := $(CELLS:%=build/gds/%.gds)
-NETLISTS  := $(CELLS:%=netlists/%.spice)
+GDS       := $(DRAWN:%=build/gds/%.gds)
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
@@ -50,7 +49,7 @@ update-netlists: size
 	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir netlists
 
 layout: size
-	$(ARCSIZE) layout --sizes $(DESIGN) --outdir build/gds $(CELLS)
+	$(ARCSIZE) layout --sizes $(DESIGN) --outdir build/gds $(DRAWN)
 
 # ==== checks ===========================================================
 

@@ -62,24 +62,38 @@ covers it in this project. Where that test belongs to a part not built yet, the 
      - high
      - Start from .ic at the operating point, warm-up count from the CMFB ratio, settled-start
        check.
-     - Not built yet. The transient benches come with the stage schematic.
+     - Every stage bench (loop, settle, supply) starts from .ic without uic and converts its
+       first level sc_cmfb.warmup_cycles times, 11 for equal sense and refresh capacitors
+       (cmfb.warmup_cycles, tested by hand in tests/test_sizing_periphery.py). stage.settled_start
+       then fails the bench unless the output common mode is within 1 mV of VCM and the last
+       two warm-up residues agree within 0.01 % FS. tests/test_bench_stage.py puts each limit
+       just past its edge in both signs. In tests/test_stage_schematic.py the stage started
+       with its CMFB node 0.6 V off fails the check and the same bench started right passes.
+       A warm-up at mid-scale fails the 1 mV rule at tt (2.5 mV), a listed miss there.
    * - R5
-     - Small-signal benches had no DC point on the capacitor-only nets.
+     - Small-signal benches had no DC operating point on the capacitor-only nets.
      - high
      - Hold each such net through 1 TOhm, check saturation, measure loop gain in transient
        with AC as the second figure.
-     - The OTA bench holds its summing nodes through noiseless 1 TOhm resistors. Its gmin is
-       lowered to 1e-15 S, because the default 1e-12 S pulled the held nodes from 1.5 V to
-       0.5 V in the first run. The stage loop-gain bench and the saturation check are not
-       built yet.
+     - The OTA bench holds its summing nodes through noiseless 1 TOhm resistors with gmin at
+       1e-15 S. The stage loop bench measures A0 in transient across two held residues, then
+       holds the summing nodes and the CMFB node through noiseless 1 TOhm resistors at their
+       settled values, taken relative to the outputs so that both loops stay closed at DC, and
+       fails unless the AC loop gain agrees within 3 dB and the input pair, both cascodes and
+       both sink halves have 50 mV above Vdsat. Holds at fixed values left the held outputs at
+       0 V and the NMOS cascodes at 27 mV in the first run. The agreement, the saturation
+       margin and the held point each have cases just past their limits in
+       tests/test_bench_stage.py.
    * - R6
      - Parallel chunks loaded the corner models four times.
      - medium
      - All conversions of a corner in one ngspice process.
-     - Each OTA bench run is one ngspice process for all analyses of its corner, and the
-       sizing core's lookup tables take one ngspice process a corner, which
-       test_one_ngspice_process_a_corner in tests/test_sizing_gmid.py counts.
-       The runner test of the stage benches comes with the batch runner, not built yet.
+     - src/arcsize/sim/batch.py runs one deck a job, one job a corner or sample, and never
+       splits a deck. test_sweep_of_three_corners_starts_one_ngspice_a_corner in tests/test_sim_batch.py counts
+       three ngspice processes for three corners. Each stage bench converts every level of a
+       corner in one process, which tests/test_stage_schematic.py counts for the settling and
+       supply benches, and the lookup tables and the switch sizing run one job a corner on the
+       runner.
    * - R7
      - One C2 unit removed from one side left the gain at 1.906, inside the window.
      - medium
@@ -90,7 +104,11 @@ covers it in this project. Where that test belongs to a part not built yet, the 
      - The comparator threshold and normal mode were never measured.
      - medium
      - Comparator bench with FORCE low, offset and decision time as design rows.
-     - Not built yet.
+     - The comparator bench bisects the threshold of latch_comparator with FORCE low at each
+       corner and over 40 mismatch samples, and gives the offset and the decision time, held
+       by design_comparator_offset (16 mV, half the over-range room at G = 1.9375) and
+       design_comparator_decision (10 ns). The supply bench runs the stage with FORCE low and
+       fails unless every digit is the sign of its level. COMPARATOR_TESTS
    * - R9
      - The fault line of the CI budget was several times short.
      - medium

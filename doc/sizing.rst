@@ -169,8 +169,98 @@ of the range, ff at 85 C and 3.0 V and ss at -40 C and 3.3 V, and re-ratios MB3 
 CMFB offsets are centred within 0.5 mV. In the design of section 5 two passes left -4.50 mV
 hot and +4.32 mV cold on the schematic.
 
-5 The sized stage
-=================
+5 Switches, CMFB and bias
+=========================
+
+5.1 Clock
+---------
+
+One period of 200 ns holds phi1 from 0 to 100 ns, with phi1e falling 2 ns ahead of it, and
+phi2 from 115 to 195 ns. The 15 ns between phi1 and phi2 hold the comparator's 10 ns and the
+first 5 ns gap, and phi2 ends one gap before the next phi1. Every edge takes 0.2 ns.
+design.json gives the times as clock, and every stage bench draws its phases from them.
+
+5.2 Switches
+------------
+
+Every switch is a whole number of one unit transmission gate, sg13_hv_nmos 2.0/0.45 um in
+parallel with sg13_hv_pmos 5.0/0.40 um. The core simulates the unit's on-resistance at each
+of its six corners over node voltages of 0.95 V to 2.05 V with the gates at the corner's
+supply, one ngspice run a corner on the batch runner, and sizes every role at the worst
+figure. That is 2.40 kOhm at ss_hot_low. Each role has its own limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - limit on the resistance
+     - stage1 limit
+     - units
+   * - feedback (C1 to the output, phi2)
+     - 5 % of the closed-loop time constant over C1, at the slowest corner
+     - 303 Ohm
+     - 8
+   * - reference (C2 to VREFP or VREFN, phi2 and the digit)
+     - 5 % of the closed-loop time constant over C2
+     - 323 Ohm
+     - 8
+   * - sample (input to C1 or C2, phi1)
+     - half the tracking time constant over C1, for 98 ns to 5e-5 of the previous sample
+     - 5.30 kOhm
+     - 1
+   * - summing (summing node to VCM, phi1e)
+     - half the tracking time constant over C1 + C2
+     - 2.73 kOhm
+     - 1
+
+The tracking limit takes a tenth of the design_sampling_memory row (0.05 % FS) for the
+previous sample, which leaves 9.9 ns for the tracking time constant. Only the summing
+switch's channel charge stays on the sampled capacitors, because it opens first. Its charge
+depends on VCM and not on the input, so it moves the offset and not the gain. The core still
+bounds it as if it all were signal-dependent. The NMOS and PMOS channels of one unit at 3.6 V
+net 0.66 fC, which is 0.036 % of Vref on Cs plus its parasitic, against 1.94 % of room between
+the counted gain and the nearer window edge. The check fails above a tenth of that room.
+
+5.3 CMFB capacitors
+-------------------
+
+sc_cmfb has a sense capacitor from each output to the control node and a refresh capacitor a
+side, charged to VCM - VCMFB on phi1 and laid across the sense capacitor on phi2. Together
+they take the 10 % of Cs a side that the effective load allows for them, split in two equal
+cap_cmim units of 7.4 um, 83.3 fF each. Each phi2 shares the stored error with the refresh
+capacitor, so the error falls by Cc / (Cc + Cs), a half, each cycle. The warm-up count of
+the stage benches is the count that takes a start error of 0.15 V below 0.1 mV, 11 cycles.
+
+The CMFB gates are 0.5/0.45 um NMOS and 1.0/0.40 um PMOS, four and five times narrower than
+the unit. Their resistance, 12.0 kOhm scaled from the unit's worst, charges 83 fF in 1.0 ns,
+and the core fails it above half of phi2 over the 9.2 time constants of a 1e-4 error. The
+control-side gates of the refresh capacitors open on phi1e, ahead of the VCM side. With all
+four on phi1 and unit-sized gates, the channel charge of the VCM side reached the stored
+voltage and the output common mode settled 8.3 mV below VCM at tt. Opening the control side
+first brought it to -0.05 mV. The small gates then gave -0.17 mV at ss_wcs and +0.21 mV at
+ff_bcs, against -0.73 mV and +0.73 mV with unit gates (stage transients on the schematic with
+an ideal stand-in for the comparator, before latch_comparator existed).
+
+5.4 Replica bias
+----------------
+
+A switched-capacitor CMFB holds the output common mode at VCM plus the difference between
+the control voltage that balances the sinks and the reference it refreshes to. No loop gain
+reduces that difference. The bias cell therefore builds VCMFB from a replica of one half of
+fc_ota: the input device at VCM on half the tail (five of its ten fingers), the PMOS source
+and cascode, the NMOS cascode, and both sink halves, with the control half closed on its own
+output through the cascode. It also copies the OTA's VBP, VCP and VCN generators device for
+device on the shared IBIAS gate, and takes VBN from the OTA. The replica is whole because the
+tail's ten fingers leave no smaller ratio of whole fingers. It costs 140 uA, and the copies
+30 uA. At tt the CMFB node settles 0.1 mV from VCMFB in the stage.
+
+The replica's output sits at VCMFB, near 0.97 V, while the OTA's outputs swing about 1.5 V.
+The common mode therefore still moves with the residue. At tt it sits 2.5 mV above VCM at a
+zero residue and 0.04 mV at a residue of -1.0 V, as the residue stage datasheet gives in its
+section on the settled start.
+
+6 The sized stage
+==================
 
 For specs/stage1.yaml the core chooses an input gm/Id of 16, with 70 uA a side, a 140 uA tail
 and 140 uA sources, and a unit of 5.9 um. The iteration takes 20 steps. Inputs of 11 to 15
@@ -251,7 +341,7 @@ The hand-sized fc_ota that the core replaced carried 90 uA a side with an input 
 13.7. The core's choice spends less current and a wider pair, and its Cs is about 11 % larger
 than the hand-sized array's 31 units of 5.6 um.
 
-6 Predicted against simulated
+7 Predicted against simulated
 =============================
 
 tests/test_sizing_stage.py runs the ota bench on the committed schematics of fc_ota and
@@ -302,7 +392,7 @@ differential at ss_hot_low and 55.6 V/us at tt, against I_side / C_Leff of both 
 leaves out the OTA input capacitance (doc/cells.rst, section 7), and neither holds the
 switches of the stage, which take what remains of the 80 ns.
 
-7 Limits of the method
+8 Limits of the method
 ======================
 
 The tables hold devices 10 um wide with one finger. Narrow devices and multi-finger drains

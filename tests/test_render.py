@@ -155,3 +155,40 @@ def test_failed_render_writes_nothing(tmp_path, sizes):
     with pytest.raises(render.RenderError):
         render.write_all(outdir, path)
     assert not outdir.exists() or not any(outdir.iterdir())
+
+
+# ==== stage cells ======================================================
+
+def test_switch_units_follow_sizes(sizes):
+    changed = copy.deepcopy(sizes)
+    changed["residue_stage"]["units"]["feedback"] = 11
+    text = render.render("residue_stage", changed)
+    assert "XSFBP C1P VOUTP PHI2 PHI2B VDD VSS tg_switch m=11" in text
+    assert text.count("tg_switch m=") == 12
+
+
+def test_reference_switches_subtract_vref_on_digit_one(sizes):
+    text = render.render("residue_stage", sizes)
+    assert "XSR1P C2P VREFP SELECT1 SELECT1B" in text
+    assert "XSR0P C2P VREFN SELECT0 SELECT0B" in text
+    # SUMP is the inverting input, so C1P closes the loop on VOUTP
+    assert "XOTA VDD VSS IBIAS SUMN SUMP VOUTP VOUTN CMFB VBN fc_ota" in text
+
+
+def test_cmfb_control_side_opens_on_phi1e(sizes):
+    text = render.render("sc_cmfb", sizes)
+    assert "XMSRTPN TOPP PHI1E VCMFB VSS" in text and "XMSRBPN BOTP PHI1 VCM VSS" in text
+
+
+def test_bias_replica_takes_half_the_tail(sizes):
+    text = render.render("bias", sizes)
+    tail = sizes["fc_ota"]["devices"]["tail"]
+    assert f"XMR0 TAIL IBIAS VSS VSS sg13_hv_nmos w={tail['w'] / 2:g}u" in text
+    assert f"ng={tail['ng'] // 2} " in text
+
+
+def test_missing_bias_device_fails(tmp_path, sizes):
+    changed = copy.deepcopy(sizes)
+    del changed["bias"]["devices"]["tail_half"]
+    with pytest.raises(render.RenderError, match="bias.devices.tail_half"):
+        render.load_sizes(sizes_file(tmp_path, changed))

@@ -4,6 +4,7 @@
 
 import math
 import sys
+from pathlib import Path
 
 from arcsize.bench import common, stage
 from arcsize.netlist import render
@@ -13,9 +14,10 @@ from arcsize.netlist import render
 HOLD_NS     = 1000            # phi2 held before each reading
 FINAL_NS    = 10              # end of the hold averaged
 OUTPUTS_V   = (-0.9, 0.9)     # differential residues read, digit 0; the gain across the range
-AC_HZ       = 100             # far above the holds' corner, far below the OTA pole
+AC_HZ       = 100             # holds open, far below the OTA's pole
 AGREEMENT_DB = 3.0            # transient against AC, review finding R5
 SATURATION_MARGIN_V = 0.05    # Vds above Vdsat
+HOLD_MISS_V = 0.005           # held point against the transient, outputs and summing nodes
 
 # name, instance in fc_ota, model
 SATURATED = (
@@ -30,8 +32,54 @@ SATURATED = (
     ("sink_cmfb_p", "xmn1c", "nsg13_hv_nmos"),
     ("sink_cmfb_n", "xmn2c", "nsg13_hv_nmos"),
 )
-RAW = ("held_output_v", "a0_ac", "a0_ac_phase_deg", "beta_ac",
+# Nets the held operating point starts from, at their transient values;
+# without them every operating-point method failed at tt. The defaults
+# are tt guesses for the transient's own start.
+NODESETS = {
+    "ibias": 0.861, "voutp": 1.5, "voutn": 1.5, "xdut.sump": 1.5, "xdut.sumn": 1.5,
+    "xdut.cmfb": 0.974, "xdut.vbn": 0.970, "xdut.vcmfb": 0.971,
+    "xdut.xota.foldn": 2.883, "xdut.xota.foldp": 2.883, "xdut.xota.tail": 0.663,
+    "xdut.xota.vbp": 2.303, "xdut.xota.vcp": 1.879, "xdut.xota.vcn": 1.398,
+    "xdut.xota.srcn": 0.498, "xdut.xota.srcp": 0.498,
+    "xdut.c1p": 1.5, "xdut.c1n": 1.5, "xdut.c2p": 1.5, "xdut.c2n": 1.5,
+    "xdut.xcmfb.topp": 0.971, "xdut.xcmfb.topn": 0.971,
+    "xdut.xcmfb.botp": 1.5, "xdut.xcmfb.botn": 1.5,
+    "xdut.xbias.vbp": 2.303, "xdut.xbias.vcp": 1.879, "xdut.xbias.vcn": 1.398,
+    "xdut.xbias.tail": 0.663, "xdut.xbias.fold": 2.882, "xdut.xbias.src": 0.494,
+    # digit 0 forced: SELECT0 follows phi2
+    "d": 0.0, "xdut.select1": 0.0, "xdut.select1b": 3.3, "xdut.select0": 3.3,
+    "xdut.select0b": 0.0,
+}
+RAW = ("held_output_v", "miss_output_v", "miss_output_common_v", "miss_summing_common_v",
+       "a0_ac", "a0_ac_phase_deg", "beta_ac",
        *(f"{prefix}_{name}" for name, _, _ in SATURATED for prefix in ("vds", "vdss")))
+
+
+def comparator_nets(netlist_text, cell="latch_comparator"):
+    """Inner nets of the comparator, which the held point also starts from.
+
+    Its latches regenerate, and the held point failed at ff_bcs until
+    they started where the transient left them.
+    """
+    lines = netlist_text.replace("\n+", " ").splitlines()
+    inside, ports, nets = False, set(), set()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, set(words[2:])
+            continue
+        if inside and head == ".ends":
+            break
+        if inside and head.startswith("x"):
+            nets.update(word for word in words[1:-1] if "=" not in word)
+    if not inside:
+        raise common.BenchError(f"no subcircuit {cell} in the netlist")
+    inner = sorted(net for net in nets - ports if net.upper() not in ("VDD", "VSS", "0"))
+    # drop the model name, the last word before the parameters
+    return [net for net in inner if not net.lower().startswith("sg13_")]
 
 
 def input_for(output_v, c1_units, c2_units):
@@ -75,6 +123,18 @@ def saturation(raw, margin=SATURATION_MARGIN_V):
     return min(abs(raw[f"vds_{name}"]) - abs(raw[f"vdss_{name}"]) for name, _, _ in SATURATED)
 
 
+def held_point(raw, limit=HOLD_MISS_V):
+    """Fail unless the last pass put the held point on the transient's."""
+    names = ("miss_output_v", "miss_output_common_v", "miss_summing_common_v")
+    misses = {name: raw[name] for name in names}
+    far = {name: value for name, value in misses.items()
+           if not math.isfinite(value) or abs(value) > limit}
+    if far:
+        raise common.BenchError("held point misses the transient's: " + ", ".join(
+            f"{name} {value * 1e3:+.3f} mV" for name, value in far.items()))
+    return max(abs(value) for value in misses.values())
+
+
 def loop_figures(a0_transient, a0_ac, beta, agreement_db=AGREEMENT_DB):
     if not 0 < beta < 1:
         raise common.BenchError(f"feedback factor {beta:.4g} is not between 0 and 1")
@@ -97,11 +157,16 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     plan = program(sizes, vdd)
     first = len(plan.warmup)
     reads = [plan.read_time(first + k) for k in range(len(OUTPUTS_V))]
+    guesses = dict(NODESETS)
+    for net in comparator_nets(Path(netlist).read_text()):
+        guesses.setdefault(f"xdut.xcomp.{net.lower()}", round(vdd / 2, 3))
     loop = {"hold_at_ns": reads[-1], "ac_hz": AC_HZ,
+            "nodesets": [{"index": index, "node": node, "guess": guess}
+                         for index, (node, guess) in enumerate(guesses.items())],
             "saturated": [{"name": name, "instance": instance, "model": model}
                           for name, instance, model in SATURATED]}
     wave, start, raw = stage.run(header, netlist, folder, plan, "loop", corner, sizes,
-                                 options="reltol=1e-6 vntol=1e-9 abstol=1e-15", loop=loop,
+                                 loop=loop,
                                  expect=RAW)
     common.need(raw, RAW)
     outputs, summing = [], []
@@ -111,10 +176,7 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
             if len(values) == 0:
                 raise common.BenchError(f"no point in the {FINAL_NS} ns before {read} ns")
             target.append(float(values.mean()))
-    # the held point must be the transient's
-    if abs(raw["held_output_v"] - outputs[-1]) > 0.05:
-        raise common.BenchError(f"held point output {raw['held_output_v']:+.4f} V against "
-                                f"{outputs[-1]:+.4f} V in the transient")
+    held_point(raw)
     margin = saturation(raw)
     figures = loop_figures(transient_gain(outputs, summing), raw["a0_ac"], raw["beta_ac"])
     return {**figures, "saturation_margin_v": margin, "held_output_v": raw["held_output_v"],

@@ -171,6 +171,7 @@ def deck(header, netlist, program, sizes, title, options="", loop=None):
         loop        = bool(loop),
         hold_at_ns  = loop.get("hold_at_ns", 0),
         saturated   = loop.get("saturated", ()),
+        nodesets    = loop.get("nodesets", ()),
         ac_hz       = loop.get("ac_hz", 0),
         print_ns    = PRINT_NS,
         stop_ns     = program.stop_ns,

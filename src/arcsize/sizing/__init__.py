@@ -5,7 +5,8 @@
 
 def sizing_errors():
     from arcsize import spec
+    from arcsize.sim import batch, ngspice
     from arcsize.sizing import clock, cmfb, feedback, gmid, noise, ota, settling, stage, switch
-    return (spec.SpecError, feedback.FeedbackError, gmid.TableError, noise.NoiseError,
+    return (batch.BatchError, ngspice.SimulationError, spec.SpecError, feedback.FeedbackError, gmid.TableError, noise.NoiseError,
             ota.SizingError, settling.SettlingError, stage.StageError, clock.ClockError,
             cmfb.CmfbError, switch.SwitchError)

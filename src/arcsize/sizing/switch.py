@@ -42,14 +42,16 @@ def deck(corner):
         nmos_w=NMOS_W_UM, nmos_l=NMOS_L_UM, pmos_w=PMOS_W_UM, pmos_l=PMOS_L_UM)
 
 
-def unit_resistance(spec, folder):
+def unit_resistance(spec, folder, workers=2):
     """Worst on-resistance of the unit gate over the node range, each corner."""
-    from arcsize.sim import ngspice
+    from arcsize.sim import batch
     expected = round((HIGH_V - LOW_V) / STEP_V) + 1
+    jobs = [batch.Job("switch", deck(corner), name, expect=("points", "worst_ohm", "best_ohm"))
+            for name, corner in ota.corners(spec).items()]
+    results = batch.check(batch.run_jobs(jobs, root=Path(folder) / "switch", workers=workers))
     result = {}
-    for name, corner in ota.corners(spec).items():
-        figures = ngspice.run(deck(corner), Path(folder) / f"switch_{name}", "switch", name,
-                              expect=("points", "worst_ohm", "best_ohm"))
+    for item in results:
+        name, figures = item.corner, item.figures
         if round(figures["points"]) != expected:
             raise SwitchError(f"switch sweep at {name}: {figures['points']:g} points, "
                               f"expected {expected}")

@@ -40,16 +40,27 @@ cloadn voutn  0      {{ load_ff }}f
 {%- if loop %}
 
 * ==== holds of the capacitor-only nets ================================
-* Noiseless 1 TOhm to each settled value; their 2 s time constant
-* leaves the transient alone. Values are offsets in mV, as ngspice
-* passes six digits.
-.param hold_sump_mv=0 hold_sumn_mv=0 hold_cmfb_mv=0
-vholdsp holdsp 0      {{ '{' }}{{ vcm }} + hold_sump_mv/1000{{ '}' }}
-vholdsn holdsn 0      {{ '{' }}{{ vcm }} + hold_sumn_mv/1000{{ '}' }}
-vholdcm holdcm 0      {{ '{' }}{{ cmfb_start }} + hold_cmfb_mv/1000{{ '}' }}
-rholdsp xdut.sump holdsp 1e12 noisy=0
-rholdsn xdut.sumn holdsn 1e12 noisy=0
-rholdcm xdut.cmfb holdcm 1e12 noisy=0
+* A 1e12 H choke from each net to its settled value: a short at DC,
+* 6e14 Ohm at the 100 Hz of the AC set-up, noiseless. The summing nodes
+* keep their settled common mode, and their difference and the CMFB node
+* follow the outputs less the settled shift, so that both loops stay
+* closed at DC. Through the plan's 1 TOhm, pA of leakage moved the CMFB
+* node 0.6 V off its hold at ff_bcs and the operating point either
+* failed or found the N cascode at 46 mV. Values are in mV, as ngspice
+* passes six digits. The defaults agree with the .ic of the transient.
+.param hold_common_mv=0 shift_difference_mv=0 shift_cmfb_mv={{ (vcm - cmfb_start) * 1000 }}
+bholdsp holdsp 0 v = {{ vcm }} + hold_common_mv/1000 + (v(voutp) - v(voutn) - shift_difference_mv/1000)/2
+bholdsn holdsn 0 v = {{ vcm }} + hold_common_mv/1000 - (v(voutp) - v(voutn) - shift_difference_mv/1000)/2
+bholdcm holdcm 0 v = (v(voutp) + v(voutn))/2 - shift_cmfb_mv/1000
+lholdsp xdut.sump holdsp 1e12
+lholdsn xdut.sumn holdsn 1e12
+lholdcm xdut.cmfb holdcm 1e12
+
+* ==== starting point of the held operating point ======================
+{%- for item in nodesets %}
+.param nodeset{{ item.index }}={{ item.guess }}
+.nodeset v({{ item.node }})={nodeset{{ item.index }}}
+{%- endfor %}
 
 * ==== output current for the feedback factor ==========================
 iinjp  0      voutp  dc 0 ac {inject_ac/2}
@@ -77,20 +88,44 @@ echo "points = $&points"
 {%- if loop %}
 
 * ==== small-signal set-up at the held point ===========================
-meas tran held_sump find v(xdut.sump) at={{ hold_at_ns }}n
-meas tran held_sumn find v(xdut.sumn) at={{ hold_at_ns }}n
-meas tran held_cmfb find v(xdut.cmfb) at={{ hold_at_ns }}n
-let offset_sump = (held_sump - {{ vcm }}) * 1000
-let offset_sumn = (held_sumn - {{ vcm }}) * 1000
-let offset_cmfb = (held_cmfb - {{ cmfb_start }}) * 1000
-alterparam hold_sump_mv = $&offset_sump
-alterparam hold_sumn_mv = $&offset_sumn
-alterparam hold_cmfb_mv = $&offset_cmfb
+let held_common = (v(xdut.sump) + v(xdut.sumn)) / 2 - {{ vcm }}
+let held_difference = v(voutp) - v(voutn) - v(xdut.sump) + v(xdut.sumn)
+let held_control = (v(voutp) + v(voutn)) / 2 - v(xdut.cmfb)
+let held_output = v(voutp) - v(voutn)
+let held_output_common = (v(voutp) + v(voutn)) / 2
+meas tran settled_common find held_common at={{ hold_at_ns }}n
+meas tran settled_difference find held_difference at={{ hold_at_ns }}n
+meas tran settled_control find held_control at={{ hold_at_ns }}n
+meas tran settled_output find held_output at={{ hold_at_ns }}n
+meas tran settled_output_common find held_output_common at={{ hold_at_ns }}n
+{%- for item in nodesets %}
+meas tran settled{{ item.index }} find v({{ item.node }}) at={{ hold_at_ns }}n
+alterparam nodeset{{ item.index }} = $&settled{{ item.index }}
+{%- endfor %}
+setplot const
+let common_mv = tran1.settled_common * 1000
+let difference_mv = tran1.settled_difference * 1000
+let control_mv = tran1.settled_control * 1000
+let target_common = tran1.settled_common + {{ vcm }}
+let target_output = tran1.settled_output
+let target_output_common = tran1.settled_output_common
 alterparam reference_ac = 1
+
+alterparam hold_common_mv = $&const.common_mv
+alterparam shift_difference_mv = $&const.difference_mv
+alterparam shift_cmfb_mv = $&const.control_mv
 reset
 op
+let miss_output = v(voutp) - v(voutn) - const.target_output
+let miss_output_common = (v(voutp) + v(voutn)) / 2 - const.target_output_common
+let miss_common = (v(xdut.sump) + v(xdut.sumn)) / 2 - const.target_common
+echo "miss_output_v = $&miss_output"
+echo "miss_output_common_v = $&miss_output_common"
+echo "miss_summing_common_v = $&miss_common"
 let held_output = v(voutp) - v(voutn)
+let held_summing = v(xdut.sump) - v(xdut.sumn)
 echo "held_output_v = $&held_output"
+echo "held_summing_v = $&held_summing"
 {%- for device in saturated %}
 let vds_{{ device.name }} = @n.xdut.xota.{{ device.instance }}.{{ device.model }}[vds]
 let vdss_{{ device.name }} = @n.xdut.xota.{{ device.instance }}.{{ device.model }}[vdss]

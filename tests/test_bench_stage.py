@@ -1,0 +1,289 @@
+# ----------------------------------------------------------------------
+# test_bench_stage.py  stage benches: program, settled start, figures
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from arcsize.bench import common, loop, settle, stage, supply
+
+CLOCK = {"period_ns": 200.0, "phi1_fall_ns": 100.0, "phi1e_fall_ns": 98.0,
+         "phi2_rise_ns": 115.0, "phi2_fall_ns": 195.0, "edge_ns": 0.2}
+FS    = stage.FULL_SCALE_V
+
+
+def program(warmup=3, measured=((0.5, 1, 0.0),)):
+    warm = [stage.Conversion(-1.0, 0) for _ in range(warmup)]
+    done = [stage.Conversion(vin, digit, hold) for vin, digit, hold in measured]
+    return stage.Program(CLOCK, warm, done, 1.5, 3.3)
+
+
+# ==== conversion program ===============================================
+
+def test_program_times_follow_the_holds():
+    plan = program(measured=((0.5, 1, 1000.0), (-0.5, 0, 0.0)))
+    assert plan.starts == [0.0, 200.0, 400.0, 600.0, 1800.0]
+    assert plan.phi2_rise(3) == 715.0
+    assert plan.phi2_fall(3) == 1795.0
+    assert plan.read_time(4) == pytest.approx(1995.0 - stage.READ_LEAD_NS)
+    assert plan.stop_ns == 2000.0
+
+
+def test_phases_never_overlap():
+    plan = program(measured=((0.5, 1, 300.0), (-0.5, 0, 0.0)))
+    phases = plan.phases()
+    times = np.arange(0, plan.stop_ns, 0.05)
+    level = {name: np.interp(times, *zip(*points)) for name, points in phases.items()}
+    assert not np.any((level["phi1"] > 0.1) & (level["phi2"] > 0.1))
+    assert not np.any((level["phi1e"] > 0.1) & (level["phi2"] > 0.1))
+    # phi1e opens before phi1, its complement mirrors it
+    assert np.all(level["phi1e"] <= level["phi1"] + 1e-9)
+    assert np.allclose(level["phi2"] + level["phi2b"], 3.3)
+
+
+@pytest.mark.parametrize("vin", [1.0001, -1.0001])
+def test_input_just_past_full_scale_fails(vin):
+    with pytest.raises(common.BenchError, match="outside full scale"):
+        program(measured=((vin, 1, 0.0),))
+
+
+@pytest.mark.parametrize("change", [{"warmup": 1}, {"measured": ()},
+                                    {"measured": ((0.5, 2, 0.0),)},
+                                    {"measured": ((0.5, 1, -1.0),)}])
+def test_bad_program_fails(change):
+    with pytest.raises(common.BenchError):
+        program(**change)
+
+
+def test_waveform_time_running_backwards_fails():
+    with pytest.raises(common.BenchError, match="backwards"):
+        stage.monotonic([(0.0, 0.0), (5.0, 1.0), (4.0, 0.0)])
+
+
+# ==== settled start (review finding R4) ================================
+
+def test_settled_start_passes_inside_both_limits():
+    figures = stage.settled_start(1.5 + 0.9e-3, 1.5, [-0.99990, -0.99991])
+    assert figures["start_common_mv"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("offset", [1.001e-3, -1.001e-3])
+def test_common_mode_just_past_1_mv_fails(offset):
+    with pytest.raises(common.BenchError, match="common mode"):
+        stage.settled_start(1.5 + offset, 1.5, [-1.0, -1.0])
+
+
+@pytest.mark.parametrize("pair", [(-1.0, -1.0 + 0.000201), (-1.0 + 0.000201, -1.0)])
+def test_repeat_just_past_001_pct_fails(pair):
+    with pytest.raises(common.BenchError, match="differ"):
+        stage.settled_start(1.5, 1.5, list(pair))
+
+
+@pytest.mark.parametrize("values", [(float("nan"), [-1.0, -1.0]), (1.5, [-1.0]),
+                                    (1.5, [-1.0, float("nan")])])
+def test_garbled_settled_start_fails(values):
+    common_v, last_two = values
+    with pytest.raises(common.BenchError):
+        stage.settled_start(common_v, 1.5, last_two)
+
+
+# ==== waveform files ===================================================
+
+def write_wave(path, rows=200, step_ns=0.1, columns=None, stop=None):
+    columns = columns or 1 + len(stage.COLUMNS)
+    times = np.arange(rows) * step_ns * 1e-9
+    data = np.column_stack([times] + [np.ones(rows)] * (columns - 1))
+    np.savetxt(path, data)
+    return (stop if stop is not None else times[-1] * 1e9)
+
+
+def test_wave_reads(tmp_path):
+    stop = write_wave(tmp_path / "w.txt")
+    wave = stage.read_wave(tmp_path / "w.txt", stop)
+    assert wave.at("output", 5.0) == 1.0
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short", "columns", "coarse", "early"])
+def test_bad_wave_fails(tmp_path, case):
+    path = tmp_path / "w.txt"
+    stop = 19.9
+    if case == "garbled":
+        path.write_text("0 1 2\nabc def\n")
+    elif case == "short":
+        write_wave(path, rows=stage.LEAST_POINTS - 1)
+    elif case == "columns":
+        write_wave(path, columns=len(stage.COLUMNS))
+    elif case == "coarse":
+        stop = write_wave(path, step_ns=stage.MAX_STEP_NS * 1.01)
+    elif case == "early":
+        write_wave(path)
+        stop = 30.0
+    with pytest.raises(common.BenchError):
+        stage.read_wave(path, stop)
+
+
+# ==== settle ===========================================================
+
+def first_order(tau=5.0, slew=0.05, previous=-1.0, final=1.0, edge=100.0, end=1100.0, grid=0.1):
+    """Slewed, then exponential step; its settling time by hand."""
+    times = np.arange(0, end + grid / 2, grid)
+    since = np.clip(times - edge, 0, None)
+    size = final - previous
+    linear = slew * tau
+    slewing = (abs(size) - linear) / slew
+    moved = np.where(since < slewing, slew * since, abs(size) - linear * np.exp(-(since - slewing) / tau))
+    values = previous + math.copysign(1, size) * moved
+    return times, values, slewing + tau * math.log(linear / settle.BAND_V)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_settling_matches_the_first_order_hand_calculation(direction):
+    times, values, hand = first_order(previous=-direction, final=direction)
+    figures = settle.settle_figures(times, values, 100.0, 1100.0, -direction)
+    assert figures["settle_ns"] == pytest.approx(hand, abs=0.1)
+    assert figures["step_v"] == pytest.approx(2.0 * direction, rel=1e-3)
+
+
+def test_step_just_short_of_full_scale_fails():
+    times, values, _ = first_order(previous=-0.979, final=1.0)
+    with pytest.raises(common.BenchError, match="not full scale"):
+        settle.settle_figures(times, values, 100.0, 1100.0, -0.979)
+
+
+def test_step_just_inside_full_scale_passes():
+    times, values, _ = first_order(previous=-0.981, final=1.0)
+    assert settle.settle_figures(times, values, 100.0, 1100.0, -0.981)["settle_ns"] > 0
+
+
+def test_step_that_never_settles_fails():
+    times, values, hand = first_order(tau=120.0, slew=0.01)
+    assert hand > 1100.0 - 100.0 - settle.SETTLED_NS
+    with pytest.raises(common.BenchError, match="not settled"):
+        settle.settle_figures(times, values, 100.0, 1100.0, -1.0)
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_worst_step_is_the_slower_in_either_order(order):
+    times = {"rise": 61.0, "fall": 64.0}
+    figures = {name: {"settle_ns": times[name]} for name in order}
+    assert settle.worst(figures) == ("fall", 64.0)
+
+
+def test_no_step_fails():
+    with pytest.raises(common.BenchError):
+        settle.worst({})
+
+
+# ==== supply ===========================================================
+
+def test_mean_current_of_a_square_wave():
+    times = np.arange(0, 400.05, 0.1)
+    current = np.where((times % 200) < 50, 2e-3, 0.4e-3)
+    assert supply.mean_current(times, current, 0.0, 400.0) == pytest.approx(0.8e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(100.0, 100.0), (300.0, 200.0), (10.0, 10.05)])
+def test_empty_supply_window_fails(window):
+    times = np.arange(0, 400.05, 0.1)
+    with pytest.raises(common.BenchError):
+        supply.mean_current(times, np.ones_like(times), *window)
+
+
+# ==== loop =============================================================
+
+def test_transient_gain_from_two_levels():
+    assert loop.transient_gain([-0.9, 0.9], [0.9 / 15000, -0.9 / 15000]) == pytest.approx(15000)
+
+
+@pytest.mark.parametrize("summing", [[1e-4, 1e-4], [-1e-4, 1e-4], [1e-4]])
+def test_flat_or_wrong_signed_gain_fails(summing):
+    with pytest.raises(common.BenchError):
+        loop.transient_gain([-0.9, 0.9], summing)
+
+
+@pytest.mark.parametrize("gains", [(15000, 15000 / 10 ** (3.01 / 20)),
+                                   (15000 / 10 ** (3.01 / 20), 15000)])
+def test_transient_and_ac_just_past_3_db_fail_in_either_order(gains):
+    with pytest.raises(common.BenchError, match="apart"):
+        loop.loop_figures(gains[0], gains[1], 0.46)
+
+
+def test_transient_and_ac_inside_3_db_pass():
+    figures = loop.loop_figures(15000, 15000 / 10 ** (2.9 / 20), 0.46)
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(15000 * 0.46))
+    assert figures["loop_gain_db"] - figures["loop_gain_ac_db"] == pytest.approx(2.9)
+
+
+@pytest.mark.parametrize("beta", [0.0, 1.0, -0.4])
+def test_impossible_feedback_factor_fails(beta):
+    with pytest.raises(common.BenchError):
+        loop.loop_figures(15000, 15000, beta)
+
+
+def saturated_raw(vds=1.0, vdss=0.2):
+    raw = {}
+    for name, _, _ in loop.SATURATED:
+        raw[f"vds_{name}"], raw[f"vdss_{name}"] = vds, vdss
+    return raw
+
+
+def test_saturation_margin_is_the_least():
+    raw = saturated_raw()
+    raw["vds_sink_n"] = 0.3
+    assert loop.saturation(raw) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("name", ["input_p", "sink_cmfb_n"])
+def test_device_just_short_of_saturation_fails(name):
+    raw = saturated_raw()
+    raw[f"vds_{name}"] = 0.2 + loop.SATURATION_MARGIN_V - 1e-4
+    with pytest.raises(common.BenchError, match=name):
+        loop.saturation(raw)
+
+
+def test_pmos_signs_count_by_magnitude():
+    raw = saturated_raw()
+    raw["vds_pcascode_p"], raw["vdss_pcascode_p"] = -0.8, -0.3
+    assert loop.saturation(raw) == pytest.approx(0.5)
+
+
+def test_input_levels_give_the_residues():
+    for output in loop.OUTPUTS_V:
+        vin = loop.input_for(output, 16, 15)
+        assert (1 + 15 / 16) * vin + 15 / 16 * stage.VREF_V == pytest.approx(output)
+
+
+def held_raw(output=0.0, common=0.0, summing=0.0):
+    return {"miss_output_v": output, "miss_output_common_v": common,
+            "miss_summing_common_v": summing}
+
+
+@pytest.mark.parametrize("miss", [{"output": 0.0051}, {"common": -0.0051},
+                                  {"summing": 0.0051}, {"output": float("nan")}])
+def test_held_point_just_past_its_limit_fails(miss):
+    with pytest.raises(common.BenchError, match="misses"):
+        loop.held_point(held_raw(**miss))
+
+
+def test_held_point_inside_its_limit_gives_the_largest_miss():
+    assert loop.held_point(held_raw(0.001, -0.004, 0.002)) == pytest.approx(0.004)
+
+
+NETLIST = """* test netlist
+.subckt latch_comparator VDD VSS INP INN D
+XM1 XP INP TAIL VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XM2 XN INN TAIL VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XM3 D XP VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends latch_comparator
+"""
+
+
+def test_comparator_nets_are_the_inner_ones():
+    assert loop.comparator_nets(NETLIST) == ["TAIL", "XN", "XP"]
+
+
+def test_comparator_nets_of_a_netlist_without_it_fail():
+    with pytest.raises(common.BenchError, match="latch_comparator"):
+        loop.comparator_nets(NETLIST.replace("latch_comparator", "other"))

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------
+# test_sizing_periphery.py  clock, switches, CMFB and replica sizing
+# ----------------------------------------------------------------------
+
+import json
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from arcsize import spec as specification
+from arcsize.sizing import clock, cmfb, noise, switch
+from conftest import ROOT, STAGE1
+
+DESIGN = ROOT / "build" / "stage1" / "design.json"
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return specification.load(STAGE1)
+
+
+@pytest.fixture(scope="module")
+def design():
+    if not DESIGN.is_file():
+        pytest.fail(f"{DESIGN} missing: make size writes it")
+    return json.loads(DESIGN.read_text())
+
+
+# ==== clock ============================================================
+
+def test_clock_splits_the_half_period(stage):
+    phases = clock.clock(stage)
+    assert phases.period_s == pytest.approx(200e-9)
+    assert phases.phi1e_fall_s == pytest.approx(98e-9)
+    assert phases.decision_s == pytest.approx(15e-9)
+    assert phases.amplify_s == pytest.approx(80e-9)
+    assert phases.phi2_fall_s + 5e-9 == pytest.approx(phases.period_s)
+
+
+@pytest.mark.parametrize("early", [0.2e-9, 100e-9])
+def test_phi1e_lead_outside_phi1_fails(stage, early):
+    with pytest.raises(clock.ClockError):
+        clock.clock(stage, early_s=early)
+
+
+# ==== switches =========================================================
+
+def test_switch_targets_by_hand(stage):
+    phases = clock.clock(stage)
+    limits = switch.targets(stage, phases, 0.85e-12, 0.8e-12, 30e6)
+    tau = 1 / (2 * math.pi * 30e6)
+    assert limits["feedback"] == pytest.approx(switch.LOOP_SHARE * tau / 0.85e-12)
+    assert limits["reference"] == pytest.approx(switch.LOOP_SHARE * tau / 0.8e-12)
+    # 98 ns of tracking to 5e-5 of the previous sample, half a side each
+    tracking = 98e-9 / math.log(1 / 5e-5)
+    assert limits["sample"] == pytest.approx(tracking / 2 / 0.85e-12)
+    assert limits["summing"] == pytest.approx(tracking / 2 / 1.65e-12)
+
+
+@pytest.mark.parametrize("values", [(0.0, 0.8e-12, 30e6), (0.85e-12, 0.8e-12, 0.0)])
+def test_switch_targets_refuse_nonpositive_values(stage, values):
+    with pytest.raises(switch.SwitchError):
+        switch.targets(stage, clock.clock(stage), *values)
+
+
+@pytest.mark.parametrize("worst, target, units", [(2400.0, 300.0, 8), (2400.0, 299.0, 9),
+                                                   (100.0, 300.0, 1)])
+def test_units_round_up(worst, target, units):
+    assert switch.units(worst, target) == units
+
+
+def test_units_past_the_limit_fail():
+    with pytest.raises(switch.SwitchError):
+        switch.units(switch.UNITS_LIMIT * 100.0 + 1.0, 100.0)
+
+
+def test_injection_nets_the_two_channels():
+    charge = switch.injection(1, 3.6, 1.5)
+    nmos = switch.NMOS_W_UM * switch.NMOS_L_UM * switch.COX_F_UM2 * (3.6 - 1.5 - 0.75)
+    pmos = switch.PMOS_W_UM * switch.PMOS_L_UM * switch.COX_F_UM2 * (1.5 - 0.75)
+    assert charge == pytest.approx(abs(nmos - pmos) / 2)
+    assert switch.injection(4, 3.6, 1.5) == pytest.approx(4 * charge)
+
+
+def test_injection_past_the_gain_room_fails(stage):
+    # a summing switch so wide that its charge eats the gain window
+    with pytest.raises(switch.SwitchError, match="gain-window room"):
+        switch.injection_check(stage, 60, 1.65e-12, 0.18e-12, 1.9375, 1.5)
+
+
+def test_sized_switches_meet_their_targets(design):
+    worst = max(design["switches"]["unit_worst_ohm"].values())
+    for role, count in design["residue_stage"]["units"].items():
+        assert worst / count <= design["switches"]["target_ohm"][role] * (1 + 1e-9), role
+
+
+# ==== CMFB =============================================================
+
+def test_warmup_cycles_by_hand():
+    # equal capacitors halve the error a cycle: 0.15 V to 0.1 mV in 11
+    assert cmfb.warmup_cycles(80e-15, 80e-15) == math.ceil(math.log2(0.15 / 1e-4))
+    # Cs = Cc / 4 of the review's case: 0.8 a cycle
+    assert cmfb.warmup_cycles(4.0, 1.0, start_v=1.0, end_v=1e-3) == 31
+
+
+@pytest.mark.parametrize("values", [(0.0, 80e-15), (80e-15, -1e-15)])
+def test_warmup_refuses_nonpositive_capacitors(values):
+    with pytest.raises(cmfb.CmfbError):
+        cmfb.warmup_cycles(*values)
+
+
+def test_warmup_past_the_limit_fails():
+    with pytest.raises(cmfb.CmfbError, match="warm-up"):
+        cmfb.warmup_cycles(1000.0, 1.0)
+
+
+def test_warmup_end_above_start_fails():
+    with pytest.raises(cmfb.CmfbError):
+        cmfb.warmup_cycles(80e-15, 80e-15, start_v=1e-4, end_v=0.15)
+
+
+def test_cmfb_capacitors_take_their_share():
+    model = noise.Cmim(area_f_um2=1.5e-15, perimeter_f_um=0.04e-15)
+    drawn = cmfb.capacitors(1.65e-12, model)
+    total = (drawn["sense_ff"] + drawn["refresh_ff"]) * 1e-15
+    assert 0.10 * 1.65e-12 <= total <= 0.10 * 1.65e-12 * 1.05
+
+
+def test_slow_cmfb_gates_fail():
+    unit = {"nmos_w": 2.0, "pmos_w": 5.0, "nmos_l": 0.45, "pmos_l": 0.4}
+    with pytest.raises(cmfb.CmfbError, match="too slow"):
+        cmfb.switches(unit, 1e6, 83e-15, 80e-9)
+
+
+# ==== replica ==========================================================
+
+def devices():
+    names = cmfb.REPLICA + cmfb.COPIES + ("tail",)
+    return {name: {"kind": "nmos", "w": 10.0, "l": 1.0, "ng": 2} for name in names}
+
+
+def test_replica_takes_half_the_tail():
+    chosen = cmfb.replica(dict(devices(), tail={"kind": "nmos", "w": 82.0, "l": 2.0, "ng": 10}))
+    assert chosen["tail_half"] == {"kind": "nmos", "w": 41.0, "l": 2.0, "ng": 5}
+    assert "tail" not in chosen
+
+
+def test_replica_of_an_odd_tail_fails():
+    with pytest.raises(cmfb.CmfbError, match="fingers"):
+        cmfb.replica(dict(devices(), tail={"kind": "nmos", "w": 82.0, "l": 2.0, "ng": 9}))
+
+
+def test_replica_missing_a_device_fails():
+    listed = devices()
+    del listed["sink_cmfb"]
+    with pytest.raises(cmfb.CmfbError, match="sink_cmfb"):
+        cmfb.replica(listed)
+
+
+def test_design_replica_copies_the_ota(design):
+    ota, bias = design["fc_ota"]["devices"], design["bias"]["devices"]
+    for name in cmfb.REPLICA + cmfb.COPIES:
+        assert bias[name] == ota[name], name

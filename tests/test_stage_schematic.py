@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------
+# test_stage_schematic.py  stage schematic: settled start, second figures
+# ----------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from arcsize.bench import common, settle, stage, supply
+from arcsize.netlist import render
+from arcsize.sim import ngspice
+from arcsize.sizing import settling
+from conftest import ROOT, corner_header
+
+DESIGN      = ROOT / "build" / "stage1" / "design.json"
+WRONG_CMFB_V = 0.6            # CMFB control node started this far off
+SUPPLY_REL  = 0.10            # bench against the branch sum of design.json
+SETTLE_REL  = 0.15            # bench against the sizing core's slew and linear time
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return render.load_sizes(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stage")
+    path = folder / "cells.spice"
+    path.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in render.CELLS))
+    return path
+
+
+@pytest.fixture(scope="module")
+def header(tmp_path_factory):
+    return corner_header(tmp_path_factory.mktemp("header"))
+
+
+def settle_program(sizes):
+    return settle.program(sizes, 3.3)
+
+
+# ==== settled start (review finding R4) ================================
+
+def test_stage_started_right_passes_its_check(needs_ngspice, sizes, netlist, header, tmp_path):
+    plan = settle_program(sizes)
+    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
+    _, start, _ = stage.run(header, netlist, tmp_path, plan, "right", "tt", sizes)
+    assert abs(start["start_common_mv"]) <= 1.0
+
+
+def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netlist, header, tmp_path):
+    plan = settle_program(sizes)
+    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
+    text = stage.deck(header, netlist, plan, sizes, "wrong")
+    right = f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn']}"
+    assert right in text
+    wrong = f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn'] + WRONG_CMFB_V}"
+    ngspice.run(text.replace(right, wrong), tmp_path, "wrong", "tt", expect=("points",))
+    wave = stage.read_wave(tmp_path / stage.WAVE, plan.stop_ns)
+    with pytest.raises(common.BenchError, match="settled start"):
+        stage.check_start(wave, plan)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at a zero residue the output common mode "
+                   "settles 2.5 mV above VCM at tt, since the replica balances its branch at "
+                   "0.97 V and not at the outputs' 1.5 V")
+def test_warmup_at_mid_scale_meets_the_common_mode_rule(needs_ngspice, sizes, netlist, header,
+                                                         tmp_path):
+    from arcsize.bench import loop
+    array = sizes["cap_array"]
+    level = loop.input_for(0.0, array["c1_units"], array["c2_units"])
+    plan = stage.Program(sizes["clock"], stage.warmup(sizes, level, 0),
+                         [stage.Conversion(level, 0)], sizes["fc_ota"]["vcm_v"], 3.3)
+    stage.run(header, netlist, tmp_path, plan, "middle", "tt", sizes)
+
+
+# ==== second figures ===================================================
+
+@pytest.fixture
+def launches(monkeypatch):
+    """Count the ngspice processes a bench starts."""
+    started = []
+    launch = ngspice.subprocess.run
+
+    def counted(command, *arguments, **options):
+        if command and command[0] == "ngspice":
+            started.append(options.get("cwd"))
+        return launch(command, *arguments, **options)
+    monkeypatch.setattr(ngspice.subprocess, "run", counted)
+    return started
+
+
+def test_supply_against_the_branch_currents(needs_ngspice, sizes, netlist, header, tmp_path,
+                                            launches):
+    figures = supply.run_bench(header, netlist, tmp_path, "tt", 3.3, DESIGN)
+    branches = sizes["supply"]
+    assert figures["idd_ma"] * 1e3 == pytest.approx(branches["total_ua"], rel=SUPPLY_REL)
+    # every conversion of the corner in one process, review finding R6
+    assert len(launches) == 1
+
+
+def test_settling_against_the_sizing_core(needs_ngspice, sizes, netlist, header, tmp_path,
+                                          launches):
+    figures = settle.run_bench(header, netlist, tmp_path, "tt", 3.3, DESIGN)
+    assert len(launches) == 1
+    predicted = json.loads(DESIGN.read_text())["predictions"]["tt"]["settle_s"] * 1e9
+    assert figures["settle_ns"] == pytest.approx(predicted, rel=SETTLE_REL)
