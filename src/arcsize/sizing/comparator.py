@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------
+# comparator.py  latch_comparator sized for offset and edge rate
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from arcsize import spec as specification
+from arcsize.sizing import gmid, ota
+
+CELL = "latch_comparator"
+
+# ==== kit mismatch =====================================================
+
+# One-sigma Pelgrom coefficients of the hv devices, from the kit's ngspice
+# mismatch library (sg13g2_moshv_mismatch.lib): sg13g2_hv_nmos_delvto_mm,
+# sg13g2_hv_pmos_delvto_mm in V um and sg13g2_hv_nmos_factuo_mm,
+# sg13g2_hv_pmos_factuo_mm in um. The model (sg13g2_moshv_mod_mismatch.lib)
+# divides each by sqrt(m l w) with l and w in um, w the total width.
+AVT_V_UM   = {"nmos": 0.007, "pmos": 0.0045}
+ABETA_UM   = {"nmos": 0.005, "pmos": 0.004}
+
+# ==== design rules =====================================================
+
+SIGMAS          = 3          # offset aim holds at 3 sigma
+ROW_SHARE       = 0.5        # offset row is half the over-range room
+AIM_SHARE       = 0.5        # 3-sigma aim is half the offset row
+PAIR_SHARE      = 0.75       # offset variance given to the input pair
+PREAMP_GAIN     = 4.0        # pair gain ahead of regeneration, latch offset divisor
+INPUT_L_UM      = 1.0        # input pair, long for area at a modest width
+TABLE_L_UM      = 1.0        # gm/Id of the pair read at this table length
+LEAST_L_UM      = {"nmos": 0.45, "pmos": 0.40}
+UNIT_N_UM       = 1.0        # unit inverter NMOS
+RESET_UM        = 1.0        # reset PMOS
+SR_N_UM         = 2.0        # SR NAND, series NMOS
+SR_P_UM         = 1.5
+FANOUT          = 3          # taper of the drive chain
+SWITCH_GATE_UM  = 40.0       # reference-switch gate on one select line
+EDGE_AIM_S      = 0.5e-9     # half the 1 ns edge limit
+EDGE_SWING      = 0.8        # 10 % to 90 %
+EDGE_CURRENT    = 0.5        # mean over the edge, fraction of saturation current
+SELF_LOAD       = 2          # passes of the driver self-load
+DESIGN_ROW_MV   = 16.0       # design_comparator_offset, for the report only
+
+
+class SizingError(Exception):
+    pass
+
+
+# ==== offset ===========================================================
+
+def over_range_v(gain, vref_v):
+    """Room (2 - G)/G Vref a digit error can spend."""
+    if not 1 < gain < 2:
+        raise SizingError(f"gain {gain} leaves no over-range room")
+    return (2 - gain) / gain * vref_v
+
+
+def pair_sigma_v(kind, width_um, length_um, id_gm_v):
+    """One-sigma input offset of a differential pair, Pelgrom's rule."""
+    area = width_um * length_um
+    if not area > 0:
+        raise SizingError(f"pair area {area} um2 is not positive")
+    vt = AVT_V_UM[kind]
+    beta = ABETA_UM[kind] * id_gm_v
+    return math.sqrt(2 / area) * math.hypot(vt, beta)
+
+
+def pair_area_um2(kind, sigma_v, id_gm_v):
+    """Gate area of each pair device for sigma_v, the inverse of pair_sigma_v."""
+    if not sigma_v > 0:
+        raise SizingError(f"offset aim {sigma_v} V is not positive")
+    return 2 * (AVT_V_UM[kind] ** 2 + (ABETA_UM[kind] * id_gm_v) ** 2) / sigma_v ** 2
+
+
+# ==== edge rate ========================================================
+
+def driver_widths(tables, corner, supply_v):
+    """Inverter NMOS and PMOS that switch the select load within the edge aim."""
+    nmos, pmos = tables.get("nmos", corner), tables.get("pmos", corner)
+    n_point = nmos.point(LEAST_L_UM["nmos"], supply_v, supply_v, 0.0)
+    p_point = pmos.point(LEAST_L_UM["pmos"], supply_v, supply_v, 0.0)
+    load_f = SWITCH_GATE_UM * max(n_point["cgg_w"], p_point["cgg_w"])
+    charge = EDGE_SWING * supply_v / (EDGE_CURRENT * EDGE_AIM_S)
+    width_n = width_p = 0.0
+    for _ in range(SELF_LOAD + 1):
+        total = load_f + width_n * n_point["cdd_w"] + width_p * p_point["cdd_w"]
+        width_n = total * charge / n_point["id_w"]
+        width_p = total * charge / p_point["id_w"]
+    return width_n, width_p, load_f, n_point["id_w"] / p_point["id_w"]
+
+
+# ==== sizing ===========================================================
+
+def size(spec, tables=None):
+    """Device sizes of latch_comparator and the targets they were sized to."""
+    tables = tables or ota.Tables()
+    corners = ota.corners(spec)
+    typical, slow = corners["tt"], corners["ss_hot_low"]
+
+    # offset aim from the over-range room
+    room = over_range_v(spec.target_gain, spec.vref_v)
+    row = ROW_SHARE * room
+    sigma = AIM_SHARE * row / SIGMAS
+
+    # pair gm/Id at the stage common mode, tail node at ground
+    vcm = spec.supply_min_v / 2
+    point = tables.get("nmos", typical).point(TABLE_L_UM, vcm, vcm, 0.0)
+    id_gm = 1 / point["gm_id"]
+    area = pair_area_um2("nmos", sigma * math.sqrt(PAIR_SHARE), id_gm)
+    input_pair = ota.device("nmos", area / INPUT_L_UM, INPUT_L_UM, even=False)
+
+    # latch pairs share the rest through the pair gain
+    rest = sigma * math.sqrt((1 - PAIR_SHARE) / 2) * PREAMP_GAIN
+    latch = {}
+    for kind in ("nmos", "pmos"):
+        length = LEAST_L_UM[kind]
+        latch[kind] = ota.device(kind, pair_area_um2(kind, rest, 0.0) / length, length, even=False)
+
+    # drive chain from the edge rate at the slow low corner
+    driver_n, driver_p, load_f, ratio = driver_widths(tables, slow, slow.supply_v)
+    pre_n = driver_n / FANOUT
+    gate_n = (driver_n + pre_n) / FANOUT
+    unit_p = UNIT_N_UM * ratio
+
+    def pair(width_n, width_p):
+        return (ota.device("nmos", max(width_n, UNIT_N_UM), LEAST_L_UM["nmos"], even=False),
+                ota.device("pmos", max(width_p, unit_p), LEAST_L_UM["pmos"], even=False))
+
+    devices = {}
+    devices["tail"] = ota.device("nmos", input_pair["w"], LEAST_L_UM["nmos"], even=False)
+    devices["input"] = input_pair
+    devices["latch_n"] = latch["nmos"]
+    devices["latch_p"] = latch["pmos"]
+    devices["reset"] = ota.device("pmos", RESET_UM, LEAST_L_UM["pmos"], even=False)
+    devices["buffer_n"], devices["buffer_p"] = pair(UNIT_N_UM, unit_p)
+    devices["sr_n"], devices["sr_p"] = pair(SR_N_UM, SR_P_UM)
+    devices["logic_n"], devices["logic_p"] = pair(2 * UNIT_N_UM, unit_p)
+    # series NMOS of a NAND twice the inverter width
+    devices["mux_n"], devices["mux_p"] = pair(2 * (gate_n + UNIT_N_UM) / FANOUT,
+                                              (gate_n + UNIT_N_UM) / FANOUT * ratio)
+    devices["gate_n"], devices["gate_p"] = pair(2 * gate_n, gate_n * ratio)
+    devices["pre_n"], devices["pre_p"] = pair(pre_n, pre_n * ratio)
+    devices["driver_n"], devices["driver_p"] = pair(driver_n, driver_p)
+
+    predicted = pair_sigma_v("nmos", input_pair["w"], input_pair["l"], id_gm)
+    return {
+        "devices": devices,
+        "targets": {
+            "over_range_mv":     round(room * 1e3, 4),
+            "offset_row_mv":     round(row * 1e3, 4),
+            "offset_aim_3sigma_mv": round(sigma * SIGMAS * 1e3, 4),
+            "pair_id_gm_v":      round(id_gm, 5),
+            "pair_area_um2":     round(area, 4),
+            "pair_sigma_mv":     round(predicted * 1e3, 4),
+            "select_load_ff":    round(load_f * 1e15, 3),
+            "edge_aim_ns":       EDGE_AIM_S * 1e9,
+            "edge_corner":       slow.name,
+        },
+    }
+
+
+# ==== schematic ========================================================
+
+def check(devices):
+    """Kinds, lengths and fingers the kit allows, for every template group."""
+    for group in GROUPS:
+        device = devices.get(group)
+        if not isinstance(device, dict):
+            raise SizingError(f"{CELL}.devices.{group} missing")
+        kind = device.get("kind")
+        if kind not in LEAST_L_UM:
+            raise SizingError(f"{CELL}.devices.{group}: kind {kind!r} is neither nmos nor pmos")
+        if device["l"] < LEAST_L_UM[kind] - 1e-9:
+            raise SizingError(f"{CELL}.devices.{group}: l = {device['l']} um is below "
+                              f"the hv minimum of {LEAST_L_UM[kind]} um")
+        finger = device["w"] / device["ng"]
+        if finger < ota.LEAST_FINGER_UM - 1e-9:
+            raise SizingError(f"{CELL}.devices.{group}: finger {finger:.4f} um is below "
+                              f"{ota.LEAST_FINGER_UM} um")
+        for key in ("w", "l"):
+            if abs(device[key] / ota.GRID_UM - round(device[key] / ota.GRID_UM)) > 1e-6:
+                raise SizingError(f"{CELL}.devices.{group}: {key} = {device[key]} um is off the grid")
+
+
+# device groups the template draws
+GROUPS = ("tail", "input", "latch_n", "latch_p", "reset", "buffer_n", "buffer_p", "sr_n", "sr_p", "logic_n", "logic_p",
+          "mux_n", "mux_p", "gate_n", "gate_p", "pre_n", "pre_p", "driver_n", "driver_p")
+
+
+def schematic(sizes, source):
+    """Rendered latch_comparator.spice of a size dict."""
+    from arcsize.netlist import render
+    check(sizes["devices"])
+    return render.render(CELL, {CELL: sizes, "spec_file": Path(source).name}, source)
+
+
+def write(spec_path, outdir):
+    """Sizes and schematic of the comparator under outdir."""
+    spec_path = Path(spec_path)
+    sizes = size(specification.load(spec_path))
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    netlist = outdir / f"{CELL}.spice"
+    netlist.write_text(schematic(sizes, spec_path))
+    record = {"generator": f"arcsize comparator sizing {spec_path.as_posix()}; do not edit",
+              CELL: sizes}
+    (outdir / f"{CELL}.json").write_text(json.dumps(record, indent=2) + "\n")
+    return netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arcsize.sizing.comparator")
+    parser.add_argument("--spec", default="specs/stage1.yaml")
+    parser.add_argument("--outdir", default="build/comparator")
+    arguments = parser.parse_args(argv)
+    try:
+        print(write(arguments.spec, arguments.outdir))
+    except (SizingError, ota.SizingError, gmid.TableError, specification.SpecError) as error:
+        sys.stderr.write(f"comparator sizing failed: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
