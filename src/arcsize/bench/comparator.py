@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------
+# comparator.py  latch_comparator threshold and decision-time bench
+# ----------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from arcsize.bench import common
+from arcsize.netlist import render
+from arcsize.sim import ngspice
+
+# ==== bench settings ===================================================
+
+# stage clock, PHI1B rises at the end of phi1
+EDGE_NS        = 100.0
+PHI2_NS        = (115.0, 195.0)
+PRESET_NS      = (5.0, 40.0)         # PHI1B high for the preset decision
+WINDOW_NS      = 45.0                # input leaves the preset level
+RISE_NS        = 0.1                 # clock and input edges
+READ_NS        = 114.0               # digit read before phi2
+READ_STOP_NS   = 114.0
+WAVE_STOP_NS   = 200.0
+PRINT_NS       = 0.01
+MAX_STEP_NS    = 2.0
+
+BRACKET_V      = 0.05                # differential, either side of 0 V
+STEPS          = 10                  # bisection steps, 98 uV resolution
+PRESET_V       = 0.1                 # previous decision, opposite to the trial
+OVERDRIVE_V    = 1e-3                # decision time beyond the threshold
+DECIDED        = 0.1                 # rail fraction a level must reach
+PRINTED        = 1e-5                # ngspice echoes six digits
+AGREE_V        = 1e-9                # far below the last bisection step
+
+SWITCH_W_UM    = 10.0                # each device of a reference switch
+SWITCH_NG      = 2
+PLATE_PF       = 0.75                # C2 of one side
+SELECT_LOAD_UM = 2 * SWITCH_W_UM     # gate width on one select line
+SELECT_AT_NS   = (112.0, 150.0)      # before phi2, in phi2
+
+SIGNS  = {"rise": 1, "fall": -1}
+FORCED = tuple((digit, way) for digit in (0, 1) for way in ("up", "down"))
+SELECTS = ("select1", "select1b", "select0", "select0b")
+COLUMNS = ("time", "phi1b", "phi2", "d") + SELECTS
+LEAST_POINTS = 200
+
+
+# ==== deck =============================================================
+
+def edge(at_ns):
+    return (round(at_ns - RISE_NS / 2, 6), round(at_ns + RISE_NS / 2, 6))
+
+
+def wave_name(name):
+    return f"comparator_{name}.txt"
+
+
+def deck(header, netlist, vdd, vcm, steps=STEPS, bracket=BRACKET_V):
+    return common.render(
+        "comparator.sp.j2",
+        header        = Path(header).resolve(),
+        netlist       = Path(netlist).resolve(),
+        vdd           = vdd,
+        vcm           = vcm,
+        preset_rise   = edge(PRESET_NS[0]),
+        preset_fall   = edge(PRESET_NS[1]),
+        edge          = edge(EDGE_NS),
+        phi2_rise     = edge(PHI2_NS[0]),
+        phi2_fall     = edge(PHI2_NS[1]),
+        window_ns     = WINDOW_NS,
+        window_end_ns = WINDOW_NS + RISE_NS,
+        read_ns       = READ_NS,
+        read_stop_ns  = READ_STOP_NS,
+        wave_stop_ns  = WAVE_STOP_NS,
+        print_ns      = PRINT_NS,
+        max_step_ns   = MAX_STEP_NS,
+        bracket_v     = bracket,
+        preset_v      = PRESET_V,
+        overdrive_v   = OVERDRIVE_V,
+        steps         = steps,
+        switch_w      = SWITCH_W_UM,
+        switch_ng     = SWITCH_NG,
+        switch_l_n    = render.LEAST_L["nmos"],
+        switch_l_p    = render.LEAST_L["pmos"],
+        plate_pf      = PLATE_PF,
+        waves         = {name: wave_name(name) for name in SIGNS},
+    )
+
+
+def expected(steps=STEPS):
+    names = ["low_input_v", "low_level_v", "high_input_v", "high_level_v"]
+    for step in range(steps):
+        names += [f"step{step}_input_v", f"step{step}_level_v"]
+    for name in SIGNS:
+        names += [f"{name}_input_v", f"{name}_points"]
+    for digit, way in FORCED:
+        names += [f"forced{digit}_{way}_level_v"]
+    return names
+
+
+# ==== decisions ========================================================
+
+def decision(level, vdd):
+    """Digit of a read level; a level between the rails fails."""
+    if not math.isfinite(level):
+        raise common.BenchError(f"digit level {level} is not a number")
+    if level <= DECIDED * vdd:
+        return 0
+    if level >= (1 - DECIDED) * vdd:
+        return 1
+    raise common.BenchError(f"digit at {level:.3f} V is undecided {READ_NS - EDGE_NS:g} ns "
+                            f"after the edge")
+
+
+def bisect(raw, vdd, steps=STEPS, bracket=BRACKET_V):
+    """Threshold from the trials the deck ran, replayed and checked."""
+    common.need(raw, expected_names_of_search(steps))
+    low, high = raw["low_input_v"], raw["high_input_v"]
+    if abs(low + bracket) > 1e-9 or abs(high - bracket) > 1e-9:
+        raise common.BenchError(f"bracket trials at {low:+.4g} V and {high:+.4g} V, "
+                                f"not at -+{bracket:g} V")
+    at_low, at_high = decision(raw["low_level_v"], vdd), decision(raw["high_level_v"], vdd)
+    if (at_low, at_high) != (0, 1):
+        raise common.BenchError(f"bracket does not hold: digit {at_low} at {low * 1e3:+.1f} mV "
+                                f"and {at_high} at {high * 1e3:+.1f} mV")
+    for step in range(steps):
+        middle = (low + high) / 2
+        tried = raw[f"step{step}_input_v"]
+        if abs(tried - middle) > PRINTED * abs(middle) + AGREE_V:
+            raise common.BenchError(f"step {step} tried {tried:+.6g} V, the bracket's middle is "
+                                    f"{middle:+.6g} V")
+        if decision(raw[f"step{step}_level_v"], vdd):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2, high - low
+
+
+def expected_names_of_search(steps):
+    return [name for name in expected(steps)
+            if name.startswith(("low_", "high_", "step"))]
+
+
+def check_forced(raw, vdd):
+    """With FORCE high the digit is DFORCE, whatever the input."""
+    for digit, way in FORCED:
+        name = f"forced{digit}_{way}_level_v"
+        common.need(raw, [name])
+        got = decision(raw[name], vdd)
+        if got != digit:
+            raise common.BenchError(f"FORCE high, DFORCE {digit}, input {way}: digit {got}")
+
+
+# ==== waveforms ========================================================
+
+def read_wave(path, points=None):
+    """Columns of COLUMNS, time in ns; a short or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise common.BenchError(f"{path}: waveform not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise common.BenchError(f"{path}: waveform not readable: {error}") from None
+    if data.shape[1] != len(COLUMNS) or data.shape[0] < LEAST_POINTS:
+        raise common.BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                                f"expected at least {LEAST_POINTS} of {len(COLUMNS)}")
+    if points is not None and data.shape[0] != points:
+        raise common.BenchError(f"{path}: {data.shape[0]} rows against {points:g} points simulated")
+    if not np.all(np.isfinite(data)):
+        raise common.BenchError(f"{path}: waveform holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise common.BenchError(f"{path}: time runs backwards")
+    wave = {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    wave["time"] = wave["time"] * 1e9
+    return wave
+
+
+def crossing(times, values, level, start, direction=0):
+    """First time after start that values cross level, interpolated.
+
+    direction 1 takes a rising crossing only, -1 a falling one, 0 either.
+    """
+    after = np.flatnonzero(times >= start)
+    if after.size < 2:
+        raise common.BenchError(f"no waveform after {start:g} ns")
+    t, v = times[after], values[after]
+    above = v >= level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if direction:
+        changes = changes[above[changes + 1] == (direction > 0)]
+    if changes.size == 0:
+        raise common.BenchError(f"no crossing of {level:.4g} V after {start:g} ns")
+    index = changes[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def decision_time(wave, vdd, digit):
+    """PHI1B rising through VDD/2 to D crossing VDD/2 towards digit."""
+    half = vdd / 2
+    clock = crossing(wave["time"], wave["phi1b"], half, EDGE_NS - 5 * RISE_NS, 1)
+    target = crossing(wave["time"], wave["d"], half, clock, 1 if digit else -1)
+    return target - clock
+
+
+def edge_time(times, values, vdd, start, direction):
+    """10 % to 90 % time of the first edge after start."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    first = crossing(times, values, low if direction > 0 else high, start, direction)
+    last = crossing(times, values, high if direction > 0 else low, first, direction)
+    return last - first
+
+
+def select_figures(wave, vdd, digit):
+    """Select levels before and in phi2, and their slowest edge."""
+    times = wave["time"]
+    before, during = SELECT_AT_NS
+    wanted = {"select1": digit, "select1b": 1 - digit, "select0": 1 - digit, "select0b": digit}
+    slowest = 0.0
+    for name in SELECTS:
+        idle = 1 if name.endswith("b") else 0
+        for at, want in ((before, idle), (during, wanted[name])):
+            level = float(np.interp(at, times, wave[name]))
+            got = decision_level(level, vdd, name, at)
+            if got != want:
+                raise common.BenchError(f"{name} is {got} at {at:g} ns with digit {digit}, "
+                                        f"expected {want}")
+        if wanted[name] != idle:
+            direction = 1 if wanted[name] else -1
+            for start, way in ((PHI2_NS[0] - 1, direction), (PHI2_NS[1] - 1, -direction)):
+                slowest = max(slowest, edge_time(times, wave[name], vdd, start, way))
+    return slowest
+
+
+def decision_level(level, vdd, name, at):
+    if level <= DECIDED * vdd:
+        return 0
+    if level >= (1 - DECIDED) * vdd:
+        return 1
+    raise common.BenchError(f"{name} at {level:.3f} V at {at:g} ns is between the rails")
+
+
+def worst(values):
+    """Largest of named values, with its name; an empty set fails."""
+    if not values:
+        raise common.BenchError("no value to pick the worst of")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# ==== figures ==========================================================
+
+def figures(raw, waves, vdd, steps=STEPS, bracket=BRACKET_V):
+    """Offset, decision time and select edge from the deck's output."""
+    threshold, width = bisect(raw, vdd, steps, bracket)
+    check_forced(raw, vdd)
+    times, edges = {}, {}
+    for name, sign in SIGNS.items():
+        tried = raw[f"{name}_input_v"]
+        aim = threshold + sign * OVERDRIVE_V
+        if abs(tried - aim) > PRINTED * abs(aim) + AGREE_V:
+            raise common.BenchError(f"{name} trial at {tried:+.6g} V, not the threshold "
+                                    f"{sign * OVERDRIVE_V * 1e3:+g} mV")
+        digit = 1 if sign > 0 else 0
+        wave = waves[name]
+        final = decision(float(np.interp(READ_NS, wave["time"], wave["d"])), vdd)
+        if final != digit:
+            raise common.BenchError(f"{OVERDRIVE_V * 1e3:g} mV {'above' if sign > 0 else 'below'} "
+                                    f"the threshold gave digit {final}")
+        times[name] = decision_time(wave, vdd, digit)
+        edges[name] = select_figures(wave, vdd, digit)
+    _, slowest = worst(times)
+    _, edge = worst(edges)
+    return {
+        "offset_mv":        threshold * 1e3,
+        "offset_abs_mv":    abs(threshold) * 1e3,
+        "resolution_uv":    width * 1e6,
+        "decision_ns":      slowest,
+        "decision_rise_ns": times["rise"],
+        "decision_fall_ns": times["fall"],
+        "select_edge_ns":   edge,
+    }
+
+
+# ==== signoff entry ====================================================
+
+def run_bench(header, netlist, folder, corner="", vdd=3.3, vcm=None, sizes_path=render.SIZES):
+    """Figures of one corner or sample; netlist holds latch_comparator."""
+    if vcm is None:
+        vcm = render.load_sizes(sizes_path)["fc_ota"]["vcm_v"]
+    folder = Path(folder)
+    for name in SIGNS:
+        (folder / wave_name(name)).unlink(missing_ok=True)
+    raw = ngspice.run(deck(header, netlist, vdd, vcm), folder, "comparator", corner,
+                      expect=expected())
+    waves = {name: read_wave(folder / wave_name(name), raw[f"{name}_points"]) for name in SIGNS}
+    return figures(raw, waves, vdd)
+
+
+def measure():
+    header, netlist, folder = common.signoff_inputs()
+    return run_bench(header, netlist, folder, common.corner(), common.supply())
+
+
+if __name__ == "__main__":
+    sys.exit(common.main_wrapper(measure))
