@@ -45,6 +45,7 @@ $(DESIGN): $(SPEC) $(SIZING) build/.installed
 # fresh render; signoff's [[rebuilt]] holds netlists/ equal to it
 netlist: size
 	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir build/netlists
+	PYTHONPATH=src $(PYTHON) -m arcsize.sizing.comparator --spec $(SPEC) --outdir build/comparator
 
 update-netlists: size
 	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir netlists
