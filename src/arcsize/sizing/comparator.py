@@ -15,23 +15,26 @@ CELL = "latch_comparator"
 
 # ==== kit mismatch =====================================================
 
-# One-sigma Pelgrom coefficients of the hv devices, from the kit's ngspice
-# mismatch library (sg13g2_moshv_mismatch.lib): sg13g2_hv_nmos_delvto_mm,
-# sg13g2_hv_pmos_delvto_mm in V um and sg13g2_hv_nmos_factuo_mm,
-# sg13g2_hv_pmos_factuo_mm in um. The model (sg13g2_moshv_mod_mismatch.lib)
-# divides each by sqrt(m l w) with l and w in um, w the total width.
+# One-sigma mismatch of the hv devices, from the kit's ngspice mismatch
+# library (sg13g2_moshv_mismatch.lib): sg13g2_hv_nmos_delvto_mm and
+# sg13g2_hv_pmos_delvto_mm in V um, sg13g2_hv_nmos_factuo_mm and
+# sg13g2_hv_pmos_factuo_mm in um, sg13g2_hv_nmos_dl_mm and
+# sg13g2_hv_pmos_dl_mm in m. The model (sg13g2_moshv_mod_mismatch.lib)
+# divides the first two by sqrt(m l w), l and w in um and w the total
+# width; the length spread of 3 nm is not scaled with the area.
 AVT_V_UM   = {"nmos": 0.007, "pmos": 0.0045}
 ABETA_UM   = {"nmos": 0.005, "pmos": 0.004}
+DL_UM      = {"nmos": 0.003, "pmos": 0.003}
 
 # ==== design rules =====================================================
 
 SIGMAS          = 3          # offset aim holds at 3 sigma
 ROW_SHARE       = 0.5        # offset row is half the over-range room
 AIM_SHARE       = 0.5        # 3-sigma aim is half the offset row
-PAIR_SHARE      = 0.75       # offset variance given to the input pair
-PREAMP_GAIN     = 4.0        # pair gain ahead of regeneration, latch offset divisor
-INPUT_L_UM      = 1.0        # input pair, long for area at a modest width
-TABLE_L_UM      = 1.0        # gm/Id of the pair read at this table length
+PAIR_SHARE      = 0.6        # offset variance given to the input pair
+PREAMP_GAIN     = 3.0        # pair gain ahead of regeneration, latch offset divisor
+INPUT_L_UM      = 2.0        # input pair, long against the length spread
+LATCH_L_UM      = 1.0        # cross-coupled pairs, the same reason
 LEAST_L_UM      = {"nmos": 0.45, "pmos": 0.40}
 UNIT_N_UM       = 1.0        # unit inverter NMOS
 RESET_UM        = 1.0        # reset PMOS
@@ -59,21 +62,31 @@ def over_range_v(gain, vref_v):
     return (2 - gain) / gain * vref_v
 
 
+def length_sigma_v(kind, length_um, id_gm_v):
+    """Offset of the length spread through the current factor, both devices."""
+    return math.sqrt(2) * id_gm_v * DL_UM[kind] / length_um
+
+
 def pair_sigma_v(kind, width_um, length_um, id_gm_v):
-    """One-sigma input offset of a differential pair, Pelgrom's rule."""
+    """One-sigma input offset of a differential pair, Pelgrom's rule and the length spread."""
     area = width_um * length_um
     if not area > 0:
         raise SizingError(f"pair area {area} um2 is not positive")
     vt = AVT_V_UM[kind]
     beta = ABETA_UM[kind] * id_gm_v
-    return math.sqrt(2 / area) * math.hypot(vt, beta)
+    return math.hypot(math.sqrt(2 / area) * math.hypot(vt, beta),
+                      length_sigma_v(kind, length_um, id_gm_v))
 
 
-def pair_area_um2(kind, sigma_v, id_gm_v):
+def pair_area_um2(kind, sigma_v, id_gm_v, length_um):
     """Gate area of each pair device for sigma_v, the inverse of pair_sigma_v."""
     if not sigma_v > 0:
         raise SizingError(f"offset aim {sigma_v} V is not positive")
-    return 2 * (AVT_V_UM[kind] ** 2 + (ABETA_UM[kind] * id_gm_v) ** 2) / sigma_v ** 2
+    left = sigma_v ** 2 - length_sigma_v(kind, length_um, id_gm_v) ** 2
+    if not left > 0:
+        raise SizingError(f"the length spread alone exceeds the offset aim of "
+                          f"{sigma_v * 1e3:.3g} mV at L = {length_um} um")
+    return 2 * (AVT_V_UM[kind] ** 2 + (ABETA_UM[kind] * id_gm_v) ** 2) / left
 
 
 # ==== edge rate ========================================================
@@ -108,17 +121,17 @@ def size(spec, tables=None):
 
     # pair gm/Id at the stage common mode, tail node at ground
     vcm = spec.supply_min_v / 2
-    point = tables.get("nmos", typical).point(TABLE_L_UM, vcm, vcm, 0.0)
+    point = tables.get("nmos", typical).point(INPUT_L_UM, vcm, vcm, 0.0)
     id_gm = 1 / point["gm_id"]
-    area = pair_area_um2("nmos", sigma * math.sqrt(PAIR_SHARE), id_gm)
+    area = pair_area_um2("nmos", sigma * math.sqrt(PAIR_SHARE), id_gm, INPUT_L_UM)
     input_pair = ota.device("nmos", area / INPUT_L_UM, INPUT_L_UM, even=False)
 
     # latch pairs share the rest through the pair gain
     rest = sigma * math.sqrt((1 - PAIR_SHARE) / 2) * PREAMP_GAIN
     latch = {}
     for kind in ("nmos", "pmos"):
-        length = LEAST_L_UM[kind]
-        latch[kind] = ota.device(kind, pair_area_um2(kind, rest, 0.0) / length, length, even=False)
+        width = pair_area_um2(kind, rest, 0.0, LATCH_L_UM) / LATCH_L_UM
+        latch[kind] = ota.device(kind, width, LATCH_L_UM, even=False)
 
     # drive chain from the edge rate at the slow low corner
     driver_n, driver_p, load_f, ratio = driver_widths(tables, slow, slow.supply_v)
