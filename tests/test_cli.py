@@ -32,6 +32,9 @@ def test_netlist_with_missing_sizes_fails_cleanly(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_netlist_writes_both_cells(tmp_path):
+def test_netlist_writes_every_cell(tmp_path):
+    from arcsize.netlist import render
     assert cli.main(["netlist", "--outdir", str(tmp_path)]) == 0
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["cap_array.spice", "fc_ota.spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        f"{cell}.spice" for cell in render.CELLS)
+    assert len(render.CELLS) == 7

@@ -12,7 +12,8 @@ PACKAGE   = Path(__file__).resolve().parent.parent
 ROOT      = PACKAGE.parent.parent
 TEMPLATES = PACKAGE / "netlist" / "templates"
 SIZES     = ROOT / "build" / "stage1" / "design.json"
-CELLS     = ("fc_ota", "cap_array", "tg_switch", "sc_cmfb", "bias", "residue_stage")
+CELLS     = ("fc_ota", "cap_array", "tg_switch", "sc_cmfb", "bias", "latch_comparator",
+             "residue_stage")
 DRAWN     = ("fc_ota", "cap_array")
 
 
@@ -37,6 +38,7 @@ def load_sizes(path=SIZES):
             raise RenderError(f"{path}: cell '{cell}' missing")
     check_devices(path, data["fc_ota"].get("devices"))
     check_devices(path, data["bias"].get("devices"), "bias", BIAS_KINDS)
+    check_comparator(path, data["latch_comparator"].get("devices"))
     return data
 
 
@@ -85,6 +87,16 @@ def check_devices(path, devices, cell="fc_ota", kinds=None):
         finger = round(device["w"] / ng / GRID) * GRID
         if finger < LEAST_FINGER - 1e-9:
             raise RenderError(f"{where}: finger width {device['w'] / ng:.4f} um is below {LEAST_FINGER} um")
+
+
+def check_comparator(path, devices):
+    from arcsize.sizing import comparator, ota
+    if not isinstance(devices, dict):
+        raise RenderError(f"{path}: latch_comparator.devices missing")
+    try:
+        comparator.check(devices)
+    except (comparator.SizingError, ota.SizingError, KeyError, TypeError) as error:
+        raise RenderError(f"{path}: {error}") from None
 
 
 # ==== rendering ========================================================

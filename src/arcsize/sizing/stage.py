@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from arcsize import spec as specification
-from arcsize.sizing import clock, cmfb, feedback, gmid, noise, ota, settling, switch
+from arcsize.sizing import clock, cmfb, comparator, feedback, gmid, noise, ota, settling, switch
 
 NOISE_AIM     = 0.95         # total aimed at this share of the budget, worst corner
 WIRING_SHARE  = 0.02         # summing-node wiring against Cs
@@ -249,6 +249,8 @@ def peripherals(spec, design, folder):
         "replica_ua": design["fc_ota"]["source_ua"],
         "copies_ua":  3 * ibias_ua,
     }
+    latch = comparator.size(spec)
+    comparator.check(latch["devices"])
     return {
         "clock":       phases.as_ns(),
         "tg_switch":   {key: switches[key] for key in ("nmos_w", "nmos_l", "pmos_w", "pmos_l")},
@@ -258,6 +260,7 @@ def peripherals(spec, design, folder):
                             switches, max(switches["unit_worst_ohm"].values()),
                             capacitors["refresh_ff"] * 1e-15, phases.amplify_s)},
         "bias":        {"devices": cmfb.replica(devices)},
+        "latch_comparator": latch,
         "residue_stage": {"units": units,
                           "next_load_ff": round(array["cs_ff"], 3)},
         "supply":      {**branches, "total_ua": round(sum(branches.values()), 3)},
