@@ -13,7 +13,6 @@ from arcsize.sizing import settling
 from conftest import ROOT, corner_header
 
 DESIGN      = ROOT / "build" / "stage1" / "design.json"
-WRONG_CMFB_V = 0.6            # CMFB control node started this far off
 SUPPLY_REL  = 0.10            # bench against the branch sum of design.json
 SETTLE_REL  = 0.15            # bench against the sizing core's slew and linear time
 
@@ -50,13 +49,18 @@ def test_stage_started_right_passes_its_check(needs_ngspice, sizes, netlist, hea
 
 
 def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netlist, header, tmp_path):
+    # outputs started at the rail and the CMFB node at ground: 2.8 V of
+    # stored error, which the 11 warm-up cycles halve to 2.3 mV at tt
     plan = settle_program(sizes)
     plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
     text = stage.deck(header, netlist, plan, sizes, "wrong")
-    right = f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn']}"
-    assert right in text
-    wrong = f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn'] + WRONG_CMFB_V}"
-    ngspice.run(text.replace(right, wrong), tmp_path, "wrong", "tt", expect=("points",))
+    vcm = sizes["fc_ota"]["vcm_v"]
+    starts = {f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn']}": "v(xdut.cmfb)=0",
+              f"v(voutp)={vcm} v(voutn)={vcm}": "v(voutp)=3.3 v(voutn)=3.3"}
+    for right, wrong in starts.items():
+        assert right in text
+        text = text.replace(right, wrong)
+    ngspice.run(text, tmp_path, "wrong", "tt", expect=("points",))
     wave = stage.read_wave(tmp_path / stage.WAVE, plan.stop_ns)
     with pytest.raises(common.BenchError, match="settled start"):
         stage.check_start(wave, plan)
