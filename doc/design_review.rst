@@ -43,8 +43,9 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        review's case (27.5 ns of slewing and 52.1 ns of linear settling), and
        test_review_r2_settling_counts_slewing_at_the_slow_corners in tests/test_sizing_stage.py
        checks that the sizing core meets its 64 ns aim at ss_wcs and ss_hot_low with slewing
-       counted. The sized fc_ota carries 70 uA a side. The settling bench and the
-       tail_half_width fault are not built yet.
+       counted. The sized fc_ota carries 70 uA a side. The stage settling bench gives
+       62.2 ns at ss_wcs on the schematic (signoff run at commit a00ba83). The
+       tail_half_width fault is not built yet.
    * - R3
      - Cs sized at 27 C and nominal capacitance gave up to 139 uV at ff_hot_low.
      - high
@@ -77,13 +78,17 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        with AC as the second figure.
      - The OTA bench holds its summing nodes through noiseless 1 TOhm resistors with gmin at
        1e-15 S. The stage loop bench measures A0 in transient across two held residues, then
-       holds the summing nodes and the CMFB node through noiseless 1 TOhm resistors at their
-       settled values, taken relative to the outputs so that both loops stay closed at DC, and
-       fails unless the AC loop gain agrees within 3 dB and the input pair, both cascodes and
-       both sink halves have 50 mV above Vdsat. Holds at fixed values left the held outputs at
-       0 V and the NMOS cascodes at 27 mV in the first run. The agreement, the saturation
-       margin and the held point each have cases just past their limits in
-       tests/test_bench_stage.py.
+       holds the summing nodes and the CMFB node at their settled values, taken relative to
+       the outputs so that both loops stay closed at DC, and fails unless the AC loop gain
+       agrees within 3 dB, the held point lies within 5 mV of the transient's and the input
+       pair, both cascodes and both sink halves have 50 mV above Vdsat. It departs from the
+       plan in the hold element. Through 1 TOhm the pA leakage of ff_bcs moved the held nets
+       up to 0.61 V and the operating point failed or found the N cascode at 46 mV, so the
+       stage holds are 1e12 H chokes, a short at DC and 6e14 Ohm at the 100 Hz of the AC
+       analyses. Holds at fixed values left the held outputs at 0 V and the NMOS cascodes at
+       27 mV in the first run. At commit a00ba83 the two loop gains lay 0.54 dB to 0.59 dB
+       apart at the CI corners. The agreement, the saturation margin and the held point each
+       have cases just past their limits in tests/test_bench_stage.py.
    * - R6
      - Parallel chunks loaded the corner models four times.
      - medium
@@ -108,7 +113,11 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        corner and over 40 mismatch samples, and gives the offset and the decision time, held
        by design_comparator_offset (16 mV, half the over-range room at G = 1.9375) and
        design_comparator_decision (10 ns). The supply bench runs the stage with FORCE low and
-       fails unless every digit is the sign of its level. COMPARATOR_TESTS
+       fails unless every digit is the sign of its level. tests/test_bench_comparator.py holds
+       the bisection, the worst picks in both orders and the garbled and missing outputs, and
+       a deliberately unbalanced pair in tests/cases/ moves the threshold by the 5 mV that the
+       hand calculation gives. At commit a00ba83 the offset lay within 7.86 mV over the 40
+       samples and the decision time within 1.99 ns at the CI corners, both on the schematic.
    * - R9
      - The fault line of the CI budget was several times short.
      - medium

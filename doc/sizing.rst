@@ -256,7 +256,7 @@ tail's ten fingers leave no smaller ratio of whole fingers. It costs 140 uA, and
 
 The replica's output sits at VCMFB, near 0.97 V, while the OTA's outputs swing about 1.5 V.
 The common mode therefore still moves with the residue. At tt it sits 2.5 mV above VCM at a
-zero residue and 0.04 mV at a residue of -1.0 V, as the residue stage datasheet gives in its
+zero residue and 0.05 mV at a residue of -1.0 V, as the residue stage datasheet gives in its
 section on the settled start.
 
 6 The sized stage

@@ -10,9 +10,11 @@ Residue stage
 ========
 
 residue_stage is the fully differential flip-around 1-bit MDAC of the architecture, drawn as
-a schematic of seven cells. Every cell is rendered from build/stage1/design.json by its
-Jinja2 template, and netlists/ holds the committed render. No cell holds an ideal element.
-None has a layout yet, so signoff measures the stage rows on the schematic.
+a schematic of six cells and its own switches. Every cell is rendered from
+build/stage1/design.json by its Jinja2 template, and netlists/ holds the committed render.
+No cell holds an ideal element. fc_ota and cap_array are laid out and signed off on their
+extracted netlists. The other cells and the stage have no layout yet, so signoff measures
+the stage rows on the schematic.
 
 The cells are listed below with what each contributes.
 
@@ -102,8 +104,8 @@ warm-up residues agree within 0.01 % FS.
 
 The common mode the stage settles to depends on the residue, through the sinks' and
 cascodes' drain voltages. The table gives the common mode at the end of the twelfth
-conversion of one level at tt, with each level's digit forced to 0 (stage transients on the
-schematic at commit 332a43b).
+conversion of one level at tt, with each level's digit forced to 0 (stage transients of the
+bench code on the schematic of commit 9df4f68).
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +113,7 @@ schematic at commit 332a43b).
    * - residue (V)
      - output common mode against VCM (mV)
    * - -1.0
-     - +0.04
+     - +0.05
    * - -0.5
      - +1.65
    * - 0.0
@@ -119,7 +121,7 @@ schematic at commit 332a43b).
    * - +0.5
      - +1.67
    * - +0.9
-     - +0.34
+     - +0.43
 
 The check at 1 mV therefore holds where a bench starts near full scale, as all three do. The
 settling and supply benches warm up at a residue of -1.0 V and the loop bench at -0.9 V. A
@@ -153,39 +155,171 @@ each digit is the sign of its level.
 inputs for -0.9 V and +0.9 V, each with phi2 held for 1 us. A0 is -dVout/dVx over the two
 held points, with Vx the differential summing-node voltage. The same process then holds the
 clocks in phi2 and each summing node and the CMFB node at its settled value through a
-noiseless 1 TOhm resistor, with gmin at 1e-15 S. Two AC analyses at 100 Hz follow. With AC on
+1e12 H choke, with gmin at 1e-15 S. Two AC analyses at 100 Hz follow. With AC on
 the references, -vout/vx gives A0 in AC. With an AC current into the outputs, vx/vout gives
 the feedback factor of the stage as drawn, Cin at that point included. loop_gain_db is the
 transient A0 times that factor. The bench fails unless the AC figure agrees within 3 dB, the
-held point's output lies within 50 mV of the transient's, and the input pair, both cascodes
-and both sink halves have Vds at least 50 mV above Vdsat.
+held point's output, output common mode and summing-node common mode each lie within 5 mV
+of the transient's, and the input pair, both cascodes and both sink halves have Vds at least
+50 mV above Vdsat.
 
-The holds are taken relative to the outputs. Each summing node's resistor ends on its output
-less the settled difference, and the CMFB node's on the output common mode less its settled
-difference. A hold to a fixed value leaves both loops open at DC. In the first run such holds
-left the held outputs at 0 V with the NMOS cascodes at 27 mV, because pA of leakage outweighs
-the 50 uV that set the output. The relative holds close both loops at DC and put the held
-point within 1 mV of the transient's. Their 2 s time constant leaves the transient alone, and
-at 100 Hz they carry under 0.1 % of the capacitive feedback.
+The holds are taken relative to the outputs. The summing nodes keep their settled common
+mode, and their difference follows the output less the settled difference. The CMFB node
+follows the output common mode less its settled distance from it. A hold to a fixed value
+leaves both loops open at DC. In the first run such holds left the held outputs at 0 V with
+the NMOS cascodes at 27 mV, because pA of leakage outweighs the 50 uV that set the output.
+The relative holds close both loops at DC. Each net also starts the operating point from
+its transient value, which latch_comparator's regenerating nodes need at ff_bcs.
 
 **comparator** is the comparator bench on latch_comparator, described in section 6.
 
 5 Measured figures
 ==================
 
-FIGURES_PENDING
+The stage rows are met on the schematic at the three CI corners. The table gives the
+figures of `signoff run signoff/residue_stage.toml` at commit a00ba83, which ended SIGNOFF
+OPEN with every failed item on signoff/pending. Each stage row fails there on its layout
+item alone, since residue_stage has no layout to extract.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_wcs
+     - ff_bcs
+   * - loop.loop_gain_db, dB
+     - 66 min
+     - 78.25
+     - 78.32
+     - 78.14
+   * - loop.loop_gain_ac_db, dB
+     - within 3 dB
+     - 77.68
+     - 77.73
+     - 77.60
+   * - loop.a0_db, dB
+     -
+     - 84.80
+     - 84.79
+     - 84.80
+   * - loop.beta
+     -
+     - 0.4705
+     - 0.4752
+     - 0.4648
+   * - loop.saturation_margin_v, V
+     - 0.05 min
+     - 0.184
+     - 0.189
+     - 0.179
+   * - settle.settle_ns, ns
+     - 80 max
+     - 58.41
+     - 62.18
+     - 55.25
+   * - supply.idd_ma, mA
+     - 2.5 max
+     - 0.541
+     - 0.538
+     - 0.544
+   * - comparator.decision_ns, ns
+     - 10 max
+     - 1.83
+     - 1.99
+     - 1.69
+
+The rising and the falling step settle within 0.06 ns of each other at every corner. The
+settled start held the output common mode within 0.59 mV of VCM in every bench, and the last
+two warm-up residues within 0.00015 % FS. The loop bench's held point lay within 26 uV of
+the transient's output and 1 uV of its common mode.
+
+Over the 40 mismatch samples at tt the comparator's offset lay between 0.34 mV and 7.86 mV in
+magnitude, against the 16 mV of design_comparator_offset.
 
 6 Comparator
 ============
 
-COMPARATOR_PENDING
+latch_comparator has its own datasheet, the latch_comparator datasheet, with its design,
+sizing and bench. In the stage it decides from the stage input VINP and VINN when PHI1B
+rises, and its SELECT lines gate the reference switches with phi2. The supply bench runs the
+stage with FORCE low, and every one of its eight digits was the sign of its level at each
+corner. The other two stage benches force the digit.
 
 7 Second figures
 ================
 
-SECOND_PENDING
+Each kind of stage figure is compared once with a hand calculation or a second
+simulation. The table gives each at tt, from the run of section 5 unless it names another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - second figure
+     - apart
+     - test
+   * - supply current
+     - 0.541 mA
+     - 0.520 mA, the sum of design.json's branches (fc_ota 0.350, replica 0.140, bias
+       copies 0.030)
+     - +4.0 %
+     - test_supply_against_the_branch_currents, within 10 %
+   * - settling time
+     - 58.4 ns
+     - 54.5 ns, the sizing core's slew and linear time at tt
+     - +7.2 %
+     - test_settling_against_the_sizing_core, within 15 %
+   * - settling post-processing
+     - slewed and exponential steps
+     - their settling time by hand
+     - under 0.1 ns
+     - test_settling_matches_the_first_order_hand_calculation
+   * - loop gain
+     - 78.25 dB in transient
+     - 77.68 dB in AC at the held point
+     - 0.57 dB
+     - the bench itself, within 3 dB
+   * - loop gain
+     - 78.25 dB
+     - 78.27 dB, the sizing core's prediction at tt
+     - 0.02 dB
+     - none; read from design.json
+   * - feedback factor
+     - 0.4705 in AC, Cin at the held point
+     - 0.4643, the sizing core's C1 / (C1 + C2 + Cin + Cpar)
+     - +1.3 %
+     - none; read from design.json
+
+The transient and AC loop gains differ by 0.57 dB because the transient figure averages the
+gain over outputs of -0.9 V and +0.9 V while the AC figure is the gain at +0.9 V. The
+settling bench counts its step from the previous residue and the sizing core from a step of
+1.0 V a side, and the bench also carries the switches and the CMFB capacitors.
 
 8 Limits
 ========
 
-LIMITS_PENDING
+The stage is a schematic. Its rows hold on the schematic only, and signoff/pending keeps
+each of them open on its layout item.
+
+The loop bench checks saturation by the devices' own operating values, reached by their
+schematic names such as xdut.xota.xm1. Extraction renumbers devices, so on an extracted
+stage the check will need node voltages instead. The held point starts from the transient's
+values of a fixed list of nets and of every inner net of latch_comparator, also by schematic
+names.
+
+The holds are 1e12 H chokes, not the plan's 1 TOhm resistors. Through 1 TOhm the leakage of
+about 0.1 pA to 0.6 pA on the summing nodes and the CMFB node moved them 0.13 V and 0.61 V off
+their holds at ff_bcs, and the operating point either failed or settled with the P-side NMOS
+cascode at 46 mV. A choke is a short at DC and 6e14 Ohm at 100 Hz, and it adds no noise.
+
+The output common mode sits 2.5 mV above VCM at a zero residue at tt (section 3), so the
+settled-start rule of 1 mV holds only for benches that start near full scale. Under
+mismatch the replica and the OTA differ, and no bench has yet measured the settled start
+over the samples.
+
+The supply current counts VDD and the 10 uA of IBIAS, which the bench draws from VDD. The
+clock phases, the references and VCM come from the bench's sources, so the current of the
+phase drivers and of the reference buffers is not in the figure.

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -63,6 +64,27 @@ def need(figures, names):
     for name in names:
         if not math.isfinite(figures[name]):
             raise BenchError(f"figure {name} is not finite: {figures[name]}")
+
+
+# ==== waveforms ========================================================
+
+def read_table(path, columns, least_rows):
+    """Rows of a wrdata file, time first; a short or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: waveform not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: waveform not readable: {error}") from None
+    if data.shape[1] != columns or data.shape[0] < least_rows:
+        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                         f"expected at least {least_rows} of {columns}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: waveform holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return data
 
 
 # ==== output ===========================================================

@@ -157,22 +157,9 @@ def check_forced(raw, vdd):
 
 def read_wave(path, points=None):
     """Columns of COLUMNS, time in ns; a short or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise common.BenchError(f"{path}: waveform not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise common.BenchError(f"{path}: waveform not readable: {error}") from None
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < LEAST_POINTS:
-        raise common.BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                                f"expected at least {LEAST_POINTS} of {len(COLUMNS)}")
+    data = common.read_table(path, len(COLUMNS), LEAST_POINTS)
     if points is not None and data.shape[0] != points:
         raise common.BenchError(f"{path}: {data.shape[0]} rows against {points:g} points simulated")
-    if not np.all(np.isfinite(data)):
-        raise common.BenchError(f"{path}: waveform holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise common.BenchError(f"{path}: time runs backwards")
     wave = {name: data[:, index] for index, name in enumerate(COLUMNS)}
     wave["time"] = wave["time"] * 1e9
     return wave

@@ -11,13 +11,13 @@ from arcsize.netlist import render
 
 # ==== bench settings ===================================================
 
-HOLD_NS     = 1000            # phi2 held before each reading
-FINAL_NS    = 10              # end of the hold averaged
-OUTPUTS_V   = (-0.9, 0.9)     # differential residues read, digit 0; the gain across the range
-AC_HZ       = 100             # holds open, far below the OTA's pole
-AGREEMENT_DB = 3.0            # transient against AC, review finding R5
-SATURATION_MARGIN_V = 0.05    # Vds above Vdsat
-HOLD_MISS_V = 0.005           # held point against the transient, outputs and summing nodes
+HOLD_NS             = 1000          # phi2 held before each reading
+FINAL_NS            = 10            # end of the hold averaged
+OUTPUTS_V           = (-0.9, 0.9)   # residues read, digit 0, across the range
+AC_HZ               = 100           # holds open, far below the OTA's pole
+AGREEMENT_DB        = 3.0           # transient against AC, review finding R5
+SATURATION_MARGIN_V = 0.05          # Vds above Vdsat
+HOLD_MISS_V         = 0.005         # held point against the transient
 
 # name, instance in fc_ota, model
 SATURATED = (
@@ -32,9 +32,9 @@ SATURATED = (
     ("sink_cmfb_p", "xmn1c", "nsg13_hv_nmos"),
     ("sink_cmfb_n", "xmn2c", "nsg13_hv_nmos"),
 )
-# Nets the held operating point starts from, at their transient values;
-# without them every operating-point method failed at tt. The defaults
-# are tt guesses for the transient's own start.
+# Nets the held operating point starts from, at their transient values.
+# With the first form of the holds every operating-point method failed
+# at tt without them. The defaults are tt guesses for the transient.
 NODESETS = {
     "ibias": 0.861, "voutp": 1.5, "voutn": 1.5, "xdut.sump": 1.5, "xdut.sumn": 1.5,
     "xdut.cmfb": 0.974, "xdut.vbn": 0.970, "xdut.vcmfb": 0.971,
@@ -58,8 +58,9 @@ RAW = ("held_output_v", "miss_output_v", "miss_output_common_v", "miss_summing_c
 def comparator_nets(netlist_text, cell="latch_comparator"):
     """Inner nets of the comparator, which the held point also starts from.
 
-    Its latches regenerate, and the held point failed at ff_bcs until
-    they started where the transient left them.
+    Its latches regenerate. With the first form of the holds the held
+    point failed at ff_bcs until they started where the transient left
+    them.
     """
     lines = netlist_text.replace("\n+", " ").splitlines()
     inside, ports, nets = False, set(), set()

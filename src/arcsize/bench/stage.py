@@ -14,17 +14,17 @@ from arcsize.sim import ngspice
 
 # ==== bench settings ===================================================
 
-FULL_SCALE_V  = 2.0           # differential, peak to peak
-VREF_V        = 1.0
-INPUT_LEAD_NS = 2.5           # input and digit change ahead of phi1
-READ_LEAD_NS  = 0.5           # residue read this far ahead of phi2 falling
-PRINT_NS      = 0.1
-MAX_STEP_NS   = 0.5           # settling accuracy, architecture section 9
-COMMON_LIMIT_V = 1e-3         # output common mode against VCM, settled start
+FULL_SCALE_V     = 2.0        # differential, peak to peak
+VREF_V           = 1.0
+INPUT_LEAD_NS    = 2.5        # input and digit change ahead of phi1
+READ_LEAD_NS     = 0.5        # residue read this far ahead of phi2 falling
+PRINT_NS         = 0.1
+MAX_STEP_NS      = 0.5        # settling accuracy, architecture section 9
+COMMON_LIMIT_V   = 1e-3       # output common mode against VCM, settled start
 REPEAT_LIMIT_PCT = 0.01       # two warm-up residues, % FS
-WAVE          = "stage_wave.txt"
-COLUMNS       = ("output", "common", "supply", "summing", "digit", "cmfb", "reference")
-LEAST_POINTS  = 100
+WAVE             = "stage_wave.txt"
+COLUMNS          = ("output", "common", "supply", "summing", "digit", "cmfb", "reference")
+LEAST_POINTS     = 100
 
 
 # ==== conversion program ===============================================
@@ -183,21 +183,9 @@ def deck(header, netlist, program, sizes, title, options="", loop=None):
 # ==== waveform =========================================================
 
 def read_wave(path, stop_ns):
-    path = Path(path)
-    if not path.is_file():
-        raise common.BenchError(f"{path}: waveform not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise common.BenchError(f"{path}: waveform not readable: {error}") from None
-    if data.shape[1] != 1 + len(COLUMNS) or data.shape[0] < LEAST_POINTS:
-        raise common.BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                                f"expected at least {LEAST_POINTS} of {1 + len(COLUMNS)}")
-    if not np.all(np.isfinite(data)):
-        raise common.BenchError(f"{path}: waveform holds a value that is not finite")
+    """Times in ns and the named columns; a short or coarse file fails."""
+    data = common.read_table(path, 1 + len(COLUMNS), LEAST_POINTS)
     times = data[:, 0] * 1e9
-    if np.any(np.diff(times) < 0):
-        raise common.BenchError(f"{path}: time runs backwards")
     if np.diff(times).max() > MAX_STEP_NS * 1.001:
         raise common.BenchError(f"{path}: time step of {np.diff(times).max():.4g} ns "
                                 f"exceeds {MAX_STEP_NS} ns")

@@ -99,18 +99,7 @@ def deck(header, netlist, vdd, sizes, cap_sizes, array="netlist", ports=cap.PORT
 
 def read_wave(path):
     """Time in ns and differential output in V; a short or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise common.BenchError(f"{path}: waveform not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise common.BenchError(f"{path}: waveform not readable: {error}") from None
-    if data.shape[1] != 2 or data.shape[0] < LEAST_POINTS:
-        raise common.BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                                f"expected at least {LEAST_POINTS} of 2")
-    if not np.all(np.isfinite(data)):
-        raise common.BenchError(f"{path}: waveform holds a value that is not finite")
+    data = common.read_table(path, 2, LEAST_POINTS)
     return data[:, 0] * 1e9, data[:, 1]
 
 

@@ -44,7 +44,7 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 | size | build/NAME/design.json from the specification, `arcsize size specs/NAME.yaml` |
 | netlist | fresh schematics in build/netlists/ |
 | update-netlists | the committed schematics in netlists/ |
-| layout | build/gds/CELL.gds for every cell |
+| layout | build/gds/CELL.gds for every cell drawn so far (fc_ota and cap_array) |
 | signoff | `signoff run` on the CI corners (tt, ss_wcs, ff_bcs) |
 | signoff-full | the same on the full corner set of residue_stage.corners-full.toml |
 | step | the closed-loop step of fc_ota and cap_array at every corner of the full set |
@@ -52,12 +52,21 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 
 ## 3 Cells
 
-The cells built so far are fc_ota, the fully differential folded-cascode OTA with its bias,
-and cap_array, the C1 and C2 unit array of both half-circuits. The sizing core writes their
-sizes to build/stage1/design.json, which the templates and the layout generators read. The
+residue_stage is the whole flip-around stage, drawn from six cells. fc_ota is the fully
+differential folded-cascode OTA with its bias and cap_array the C1 and C2 unit array of both
+half-circuits, both laid out and signed off on their extracted netlists. tg_switch (the unit
+transmission gate), sc_cmfb (the switched-capacitor CMFB), bias (the CMFB reference from a
+half-OTA replica), latch_comparator (the dynamic latch with the forced-digit mux) and
+residue_stage itself are schematics so far, which signoff measures for the stage's loop
+gain, settling and supply rows. The sizing core writes every size to
+build/stage1/design.json, which the Jinja2 templates and the layout generators read. The
 committed schematics in netlists/ are generated from it and are the schematics that LVS
-holds the layouts to. doc/sizing.rst gives the sizing method and its predictions, and
-doc/cells.rst the cells and their measured figures.
+holds the layouts to.
+
+doc/sizing.rst gives the sizing method and its predictions, doc/cells.rst fc_ota and
+cap_array, doc/comparator.rst latch_comparator, and doc/stage.rst the stage, its benches
+and their figures. The stage benches run every analysis of a corner in one ngspice process;
+src/arcsize/sim/batch.py runs jobs of that kind on a pool of workers.
 
 ## 4 Repository
 
