@@ -238,6 +238,42 @@ the transient's output and 1 uV of its common mode.
 Over the 40 mismatch samples at tt the comparator's offset lay between 0.34 mV and 7.86 mV in
 magnitude, against the 16 mV of design_comparator_offset.
 
+The full corner set was run on the schematic with `signoff sim signoff/residue_stage.toml
+BENCH --schematic -D corners=full` for the loop, settle and supply benches at commit 84eff14.
+Every stage row is met at all ten corners. The table gives the worst corner of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - corner
+     - range over the ten corners
+   * - loop.loop_gain_db
+     - 77.20 dB
+     - ff_hot_low
+     - 77.20 dB to 78.63 dB
+   * - transient against AC loop gain
+     - 1.22 dB apart
+     - ss_hot_low
+     - 0.47 dB to 1.22 dB
+   * - settle.settle_ns
+     - 69.60 ns
+     - ss_hot_low
+     - 55.25 ns to 69.60 ns
+   * - supply.idd_ma
+     - 0.544 mA
+     - ff_wcs
+     - 0.534 mA to 0.544 mA
+   * - settled-start common mode
+     - -0.87 mV
+     - ff_hot_low
+     - -0.87 mV to +0.83 mV
+
+The settled start holds at every corner, but with as little as 0.13 mV to spare against the
+1 mV rule, at ff_hot_low in the supply bench and at fs in the loop bench (+0.83 mV). The
+settling time at ss_hot_low leaves 10.4 ns of the 80 ns.
+
 6 Comparator
 ============
 

@@ -11,6 +11,7 @@ import pytest
 
 from arcsize import spec as specification
 from arcsize.bench import common, comparator
+from arcsize.netlist import render
 from arcsize.sim import ngspice
 from arcsize.sizing import comparator as sizing
 from arcsize.sizing import ota
@@ -386,7 +387,7 @@ def test_regeneration_time_constant_against_hand(runs, design):
 
 def meas_deck(header, netlist, vcm, input_v, preset_v, digit):
     """One trial of the bench deck, timed by ngspice's own measure."""
-    text = comparator.deck(header, netlist, VDD, vcm)
+    text = comparator.deck(header, netlist, VDD, vcm, comparator.switch_load(render.load_sizes()))
     body = text[:text.index(".control")]
     edge = "rise" if digit else "fall"
     return body + "\n".join([

@@ -34,10 +34,7 @@ DECIDED        = 0.1                 # rail fraction a level must reach
 PRINTED        = 1e-5                # ngspice echoes six digits
 AGREE_V        = 1e-9                # far below the last bisection step
 
-SWITCH_W_UM    = 10.0                # each device of a reference switch
-SWITCH_NG      = 2
 PLATE_PF       = 0.75                # C2 of one side
-SELECT_LOAD_UM = 2 * SWITCH_W_UM     # gate width on one select line
 SELECT_AT_NS   = (112.0, 150.0)      # before phi2, in phi2
 
 SIGNS  = {"rise": 1, "fall": -1}
@@ -57,7 +54,14 @@ def wave_name(name):
     return f"comparator_{name}.txt"
 
 
-def deck(header, netlist, vdd, vcm, steps=STEPS, bracket=BRACKET_V):
+def switch_load(sizes):
+    """Unit gate and count of one reference switch of the stage."""
+    unit = sizes["tg_switch"]
+    return {"nmos_w": unit["nmos_w"], "nmos_l": unit["nmos_l"], "pmos_w": unit["pmos_w"],
+            "pmos_l": unit["pmos_l"], "units": sizes["residue_stage"]["units"]["reference"]}
+
+
+def deck(header, netlist, vdd, vcm, switch, steps=STEPS, bracket=BRACKET_V):
     return common.render(
         "comparator.sp.j2",
         header        = Path(header).resolve(),
@@ -80,10 +84,7 @@ def deck(header, netlist, vdd, vcm, steps=STEPS, bracket=BRACKET_V):
         preset_v      = PRESET_V,
         overdrive_v   = OVERDRIVE_V,
         steps         = steps,
-        switch_w      = SWITCH_W_UM,
-        switch_ng     = SWITCH_NG,
-        switch_l_n    = render.LEAST_L["nmos"],
-        switch_l_p    = render.LEAST_L["pmos"],
+        switch        = switch,
         plate_pf      = PLATE_PF,
         waves         = {name: wave_name(name) for name in SIGNS},
     )
@@ -276,12 +277,14 @@ def figures(raw, waves, vdd, steps=STEPS, bracket=BRACKET_V):
 
 def run_bench(header, netlist, folder, corner="", vdd=3.3, vcm=None, sizes_path=render.SIZES):
     """Figures of one corner or sample; netlist holds latch_comparator."""
+    sizes = render.load_sizes(sizes_path)
     if vcm is None:
-        vcm = render.load_sizes(sizes_path)["fc_ota"]["vcm_v"]
+        vcm = sizes["fc_ota"]["vcm_v"]
     folder = Path(folder)
     for name in SIGNS:
         (folder / wave_name(name)).unlink(missing_ok=True)
-    raw = ngspice.run(deck(header, netlist, vdd, vcm), folder, "comparator", corner,
+    raw = ngspice.run(deck(header, netlist, vdd, vcm, switch_load(sizes)), folder, "comparator",
+                      corner,
                       expect=expected())
     waves = {name: read_wave(folder / wave_name(name), raw[f"{name}_points"]) for name in SIGNS}
     return figures(raw, waves, vdd)

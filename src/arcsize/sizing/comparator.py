@@ -93,12 +93,13 @@ def pair_area_um2(kind, sigma_v, id_gm_v, length_um):
 
 # ==== edge rate ========================================================
 
-def driver_widths(tables, corner, supply_v):
+def driver_widths(tables, corner, supply_v, switch_gate_um=None):
     """Inverter NMOS and PMOS that switch the select load within the edge aim."""
+    switch_gate_um = SWITCH_GATE_UM if switch_gate_um is None else switch_gate_um
     nmos, pmos = tables.get("nmos", corner), tables.get("pmos", corner)
     n_point = nmos.point(LEAST_L_UM["nmos"], supply_v, supply_v, 0.0)
     p_point = pmos.point(LEAST_L_UM["pmos"], supply_v, supply_v, 0.0)
-    load_f = SWITCH_GATE_UM * max(n_point["cgg_w"], p_point["cgg_w"])
+    load_f = switch_gate_um * max(n_point["cgg_w"], p_point["cgg_w"])
     charge = EDGE_SWING * supply_v / (EDGE_CURRENT * EDGE_AIM_S)
     width_n = width_p = 0.0
     for _ in range(SELF_LOAD + 1):
@@ -110,8 +111,12 @@ def driver_widths(tables, corner, supply_v):
 
 # ==== sizing ===========================================================
 
-def size(spec, tables=None):
-    """Device sizes of latch_comparator and the targets they were sized to."""
+def size(spec, tables=None, switch_gate_um=None):
+    """Device sizes of latch_comparator and the targets they were sized to.
+
+    switch_gate_um is the widest gate on one select line; the stage
+    passes its reference switches', SWITCH_GATE_UM stands in alone.
+    """
     tables = tables or ota.Tables()
     corners = ota.corners(spec)
     typical, slow = corners["tt"], corners["ss_hot_low"]
@@ -136,7 +141,7 @@ def size(spec, tables=None):
         latch[kind] = ota.device(kind, width, LATCH_L_UM, even=False)
 
     # drive chain from the edge rate at the slow low corner
-    driver_n, driver_p, load_f, ratio = driver_widths(tables, slow, slow.supply_v)
+    driver_n, driver_p, load_f, ratio = driver_widths(tables, slow, slow.supply_v, switch_gate_um)
     pre_n = driver_n / FANOUT
     gate_n = (driver_n + pre_n) / FANOUT
     unit_p = UNIT_N_UM * ratio

@@ -249,7 +249,9 @@ def peripherals(spec, design, folder):
         "replica_ua": design["fc_ota"]["source_ua"],
         "copies_ua":  3 * ibias_ua,
     }
-    latch = comparator.size(spec)
+    # each select line drives the same gate of two reference switches
+    unit = max(switches["nmos_w"], switches["pmos_w"])
+    latch = comparator.size(spec, switch_gate_um=2 * units["reference"] * unit)
     comparator.check(latch["devices"])
     return {
         "clock":       phases.as_ns(),

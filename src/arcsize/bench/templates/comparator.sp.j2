@@ -40,11 +40,11 @@ binn    inn     0       v = {{ vcm }} - (v(preset)*v(window) + v(trial)*(1 - v(w
 xdut vdd 0 inp inn phi1b phi2 force dforce d select1 select1b select0 select0b latch_comparator
 
 * ==== reference-switch load ===========================================
-* two transmission gates on each select pair, as in the stage
+* two reference switches of the stage on each select pair
 {%- for select, plate in (("select1", "plate1"), ("select0", "plate0")) %}
 {%- for side, reference in (("a", "vrefa"), ("b", "vrefb")) %}
-xn{{ select }}{{ side }} {{ reference }} {{ select }} {{ plate }}{{ side }} 0 sg13_hv_nmos w={{ switch_w }}u l={{ switch_l_n }}u ng={{ switch_ng }} m=1
-xp{{ select }}{{ side }} {{ reference }} {{ select }}b {{ plate }}{{ side }} vdd sg13_hv_pmos w={{ switch_w }}u l={{ switch_l_p }}u ng={{ switch_ng }} m=1
+xn{{ select }}{{ side }} {{ reference }} {{ select }} {{ plate }}{{ side }} 0 sg13_hv_nmos w={{ switch.nmos_w }}u l={{ switch.nmos_l }}u ng=1 m={{ switch.units }}
+xp{{ select }}{{ side }} {{ reference }} {{ select }}b {{ plate }}{{ side }} vdd sg13_hv_pmos w={{ switch.pmos_w }}u l={{ switch.pmos_l }}u ng=1 m={{ switch.units }}
 c{{ plate }}{{ side }} {{ plate }}{{ side }} 0 {{ plate_pf }}p
 {%- endfor %}
 {%- endfor %}
