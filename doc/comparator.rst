@@ -49,16 +49,19 @@ digit.
 
 `make size` sizes the cell with the rest of the stage and writes its devices and targets
 to build/stage1/design.json under latch_comparator, from which `make netlist` renders
-netlists/latch_comparator.spice. The offset row
-is half the over-range room (2 - G)/G Vref, and the sizing aims at a 3-sigma offset of half
-the row, 7.7 mV at the specification's gain of 1.94. The input pair takes 60 % of that
-variance. Its area follows Pelgrom's rule with the kit's threshold and current-factor
-coefficients, and its length of 2 um holds the kit's 3 nm length spread to about 0.9 mV.
-The cross-coupled pairs are 1 um long and take the rest, divided by a pair gain of 3. The
-select drivers switch 40 um of switch gate from 10 % to 90 % within 0.5 ns at ss_hot_low,
-and the logic ahead of them tapers by 3.
+netlists/latch_comparator.spice. The offset row is half the over-range room
+(2 - G)/G Vref, and the sizing aims at a 3-sigma offset of half the row, 7.7 mV at the
+specification's gain of 1.94. The input pair takes 60 % of that variance. Its area follows
+Pelgrom's rule with the kit's threshold and current-factor coefficients, and its length of
+2 um holds the kit's 3 nm length spread to about 0.9 mV. The cross-coupled pairs are 1 um
+long and take the rest, divided by a pair gain of 3. Each select driver switches the widest
+gate on its line from 10 % to 90 % within 0.5 ns at ss_hot_low. The stage passes that gate
+from its reference switches, two switches of 8 units on each line, which puts 80 um of PMOS
+gate on SELECT1B and SELECT0B. The logic ahead of the drivers tapers by 3.
 
-The three sizings below were measured over 40 mismatch samples at tt.
+The three sizings below were measured over 40 mismatch samples at tt with `signoff run
+--only spec`, while the cell was built and before its select drivers took the stage's
+switch load, with 10 um NMOS and 10 um PMOS reference switches in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -98,15 +101,16 @@ preset input of 100 mV of the opposite sign, so that every trial starts from the
 digit, and then rises at 100 ns on the trial input. The bench first proves that the digit
 is 0 at -50 mV and 1 at +50 mV, then bisects 10 times to a resolution of 98 uV. The
 decision time runs from PHI1B to D, both at VDD/2, at 1 mV beyond the threshold of either
-sign, and the slower sign counts. These two trials run to 200 ns with two reference
-switches of 10 um NMOS and 10 um PMOS on each select pair, and the bench checks the select
-levels before and during phi2. Four more trials with FORCE high check that D follows DFORCE
+sign, and the slower sign counts. These two trials run to 200 ns with two of the stage's
+reference switches on each select pair, as design.json draws them, and the bench checks the
+select levels before and during phi2. Four more trials with FORCE high check that D follows DFORCE
 at +50 mV and -50 mV.
 
 4 Measured figures
 ==================
 
-The table gives the figures of the schematic.
+The table gives the figures of the schematic from `signoff run signoff/residue_stage.toml`
+at commit 3879bb2, with the select drivers and the switch load of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -120,17 +124,17 @@ The table gives the figures of the schematic.
      - -0.05
      - -0.05
      - -0.05
-     - -6.59 to 7.86, sigma 2.93
+     - -6.59 to 7.86, sigma 2.89
    * - decision time, ns
      - 1.83
      - 1.99
      - 1.69
      - 1.82 to 1.85
    * - select edge, ns
-     - 0.12
-     - 0.14
-     - 0.10
-     - 0.12
+     - 0.13
+     - 0.15
+     - 0.13
+     - 0.13 to 0.14
 
 5 Limits of the design
 ======================

@@ -44,7 +44,7 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        test_review_r2_settling_counts_slewing_at_the_slow_corners in tests/test_sizing_stage.py
        checks that the sizing core meets its 64 ns aim at ss_wcs and ss_hot_low with slewing
        counted. The sized fc_ota carries 70 uA a side. The stage settling bench gives
-       62.2 ns at ss_wcs on the schematic (signoff run at commit a00ba83). The
+       61.9 ns at ss_wcs on the schematic (signoff run at commit 3879bb2). The
        tail_half_width fault is not built yet.
    * - R3
      - Cs sized at 27 C and nominal capacitance gave up to 139 uV at ff_hot_low.
@@ -86,7 +86,7 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        up to 0.61 V and the operating point failed or found the N cascode at 46 mV, so the
        stage holds are 1e12 H chokes, a short at DC and 6e14 Ohm at the 100 Hz of the AC
        analyses. Holds at fixed values left the held outputs at 0 V and the NMOS cascodes at
-       27 mV in the first run. At commit a00ba83 the two loop gains lay 0.54 dB to 0.59 dB
+       27 mV in the first run. At commit 3879bb2 the two loop gains lay 0.54 dB to 0.59 dB
        apart at the CI corners. The agreement, the saturation margin and the held point each
        have cases just past their limits in tests/test_bench_stage.py.
    * - R6
@@ -116,7 +116,7 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        fails unless every digit is the sign of its level. tests/test_bench_comparator.py holds
        the bisection, the worst picks in both orders and the garbled and missing outputs, and
        a deliberately unbalanced pair in tests/cases/ moves the threshold by the 5 mV that the
-       hand calculation gives. At commit a00ba83 the offset lay within 7.86 mV over the 40
+       hand calculation gives. At commit 3879bb2 the offset lay within 7.86 mV over the 40
        samples and the decision time within 1.99 ns at the CI corners, both on the schematic.
    * - R9
      - The fault line of the CI budget was several times short.

@@ -177,7 +177,7 @@ its transient value, which latch_comparator's regenerating nodes need at ff_bcs.
 ==================
 
 The stage rows are met on the schematic at the three CI corners. The table gives the
-figures of `signoff run signoff/residue_stage.toml` at commit a00ba83, which ended SIGNOFF
+figures of `signoff run signoff/residue_stage.toml` at commit 3879bb2, which ended SIGNOFF
 OPEN with every failed item on signoff/pending. Each stage row fails there on its layout
 item alone, since residue_stage has no layout to extract.
 
@@ -201,7 +201,7 @@ item alone, since residue_stage has no layout to extract.
      - 77.60
    * - loop.a0_db, dB
      -
-     - 84.80
+     - 84.79
      - 84.79
      - 84.80
    * - loop.beta
@@ -216,27 +216,26 @@ item alone, since residue_stage has no layout to extract.
      - 0.179
    * - settle.settle_ns, ns
      - 80 max
-     - 58.41
-     - 62.18
-     - 55.25
+     - 58.06
+     - 61.89
+     - 55.04
    * - supply.idd_ma, mA
      - 2.5 max
-     - 0.541
-     - 0.538
-     - 0.544
+     - 0.542
+     - 0.540
+     - 0.545
    * - comparator.decision_ns, ns
      - 10 max
      - 1.83
      - 1.99
      - 1.69
 
-The rising and the falling step settle within 0.06 ns of each other at every corner. The
-settled start held the output common mode within 0.59 mV of VCM in every bench, and the last
-two warm-up residues within 0.00015 % FS. The loop bench's held point lay within 26 uV of
-the transient's output and 1 uV of its common mode.
+The rising and the falling step settle within 0.09 ns of each other at every corner. The
+settled start held the output common mode within 0.56 mV of VCM in every bench, and the last
+two warm-up residues within 0.0001 % FS.
 
-Over the 40 mismatch samples at tt the comparator's offset lay between 0.34 mV and 7.86 mV in
-magnitude, against the 16 mV of design_comparator_offset.
+Over the 40 mismatch samples at tt the comparator's offset lay between -6.59 mV and +7.86 mV,
+with a sigma of 2.89 mV, against the 16 mV of design_comparator_offset.
 
 The full corner set was run on the schematic with `signoff sim signoff/residue_stage.toml
 BENCH --schematic -D corners=full` for the loop, settle and supply benches at commit 84eff14.
@@ -287,7 +286,7 @@ corner. The other two stage benches force the digit.
 ================
 
 Each kind of stage figure is compared once with a hand calculation or a second
-simulation. The table gives each at tt, from the run of section 5 unless it names another.
+simulation. The table gives each at tt, from the run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -298,15 +297,15 @@ simulation. The table gives each at tt, from the run of section 5 unless it name
      - apart
      - test
    * - supply current
-     - 0.541 mA
+     - 0.542 mA
      - 0.520 mA, the sum of design.json's branches (fc_ota 0.350, replica 0.140, bias
        copies 0.030)
-     - +4.0 %
+     - +4.3 %
      - test_supply_against_the_branch_currents, within 10 %
    * - settling time
-     - 58.4 ns
+     - 58.1 ns
      - 54.5 ns, the sizing core's slew and linear time at tt
-     - +7.2 %
+     - +6.6 %
      - test_settling_against_the_sizing_core, within 15 %
    * - settling post-processing
      - slewed and exponential steps
@@ -316,7 +315,7 @@ simulation. The table gives each at tt, from the run of section 5 unless it name
    * - loop gain
      - 78.25 dB in transient
      - 77.68 dB in AC at the held point
-     - 0.57 dB
+     - 0.56 dB
      - the bench itself, within 3 dB
    * - loop gain
      - 78.25 dB
@@ -329,7 +328,7 @@ simulation. The table gives each at tt, from the run of section 5 unless it name
      - +1.3 %
      - none; read from design.json
 
-The transient and AC loop gains differ by 0.57 dB because the transient figure averages the
+The transient and AC loop gains differ by 0.56 dB because the transient figure averages the
 gain over outputs of -0.9 V and +0.9 V while the AC figure is the gain at +0.9 V. The
 settling bench counts its step from the previous residue and the sizing core from a step of
 1.0 V a side, and the bench also carries the switches and the CMFB capacitors.
