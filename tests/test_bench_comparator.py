@@ -421,5 +421,5 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert common.main_wrapper(comparator.measure) != 0
+    assert common.corner_bench(comparator.run_bench) != 0
     assert "bench failed" in capsys.readouterr().err

@@ -287,3 +287,11 @@ def test_comparator_nets_are_the_inner_ones():
 def test_comparator_nets_of_a_netlist_without_it_fail():
     with pytest.raises(common.BenchError, match="latch_comparator"):
         loop.comparator_nets(NETLIST.replace("latch_comparator", "other"))
+
+
+@pytest.mark.parametrize("module", [loop, settle, supply])
+def test_stage_bench_without_signoff_inputs_exits_non_zero(module, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert common.corner_bench(module.run_bench) != 0
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

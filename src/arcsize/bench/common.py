@@ -104,3 +104,12 @@ def main_wrapper(measure):
         return 1
     emit(figures)
     return 0
+
+
+def corner_bench(run_bench):
+    """Exit status of a signoff command bench whose run_bench takes the
+    header, netlist, folder, corner and supply."""
+    def measure():
+        header, netlist, folder = signoff_inputs()
+        return run_bench(header, netlist, folder, corner(), supply())
+    return main_wrapper(measure)

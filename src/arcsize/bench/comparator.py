@@ -290,10 +290,5 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, vcm=None, sizes_path=
     return figures(raw, waves, vdd)
 
 
-def measure():
-    header, netlist, folder = common.signoff_inputs()
-    return run_bench(header, netlist, folder, common.corner(), common.supply())
-
-
 if __name__ == "__main__":
-    sys.exit(common.main_wrapper(measure))
+    sys.exit(common.corner_bench(run_bench))

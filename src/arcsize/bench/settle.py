@@ -82,14 +82,5 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     return {**result, **start}
 
 
-def measure():
-    header, netlist, folder = common.signoff_inputs()
-    return run_bench(header, netlist, folder, common.corner(), common.supply())
-
-
-def main():
-    return common.main_wrapper(measure)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.corner_bench(run_bench))
