@@ -59,6 +59,11 @@ each corner. Each ended in SIGNOFF OPEN with exit 0.
      - 21 min 29 s
      - 36.3 CPU-minutes
      - 0.98 GB
+   * - f8eb11e
+     - 2 (taskset)
+     - 21 min 48 s
+     - 36.5 CPU-minutes
+     - 0.98 GB
 
 The first run includes a pip build of the editable package in a new clone. The runs differ
 mostly in that step and in DRC and bench time under other load on the machine. From f57a59a
@@ -107,29 +112,34 @@ the order 8 cores, then 2 cores, then the runs at f57a59a and 411ee17.
 3 The stage schematic
 =====================
 
-From 9df4f68 on, CI also runs the stage schematic. `make test` holds 842 tests, among them
+From 9df4f68 on, CI also runs the stage schematic. `make test` holds 842 to 845 tests, among them
 five stage transients and the comparator's simulation tests, and signoff adds the loop,
 settle and supply benches at the three CI corners and the comparator bench at those corners
 and over 40 mismatch samples at tt. The table gives the wall time of each step of the run at
-9df4f68 as pytest and signoff printed it. Signoff's checks overlap, so their times do not
-add up to the run.
+9df4f68 and at f8eb11e as pytest and signoff printed them. Signoff's checks overlap, so
+their times do not add up to the run.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - wall time on 2 cores
+     - wall time on 2 cores at 9df4f68
+     - at f8eb11e
    * - installs, device tables and sizing
      - not timed alone (six table corners of 30 s to 39 s each, two at a time)
-   * - tests (839 passed, 3 listed misses)
+     - not timed alone
+   * - tests (839, then 842 passed, and 3 listed misses)
      - 4 min 36 s, on one core
+     - 5 min 14 s, on one core
    * - DRC, LVS and extraction of fc_ota and cap_array
      - 2 min 23 s
+     - 2 min 54 s
    * - spec: ota, cap, loop, settle and supply benches and 43 comparator runs
+     - 13 min 48 s
      - 13 min 48 s
 
 The spec check is now most of the run. Run one a core, the comparator bench took about 25 s a
 run and each stage bench about 50 s to 90 s a corner, so the comparator's 43 runs cost about
 18 CPU-minutes and the three stage benches about 9. The whole run used 36 of the 80
 CPU-minutes that the architecture allows, and its wall time of 21.5 minutes leaves 38.5
-minutes of the hour.
+minutes of the hour. The run at f8eb11e took 36.5 CPU-minutes and 21.8 minutes.
