@@ -112,8 +112,8 @@ the order 8 cores, then 2 cores, then the runs at f57a59a and 411ee17.
 3 The stage schematic
 =====================
 
-From 9df4f68 on, CI also runs the stage schematic. `make test` holds 842 to 845 tests, among them
-five stage transients and the comparator's simulation tests, and signoff adds the loop,
+From 9df4f68 on, CI also runs the stage schematic. `make test` holds 842 to 845 tests (844 from the commit after f8eb11e), among them
+stage transients on the schematic and the comparator's simulation tests, and signoff adds the loop,
 settle and supply benches at the three CI corners and the comparator bench at those corners
 and over 40 mismatch samples at tt. The table gives the wall time of each step of the run at
 9df4f68 and at f8eb11e as pytest and signoff printed them. Signoff's checks overlap, so

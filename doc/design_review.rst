@@ -68,8 +68,10 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        (cmfb.warmup_cycles, tested by hand in tests/test_sizing_periphery.py). stage.settled_start
        then fails the bench unless the output common mode is within 1 mV of VCM and the last
        two warm-up residues agree within 0.01 % FS. tests/test_bench_stage.py puts each limit
-       just past its edge in both signs. In tests/test_stage_schematic.py the stage started
-       with its CMFB node 0.6 V off fails the check and the same bench started right passes.
+       just past its edge in both signs. In tests/test_stage_schematic.py the settling bench
+       started with its outputs at the 3.3 V rail and its CMFB node at ground ends the warm-up
+       2.3 mV off and fails the check, and the same bench started right passes. A start 0.6 V
+       off on the CMFB node alone still settled within the 11 cycles.
        A warm-up at mid-scale fails the 1 mV rule at tt (2.5 mV), a listed miss there.
    * - R5
      - Small-signal benches had no DC operating point on the capacitor-only nets.

@@ -9,7 +9,6 @@ import pytest
 from arcsize.bench import common, settle, stage, supply
 from arcsize.netlist import render
 from arcsize.sim import ngspice
-from arcsize.sizing import settling
 from conftest import ROOT, corner_header
 
 DESIGN      = ROOT / "build" / "stage1" / "design.json"
@@ -41,12 +40,8 @@ def settle_program(sizes):
 
 # ==== settled start (review finding R4) ================================
 
-def test_stage_started_right_passes_its_check(needs_ngspice, sizes, netlist, header, tmp_path):
-    plan = settle_program(sizes)
-    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
-    _, start, _ = stage.run(header, netlist, tmp_path, plan, "right", "tt", sizes)
-    assert abs(start["start_common_mv"]) <= 1.0
-
+# The same bench started right passes its check in
+# test_settling_against_the_sizing_core below, which runs it whole.
 
 def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netlist, header, tmp_path):
     # outputs started at the rail and the CMFB node at ground: 2.8 V of
@@ -108,5 +103,7 @@ def test_settling_against_the_sizing_core(needs_ngspice, sizes, netlist, header,
                                           launches):
     figures = settle.run_bench(header, netlist, tmp_path, "tt", 3.3, DESIGN)
     assert len(launches) == 1
+    # started right, the settled start holds
+    assert abs(figures["start_common_mv"]) <= 1.0
     predicted = json.loads(DESIGN.read_text())["predictions"]["tt"]["settle_s"] * 1e9
     assert figures["settle_ns"] == pytest.approx(predicted, rel=SETTLE_REL)
