@@ -124,6 +124,67 @@ def test_bad_wave_fails(tmp_path, case):
         stage.read_wave(path, stop)
 
 
+# ==== amplify swing ====================================================
+
+def swing_wave(plan, edges, finals, stop_ns=None):
+    """Output through the given edge and final values, linear between."""
+    points = [(0.0, edges[0])]
+    for index, (edge, final) in enumerate(zip(edges, finals)):
+        points += [(plan.phi2_edge(index), edge), (plan.read_time(index), final)]
+    points.append((plan.stop_ns, finals[-1]))
+    times, values = (np.array(column) for column in zip(*points))
+    if stop_ns is not None:
+        inside = times <= stop_ns
+        times, values = times[inside], values[inside]
+    return stage.Wave(times, {"output": values})
+
+
+def four_conversions():
+    return program(warmup=2, measured=((1.0, 1, 0.0), (-1.0, 0, 0.0)))
+
+
+@pytest.mark.parametrize("order", [(2.5, 1.5), (1.5, 2.5)])
+def test_largest_swing_is_picked_in_either_order(order):
+    plan = four_conversions()
+    edges = [0.0, -1.2, 1.0 - order[0], 1.0 - order[1]]
+    finals = [-1.0, -1.0, 1.0, 1.0]
+    swing = stage.largest_swing(swing_wave(plan, edges, finals), plan)
+    assert swing.index == 2 + order.index(2.5)
+    assert swing.change_v == pytest.approx(2.5)
+
+
+def test_negative_swing_keeps_its_sign():
+    plan = four_conversions()
+    swing = stage.largest_swing(swing_wave(plan, [0.0, -1.2, -1.0, 1.7], [-1.0, -1.0, 1.0, -1.0]),
+                                plan)
+    assert (swing.index, swing.edge_v, swing.final_v) == (3, 1.7, -1.0)
+    assert swing.change_v == pytest.approx(-2.7)
+
+
+def test_first_conversion_is_left_out():
+    # from the .ic at zero the first conversion swings 3.0 V
+    plan = four_conversions()
+    swing = stage.largest_swing(swing_wave(plan, [0.0, -1.2, -0.5, 1.3], [-3.0, -1.0, 1.0, -1.0]),
+                                plan)
+    assert swing.index == 3
+    assert swing.change_v == pytest.approx(-2.3)
+
+
+def test_wave_ending_before_the_last_residue_fails():
+    plan = four_conversions()
+    wave = swing_wave(plan, [0.0, -1.2, -1.5, 1.3], [-1.0, -1.0, 1.0, -1.0],
+                      stop_ns=plan.read_time(3) - 1.0)
+    with pytest.raises(common.BenchError, match="outside the waveform"):
+        stage.largest_swing(wave, plan)
+
+
+def test_output_that_is_not_finite_fails():
+    plan = four_conversions()
+    wave = swing_wave(plan, [0.0, -1.2, float("nan"), 1.3], [-1.0, -1.0, 1.0, -1.0])
+    with pytest.raises(common.BenchError, match="not finite"):
+        stage.largest_swing(wave, plan)
+
+
 # ==== settle ===========================================================
 
 def first_order(tau=5.0, slew=0.05, previous=-1.0, final=1.0, edge=100.0, end=1100.0, grid=0.1):

@@ -180,8 +180,9 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     held_point(raw)
     margin = saturation(raw)
     figures = loop_figures(transient_gain(outputs, summing), raw["a0_ac"], raw["beta_ac"])
+    swing = stage.largest_swing(wave, plan)
     return {**figures, "saturation_margin_v": margin, "held_output_v": raw["held_output_v"],
-            **start}
+            "swing_v": abs(swing.change_v), **start}
 
 
 if __name__ == "__main__":

@@ -69,13 +69,14 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     steps = {}
     for offset, (name, _, _) in enumerate(STEPS):
         index = first + offset
-        edge = plan.phi2_rise(index) + plan.clock["edge_ns"] / 2
+        edge = plan.phi2_edge(index)
         end = plan.read_time(index)
         times, values = wave.window("output", edge - 5, end)
         previous = wave.at("output", plan.read_time(index - 1))
         steps[name] = settle_figures(times, values, edge, end, previous)
     name, settle = worst(steps)
-    result = {"settle_ns": settle}
+    swing = stage.largest_swing(wave, plan)
+    result = {"settle_ns": settle, "swing_v": abs(swing.change_v)}
     for key, figures in steps.items():
         result[f"settle_{key}_ns"] = figures["settle_ns"]
         result[f"step_{key}_v"] = figures["step_v"]

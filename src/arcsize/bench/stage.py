@@ -76,6 +76,9 @@ class Program:
     def phi2_rise(self, index):
         return self.starts[index] + self.clock["phi2_rise_ns"]
 
+    def phi2_edge(self, index):
+        return self.phi2_rise(index) + self.clock["edge_ns"] / 2
+
     def phi2_fall(self, index):
         return self.starts[index] + self.clock["phi2_fall_ns"] + self.conversions[index].hold_ns
 
@@ -211,6 +214,34 @@ class Wave:
 
 def residues(wave, program):
     return [wave.at("output", program.read_time(index)) for index in range(len(program.conversions))]
+
+
+# ==== amplify swing ====================================================
+
+@dataclass(frozen=True)
+class Swing:
+    index: int                 # conversion of the program
+    edge_v: float              # output at the phi2 edge
+    final_v: float             # residue at the end of phi2
+
+    @property
+    def change_v(self):
+        return self.final_v - self.edge_v
+
+
+def largest_swing(wave, program):
+    """Largest change of the output from the phi2 edge to the residue.
+
+    The first conversion starts from the .ic, not from a residue, and is
+    left out.
+    """
+    swings = [Swing(index, wave.at("output", program.phi2_edge(index)),
+                    wave.at("output", program.read_time(index)))
+              for index in range(1, len(program.conversions))]
+    for swing in swings:
+        if not math.isfinite(swing.change_v):
+            raise common.BenchError(f"conversion {swing.index}: output is not finite")
+    return max(swings, key=lambda swing: abs(swing.change_v))
 
 
 # ==== settled start ====================================================

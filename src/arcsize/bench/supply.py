@@ -50,7 +50,8 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     expected = [level > 0 for level in LEVELS_V]
     if digits != expected:
         raise common.BenchError(f"comparator digits {digits} against {expected} for {LEVELS_V}")
-    return {"idd_ma": current * 1e3, **start}
+    swing = stage.largest_swing(wave, plan)
+    return {"idd_ma": current * 1e3, "swing_v": abs(swing.change_v), **start}
 
 
 if __name__ == "__main__":
