@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------
 
 import json
+import shutil
 
 import pytest
 
-from arcsize.bench import common, settle, stage, supply
+from arcsize.bench import common, loop, settle, stage, supply
 from arcsize.netlist import render
 from arcsize.sim import ngspice
 from conftest import ROOT, corner_header
@@ -74,11 +75,12 @@ def test_warmup_at_mid_scale_meets_the_common_mode_rule(needs_ngspice, sizes, ne
     stage.run(header, netlist, tmp_path, plan, "middle", "tt", sizes)
 
 
-# ==== second figures ===================================================
+# ==== bench runs at tt =================================================
 
-@pytest.fixture
-def launches(monkeypatch):
-    """Count the ngspice processes a bench starts."""
+def counted_run(run_bench, header, netlist, folder):
+    """Figures of one bench at tt and the ngspice processes it started."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH: the simulation tests cannot run")
     started = []
     launch = ngspice.subprocess.run
 
@@ -86,24 +88,50 @@ def launches(monkeypatch):
         if command and command[0] == "ngspice":
             started.append(options.get("cwd"))
         return launch(command, *arguments, **options)
-    monkeypatch.setattr(ngspice.subprocess, "run", counted)
-    return started
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(ngspice.subprocess, "run", counted)
+        figures = run_bench(header, netlist, folder, "tt", 3.3, DESIGN)
+    return figures, started
 
 
-def test_supply_against_the_branch_currents(needs_ngspice, sizes, netlist, header, tmp_path,
-                                            launches):
-    figures = supply.run_bench(header, netlist, tmp_path, "tt", 3.3, DESIGN)
+@pytest.fixture(scope="module")
+def settle_run(header, netlist, tmp_path_factory):
+    return counted_run(settle.run_bench, header, netlist, tmp_path_factory.mktemp("settle"))
+
+
+@pytest.fixture(scope="module")
+def supply_run(header, netlist, tmp_path_factory):
+    return counted_run(supply.run_bench, header, netlist, tmp_path_factory.mktemp("supply"))
+
+
+@pytest.fixture(scope="module")
+def loop_run(header, netlist, tmp_path_factory):
+    return counted_run(loop.run_bench, header, netlist, tmp_path_factory.mktemp("loop"))
+
+
+# ==== second figures ===================================================
+
+def test_supply_against_the_branch_currents(sizes, supply_run):
+    figures, launches = supply_run
     branches = sizes["supply"]
     assert figures["idd_ma"] * 1e3 == pytest.approx(branches["total_ua"], rel=SUPPLY_REL)
     # every conversion of the corner in one process, review finding R6
     assert len(launches) == 1
 
 
-def test_settling_against_the_sizing_core(needs_ngspice, sizes, netlist, header, tmp_path,
-                                          launches):
-    figures = settle.run_bench(header, netlist, tmp_path, "tt", 3.3, DESIGN)
+def test_settling_against_the_sizing_core(settle_run):
+    figures, launches = settle_run
     assert len(launches) == 1
     # started right, the settled start holds
     assert abs(figures["start_common_mv"]) <= 1.0
     predicted = json.loads(DESIGN.read_text())["predictions"]["tt"]["settle_s"] * 1e9
     assert figures["settle_ns"] == pytest.approx(predicted, rel=SETTLE_REL)
+
+
+# ==== largest amplify swing ============================================
+
+def test_settle_steps_hold_the_largest_swing(settle_run, supply_run, loop_run):
+    swings = {"supply": supply_run[0]["swing_v"], "loop": loop_run[0]["swing_v"]}
+    largest = max(swings, key=swings.get)
+    assert settle_run[0]["swing_v"] >= swings[largest], (
+        f"settle swing {settle_run[0]['swing_v']:.4f} V below {largest} {swings[largest]:.4f} V")
