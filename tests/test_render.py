@@ -175,20 +175,32 @@ def test_reference_switches_subtract_vref_on_digit_one(sizes):
     assert "XOTA VDD VSS IBIAS SUMN SUMP VOUTP VOUTN CMFB VBN fc_ota" in text
 
 
-def test_cmfb_control_side_opens_on_phi1e(sizes):
+def test_cmfb_control_side_opens_first(sizes):
     text = render.render("sc_cmfb", sizes)
     assert "XMSRTPN TOPP PHI1E VCMFB VSS" in text and "XMSRBPN BOTP PHI1 VCM VSS" in text
+    # output side on until phi1, after the control side has left on phi2
+    assert "XMSSTPN TOPP PHI2 CMFB VSS" in text
+    assert "XMSSBPN BOTP PHI1B OUTP VSS" in text and "XMSSBPP BOTP PHI1 OUTP VDD" in text
 
 
-def test_bias_replica_takes_half_the_tail(sizes):
+def test_bias_copies_the_vbp_mirror(sizes):
     text = render.render("bias", sizes)
-    tail = sizes["fc_ota"]["devices"]["tail"]
-    assert f"XMR0 TAIL IBIAS VSS VSS sg13_hv_nmos w={tail['w'] / 2:g}u" in text
-    assert f"ng={tail['ng'] // 2} " in text
+    diode = sizes["bias"]["devices"]["bias_pdiode"]
+    assert f"XMB2 VBP VBP VDD VDD sg13_hv_pmos w={diode['w']:g}u l={diode['l']:g}u" in text
+    assert text.count("sg13_hv_") == 2
 
 
-def test_missing_bias_device_fails(tmp_path, sizes):
+def test_cmfb_follower_takes_the_control_node_in_phi1(sizes):
+    text = render.render("sc_cmfb", sizes)
+    assert "XMSHN CMFB PHI1 HOLD VSS" in text
+    # unity feedback: the second gate is the output
+    assert "XMA2 VCMFB VCMFB TAIL VDD sg13_hv_pmos" in text
+    assert "XMAT TAIL VBP VDD VDD sg13_hv_pmos" in text
+
+
+@pytest.mark.parametrize("cell, group", [("bias", "bias_pdiode"), ("sc_cmfb", "amp_pair")])
+def test_missing_periphery_device_fails(tmp_path, sizes, cell, group):
     changed = copy.deepcopy(sizes)
-    del changed["bias"]["devices"]["tail_half"]
-    with pytest.raises(render.RenderError, match="bias.devices.tail_half"):
+    del changed[cell]["devices"][group]
+    with pytest.raises(render.RenderError, match=f"{cell}.devices.{group}"):
         render.load_sizes(sizes_file(tmp_path, changed))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_sizing_periphery.py  clock, switches, CMFB and replica sizing
+# test_sizing_periphery.py  clock, switches, CMFB and follower sizing
 # ----------------------------------------------------------------------
 
 import json
@@ -98,10 +98,17 @@ def test_sized_switches_meet_their_targets(design):
 # ==== CMFB =============================================================
 
 def test_warmup_cycles_by_hand():
-    # equal capacitors halve the error a cycle: 0.15 V to 0.1 mV in 11
-    assert cmfb.warmup_cycles(80e-15, 80e-15) == math.ceil(math.log2(0.15 / 1e-4))
+    # equal capacitors halve the error a cycle: 0.5 V to 0.1 mV in 13,
+    # one more while the follower first takes the control node
+    assert cmfb.warmup_cycles(80e-15, 80e-15) == 13 + 1
     # Cs = Cc / 4 of the review's case: 0.8 a cycle
-    assert cmfb.warmup_cycles(4.0, 1.0, start_v=1.0, end_v=1e-3) == 31
+    assert cmfb.warmup_cycles(4.0, 1.0, start_v=1.0, end_v=1e-3, delay=0) == 31
+
+
+def test_warmup_just_past_a_whole_cycle_takes_one_more():
+    # 2**13 = 8192 halvings end exactly; a hair more start needs a 14th
+    assert cmfb.warmup_cycles(1.0, 1.0, start_v=0.8192, end_v=1e-4, delay=0) == 13
+    assert cmfb.warmup_cycles(1.0, 1.0, start_v=0.8193, end_v=1e-4, delay=0) == 14
 
 
 @pytest.mark.parametrize("values", [(0.0, 80e-15), (80e-15, -1e-15)])
@@ -133,32 +140,55 @@ def test_slow_cmfb_gates_fail():
         cmfb.switches(unit, 1e6, 83e-15, 80e-9)
 
 
-# ==== replica ==========================================================
+# ==== follower and bias copy ===========================================
 
 def devices():
-    names = cmfb.REPLICA + cmfb.COPIES + ("tail",)
-    return {name: {"kind": "nmos", "w": 10.0, "l": 1.0, "ng": 2} for name in names}
+    names = cmfb.COPIES + ("sink_cmfb",)
+    listed = {name: {"kind": "nmos", "w": 10.0, "l": 1.0, "ng": 2} for name in names}
+    listed["bias_pdiode"] = {"kind": "pmos", "w": 5.0, "l": 1.0, "ng": 1}
+    listed["sink_cmfb"] = {"kind": "nmos", "w": 16.0, "l": 4.0, "ng": 2}
+    return listed
 
 
-def test_replica_takes_half_the_tail():
-    chosen = cmfb.replica(dict(devices(), tail={"kind": "nmos", "w": 82.0, "l": 2.0, "ng": 10}))
-    assert chosen["tail_half"] == {"kind": "nmos", "w": 41.0, "l": 2.0, "ng": 5}
-    assert "tail" not in chosen
+def test_follower_by_hand():
+    chosen = cmfb.amplifier(devices(), 10e-6, 70e-6)
+    # the copy carries IBIAS, so an 8 uA tail is 0.8 of the diode
+    assert chosen["amp_tail"]["w"] == pytest.approx(5.0 * 8 / 10)
+    assert chosen["amp_tail"]["l"] == 1.0
+    # 4 uA a side at the sinks' 35 uA on W/L = 4: W/L = 4 * 4 / 35
+    assert chosen["amp_load"]["w"] / chosen["amp_load"]["l"] == pytest.approx(4 * 4 / 35, rel=1e-3)
+    assert chosen["amp_pair"]["kind"] == "pmos" and chosen["amp_load"]["kind"] == "nmos"
 
 
-def test_replica_of_an_odd_tail_fails():
-    with pytest.raises(cmfb.CmfbError, match="fingers"):
-        cmfb.replica(dict(devices(), tail={"kind": "nmos", "w": 82.0, "l": 2.0, "ng": 9}))
+def test_follower_tail_follows_the_copy_ratio():
+    # a copy mirror twice as wide carries 20 uA, so the tail halves
+    listed = devices()
+    listed["bias_pmirror"] = dict(listed["bias_pmirror"], w=20.0)
+    assert cmfb.amplifier(listed, 10e-6, 70e-6)["amp_tail"]["w"] == pytest.approx(5.0 * 8 / 20)
 
 
-def test_replica_missing_a_device_fails():
+def test_follower_missing_a_device_fails():
     listed = devices()
     del listed["sink_cmfb"]
     with pytest.raises(cmfb.CmfbError, match="sink_cmfb"):
-        cmfb.replica(listed)
+        cmfb.amplifier(listed, 10e-6, 70e-6)
 
 
-def test_design_replica_copies_the_ota(design):
+@pytest.mark.parametrize("currents", [(0.0, 70e-6), (10e-6, -1e-6)])
+def test_follower_refuses_nonpositive_currents(currents):
+    with pytest.raises(cmfb.CmfbError, match="positive"):
+        cmfb.amplifier(devices(), *currents)
+
+
+def test_bias_copy_missing_a_device_fails():
+    listed = devices()
+    del listed["bias_pdiode"]
+    with pytest.raises(cmfb.CmfbError, match="bias_pdiode"):
+        cmfb.bias(listed)
+
+
+def test_design_bias_copies_the_ota(design):
     ota, bias = design["fc_ota"]["devices"], design["bias"]["devices"]
-    for name in cmfb.REPLICA + cmfb.COPIES:
+    assert set(bias) == {"bias_pmirror", "bias_pdiode"}
+    for name in bias:
         assert bias[name] == ota[name], name

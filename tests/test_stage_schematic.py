@@ -10,6 +10,7 @@ import pytest
 from arcsize.bench import common, loop, settle, stage, supply
 from arcsize.netlist import render
 from arcsize.sim import ngspice
+from arcsize.sizing import cmfb
 from conftest import ROOT, corner_header
 
 DESIGN      = ROOT / "build" / "stage1" / "design.json"
@@ -44,30 +45,46 @@ def settle_program(sizes):
 # The same bench started right passes its check in
 # test_settling_against_the_sizing_core below, which runs it whole.
 
-def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netlist, header, tmp_path):
-    # outputs started at the rail and the CMFB node at ground: 2.8 V of
-    # stored error, which the 11 warm-up cycles halve to 2.3 mV at tt
-    plan = settle_program(sizes)
-    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
-    text = stage.deck(header, netlist, plan, sizes, "wrong")
+def started(sizes, header, netlist, plan, name, common_v, control_v):
+    """Deck of plan with the outputs and the CMFB node started elsewhere."""
+    text = stage.deck(header, netlist, plan, sizes, name)
     vcm = sizes["fc_ota"]["vcm_v"]
-    starts = {f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn']}": "v(xdut.cmfb)=0",
-              f"v(voutp)={vcm} v(voutn)={vcm}": "v(voutp)=3.3 v(voutn)=3.3"}
+    starts = {f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn']}": f"v(xdut.cmfb)={control_v}",
+              f"v(voutp)={vcm} v(voutn)={vcm}": f"v(voutp)={common_v} v(voutn)={common_v}"}
     for right, wrong in starts.items():
         assert right in text
         text = text.replace(right, wrong)
+    return text
+
+
+def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netlist, header, tmp_path):
+    # outputs at the rail and the CMFB node at ground, 2.8 V of stored
+    # error, and six warm-up cycles where the count asks for more
+    plan = settle_program(sizes)
+    assert len(plan.warmup) > 6
+    plan = stage.Program(plan.clock, plan.warmup[:6], plan.measured[:1], plan.vcm, plan.vdd)
+    text = started(sizes, header, netlist, plan, "wrong", 3.3, 0)
     ngspice.run(text, tmp_path, "wrong", "tt", expect=("points",))
     wave = stage.read_wave(tmp_path / stage.WAVE, plan.stop_ns)
     with pytest.raises(common.BenchError, match="settled start"):
         stage.check_start(wave, plan)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at a zero residue the output common mode "
-                   "settles 2.5 mV above VCM at tt, since the replica balances its branch at "
-                   "0.97 V and not at the outputs' 1.5 V")
+def test_stage_started_at_the_start_bound_settles(needs_ngspice, sizes, netlist, header, tmp_path):
+    # the warm-up count's own start bound, in the output common mode
+    plan = settle_program(sizes)
+    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
+    common_v = sizes["fc_ota"]["vcm_v"] + cmfb.START_BOUND_V
+    text = started(sizes, header, netlist, plan, "bound", common_v,
+                   sizes["operating_point"]["vgs_vbn"])
+    ngspice.run(text, tmp_path, "bound", "tt", expect=("points",))
+    wave = stage.read_wave(tmp_path / stage.WAVE, plan.stop_ns)
+    figures = stage.check_start(wave, plan)
+    assert abs(figures["start_common_mv"]) <= stage.COMMON_LIMIT_V * 1e3
+
+
 def test_warmup_at_mid_scale_meets_the_common_mode_rule(needs_ngspice, sizes, netlist, header,
                                                          tmp_path):
-    from arcsize.bench import loop
     array = sizes["cap_array"]
     level = loop.input_for(0.0, array["c1_units"], array["c2_units"])
     plan = stage.Program(sizes["clock"], stage.warmup(sizes, level, 0),

@@ -37,15 +37,14 @@ SATURATED = (
 # at tt without them. The defaults are tt guesses for the transient.
 NODESETS = {
     "ibias": 0.861, "voutp": 1.5, "voutn": 1.5, "xdut.sump": 1.5, "xdut.sumn": 1.5,
-    "xdut.cmfb": 0.974, "xdut.vbn": 0.970, "xdut.vcmfb": 0.971,
+    "xdut.cmfb": 0.974, "xdut.vbn": 0.970, "xdut.vcmfb": 0.971, "xdut.vbp": 2.303,
     "xdut.xota.foldn": 2.883, "xdut.xota.foldp": 2.883, "xdut.xota.tail": 0.663,
     "xdut.xota.vbp": 2.303, "xdut.xota.vcp": 1.879, "xdut.xota.vcn": 1.398,
     "xdut.xota.srcn": 0.498, "xdut.xota.srcp": 0.498,
     "xdut.c1p": 1.5, "xdut.c1n": 1.5, "xdut.c2p": 1.5, "xdut.c2n": 1.5,
     "xdut.xcmfb.topp": 0.971, "xdut.xcmfb.topn": 0.971,
     "xdut.xcmfb.botp": 1.5, "xdut.xcmfb.botn": 1.5,
-    "xdut.xbias.vbp": 2.303, "xdut.xbias.vcp": 1.879, "xdut.xbias.vcn": 1.398,
-    "xdut.xbias.tail": 0.663, "xdut.xbias.fold": 2.882, "xdut.xbias.src": 0.494,
+    "xdut.xcmfb.hold": 0.971, "xdut.xcmfb.mirror": 0.971, "xdut.xcmfb.tail": 2.0,
     # digit 0 forced: SELECT0 follows phi2
     "d": 0.0, "xdut.select1": 0.0, "xdut.select1b": 3.3, "xdut.select0": 3.3,
     "xdut.select0b": 0.0,

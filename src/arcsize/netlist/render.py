@@ -38,6 +38,7 @@ def load_sizes(path=SIZES):
             raise RenderError(f"{path}: cell '{cell}' missing")
     check_devices(path, data["fc_ota"].get("devices"))
     check_devices(path, data["bias"].get("devices"), "bias", BIAS_KINDS)
+    check_devices(path, data["sc_cmfb"].get("devices"), "sc_cmfb", CMFB_KINDS)
     check_comparator(path, data["latch_comparator"].get("devices"))
     return data
 
@@ -50,10 +51,9 @@ DEVICE_KINDS = {
     "bias_nmirror": "pmos", "bias_ndiode": "nmos", "bias_vcp_sink": "nmos",
     "bias_vcp": "pmos", "bias_vcn_src": "pmos", "bias_vcn": "nmos",
 }
-# device groups the bias template draws
-BIAS_KINDS = {group: DEVICE_KINDS.get(group, "nmos") for group in (
-    "input", "source", "pcascode", "ncascode", "sink", "sink_cmfb", "bias_pmirror",
-    "bias_pdiode", "bias_vcp_sink", "bias_vcp", "bias_vcn_src", "bias_vcn", "tail_half")}
+# device groups the bias and sc_cmfb templates draw
+BIAS_KINDS = {"bias_pmirror": "nmos", "bias_pdiode": "pmos"}
+CMFB_KINDS = {"amp_tail": "pmos", "amp_pair": "pmos", "amp_load": "nmos"}
 LEAST_L      = {"nmos": 0.45, "pmos": 0.40}    # hv devices, architecture section 6
 LEAST_FINGER = 0.30                            # kit Wmin
 GRID         = 0.005                           # kit manufacturing grid

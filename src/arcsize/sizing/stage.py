@@ -228,7 +228,7 @@ def build(candidate, state, trim_folder=None):
 # ==== switches, CMFB and bias ==========================================
 
 def peripherals(spec, design, folder):
-    """Clock, switch units, CMFB capacitors, replica bias and supply."""
+    """Clock, switch units, CMFB capacitors and follower, bias copy and supply."""
     phases = clock.clock(spec)
     array = design["cap_array"]
     c1_units, c2_units = array["c1_units"], array["c2_units"]
@@ -243,11 +243,12 @@ def peripherals(spec, design, folder):
     capacitors = cmfb.capacitors(array["cs_ff"] * 1e-15, noise.cmim("typ"))
     devices = design["fc_ota"]["devices"]
     ibias_ua = design["fc_ota"]["ibias_ua"]
-    # bias copies draw IBIAS three times; the replica one side's source
+    follower = cmfb.amplifier(devices, ibias_ua * 1e-6, design["fc_ota"]["tail_ua"] / 2 * 1e-6)
+    # the bias copy draws IBIAS once; the follower its tail
     branches = {
-        "fc_ota_ua":  round(design["predictions"]["tt"]["idd_a"] * 1e6, 3),
-        "replica_ua": design["fc_ota"]["source_ua"],
-        "copies_ua":  3 * ibias_ua,
+        "fc_ota_ua":   round(design["predictions"]["tt"]["idd_a"] * 1e6, 3),
+        "copies_ua":   ibias_ua,
+        "follower_ua": round(cmfb.AMP_TAIL_A * 1e6, 3),
     }
     # each select line drives the same gate of two reference switches
     unit = max(switches["nmos_w"], switches["pmos_w"])
@@ -260,8 +261,9 @@ def peripherals(spec, design, folder):
                         if key not in ("nmos_w", "nmos_l", "pmos_w", "pmos_l")},
         "sc_cmfb":     {**capacitors, **cmfb.switches(
                             switches, max(switches["unit_worst_ohm"].values()),
-                            capacitors["refresh_ff"] * 1e-15, phases.amplify_s)},
-        "bias":        {"devices": cmfb.replica(devices)},
+                            capacitors["refresh_ff"] * 1e-15, phases.amplify_s),
+                        "devices": follower},
+        "bias":        {"devices": cmfb.bias(devices)},
         "latch_comparator": latch,
         "residue_stage": {"units": units,
                           "next_load_ff": round(array["cs_ff"], 3)},

@@ -11,8 +11,8 @@ X{{ name }} {{ a }} {{ b }} {{ phase }} {{ phaseb }} VDD VSS tg_switch m={{ unit
 * SUMP drives the inverting input, so C1P closes the loop on VOUTP
 XOTA VDD VSS IBIAS SUMN SUMP VOUTP VOUTN CMFB VBN fc_ota
 XARRAY SUMP SUMN C1P C2P C1N C2N VSS cap_array
-XCMFB VOUTP VOUTN CMFB VCM VCMFB PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B VDD VSS sc_cmfb
-XBIAS VDD VSS IBIAS VBN VCM VCMFB bias
+XCMFB VOUTP VOUTN CMFB VCM VCMFB VBP PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B VDD VSS sc_cmfb
+XBIAS VDD VSS IBIAS VBP bias
 XCOMP VDD VSS VINP VINN PHI1B PHI2 FORCE DFORCE D SELECT1 SELECT1B SELECT0 SELECT0B latch_comparator
 
 * ==== sampling, phi1 ==================================================
