@@ -16,7 +16,8 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-.PHONY: all install size tables netlist update-netlists layout test signoff signoff-full step clean
+.PHONY: all install size tables netlist update-netlists layout test signoff signoff-full step \
+        stage-extracted settle-mismatch clean
 
 # ==== main job =========================================================
 
@@ -65,6 +66,36 @@ signoff-full: netlist layout
 # closed-loop step on the extracted cells, every corner of the full set
 step: netlist layout
 	signoff sim $(CONFIG) step -D corners=full
+
+# ==== studies outside CI ===============================================
+
+STUDY     := build/stage_extracted
+STUDY_RUN := build/signoff/stage-extracted
+MISMATCH  := build/signoff/settle-mismatch
+SAMPLES   ?= 40
+STUDY_SIM := signoff sim $(CONFIG) --schematic -D corners=full -D schematics=$(STUDY) -j 2
+
+# stage netlist with extracted fc_ota and cap_array, never signed off
+define compose-stage
+signoff run $(CONFIG) --only pex --out $(STUDY_RUN)-pex
+PYTHONPATH=src $(PYTHON) -m arcsize.netlist.extracted --schematics build/netlists \
+    --extracted $(STUDY_RUN)-pex/netlists --outdir $(STUDY)
+endef
+
+# table printed even when a run fails; the target then fails
+stage-extracted: netlist layout
+	$(compose-stage)
+	status=0; $(STUDY_SIM) settle loop supply --out $(STUDY_RUN) || status=$$?; \
+	PYTHONPATH=src $(PYTHON) -m arcsize.bench.runs $(STUDY_RUN)/spec settle loop supply \
+	    && exit $$status
+
+# fixed seeds 1 to SAMPLES, plus the nominal run that the settling row asks for
+settle-mismatch: netlist layout
+	$(compose-stage)
+	status=0; $(STUDY_SIM) settle --corner ss_hot_low --samples $(SAMPLES) --out $(MISMATCH) \
+	    || status=$$?; \
+	PYTHONPATH=src $(PYTHON) -m arcsize.bench.mismatch $(MISMATCH)/spec/settle \
+	    --samples $(SAMPLES) && exit $$status
 
 clean:
 	rm -rf build spec
