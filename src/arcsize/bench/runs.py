@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# runs.py  figures of signoff sim run folders, a table a bench
+# runs.py  bench figures of signoff sim run folders
 # ----------------------------------------------------------------------
 
 import argparse

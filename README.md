@@ -48,6 +48,8 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 | signoff | `signoff run` on the CI corners (tt, ss_wcs, ff_bcs) |
 | signoff-full | the same on the full corner set of residue_stage.corners-full.toml |
 | step | the closed-loop step of fc_ota and cap_array at every corner of the full set |
+| stage-extracted | stage benches at every corner of the full set on the stage with extracted fc_ota and cap_array and the wiring allowance, a table of figures a corner |
+| settle-mismatch | settle bench at ss_hot_low over SAMPLES mismatch samples (40 unless given) on that netlist, its worst sample with the seed and every failed sample |
 | test | the tests under tests/ |
 
 ## 3 Cells
