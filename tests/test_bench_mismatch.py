@@ -72,6 +72,17 @@ def test_failed_sample_is_counted_and_named(tmp_path, capsys):
     assert "worst   sample 1 (seed 1" in printed
 
 
+def test_failure_running_over_lines_is_one_failed_sample(tmp_path):
+    log = ("bench failed: settle.sp at corner ss_hot_low: Error: no such device\n"
+           "Error: RHS invalid\nNote: vphi2: dc value used for op\n")
+    sample(tmp_path, 1, value=70.0)
+    sample(tmp_path, 2, log=log)
+    result = summary(tmp_path, 2)
+    assert result.failed[0].run.fault == ("settle.sp at corner ss_hot_low: Error: no such device "
+                                          "(2 more lines in command.log)")
+    assert not result.unread
+
+
 def test_every_sample_failed_has_no_worst(tmp_path, capsys):
     sample(tmp_path, 1, log=START)
     sample(tmp_path, 2, log=START)

@@ -38,9 +38,9 @@ class Run:
 def read_run(folder):
     """Figures of one run folder from the bench's log.
 
-    The log holds the bench's stdout and stderr, which print nothing but
-    figure lines and a failure line; anything else (a traceback, a warning)
-    leaves the run unread.
+    The log holds the bench's stdout and stderr: figure lines, or one
+    failure whose message may run on over the lines after it (ngspice's
+    errors). Any other line (a traceback, a warning) leaves the run unread.
     """
     folder = Path(folder)
     run = Run(folder.name)
@@ -48,14 +48,16 @@ def read_run(folder):
     if not log.is_file():
         run.error = f"no {LOG}: the bench did not run"
         return run
-    faults = []
-    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+    lines = log.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, 1):
         line = line.strip()
         if not line:
             continue
         if line.startswith(FAILED):
-            faults.append(line[len(FAILED):].strip() or "no reason given")
-            continue
+            more = sum(bool(rest.strip()) for rest in lines[number:])
+            run.fault = line[len(FAILED):].strip() or "no reason given"
+            run.fault += f" ({more} more lines in {LOG})" if more else ""
+            return run
         match = FIGURE.match(line)
         value = number_of(match[2]) if match else None
         if value is None:
@@ -65,9 +67,7 @@ def read_run(folder):
             run.error = f"{LOG} line {number}: {match[1]} printed twice"
             return run
         run.figures[match[1]] = value
-    if faults:
-        run.fault = "; ".join(faults)
-    elif not run.figures:
+    if not run.figures:
         run.error = f"{LOG} holds no figure and no failure"
     return run
 
