@@ -225,39 +225,50 @@ the counted gain and the nearer window edge. The check fails above a tenth of th
 -------------------
 
 sc_cmfb has a sense capacitor from each output to the control node and a refresh capacitor a
-side, charged to VCM - VCMFB on phi1 and laid across the sense capacitor on phi2. Together
+side, charged to VCMFB - VCM on phi1 and laid across the sense capacitor on phi2. Together
 they take the 10 % of Cs a side that the effective load allows for them, split in two equal
 cap_cmim units of 7.4 um, 83.3 fF each. Each phi2 shares the stored error with the refresh
-capacitor, so the error falls by Cc / (Cc + Cs), a half, each cycle. The warm-up count of
-the stage benches is the count that takes a start error of 0.15 V below 0.1 mV, 11 cycles.
+capacitor, so the error falls by Cs / (Cc + Cs), a half, each cycle, once the follower of
+section 5.4 holds the control node. The warm-up count of the stage benches is the count that
+takes a start error of 0.5 V below 0.1 mV, 13 cycles, and one more for the follower, 14.
+
+The start bound covers the corners and the mismatch samples. The benches start the control
+node at the typical VBN, and at ff_hot_low the extracted fc_ota needs 82 mV less. The
+follower's gate on the control node in phi1 turns that into an output common-mode error of
+0.41 V at the first phi2. At ss_hot_low the nominal run and mismatch sample 2 started 114 mV
+and 119 mV off (settle bench on the stage with the extracted fc_ota and cap_array).
 
 The CMFB gates are 0.5/0.45 um NMOS and 1.0/0.40 um PMOS, four and five times narrower than
 the unit. Their resistance, 12.0 kOhm scaled from the unit's worst, charges 83 fF in 1.0 ns,
 and the core fails it above half of phi2 over the 9.2 time constants of a 1e-4 error. The
-control-side gates of the refresh capacitors open on phi1e, ahead of the VCM side. With all
-four on phi1 and unit-sized gates, the channel charge of the VCM side reached the stored
-voltage and the output common mode settled 8.3 mV below VCM at tt. Opening the control side
-first brought it to -0.05 mV. The small gates then gave -0.17 mV at ss_wcs and +0.21 mV at
-ff_bcs, against -0.73 mV and +0.73 mV with unit gates (stage transients on the schematic with
-an ideal stand-in for the comparator, before latch_comparator existed).
+control-side gates of the refresh capacitors open first at both ends of the refresh, on
+phi1e ahead of the VCM side and on phi2 ahead of the output side, which stays on until phi1.
+With all four phi1 gates on phi1 and unit-sized, the channel charge of the VCM side reached
+the stored voltage and the output common mode settled 8.3 mV below VCM at tt. With the output
+side on phi2, its channel charge followed the residue and put the common mode 2.8 mV above
+VCM at a zero residue at tt, against 0.44 mV with it on until phi1.
 
-5.4 Replica bias
-----------------
+5.4 CMFB follower
+-----------------
 
 A switched-capacitor CMFB holds the output common mode at VCM plus the difference between
-the control voltage that balances the sinks and the reference it refreshes to. No loop gain
-reduces that difference. The bias cell therefore builds VCMFB from a replica of one half of
-fc_ota: the input device at VCM on half the tail (five of its ten fingers), the PMOS source
-and cascode, the NMOS cascode, and both sink halves, with the control half closed on its own
-output through the cascode. It also copies the OTA's VBP, VCP and VCN generators device for
-device on the shared IBIAS gate, and takes VBN from the OTA. The replica is whole because the
-tail's ten fingers leave no smaller ratio of whole fingers. It costs 140 uA, and the copies
-30 uA. At tt the CMFB node settles 0.1 mV from VCMFB in the stage.
+the control voltage that balances the sinks and the voltage its refresh capacitors are
+charged to. A fixed reference leaves that difference in the output. A replica of one half of
+fc_ota left 2.3 to 3.9 mV with the extracted fc_ota and 33 mV in one mismatch sample. The
+refresh capacitors are therefore charged to the control node itself. A follower copies it
+into VCMFB while phi1 connects the follower's input, so each phi2 moves charge until the
+output common mode reaches VCM. The error left is the follower's offset, the control node's
+change between phi1 and phi2, and the gates' channel charge.
 
-The replica's output sits at VCMFB, near 0.97 V, while the OTA's outputs swing about 1.5 V.
-The common mode therefore still moves with the residue. At tt it sits 2.5 mV above VCM at a
-zero residue and 0.05 mV at a residue of -1.0 V, as the residue stage datasheet gives in its
-section on the settled start.
+The follower is a five-transistor PMOS amplifier in unity gain. Its input pair is 240/10 um,
+twelve fingers, so that its offset stays a fraction of the 1 mV settled-start rule. Its NMOS
+mirror is 40 um long and as wide as the sinks' current density asks at 4 uA a side, 25 um, so
+that its balanced output sits near the control voltage. Its tail copies the VBP mirror of
+fc_ota, 4.25/1.0 um for 8 uA, from the bias cell's copy of that mirror. Over 24 seeded
+samples at tt the follower alone gave an offset with a sigma of 0.26 mV, against 0.36 mV
+with a 120/10 um pair (standalone operating points, one ngspice run a sample). Pelgrom's
+coefficient of the kit gives 0.13 mV for the pair alone, so the kit's other mismatch terms
+dominate. The follower and the copy draw 18 uA.
 
 6 The sized stage
 ==================

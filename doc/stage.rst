@@ -30,9 +30,10 @@ The cells are listed below with what each contributes.
    * - tg_switch
      - unit transmission gate, sg13_hv_nmos 2.0/0.45 um beside sg13_hv_pmos 5.0/0.40 um
    * - sc_cmfb
-     - two sense and two refresh capacitors of 83.3 fF and eight small gates
+     - two sense and two refresh capacitors of 83.3 fF, nine small gates, and a PMOS follower
+       that copies the control node into VCMFB
    * - bias
-     - VCMFB from a replica of one half of fc_ota, with copies of its bias generators
+     - VBP for the follower's tail, a copy of the fc_ota mirror on the IBIAS gate
    * - latch_comparator
      - StrongARM latch on PHI1B, SR latch, forced-digit mux and the drive of the reference
        switches
@@ -88,9 +89,24 @@ when phi1 closed and to -0.30 V by the end of the gap, where the input switches 
 left the summing nodes 40 mV apart. The step into phi2 therefore starts wherever that drift
 has left the output, and the settling bench counts the step from the previous residue.
 
-The bias cell sets VCMFB, the voltage that the refresh capacitors hold against VCM. Its
-replica balances one half of fc_ota with the control half's gate on its own output, so the
-CMFB node of the stage settles within 0.2 mV of VCMFB at tt.
+The CMFB holds the output common mode by loop gain, not by a reference. The sense capacitors
+couple the outputs to the control node, the gates of the CMFB sinks, and the OTA keeps that
+node at whatever voltage balances its sinks. During phi1 a follower copies the control node
+into VCMFB, and each refresh capacitor is charged to VCMFB - VCM. In phi2 it joins the sense
+capacitor between the control node and its output. Charge stops moving between the two only
+when the output common mode stands at VCM, so the follower's offset and the gates' channel
+charge are what remain. A reference built from a replica of one half of fc_ota took the
+place of the follower before. Its error passed to the output one to one, 2.3 to 3.9 mV with
+the extracted fc_ota and 33 mV in one mismatch sample.
+
+The follower is a PMOS pair of 240/10 um on an 8 uA tail with an NMOS mirror of 25/40 um,
+drawn large for offset. Its load runs at the sinks' current density, so its output balances
+near the control voltage. Its input meets the control node through a small gate on phi1 only,
+because several pF of gate on that node in phi2 would slow the common-mode loop of the
+amplify step. The refresh capacitors' control-side gates open first at both ends, on phi1e
+and on phi2. Their output-side gates therefore stay on the outputs until phi1 starts. With
+them on phi2, the channel charge of the output-side gates followed the residue, and the
+common mode at a zero residue settled 2.8 mV above VCM at tt.
 
 3 Settled start
 ===============
@@ -98,14 +114,16 @@ CMFB node of the stage settles within 0.2 mV of VCMFB at tt.
 The summing nodes and the CMFB node touch only capacitors and gates. Every stage bench
 therefore starts its transient from `.ic` without `uic`. The summing nodes and the outputs
 start at VCM and the CMFB node at the design's VBN. The bench then converts its first level
-for as many cycles as sc_cmfb.warmup_cycles gives, 11 for stage1, and fails unless the output
+for as many cycles as sc_cmfb.warmup_cycles gives, 14 for stage1, and fails unless the output
 common mode at the end of the last warm-up phi2 lies within 1 mV of VCM and the last two
-warm-up residues agree within 0.01 % FS.
+warm-up residues agree within 0.01 % FS. The count is 13 halvings of a 0.5 V start error to
+0.1 mV and one cycle before the follower holds the control node (the Sizing core datasheet,
+section 5.3).
 
-The common mode the stage settles to depends on the residue, through the sinks' and
-cascodes' drain voltages. The table gives the common mode at the end of the twelfth
-conversion of one level at tt, with each level's digit forced to 0 (stage transients of the
-bench code on the schematic of commit 9df4f68).
+The common mode the stage settles to barely depends on the residue. The table gives the
+common mode at the end of the last warm-up conversion of one level at tt, with the digit
+forced to 0 (stage transients of the bench code on the committed schematics of commit
+443b1e2).
 
 .. list-table::
    :header-rows: 1
@@ -113,22 +131,22 @@ bench code on the schematic of commit 9df4f68).
    * - residue (V)
      - output common mode against VCM (mV)
    * - -1.0
-     - +0.05
+     - +0.26
    * - -0.5
-     - +1.65
+     - +0.51
    * - 0.0
-     - +2.53
+     - +0.41
    * - +0.5
-     - +1.67
+     - +0.49
    * - +0.9
-     - +0.43
+     - +0.37
 
-The check at 1 mV therefore holds where a bench starts near full scale, as all three do. The
-settling and supply benches warm up at a residue of -1.0 V and the loop bench at -0.9 V. A
-bench that warmed up at mid-scale would fail it at tt with a common mode 2.5 mV high. That is
-a weakness of the CMFB against the architecture's 1 mV rule, and
-test_warmup_at_mid_scale_meets_the_common_mode_rule in tests/test_stage_schematic.py keeps it
-as a listed miss.
+With the replica reference of commit 9df4f68 the same runs gave +0.05 mV at -1.0 V and
++2.53 mV at a zero residue, so a bench that warmed up at mid-scale failed the rule.
+test_warmup_at_mid_scale_meets_the_common_mode_rule in tests/test_stage_schematic.py now
+passes. test_stage_started_at_the_start_bound_settles starts the outputs 0.5 V above VCM and
+passes the rule within the count, and test_stage_started_from_a_wrong_common_mode_fails
+starts them at the rail with six warm-up cycles and sees the check fail.
 
 4 Benches
 =========
