@@ -67,6 +67,7 @@ def test_failed_sample_is_counted_and_named(tmp_path, capsys):
     assert not result.ok
     assert mismatch.main([str(tmp_path), "--samples", "3"]) == 1
     printed = capsys.readouterr().out
+    assert printed.startswith("settle_ns over 3 mismatch samples at ss_hot_low\n")
     assert "failed  1 of 3 samples" in printed
     assert "sample 2 (seed 2, ss_hot_low_sample_2): settled start: output common mode -33.1 mV" in printed
     assert "worst   sample 1 (seed 1" in printed

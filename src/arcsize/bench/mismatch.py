@@ -78,7 +78,8 @@ def summarise(samples, figure):
 
 def report(summary, unit="ns"):
     count = len(summary.samples)
-    lines = [f"{summary.figure} over {count} mismatch samples"]
+    corner = re.fullmatch(SAMPLE, summary.samples[0].run.name)["corner"] if count else "no corner"
+    lines = [f"{summary.figure} over {count} mismatch samples at {corner}"]
     if summary.worst:
         worst = summary.worst
         lines.append(f"worst   sample {worst.number} (seed {worst.seed}, {worst.run.name})  "
