@@ -96,7 +96,14 @@ def test_pair_pattern_odd_fingers_fail():
         fc_ota.pair_pattern(7)
 
 
-def test_pair_drawn_as_written(drawn):
+# rows of each finger count the pattern knows, written out by hand
+PAIR_ROWS = {
+    0: (("dummy", "M1", "M2", "M2", "M1", "dummy"), ("dummy", "M2", "M1", "M1", "M2", "dummy")),
+    2: (("dummy", "M1", "M2", "dummy"), ("dummy", "M2", "M1", "dummy")),
+}
+
+
+def test_pair_drawn_as_written(drawn, sizes):
     layout, top = drawn
     pair = [unit for unit in devices(layout, top) if unit[0] in ("M1", "M2", "dummy")]
     rows = {}
@@ -104,8 +111,7 @@ def test_pair_drawn_as_written(drawn):
         rows.setdefault(round(unit[4].bottom, 3), []).append(unit)
     drawn_rows = tuple(tuple(unit[0] for unit in sorted(row, key=lambda u: u[4].left))
                        for _, row in sorted(rows.items()))
-    assert drawn_rows == (("dummy", "M1", "M2", "M2", "M1", "dummy"),
-                          ("dummy", "M2", "M1", "M1", "M2", "dummy"))
+    assert drawn_rows == PAIR_ROWS[sizes["devices"]["input"]["ng"] % 4]
 
 
 def test_pair_centroids_coincide(drawn):
@@ -159,8 +165,9 @@ def check_totals(units, sizes):
 def test_devices_match_sizes(drawn, sizes):
     layout, top = drawn
     summed = check_totals(devices(layout, top), sizes)
-    assert summed["M1"]["count"] == 4
-    assert summed["M2"]["count"] == 4
+    rows = PAIR_ROWS[sizes["devices"]["input"]["ng"] % 4]
+    for side in ("M1", "M2"):
+        assert summed[side]["count"] == sum(row.count(side) for row in rows)
     assert all(summed[d]["count"] == 1 for d in SIZE_GROUPS if d not in ("M1", "M2"))
 
 

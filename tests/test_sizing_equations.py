@@ -238,3 +238,261 @@ def test_allocation_without_amplify_time_fails():
 def test_settling_refuses_an_error_band_above_the_step():
     with pytest.raises(settling.SettlingError):
         settling.settle_time(1e-12, 1e-4, 0.5, 10, 0.5e-3, 1.0)
+
+
+# ==== real amplify step ================================================
+
+# One side: C1 1 pF, C2 0.75 pF, 0.25 pF on the summing node, so beta is
+# 0.5 and C1 in series with the rest 0.5 pF; 0.1 pF on C1's plate and
+# 2 pF on the output make C_eff 2.6 pF. 50 uA at gm 0.5 mS gives
+# Vsr = I / (beta gm) = 0.2 V a side.
+TINY_OHM = 1e-3
+FAST_HZ  = 1e15
+
+
+def network(feedback_ohm=TINY_OHM, reference_ohm=TINY_OHM, sample_ohm=1e3, summing_ohm=1e3,
+            **changes):
+    values = dict(c1_f=1e-12, c2_f=0.75e-12, summing_f=0.25e-12, plate1_f=0.1e-12,
+                  plate2_f=0.1e-12, output_f=2e-12, open_f=2e-12, feedback_ohm=feedback_ohm,
+                  reference_ohm=reference_ohm, sample_ohm=sample_ohm, summing_ohm=summing_ohm)
+    values.update(changes)
+    return settling.Network(**values)
+
+
+def amplifier(i_side_a=50e-6, gm_s=0.5e-3, fold_hz=FAST_HZ):
+    return settling.Amplifier(i_side_a, gm_s, fold_hz)
+
+
+def test_network_by_hand():
+    net = network()
+    assert net.beta == pytest.approx(0.5)
+    assert net.series_f == pytest.approx(0.5e-12)
+    assert net.effective_f == pytest.approx(2.6e-12)
+
+
+def test_feedback_switch_shares_c1_at_once():
+    # plate and C1 hold the input +1.0 V, the output -2.0 V: only the
+    # output node's 2 pF of the 2.6 pF carry the 3.0 V to the residue
+    shared = settling.shared_error(network(), settling.Step(-2.0, 1.0, 1.0))
+    assert shared == pytest.approx(2e-12 * 3.0 / 2.6e-12)
+    # the input 0.5 V below the residue adds C1 and its plate
+    shared = settling.shared_error(network(), settling.Step(-2.0, 0.5, 1.0))
+    assert shared == pytest.approx((2e-12 * 3.0 + 1.1e-12 * 0.5) / 2.6e-12)
+    # and the opposite step mirrors it
+    assert settling.shared_error(network(), settling.Step(2.0, -1.0, -1.0)) == pytest.approx(
+        -2e-12 * 3.0 / 2.6e-12)
+
+
+def test_step_slews_then_settles_with_one_pole():
+    # ideal switches and no folding pole: 1.1538 V a side slews to 0.2 V
+    # at 50 uA into 2.6 pF, then tau = 2.6 pF / (0.5 x 0.5 mS) = 10.4 ns
+    # to 0.5 mV: 49.6 ns and 62.3 ns
+    time = settling.step_time(network(), amplifier(), settling.Step(-2.0, 1.0, 1.0), 1e-3)
+    error = 3.0 / 2.6 * 2 / 2
+    assert time.slew_s == pytest.approx(2.6e-12 * (error - 0.2) / 50e-6, rel=1e-12)
+    assert time.linear_s == pytest.approx(10.4e-9 * math.log(0.2 / 0.5e-3), rel=1e-4)
+    assert time.slew_s == pytest.approx(49.6e-9, rel=1e-3)
+    assert time.linear_s == pytest.approx(62.31e-9, rel=1e-3)
+
+
+def test_shared_step_settles_faster_than_the_whole_swing():
+    # the one-pole formula of the whole 3.0 V swing against the shared step
+    whole = settling.settle_time(2.6e-12, 50e-6, 0.5, 10.0, 1.5, 0.5e-3)
+    shared = settling.step_time(network(), amplifier(), settling.Step(-2.0, 1.0, 1.0), 1e-3)
+    assert whole - shared.total_s == pytest.approx(2.6e-12 * (1.5 - 3.0 / 2.6) / 50e-6, rel=1e-3)
+
+
+def test_step_below_the_slew_voltage_settles_linearly():
+    # 0.3 V shared, 0.15 V a side, under Vsr: tau ln(0.15 / 0.5 mV)
+    net = network()
+    edge = 1.0 - 0.3 * net.effective_f / net.output_f
+    time = settling.step_time(net, amplifier(), settling.Step(edge, 1.0, 1.0), 1e-3)
+    assert time.slew_s == 0.0
+    assert time.linear_s == pytest.approx(10.4e-9 * math.log(0.15 / 0.5e-3), rel=1e-4)
+
+
+def test_feedback_switch_pole_by_hand():
+    # output C_L = 2 pF, plate side C_B = 0.1 + 0.5 pF behind 1 kOhm:
+    # s^2 R C_L C_B + s (C_L + C_B) + gm beta = 0
+    net = network(feedback_ohm=1e3)
+    roots = sorted(abs(root) for root in
+                   np_roots([1e3 * 2e-12 * 0.6e-12, 2.6e-12, 0.5e-3 * 0.5]))
+    values = sorted(abs(value) for value in
+                    settling.np.linalg.eigvals(settling.loop_matrix(net, amplifier())))[:2]
+    assert values == pytest.approx(roots, rel=1e-6)
+
+
+def test_folding_pole_by_hand():
+    # s^2 C_eff / w_f + s C_eff + gm beta = 0 with w_f = 2 pi 200 MHz
+    rate = 2 * math.pi * 200e6
+    roots = sorted(abs(root) for root in np_roots([2.6e-12 / rate, 2.6e-12, 0.5e-3 * 0.5]))
+    values = sorted(abs(value) for value in settling.np.linalg.eigvals(
+        settling.loop_matrix(network(), amplifier(fold_hz=200e6))))[:2]
+    assert values == pytest.approx(roots, rel=1e-6)
+
+
+def np_roots(coefficients):
+    return settling.np.roots(coefficients)
+
+
+def test_switch_resistance_and_folding_pole_move_the_linear_time():
+    # both small against the 10.4 ns loop; each moves the time by a few per cent
+    step = settling.Step(-2.0, 1.0, 1.0)
+    ideal = settling.step_time(network(), amplifier(), step, 1e-3).linear_s
+    for net, amp in ((network(feedback_ohm=300.0), amplifier()),
+                     (network(reference_ohm=300.0), amplifier()),
+                     (network(), amplifier(fold_hz=300e6))):
+        moved = settling.step_time(net, amp, step, 1e-3).linear_s
+        assert moved != pytest.approx(ideal, rel=1e-4)
+        assert moved == pytest.approx(ideal, rel=0.15)
+
+
+def test_unstable_loop_fails():
+    # 10 kOhm in the feedback path with a 100 MHz folding pole at 5 mS rings up
+    with pytest.raises(settling.SettlingError, match="not stable"):
+        settling.step_time(network(feedback_ohm=1e4), amplifier(gm_s=5e-3, fold_hz=100e6),
+                           settling.Step(-2.0, 1.0, 1.0), 1e-3)
+
+
+@pytest.mark.parametrize("band, fails", [(0.4, True), (0.399, False)])
+def test_slew_voltage_against_the_band(band, fails):
+    # Vsr 0.2 V a side against a band of 0.2 V a side, then just inside it
+    step = settling.Step(-2.0, 1.0, 1.0)
+    if fails:
+        with pytest.raises(settling.SettlingError, match="inside the error band"):
+            settling.step_time(network(), amplifier(), step, band)
+    else:
+        assert settling.step_time(network(), amplifier(), step, band).total_s > 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_last_exit_takes_the_last_crossing(order):
+    # exp(-t/20 ns) cos(2 pi 100 MHz t) leaves 0.1 several times
+    values = settling.np.array([-5e7 + 2j * math.pi * 1e8, -5e7 - 2j * math.pi * 1e8])[::order]
+    amplitudes = settling.np.array([0.5, 0.5], dtype=complex)
+    times = settling.np.linspace(0, 200e-9, 2_000_001)
+    trace = settling.np.exp(-times / 20e-9) * settling.np.cos(2 * math.pi * 1e8 * times)
+    last = times[settling.np.nonzero(abs(trace) > 0.1)[0][-1]]
+    assert last > 40e-9
+    assert settling.last_exit(values, amplitudes, 0.1) == pytest.approx(last, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("changes", [{"c1_f": 0.0}, {"summing_f": -1e-15}, {"output_f": math.nan},
+                                     {"plate1_f": -1e-15}, {"feedback_ohm": 0.0},
+                                     {"open_f": True}, {"c2_f": "1e-12"}])
+def test_garbled_network_fails(changes):
+    with pytest.raises(settling.SettlingError):
+        network(**changes)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 1.0, 1.0), (-2.0, math.inf, 1.0),
+                                    (-2.0, 1.0, None)])
+def test_garbled_step_fails(values):
+    with pytest.raises(settling.SettlingError):
+        settling.Step(*values)
+
+
+@pytest.mark.parametrize("band", [0.0, -1e-3, math.nan])
+def test_garbled_band_fails(band):
+    with pytest.raises(settling.SettlingError):
+        settling.step_time(network(), amplifier(), settling.Step(-2.0, 1.0, 1.0), band)
+
+
+# ==== open-loop drift of phi1 ==========================================
+
+WIDE = settling.Swing(low_v=0.01, high_v=2.99, common_v=1.5, supply_v=3.0)
+
+
+def drift(i_side_a, sample_ohm, swing=WIDE, time_s=200e-9):
+    # plates step 2.0 V differential, the summing node returns through
+    # 1 kOhm: tau = 1 kOhm x 2.0 pF = 2 ns with the plates held
+    net = network(sample_ohm=sample_ohm, summing_ohm=1e3)
+    return settling.edge_voltage(net, amplifier(i_side_a=i_side_a), swing, -1.0, 2.0, 2.0, time_s)
+
+
+def test_drift_of_a_linear_pulse_by_hand():
+    # the summing switch carries the plates' 1.75 pF x 1.0 V a side back
+    # to VCM, whatever the sample switches: gm R (C1 + C2) 1.0 V / C_open
+    expected = -1.0 - 2 * 0.5e-3 * 1e3 * 1.75e-12 * 1.0 / 2e-12
+    assert drift(1.0, 1e3) == pytest.approx(expected, rel=1e-4)
+    assert drift(1.0, 10.0) == pytest.approx(expected, rel=1e-4)
+
+
+def test_drift_of_a_slewing_pulse_by_hand():
+    # plates at once: x jumps to 1.0 V x 1.75 / 2.0 a side; 50 uA slews
+    # until gm x = I at tau ln(gm x0 / I), then I tau more
+    slewing = 2e-9 * math.log(0.5e-3 * 0.875 / 50e-6)
+    expected = -1.0 - 2 * 50e-6 * (slewing + 2e-9) / 2e-12
+    assert drift(50e-6, 10.0) == pytest.approx(expected, rel=1e-2)
+
+
+# the low side saturates down to 0.1 V, the high side up to 2.5 V, so the
+# high side leaves its saturated swing first, at 2.0 V differential
+@pytest.mark.parametrize("output, share", [
+    (1.98,  1.0),
+    (2.02,  (1.0 + 0.49 / 0.5) / 2),
+    (-2.02, (1.0 + 0.49 / 0.5) / 2),
+    (2.82,  (0.09 / 0.1 + 0.09 / 0.5) / 2),
+    (3.0,   0.0),
+    (3.2,   0.0),
+])
+def test_swing_share_just_past_each_limit(output, share):
+    swing = settling.Swing(low_v=0.1, high_v=2.5, common_v=1.5, supply_v=3.0)
+    assert swing.share(output) == pytest.approx(share, abs=1e-12)
+
+
+def test_drift_past_the_saturated_swing_slows_and_stays_in_the_rails():
+    narrow = settling.Swing(low_v=1.3, high_v=1.7, common_v=1.5, supply_v=3.0)
+    free, held = drift(200e-6, 10.0), drift(200e-6, 10.0, swing=narrow)
+    assert free < held < -1.0
+    # no current drives the output past the rails, 3.0 V about 1.5 V
+    net = network(sample_ohm=10.0)
+    driven = settling.edge_voltage(net, amplifier(1.0, 1.0), narrow, -1.0, 2.0, 2.0, 200e-9)
+    assert narrow.rail_v == pytest.approx(3.0)
+    assert -3.0 <= driven < -2.9
+
+
+@pytest.mark.parametrize("values", [(1.6, 2.5, 1.5, 3.0), (0.1, 3.1, 1.5, 3.0),
+                                    (0.1, 2.5, math.nan, 3.0), (0.0, 2.5, 1.5, 3.0)])
+def test_garbled_swing_fails(values):
+    with pytest.raises(settling.SettlingError):
+        settling.Swing(*values)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 2.0, 2.0, 98e-9), (-1.0, 2.0, 2.0, 0.0),
+                                    (-1.0, None, 2.0, 98e-9)])
+def test_garbled_drift_input_fails(values):
+    with pytest.raises(settling.SettlingError):
+        settling.edge_voltage(network(), amplifier(), WIDE, *values)
+
+
+# ==== current for the step =============================================
+
+def test_least_current_inverts_a_time_by_hand():
+    # t = 2 pF V / I + 10 ns meets 64 ns at 37.04 uA
+    current = settling.least_current(lambda i: 2e-12 / i + 10e-9, 64e-9, 10e-6)
+    assert current == pytest.approx(2e-12 / 54e-9, rel=1e-5)
+    # from a guess above the answer as well
+    assert settling.least_current(lambda i: 2e-12 / i + 10e-9, 64e-9, 1e-3) == pytest.approx(
+        current, rel=1e-5)
+
+
+def test_least_current_meets_the_step_time():
+    step = settling.Step(-2.0, 1.0, 1.0)
+    current = settling.least_current(
+        lambda i: settling.step_time(network(), amplifier(i, 10.0 * i), step, 1e-3).total_s,
+        64e-9, 20e-6)
+    time = settling.step_time(network(), amplifier(current, 10.0 * current), step, 1e-3)
+    assert time.total_s == pytest.approx(64e-9, rel=1e-5)
+
+
+def test_least_current_past_reach_fails():
+    # a floor of 70 ns that no current removes
+    with pytest.raises(settling.SettlingError, match="no side current"):
+        settling.least_current(lambda i: 2e-12 / i + 70e-9, 64e-9, 10e-6)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e-5), (64e-9, -1e-5), (math.nan, 1e-5)])
+def test_least_current_garbled_input_fails(values):
+    with pytest.raises(settling.SettlingError):
+        settling.least_current(lambda i: 1e-12 / i, *values)

@@ -4,12 +4,13 @@
 
 import json
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from arcsize import spec as specification
-from arcsize.sizing import clock, cmfb, noise, switch
+from arcsize.sizing import clock, cmfb, noise, ota, switch
 from conftest import ROOT, STAGE1
 
 DESIGN = ROOT / "build" / "stage1" / "design.json"
@@ -87,6 +88,39 @@ def test_injection_past_the_gain_room_fails(stage):
     # a summing switch so wide that its charge eats the gain window
     with pytest.raises(switch.SwitchError, match="gain-window room"):
         switch.injection_check(stage, 60, 1.65e-12, 0.18e-12, 1.9375, 1.5)
+
+
+def fake_batch(monkeypatch, figures):
+    """Batch runs that return the given figures at every corner."""
+    from arcsize.sim import batch
+
+    def run_jobs(jobs, root, workers):
+        return [batch.Result(job, Path(root), dict(figures)) for job in jobs]
+    monkeypatch.setattr(batch, "run_jobs", run_jobs)
+
+
+def test_unit_capacitance_reads_each_corner(stage, monkeypatch, tmp_path):
+    fake_batch(monkeypatch, {"closed_f": 9.8e-15, "open_f": 3.3e-15})
+    figures = switch.unit_capacitance(stage, 1.5, tmp_path)
+    assert set(figures["closed_f"]) == set(figures["open_f"]) == {
+        "tt", "ss_wcs", "ff_bcs", "ss_hot_low", "ff_hot_low", "ss_cold"}
+    assert figures["closed_f"]["ss_hot_low"] == 9.8e-15
+
+
+@pytest.mark.parametrize("figures", [{"closed_f": 3.3e-15, "open_f": 9.8e-15},
+                                     {"closed_f": 9.8e-15, "open_f": 0.0},
+                                     {"closed_f": 2e-12, "open_f": 3.3e-15},
+                                     {"closed_f": math.nan, "open_f": 3.3e-15}])
+def test_garbled_unit_capacitance_fails(stage, monkeypatch, tmp_path, figures):
+    fake_batch(monkeypatch, figures)
+    with pytest.raises(switch.SwitchError, match="switch capacitance"):
+        switch.unit_capacitance(stage, 1.5, tmp_path)
+
+
+def test_unit_capacitance_deck_holds_both_gates(stage):
+    text = switch.capacitance_deck(ota.corners(stage)["ss_hot_low"], 1.5)
+    assert "mos_ss" in text and ".temp 85" in text and "vdd    vdd   0     3.0" in text
+    assert text.count("sg13_hv_nmos") == 2 and text.count("sg13_hv_pmos") == 2
 
 
 def test_sized_switches_meet_their_targets(design):

@@ -180,15 +180,80 @@ def test_review_r3_noise_is_sized_at_85c_with_bcs(design, stage1):
     assert drawn > 1.1 * room_temperature
 
 
-def test_review_r2_settling_counts_slewing_at_the_slow_corners(design, stage1):
+def test_review_r2_settling_corners_meet_the_aim_with_the_real_step(design, stage1):
     aim = design["budgets"]["settling_aim_ns"]
+    times = {name: figures["settle_s"] * 1e9 for name, figures in design["predictions"].items()}
     for name in stage.SETTLING_CORNERS:
         figures = design["predictions"][name]
-        assert figures["settle_s"] * 1e9 <= aim + 1.0
-        linear = settling.linear_time(figures["load_f"], design["fc_ota"]["source_ua"] / 2 * 1e-6,
-                                      figures["beta"], figures["gm_id_in"], stage1.vref_v,
-                                      stage1.settling_error_side_v)
-        assert figures["settle_s"] > linear
+        assert times[name] <= aim
+        # slewing and linear settling both take their part
+        assert figures["slew_s"] > 0 and figures["linear_s"] > 0
+    # the slowest corner binds, within the 5 uA rounding of the current
+    assert max(times, key=times.get) == "ss_hot_low"
+    assert times["ss_hot_low"] > 0.9 * aim
+
+
+def test_design_records_the_edge_and_step_at_every_corner(design, stage1):
+    vref = stage1.vref_v
+    for name, figures in design["predictions"].items():
+        corner = ota.corners(stage1)[name]
+        common = stage1.supply_min_v / 2
+        rail = 2 * min(common, corner.supply_v - common)
+        # the drift carries the output past the previous residue, inside the rails
+        assert -rail <= figures["edge_v"] < -vref, name
+        assert figures["step_v"] == pytest.approx(vref - figures["edge_v"])
+        # sharing C1 leaves less than the whole step to slew
+        assert 0 < figures["shared_v"] < figures["step_v"], name
+
+
+def test_amplify_step_counts_the_switches_as_drawn(design):
+    assert design["amplify_step"]["units"] == design["residue_stage"]["units"]
+    assert design["amplify_step"]["unit_ohm"] == design["switches"]["unit_worst_ohm"]
+
+
+def gate_figures(ohm=2000.0, closed=10e-15, opened=3.3e-15):
+    names = ota.corners(specification.load(STAGE1))
+    return {"unit_ohm": {name: ohm for name in names},
+            "closed_f": {name: closed for name in names},
+            "open_f":   {name: opened for name in names}}
+
+
+@pytest.mark.parametrize("change", ["missing", "corner", "nan", "zero", "text"])
+def test_garbled_switch_figures_stop_the_sizing(stage1, change):
+    figures = gate_figures()
+    if change == "missing":
+        del figures["closed_f"]
+    elif change == "corner":
+        del figures["open_f"]["ss_hot_low"]
+    elif change == "nan":
+        figures["unit_ohm"]["tt"] = math.nan
+    elif change == "zero":
+        figures["closed_f"]["ff_bcs"] = 0.0
+    else:
+        figures["unit_ohm"]["ss_wcs"] = "2000"
+    with pytest.raises(stage.StageError, match="unit gate"):
+        stage.size(stage1, figures)
+
+
+def test_amplify_network_by_hand():
+    units = {"feedback": 8, "reference": 8, "sample": 1, "summing": 1}
+    gate = {"ohm": 2400.0, "closed_f": 10e-15, "open_f": 3e-15}
+    drawn = stage.amplify_network(0.8e-12, 0.75e-12, 0.15e-12, 0.09e-12, 1.55e-12, 0.16e-12,
+                                  units, gate, allowances=False)
+    assert drawn.summing_f == pytest.approx(0.15e-12 + 3e-15)
+    assert drawn.plate1_f == pytest.approx(8 * 10e-15 + 3e-15)
+    assert drawn.plate2_f == pytest.approx(8 * 13e-15 + 3e-15)
+    assert drawn.output_f == pytest.approx(1.55e-12 + 0.16e-12 + 0.09e-12 + 80e-15)
+    assert drawn.open_f == pytest.approx(1.55e-12 + 0.16e-12 + 0.09e-12 + 24e-15)
+    assert (drawn.feedback_ohm, drawn.sample_ohm) == (300.0, 2400.0)
+    # the allowances add the plates' share and a wiring share of Cs to each net
+    counted = stage.amplify_network(0.8e-12, 0.75e-12, 0.15e-12, 0.09e-12, 1.55e-12, 0.16e-12,
+                                    units, gate)
+    wiring = stage.WIRING_SHARE * 1.55e-12
+    assert counted.summing_f - drawn.summing_f == pytest.approx(wiring)
+    assert counted.plate1_f - drawn.plate1_f == pytest.approx(stage.PLATE_SHARE * 0.8e-12 + wiring)
+    assert counted.plate2_f - drawn.plate2_f == pytest.approx(stage.PLATE_SHARE * 0.75e-12 + wiring)
+    assert counted.output_f - drawn.output_f == pytest.approx(wiring)
 
 
 def test_review_r1_total_divides_only_the_amplify_part(design, stage1):
@@ -201,7 +266,7 @@ def test_review_r1_total_divides_only_the_amplify_part(design, stage1):
 
 def test_candidate_iteration_count_limit_fails_with_its_iterates(monkeypatch, stage1):
     monkeypatch.setattr(feedback, "ITERATION_LIMIT", 2)
-    candidate = stage.Candidate(stage1, ota.Tables(), 16, 15, 14.0)
+    candidate = stage.Candidate(stage1, ota.Tables(), 16, 15, 14.0, gate_figures())
     with pytest.raises(feedback.IterationError) as caught:
         candidate.solve()
     text = str(caught.value)

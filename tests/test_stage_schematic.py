@@ -3,17 +3,23 @@
 # ----------------------------------------------------------------------
 
 import json
+import shutil
 
 import pytest
 
 from arcsize.bench import common, settle, stage, supply
 from arcsize.netlist import render
 from arcsize.sim import ngspice
+from arcsize.sizing import settling
+from arcsize.sizing import stage as stage_sizing
 from conftest import ROOT, corner_header
 
 DESIGN      = ROOT / "build" / "stage1" / "design.json"
 SUPPLY_REL  = 0.10            # bench against the branch sum of design.json
-SETTLE_REL  = 0.15            # bench against the sizing core's slew and linear time
+SETTLE_REL  = 0.05            # bench against the sizing core's step at the bench's own swing
+EDGE_RATIO  = (0.75, 1.05)    # bench edge voltage over the core's, same sign
+# settle bench corners: process, capacitors, temperature, supply
+SETTLE_CORNERS = {"tt": ("tt", "typ", 27, 3.3), "ss_hot_low": ("ss", "wcs", 85, 3.0)}
 
 
 @pytest.fixture(scope="module")
@@ -99,11 +105,63 @@ def test_supply_against_the_branch_currents(needs_ngspice, sizes, netlist, heade
     assert len(launches) == 1
 
 
-def test_settling_against_the_sizing_core(needs_ngspice, sizes, netlist, header, tmp_path,
-                                          launches):
-    figures = settle.run_bench(header, netlist, tmp_path, "tt", 3.3, DESIGN)
-    assert len(launches) == 1
+@pytest.fixture(scope="module")
+def settle_runs(sizes, netlist, tmp_path_factory):
+    """Settle bench at each corner, its figures, edge voltages and ngspice count."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH: the simulation tests cannot run")
+    runs = {}
+    for name, (process, cap, temp, vdd) in SETTLE_CORNERS.items():
+        folder = tmp_path_factory.mktemp(f"settle_{name}")
+        header = corner_header(folder, process, cap, temp)
+        started = []
+        launch = ngspice.subprocess.run
+
+        def counted(command, *arguments, **options):
+            if command and command[0] == "ngspice":
+                started.append(options.get("cwd"))
+            return launch(command, *arguments, **options)
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(ngspice.subprocess, "run", counted)
+            figures = settle.run_bench(header, netlist, folder / "run", name, vdd, DESIGN)
+        edges = settle.edge_outputs(folder / "run", sizes, vdd)
+        runs[name] = (figures, edges, len(started))
+    return runs
+
+
+def core_step(design, corner, edge_v, input_v):
+    """The sizing core's step time at the bench's edge, for the schematic the bench holds."""
+    network, amplifier = stage_sizing.drawn_step(
+        design, corner, design["residue_stage"]["next_load_ff"] * 1e-15)
+    step = settling.Step(edge_v, input_v, input_v)
+    # the bench's band is differential, as the core's
+    return settling.step_time(network, amplifier, step, settle.BAND_V)
+
+
+@pytest.mark.parametrize("corner", list(SETTLE_CORNERS))
+def test_settling_against_the_sizing_core(settle_runs, corner):
+    figures, edges, launched = settle_runs[corner]
+    # every conversion of the corner in one process, review finding R6
+    assert launched == 1
     # started right, the settled start holds
     assert abs(figures["start_common_mv"]) <= 1.0
-    predicted = json.loads(DESIGN.read_text())["predictions"]["tt"]["settle_s"] * 1e9
-    assert figures["settle_ns"] == pytest.approx(predicted, rel=SETTLE_REL)
+    design = json.loads(DESIGN.read_text())
+    for name, input_v, _ in settle.STEPS:
+        predicted = core_step(design, corner, edges[name], input_v).total_s * 1e9
+        measured = figures[f"settle_{name}_ns"]
+        # table of the Sizing core datasheet, shown with pytest -s
+        print(f"\n{corner:10s} {name}  edge {edges[name]:+.4f} V  core {predicted:.2f} ns"
+              f"  bench {measured:.2f} ns  {(predicted / measured - 1) * 100:+.2f} %")
+        assert predicted == pytest.approx(measured, rel=SETTLE_REL)
+
+
+@pytest.mark.parametrize("corner", list(SETTLE_CORNERS))
+def test_edge_voltage_against_the_sizing_core(settle_runs, corner):
+    _, edges, _ = settle_runs[corner]
+    predicted = json.loads(DESIGN.read_text())["predictions"][corner]["edge_v"]
+    # the core's edge is that of the rising step; the falling one mirrors it
+    for name, input_v, _ in settle.STEPS:
+        ratio = edges[name] / (predicted if input_v > 0 else -predicted)
+        print(f"\n{corner:10s} {name}  edge {edges[name]:+.4f} V against {predicted:+.4f} V,"
+              f" ratio {ratio:.3f}")
+        assert EDGE_RATIO[0] <= ratio <= EDGE_RATIO[1]

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -57,6 +58,15 @@ def worst(figures):
         raise common.BenchError("no step measured")
     name = max(figures, key=lambda key: figures[key]["settle_ns"])
     return name, figures[name]["settle_ns"]
+
+
+def edge_outputs(folder, sizes, vdd):
+    """Differential output at the middle of each step's phi2 rising edge."""
+    plan = program(sizes, vdd)
+    wave = stage.read_wave(Path(folder) / stage.WAVE, plan.stop_ns)
+    first = len(plan.warmup)
+    return {name: wave.at("output", plan.phi2_rise(first + offset) + plan.clock["edge_ns"] / 2)
+            for offset, (name, _, _) in enumerate(STEPS)}
 
 
 # ==== signoff entry ====================================================

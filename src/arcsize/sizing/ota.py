@@ -477,6 +477,9 @@ def predict(ota, tables, corner, load_f, beta):
         "noise_factor":     excess,
         "idd_a":            supply,
         "vdsat_input":      points["input"]["vdsat"],
+        # output range with the output stacks saturated
+        "swing_low_v":      ota.voltages["vds_sink"] + points["ncascode"]["vdsat"],
+        "swing_high_v":     corner.supply_v - ota.voltages["vsd_source"] - points["pcascode"]["vdsat"],
     }
 
 

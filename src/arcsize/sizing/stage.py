@@ -12,8 +12,9 @@ from arcsize import spec as specification
 from arcsize.sizing import clock, cmfb, comparator, feedback, gmid, noise, ota, settling, switch
 
 NOISE_AIM     = 0.95         # total aimed at this share of the budget, worst corner
-WIRING_SHARE  = 0.02         # summing-node wiring against Cs
+WIRING_SHARE  = 0.02         # wiring of a summing, output or plate net against Cs
 CMFB_SHARE    = 0.10         # CMFB capacitors on each output against Cs
+PLATE_SHARE   = 0.10         # bottom plate to substrate against its capacitor, extracted array
 GM_ID_INPUT   = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0)
 PM_LEAST_DEG  = 65.0         # predicted, before extraction
 A0_MARGIN_DB  = 6.0          # over the loop-gain need, worst corner
@@ -37,13 +38,15 @@ def loop_gain_need_db(spec):
 class Candidate:
     """Fixed point of one input gm/Id over Cs, Cin, load, current and noise."""
 
-    def __init__(self, spec, tables, c1, c2, gm_id_in):
+    def __init__(self, spec, tables, c1, c2, gm_id_in, switches):
         self.spec, self.tables = spec, tables
         self.c1, self.c2, self.units = c1, c2, c1 + c2
         self.gm_id_in = gm_id_in
         self.corners = ota.corners(spec)
         self.allocation = settling.allocation(spec.half_period_s, spec.settling_time_s)
+        self.phases = clock.clock(spec)
         self.cmim = {name: noise.cmim(name) for name in ("typ", "bcs", "wcs")}
+        self.switches = switches         # unit gate: unit_ohm, closed_f, open_f a corner
 
     # ---- capacitors
     def capacitors(self, side_um, corner):
@@ -72,6 +75,27 @@ class Candidate:
                 # next stage samples on the same Cs; C1 hangs off the output
                 "load_f": cs + c1 * (1 - beta) + CMFB_SHARE * cs}
 
+    # ---- switches and the amplify step
+    def switch_units(self, side_um, closed_loop_hz):
+        """Unit counts of the switch roles, as the switch sizing draws them."""
+        slow = self.cmim["wcs"].unit(side_um)
+        limits = switch.targets(self.spec, self.phases, self.c1 * slow, self.c2 * slow,
+                                closed_loop_hz)
+        worst = max(self.switches["unit_ohm"].values())
+        return {role: switch.units(worst, limit) for role, limit in limits.items()}
+
+    def amplify(self, side_um, name, figures, units, i_side_a):
+        """Edge voltage and step time at a corner, the OTA at i_side_a."""
+        corner = self.corners[name]
+        c1, c2 = self.capacitors(side_um, corner)
+        network = amplify_network(c1, c2, figures["cin_f"], figures["output_f"], c1 + c2,
+                                  CMFB_SHARE * (c1 + c2), units, unit_gate(self.switches, name))
+        amplifier = settling.Amplifier(i_side_a, figures["gm_id_in"] * i_side_a,
+                                       figures["fold_pole_hz"])
+        swing = settling.Swing(figures["swing_low_v"], figures["swing_high_v"],
+                               self.spec.supply_min_v / 2, corner.supply_v)
+        return network, amplify_step(self.spec, self.phases, network, amplifier, swing)
+
     # ---- one step of the iteration
     def step(self, state):
         side = self.unit_side(state, exact=True)
@@ -80,13 +104,19 @@ class Candidate:
         names = set(SETTLING_CORNERS) | {NOISE_CORNER, "tt"}
         device = {name: ota.predict(design, self.tables, self.corners[name], 1e-12, 0.5)
                   for name in names}
-        currents = []
+        bandwidths = []
         for name in SETTLING_CORNERS:
             net = self.network(side, self.corners[name], device[name]["cin_f"])
-            load = net["load_f"] + device[name]["output_f"]
-            currents.append(settling.side_current(
-                load, self.allocation.aim_s, net["beta"], device[name]["gm_id_in"],
-                self.spec.vref_v, self.spec.settling_error_side_v))
+            bandwidths.append(settling.closed_loop_bandwidth(
+                net["load_f"] + device[name]["output_f"], state["i_side_a"], net["beta"],
+                device[name]["gm_id_in"]))
+        units = self.switch_units(side, min(bandwidths))
+        currents = []
+        for name in SETTLING_CORNERS:
+            def settle(current, name=name):
+                return self.amplify(side, name, device[name], units, current)[1][1].total_s
+            currents.append(settling.least_current(settle, self.allocation.aim_s,
+                                                   state["i_side_a"]))
         noisy = device[NOISE_CORNER]
         net = self.network(side, self.corners[NOISE_CORNER], noisy["cin_f"])
         amp = noise.amplify_output_power(noisy["white_v2_hz"], noisy["flicker_v2"], net["beta"],
@@ -105,19 +135,21 @@ class Candidate:
 
 # ==== whole chain ======================================================
 
-def size(spec, tables=None, trim_folder=None):
+def size(spec, switches, tables=None, trim_folder=None):
     """Every size and predicted figure of fc_ota and cap_array.
 
-    Without trim_folder the VBN mirror keeps its table ratio and no
-    simulation runs.
+    switches holds the unit gate's simulated unit_ohm, closed_f and
+    open_f at each corner. Without trim_folder the VBN mirror keeps its
+    table ratio and no simulation runs.
     """
+    check_switches(spec, switches)
     tables = tables or ota.Tables()
     need_db = loop_gain_need_db(spec)
     window = (spec.gain_min, spec.gain_max)
     c1, c2 = feedback.counts(spec.target_gain, window)
     results, refused = [], {}
     for gm_id_in in GM_ID_INPUT:
-        candidate = Candidate(spec, tables, c1, c2, gm_id_in)
+        candidate = Candidate(spec, tables, c1, c2, gm_id_in, switches)
         try:
             state = candidate.solve()
             built = build(candidate, state)
@@ -176,13 +208,10 @@ def build(candidate, state, trim_folder=None):
         sampled = noise.sampled_power(net["cs_f"], net["cpar_f"] + figures["cin_f"],
                                       corner.temperature_c)
         total = noise.input_power(sampled, amp, spec.target_gain)
-        settle = settling.settle_time(load, i_side, net["beta"], figures["gm_id_in"],
-                                      spec.vref_v, spec.settling_error_side_v)
         figures.update({
             "beta":             net["beta"],
             "load_f":           load,
             "loop_gain_db":     figures["a0_db"] + feedback.db(net["beta"]),
-            "settle_s":         settle,
             "slew_v_per_us":    settling.slew_rate(load, i_side) * 1e-6,
             "closed_loop_hz":   settling.closed_loop_bandwidth(load, i_side, net["beta"],
                                                                figures["gm_id_in"]),
@@ -192,6 +221,19 @@ def build(candidate, state, trim_folder=None):
             "input_noise_uv":   math.sqrt(total) * 1e6,
         })
         predictions[name] = figures
+    # the switch sizing takes the slowest closed loop of all corners
+    units = candidate.switch_units(side, min(p["closed_loop_hz"] for p in predictions.values()))
+    for name, figures in predictions.items():
+        network, (edge, time) = candidate.amplify(side, name, figures, units, i_side)
+        figures.update({
+            "effective_f":      network.effective_f,
+            "edge_v":           edge,
+            "step_v":           spec.vref_v - edge,
+            "shared_v":         time.shared_v,
+            "slew_s":           time.slew_s,
+            "linear_s":         time.linear_s,
+            "settle_s":         time.total_s,
+        })
     tt = candidate.network(side, candidate.corners["tt"], predictions["tt"]["cin_f"])
     return {
         "gm_id_input": candidate.gm_id_in,
@@ -221,8 +263,111 @@ def build(candidate, state, trim_folder=None):
             "loop_gain_need_db": loop_gain_need_db(spec),
         },
         "iterations": candidate.iterations,
+        "amplify_step": {
+            "units":          units,
+            "unit_ohm":       dict(candidate.switches["unit_ohm"]),
+            "unit_closed_ff": {key: value * 1e15 for key, value in candidate.switches["closed_f"].items()},
+            "unit_open_ff":   {key: value * 1e15 for key, value in candidate.switches["open_f"].items()},
+            "plate_share":    PLATE_SHARE,
+            "wiring_share":   WIRING_SHARE,
+        },
         "predictions": predictions,
     }
+
+
+# ==== amplify step =====================================================
+
+def amplify_network(c1_f, c2_f, cin_f, drains_f, next_f, cmfb_f, units, unit, allowances=True):
+    """One side of the stage around the OTA at a corner.
+
+    unit holds the unit gate's ohm, closed_f and open_f there. The
+    allowances are the array's plate parasitics and the wiring of each
+    net; without them the network is the schematic's.
+    """
+    cs = c1_f + c2_f
+    wiring = WIRING_SHARE * cs if allowances else 0.0
+    plate = PLATE_SHARE if allowances else 0.0
+    closed, opened, ohm = unit["closed_f"], unit["open_f"], unit["ohm"]
+    # next stage, CMFB capacitors, the OTA's drains and wiring
+    node = next_f + cmfb_f + drains_f + wiring
+    return settling.Network(
+        c1_f          = c1_f,
+        c2_f          = c2_f,
+        summing_f     = cin_f + wiring + units["summing"] * opened,
+        plate1_f      = plate * c1_f + wiring + units["feedback"] * closed + units["sample"] * opened,
+        plate2_f      = (plate * c2_f + wiring + units["reference"] * (closed + opened)
+                         + units["sample"] * opened),
+        output_f      = node + units["feedback"] * closed,
+        open_f        = node + units["feedback"] * opened,
+        feedback_ohm  = ohm / units["feedback"],
+        reference_ohm = ohm / units["reference"],
+        sample_ohm    = ohm / units["sample"],
+        summing_ohm   = ohm / units["summing"],
+    )
+
+
+def amplify_step(spec, phases, network, amplifier, swing):
+    """Edge voltage and time of the step from a residue of -Vref to +Vref.
+
+    The previous conversion left C1's plate at -Vref and C2's at the
+    digit-0 reference, and the next input is +Vref, so both plates step
+    by 2 Vref when phi1 samples it.
+    """
+    vref = spec.vref_v
+    edge = settling.edge_voltage(network, amplifier, swing, -vref, 2 * vref, 2 * vref,
+                                 phases.phi1e_fall_s)
+    return edge, settling.step_time(network, amplifier, settling.Step(edge, vref, vref),
+                                    spec.settling_error_v)
+
+
+def drawn_step(design, corner, next_f, allowances=False):
+    """Network and OTA figures of a corner from design.json.
+
+    The CMFB capacitors are those drawn in sc_cmfb and the next stage is
+    next_f; without allowances the network is the schematic's.
+    """
+    spec = specification.StageSpec.model_validate(design["spec"])
+    cap = noise.cmim(ota.corners(spec)[corner].cap)
+    array, cmfb_cell = design["cap_array"], design["sc_cmfb"]
+    unit = cap.unit(array["unit_w"])
+    cmfb_f = cap.unit(cmfb_cell["sense_w"]) + cap.unit(cmfb_cell["refresh_w"])
+    figures, step = design["predictions"][corner], design["amplify_step"]
+    switches = {"unit_ohm": step["unit_ohm"],
+                "closed_f": {key: value * 1e-15 for key, value in step["unit_closed_ff"].items()},
+                "open_f":   {key: value * 1e-15 for key, value in step["unit_open_ff"].items()}}
+    network = amplify_network(array["c1_units"] * unit, array["c2_units"] * unit, figures["cin_f"],
+                              figures["output_f"], next_f, cmfb_f, step["units"],
+                              unit_gate(switches, corner), allowances)
+    i_side = design["fc_ota"]["source_ua"] / 2 * 1e-6
+    return network, settling.Amplifier(i_side, figures["gm_in_s"], figures["fold_pole_hz"])
+
+
+def unit_gate(switches, corner):
+    return {"ohm":      switches["unit_ohm"][corner],
+            "closed_f": switches["closed_f"][corner],
+            "open_f":   switches["open_f"][corner]}
+
+
+def check_switches(spec, switches):
+    """Unit gate figures at every corner the core predicts, or fail."""
+    if not isinstance(switches, dict):
+        raise StageError(f"unit gate figures missing (got {switches!r})")
+    for key in ("unit_ohm", "closed_f", "open_f"):
+        values = switches.get(key)
+        if not isinstance(values, dict):
+            raise StageError(f"unit gate figures: {key} missing")
+        for name in ota.corners(spec):
+            value = values.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+                    math.isfinite(value) and value > 0):
+                raise StageError(f"unit gate figures: {key} at {name} is {value!r}")
+
+
+def switch_figures(spec, folder):
+    """Simulated resistance and terminal capacitance of the unit gate."""
+    vcm = spec.supply_min_v / 2
+    return {"unit_ohm": switch.unit_resistance(spec, folder),
+            **switch.unit_capacitance(spec, vcm, folder)}
 
 
 # ==== switches, CMFB and bias ==========================================
@@ -281,7 +426,7 @@ def write(spec_path, outdir="build", jobs=2):
     stage = specification.load(spec_path)
     gmid.build(table_corners(stage), jobs=jobs, report=gmid.progress)
     runs = Path(outdir) / "runs" / "size" / stage.name
-    design = size(stage, trim_folder=runs)
+    design = size(stage, switch_figures(stage, runs), trim_folder=runs)
     design.update(peripherals(stage, design, runs))
     design = {
         "generator": f"arcsize size {spec_path.as_posix()}",

@@ -21,6 +21,7 @@ LOW_V        = 0.95           # node range, input and output swing with margin
 HIGH_V       = 2.05
 STEP_V       = 0.05
 PROBE_V      = 0.01
+PROBE_HZ     = 1e6            # terminal capacitance, far below the channel's RC corner
 LOOP_SHARE   = 0.05           # switch pole against the closed-loop time constant
 MEMORY_SHARE = 0.10           # of the sampling-memory row, 0.05 % FS
 MEMORY_PCT   = 0.05
@@ -60,6 +61,32 @@ def unit_resistance(spec, folder, workers=2):
                               f"to {figures['worst_ohm']:.4g} ohm")
         result[name] = figures["worst_ohm"]
     return result
+
+
+def capacitance_deck(corner, node_v):
+    section, temperature_c = gmid.CORNERS[corner.table]
+    return gmid.render_template(
+        "switch_cap.sp.j2", section=section, temperature_c=temperature_c,
+        supply_v=corner.supply_v, node_v=node_v, frequency_hz=PROBE_HZ,
+        nmos_w=NMOS_W_UM, nmos_l=NMOS_L_UM, pmos_w=PMOS_W_UM, pmos_l=PMOS_L_UM)
+
+
+def unit_capacitance(spec, node_v, folder, workers=2):
+    """Capacitance at one terminal of the unit gate, closed and open, each corner, F."""
+    from arcsize.sim import batch
+    jobs = [batch.Job("switch_cap", capacitance_deck(corner, node_v), name,
+                      expect=("closed_f", "open_f"))
+            for name, corner in ota.corners(spec).items()]
+    results = batch.check(batch.run_jobs(jobs, root=Path(folder) / "switch_cap", workers=workers))
+    closed, opened = {}, {}
+    for item in results:
+        name, figures = item.corner, item.figures
+        # a closed gate holds its channel as well as both junctions
+        if not 0 < figures["open_f"] < figures["closed_f"] < 1e-12:
+            raise SwitchError(f"switch capacitance at {name}: {figures['closed_f']:.4g} F closed, "
+                              f"{figures['open_f']:.4g} F open")
+        closed[name], opened[name] = figures["closed_f"], figures["open_f"]
+    return {"closed_f": closed, "open_f": opened}
 
 
 # ==== targets ==========================================================
