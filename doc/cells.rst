@@ -10,7 +10,7 @@ fc_ota and cap_array
 ========
 
 fc_ota is the fully differential folded-cascode OTA of the residue stage. An NMOS input pair
-with a 140 uA tail folds into PMOS sources of 140 uA each, so that each side carries 70 uA
+with a 180 uA tail folds into PMOS sources of 180 uA each, so that each side carries 90 uA
 through its PMOS and NMOS cascodes. The NMOS sinks are split in two equal halves. One half is
 biased by VBN and the other by the CMFB input, so at balance the CMFB node sits at VBN, which
 the cell exports as the reference of the switched-capacitor CMFB. All bias voltages come from
@@ -42,11 +42,11 @@ IBIAS are therefore 2 um long and the sinks and their diode 3 um. Each bias copy
 device scaled by the current ratio, with its finger width on the kit's 5 nm grid so that the
 ratio holds. MB3 alone is set by simulation. `make size` runs the schematic at ff, 85 C and
 3.0 V and at ss, -40 C and 3.3 V, and re-ratios MB3 until the CMFB half sits as far below VBN
-at the hot end as above it at the cold end. MB3 came out at 16.125 um, 1.1 % over three times
-MB2, with the CMFB half 4.50 mV below VBN at the hot end and 4.32 mV above it at the cold end.
+at the hot end as above it at the cold end. MB3 came out at 16.305 um, 1.9 % over three times
+MB2, with the CMFB half 4.15 mV below VBN at the hot end and 3.99 mV above it at the cold end.
 The offset also moves with the supply, as section 3 gives.
 
-The sizes below are those of build/stage1/design.json at commit a0ac3cb. Widths and lengths
+The sizes below are those of build/stage1/design.json at commit 1fe3fca. Widths and lengths
 are in um, and W is the width of all fingers together.
 
 .. list-table::
@@ -59,52 +59,52 @@ are in um, and W is the width of all fingers together.
      - fingers
    * - input pair
      - M1, M2
-     - 76.4
+     - 98.5
      - 0.6
-     - 8
+     - 10
    * - tail
      - M0
-     - 82.0
+     - 105.6
      - 2.0
-     - 10
+     - 12
    * - PMOS sources
      - MP1, MP2
-     - 74.4
+     - 96.0
      - 1.0
-     - 8
+     - 10
    * - PMOS cascodes
      - MPC1, MPC2
-     - 129.5
+     - 166.5
      - 1.0
-     - 14
+     - 18
    * - NMOS cascodes
      - MNC1, MNC2
-     - 53.7
+     - 69.2
      - 1.0
-     - 6
+     - 8
    * - sinks, VBN and CMFB halves
      - MN1, MN2, MN1C, MN2C
-     - 16.4
+     - 21.2
      - 3.0
-     - 2
+     - 4
    * - IBIAS diode and its bias mirrors
      - MB0, MB1, MB5
-     - 5.855
+     - 5.865
      - 2.0
      - 1
    * - PMOS source diode, VCN source
      - MB2, MB7
-     - 5.315
+     - 5.335
      - 1.0
      - 1
    * - VBN mirror
      - MB3
-     - 16.125
+     - 16.305
      - 1.0
      - 2
    * - VBN diode
      - MB4
-     - 14.06
+     - 14.13
      - 3.0
      - 2
    * - VCP diode
@@ -119,9 +119,11 @@ are in um, and W is the width of all fingers together.
      - 1
 
 The layout stacks eight guard-ringed groups in one column, mirrored about its vertical axis.
-The input pair is drawn as ABBA over BAAB with a dummy finger at each row end. The cell
-measures 43.2 um by 140.0 um, 6,041 um2, by the bounding box of build/gds/fc_ota.gds from
-`make layout` at commit a0ac3cb.
+The input pair is drawn as AB over BA with five fingers a unit and a dummy finger at each row
+end, the cross quad that ten fingers allow. The cell measures 59.6 um by 137.1 um, 8,168 um2,
+by the bounding box of build/gds/fc_ota.gds from `make layout` at commit 1fe3fca. The
+measured figures of sections 3 to 6 are those of the earlier sizing of 70 uA a side, at the
+commits they name.
 
 2 cap_array
 ===========

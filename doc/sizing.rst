@@ -16,11 +16,13 @@ fc_ota and cap_array templates and layout generators read only that file, so the
 netlists name stage1.yaml in their first line. Nothing is written when the specification or
 the sizing fails, and the command stops with the file, the key or the reason.
 
-The core reads the kit twice. The lookup tables of sg13_hv_nmos and sg13_hv_pmos come from one
-ngspice DC sweep a corner (L, VGS, VDS and VSB, devices 10 um wide with one finger), cached
-under build/tables/ by a hash of the kit's model files. The cap_cmim densities come from
+The core reads the kit three times. The lookup tables of sg13_hv_nmos and sg13_hv_pmos come
+from one ngspice DC sweep a corner (L, VGS, VDS and VSB, devices 10 um wide with one finger),
+cached under build/tables/ by a hash of the kit's model files. The cap_cmim densities come from
 cornerCAP.lib and capacitors_mod.lib, 1.5 fF/um2 and 40 aF/um at typical, with the area part
-scaled by 0.9 at bcs and 1.1 at wcs.
+scaled by 0.9 at bcs and 1.1 at wcs. The unit transmission gate of the switches is simulated
+at each corner before the iteration, for its on-resistance and its terminal capacitance,
+since the amplify step counts the switches (section 3.7).
 
 The chain below runs in this order. Cin depends on the input pair, the pair on the current,
 the current on the load and the feedback factor, and both of those on Cs and Cin, so steps 3
@@ -31,7 +33,7 @@ iterations the run fails with the last two iterates.
 2. Settling allocation in the half period.
 3. Cs from the noise budget at 85 C with bcs capacitors.
 4. Feedback factor and effective load.
-5. Side current from the settling budget at the slow corners.
+5. Side current from the amplify step at the slow corners.
 6. fc_ota from the tables, and its input capacitance and noise.
 7. Rounding, a simulated trim of the VBN mirror, and the predictions.
 
@@ -82,14 +84,9 @@ units a side, a gain of 1.9375.
 
 Of the 100 ns half period the comparator takes 10 ns and the two non-overlap gaps 5 ns each,
 which leaves 80 ns, equal to the specified settling time. The design aims at 80 % of it,
-64 ns, at ss_wcs and at ss_hot_low, the slowest corner of the full set. Each side slews at
-I_side / C_Leff until its error falls to Vsr = 1 / (beta gm/Id) and then settles linearly to
-0.5 mV, half of 0.05 % of the 2.0 V full scale.
-
-    t = (C_Leff / I_side) (V_step - Vsr + Vsr ln(Vsr / eps))
-
-V_step is 1.0 V a side. At a fixed gm/Id the time falls as 1/I_side, so the current follows
-in closed form.
+64 ns, at ss_wcs and at ss_hot_low, the slowest corner of the full set. The side current is
+the least that settles the amplify step of sections 3.5 to 3.7 within the aim at both
+corners, to 0.5 mV a side, half of 0.05 % of the 2.0 V full scale.
 
 3.3 Noise
 ---------
@@ -113,7 +110,167 @@ beta = C1 / (C1 + C2 + Cin + Cpar) at each corner, with Cin from the tables (gat
 with overlaps) and Cpar the 2 % wiring allowance. The effective load of a side is the next
 stage's Cs, C1 (1 - beta), an allowance of 10 % of Cs for the CMFB capacitors and the drain
 capacitance of the two cascodes. design.json gives the load at tt as fc_ota.load_pf, which
-the ota and step benches use.
+the ota and step benches use. The noise and the closed-loop bandwidth take this load. The
+amplify step counts the switches and the plates as well (section 3.7).
+
+3.5 Edge voltage
+----------------
+
+No switch resets the outputs, so the step into phi2 starts wherever the open-loop OTA has
+left its output. The core predicts that voltage from the drift of phi1. The saturated swing
+of the operating point is no bound, because the open-loop output passes it into triode. At
+ss_hot_low the output stacks saturate within 0.83 V a side of the common mode, and the stage
+reached -2.19 V differential at the phi2 edge from a residue of -1.0 V (settle bench on the
+schematic at commit 12d031e). A bound at the rails, 3.0 V differential, would size for up to
+0.8 V more step than the stage takes.
+
+At the start of phi1 the bottom plates step from what the last conversion left on them to
+the new input, through the sample switches, while the summing node returns to VCM through its
+own switch. The OTA, open loop, draws gm times that pulse from its output node, at most
+I_side a side. The core solves the pulse of the three-node RC network and integrates the
+OTA's current into the open output node. It takes the largest step, from a residue of -Vref
+to an input of +Vref, which moves both plates by 2 Vref. Past its saturated swing an output
+stack works as a resistor, so the current of that side falls in proportion to its voltage,
+and the CMFB holds the two sides about the common mode. The saturated swing runs from the
+sinks' drain voltage plus the N cascode's Vdsat to the supply less the sources' drop and the
+P cascode's Vdsat, at each corner from the tables. No step of the drift carries the output
+past a rail.
+
+The model leaves out three smaller movements. The switches' channel charge moves the output
+toward zero when phi2 falls and away from it when phi1 falls, and an output driven into
+triode relaxes back a little during phi1. The table gives each movement in the stage
+waveform next to the core's drift (settle bench on the schematic, `signoff sim
+signoff/residue_stage.toml settle --schematic` at tt and at ss_hot_low with `-D
+corners=full`, commit 1fe3fca). The left-out parts sum to +0.06 V at tt and +0.34 V at
+ss_hot_low, so the core's edge lies 0.24 V and 0.22 V beyond the stage's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kick at the phi2 fall (V)
+     - phi1 pulse (V)
+     - relaxation in phi1 (V)
+     - kick at the phi1 fall (V)
+     - edge, stage (V)
+     - drift, core (V)
+     - edge, core (V)
+   * - tt
+     - +0.376
+     - -0.929
+     - +0.005
+     - -0.318
+     - -1.866
+     - -1.102
+     - -2.102
+   * - ss_hot_low
+     - +0.343
+     - -1.596
+     - +0.160
+     - -0.166
+     - -2.259
+     - -1.480
+     - -2.480
+
+3.6 Amplify step
+----------------
+
+Closing the feedback switch shares C1 with the output node at once, since C1's bottom plate
+holds the sampled input. Charge is conserved on the summing node and on the output joined to
+C1's plate, so the output node's own capacitance C_out carries the edge voltage into the
+sharing and C1 with its plate capacitance C_plate the input. The error that remains is
+
+    e0 = [C_out (V_final - V_edge) + (C1 + C_plate) (V_final - V_in)] / C_eff
+
+    C_eff = C_out + C_plate + C1 (1 - beta)
+
+For the steps of the settle bench the input equals the residue, and only C_out / C_eff of
+the swing, about 0.77, is left to the OTA. The one-pole formula of the whole swing gives
+85.5 ns for the 3.19 V step that the stage settled in 69.43 ns at ss_hot_low (commit
+12d031e). The OTA slews at I_side / C_eff until the error falls to Vsr = 1 / (beta gm/Id) a
+side, and the closed loop settles the rest.
+
+The closed loop of phi2 is a state model of the output, the two bottom plates and the OTA's
+current, with the summing node following the plates as a capacitive divider. The feedback
+switch sits between the output and C1's plate and the reference switch between C2's plate and
+its reference. The OTA's current follows gm times the summing node through the folding pole
+of the tables. Slewing leaves the output and C1's plate at Vsr and the OTA at I_side. The core
+takes the model's modes from there and finds the last time the output's error leaves the
+band. A loop that the switches and the folding pole make unstable stops the sizing.
+
+The table shows what each part does at the stage's own edge voltage (the design and runs of
+section 3.5, rising step). The switches' capacitance slows the step by 3 ns to 3.4 ns and the
+folding pole, which leaves the loop slightly underdamped, speeds it by 3.5 ns to 3.9 ns. The
+switch resistance moves it by less than 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - whole swing, one pole (ns)
+     - C1 shared (ns)
+     - with the switches' capacitance (ns)
+     - with their resistance (ns)
+     - with the folding pole, the core (ns)
+     - stage (ns)
+   * - tt
+     - 54.47
+     - 47.18
+     - 50.17
+     - 50.12
+     - 46.63
+     - 47.04
+   * - ss_hot_low
+     - 64.06
+     - 55.06
+     - 58.48
+     - 58.41
+     - 54.55
+     - 55.78
+
+3.7 Network of the step
+-----------------------
+
+The core builds one side of the stage around the OTA at each corner. The unit transmission
+gate's worst on-resistance over the node range and its terminal capacitance at VCM, closed
+and open, come from one ngspice run a corner (src/arcsize/sizing/templates/switch_cap.sp.j2
+for the capacitance). A closed unit holds 9.5 fF to 10.2 fF at each terminal and an open one
+3.2 fF to 3.4 fF. The unit counts follow the switch sizing of section 5.2 at the iterate's
+slowest closed-loop bandwidth, and design.json records the counts that the step took as
+amplify_step.units. The table lists what each net of one side carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - capacitance besides the capacitors
+   * - output, phi2
+     - next stage's Cs at the corner, the CMFB capacitors' 10 % of Cs, the cascodes' drains,
+       the closed feedback units and wiring
+   * - output, phi1 and the gaps
+     - the same with the feedback units open
+   * - C1 bottom plate
+     - 10 % of C1 to the substrate, the closed feedback units, the open sample unit and wiring
+   * - C2 bottom plate
+     - 10 % of C2 to the substrate, the closed and the open reference units, the open sample
+       unit and wiring
+   * - summing node
+     - Cin, the open summing unit and wiring
+
+Each resistance is the unit's resistance over the role's count. The plate share stands for
+the extracted array, which holds 85.1 fF on C1's plate of 861 fF and 84.7 fF on C2's of
+808 fF (the cells datasheet, section 3). The wiring is 2 % of Cs, 33 fF on every summing,
+output and plate net. The summing node's 33 fF covers the array's 23.7 fF, and on the
+output and plate nets it stands for the 30 fF of wiring that the stage repair allows.
+
+3.8 Current
+-----------
+
+At a fixed input gm/Id the core searches the side current by regula falsi on 1/I, along
+which the slewing time is nearly a straight line, until the step time equals the aim within
+1e-6. The larger current of ss_wcs and ss_hot_low enters the fixed-point iteration. A larger
+current also drifts further in phi1, so the step grows with the current, and the core needs
+more current than a fixed step would ask.
 
 4 fc_ota
 ========
@@ -166,8 +323,8 @@ the pair, so that the CMFB half sits at VBN. The tables come from 10 um devices 
 finger, and the narrow bias diodes and the sinks' drain voltage leave their balance about
 2 % off. The core therefore renders fc_ota and runs one ngspice operating point at each end
 of the range, ff at 85 C and 3.0 V and ss at -40 C and 3.3 V, and re-ratios MB3 until the two
-CMFB offsets are centred within 0.5 mV. In the design of section 5 two passes left -4.50 mV
-hot and +4.32 mV cold on the schematic.
+CMFB offsets are centred within 0.5 mV. In the design of section 6 two passes left -4.15 mV
+hot and +3.99 mV cold on the schematic.
 
 5 Switches, CMFB and bias
 =========================
@@ -198,12 +355,12 @@ figure. That is 2.40 kOhm at ss_hot_low. Each role has its own limit.
      - units
    * - feedback (C1 to the output, phi2)
      - 5 % of the closed-loop time constant over C1, at the slowest corner
-     - 303 Ohm
-     - 8
+     - 244 Ohm
+     - 10
    * - reference (C2 to VREFP or VREFN, phi2 and the digit)
      - 5 % of the closed-loop time constant over C2
-     - 323 Ohm
-     - 8
+     - 260 Ohm
+     - 10
    * - sample (input to C1 or C2, phi1)
      - half the tracking time constant over C1, for 98 ns to 5e-5 of the previous sample
      - 5.30 kOhm
@@ -247,12 +404,11 @@ an ideal stand-in for the comparator, before latch_comparator existed).
 A switched-capacitor CMFB holds the output common mode at VCM plus the difference between
 the control voltage that balances the sinks and the reference it refreshes to. No loop gain
 reduces that difference. The bias cell therefore builds VCMFB from a replica of one half of
-fc_ota: the input device at VCM on half the tail (five of its ten fingers), the PMOS source
+fc_ota: the input device at VCM on half the tail (six of its twelve fingers), the PMOS source
 and cascode, the NMOS cascode, and both sink halves, with the control half closed on its own
 output through the cascode. It also copies the OTA's VBP, VCP and VCN generators device for
-device on the shared IBIAS gate, and takes VBN from the OTA. The replica is whole because the
-tail's ten fingers leave no smaller ratio of whole fingers. It costs 140 uA, and the copies
-30 uA. At tt the CMFB node settles 0.1 mV from VCMFB in the stage.
+device on the shared IBIAS gate, and takes VBN from the OTA. The replica copies one half of
+fc_ota whole. It costs 180 uA, and the copies 30 uA. At tt the CMFB node settles 0.1 mV from VCMFB in the stage.
 
 The replica's output sits at VCMFB, near 0.97 V, while the OTA's outputs swing about 1.5 V.
 The common mode therefore still moves with the residue. At tt it sits 2.5 mV above VCM at a
@@ -262,13 +418,13 @@ section on the settled start.
 6 The sized stage
 ==================
 
-For specs/stage1.yaml the core chooses an input gm/Id of 16, with 70 uA a side, a 140 uA tail
-and 140 uA sources, and a unit of 5.9 um. The iteration takes 20 steps. Inputs of 11 to 15
-need 75 to 90 uA a side, and 10 is refused for its loop gain. The table below gives the
-predicted figures of build/stage1/design.json at commit 659a7b0 (`make size`), the same as
-those of commit 2ef5325, whose cells the extracted runs below measured. The
-settling time is that of section 3.2, and the noise is the total of section 3.3 with Cs at
-each corner's capacitance.
+For specs/stage1.yaml the core chooses an input gm/Id of 16, with 90 uA a side, a 180 uA tail
+and 180 uA sources, and a unit of 5.9 um. The iteration takes 22 steps. Inputs of 11 to 15
+need 95 to 110 uA a side, and 10 is refused for its loop gain. The switches take 10 units
+each for feedback and reference. The table below gives the predicted figures of
+build/stage1/design.json at commit 1fe3fca (`make size`). The edge voltage and the settling
+time are those of sections 3.5 to 3.7 for the step from -1.0 V to +1.0 V, and the noise is
+the total of section 3.3 with Cs at each corner's capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -278,68 +434,78 @@ each corner's capacitance.
      - A0 beta (dB)
      - beta
      - load (pF)
+     - edge (V)
      - settling (ns)
      - sampled (uV)
      - amplify (uV)
      - total (uV)
    * - tt
-     - 84.93
-     - 78.27
-     - 0.4643
-     - 2.356
-     - 54.5
-     - 74.8
-     - 63.5
-     - 98.1
+     - 84.96
+     - 78.09
+     - 0.4535
+     - 2.390
+     - -2.10
+     - 51.3
+     - 75.7
+     - 62.7
+     - 98.3
    * - ss_wcs
-     - 84.67
-     - 78.08
-     - 0.4686
-     - 2.577
-     - 59.8
-     - 71.0
-     - 61.3
+     - 84.69
+     - 77.92
+     - 0.4588
+     - 2.612
+     - -2.32
+     - 58.9
+     - 71.8
+     - 60.4
      - 93.8
    * - ff_bcs
-     - 85.18
-     - 78.42
-     - 0.4591
-     - 2.135
-     - 49.3
-     - 79.2
-     - 66.2
-     - 103.2
+     - 85.20
+     - 78.21
+     - 0.4471
+     - 2.168
+     - -1.92
+     - 44.5
+     - 80.2
+     - 65.6
+     - 103.6
    * - ss_hot_low
-     - 81.63
-     - 75.06
-     - 0.4692
-     - 2.578
-     - 63.6
-     - 77.5
-     - 68.0
-     - 103.1
+     - 81.67
+     - 74.92
+     - 0.4595
+     - 2.613
+     - -2.48
+     - 64.0
+     - 78.3
+     - 66.9
+     - 103.0
    * - ff_hot_low
-     - 82.40
-     - 75.65
-     - 0.4598
-     - 2.136
-     - 52.3
-     - 86.4
-     - 73.3
-     - 113.3
+     - 82.44
+     - 75.47
+     - 0.4480
+     - 2.170
+     - -2.15
+     - 49.3
+     - 87.6
+     - 72.6
+     - 113.7
    * - ss_cold
-     - 86.71
-     - 80.10
-     - 0.4674
-     - 2.577
-     - 56.4
-     - 62.7
-     - 53.4
-     - 82.3
+     - 86.72
+     - 79.92
+     - 0.4573
+     - 2.612
+     - -2.20
+     - 54.8
+     - 63.4
+     - 52.6
+     - 82.4
 
-The hand-sized fc_ota that the core replaced carried 90 uA a side with an input gm/Id near
-13.7. The core's choice spends less current and a wider pair, and its Cs is about 11 % larger
-than the hand-sized array's 31 units of 5.6 um.
+The settling time at ss_hot_low binds at the aim of 64 ns. The core sized for a step of
+2.0 V until commit 12d031e and chose 70 uA a side. The real step asks for 90 uA, which raises
+the stage's supply current from 0.54 mA to 0.67 mA of the 2.5 mA allowed (section 7). The
+hand-sized fc_ota that the core replaced also carried 90 uA a side, with an input gm/Id near
+13.7. The core's pair is wider, and its Cs is about 11 % larger than the hand-sized array's
+31 units of 5.6 um.
 
 7 Predicted against simulated
 =============================
@@ -349,7 +515,7 @@ cap_array at tt and ss_wcs and holds the prediction of design.json to it, A0 wit
 the unity-gain frequency, the supply current and the input capacitance within 20 %. The
 bench loads each output with fc_ota.load_pf at every corner, so the predicted unity-gain
 frequency is taken at that load. The table below gives the figures that
-`pytest -s tests/test_sizing_stage.py -k predicted` printed at commit 659a7b0, predicted first.
+`pytest -s tests/test_sizing_stage.py -k predicted` printed at commit 1fe3fca, predicted first.
 Every case passes, and none is listed as a miss.
 
 .. list-table::
@@ -363,34 +529,98 @@ Every case passes, and none is listed as a miss.
      - phase margin (deg)
      - amplify noise (uV)
    * - tt
-     - 84.93 / 85.04
-     - 75.6 / 72.5
-     - 0.350 / 0.359
-     - 150.9 / 156.9
-     - 83.2 / 82.9
-     - 63.5 / 66.3
+     - 84.96 / 84.92
+     - 95.9 / 91.6
+     - 0.430 / 0.441
+     - 194.5 / 201.4
+     - 81.6 / 81.2
+     - 62.7 / 67.1
    * - ss_wcs
-     - 84.67 / 85.04
-     - 74.2 / 70.8
-     - 0.350 / 0.358
-     - 147.3 / 152.8
-     - 83.9 / 83.0
-     - 61.3 / 66.4
+     - 84.69 / 84.93
+     - 94.1 / 89.6
+     - 0.430 / 0.439
+     - 189.9 / 196.1
+     - 82.5 / 81.3
+     - 60.4 / 67.2
 
-The extracted run of the full corner set (`signoff run signoff/residue_stage.toml -D
-corners=full` at commit 2ef5325) gives the same picture at the other corners. The prediction
-of A0 falls 1.9 dB to 2.7 dB short at the two hot corners (81.63 dB against 84.28 dB at
-ss_hot_low), the unity-gain frequency stays within 7 % and the supply current within 3 %.
-The predicted input noise density at 1 MHz lies 6 % to 8 % above the measured one.
+The extracted run of the full corner set for the cells of commit 2ef5325 (`signoff run
+signoff/residue_stage.toml -D corners=full`) gave the same picture at the other corners. The
+prediction of A0 fell 1.9 dB to 2.7 dB short at the two hot corners (81.63 dB against
+84.28 dB at ss_hot_low), the unity-gain frequency stayed within 7 % and the supply current
+within 3 %. The predicted input noise density at 1 MHz lay 6 % to 8 % above the measured one.
 
-The settling prediction is the one-pole formula of section 3.2. The closed-loop step of fc_ota
-in the extracted array (`signoff sim signoff/residue_stage.toml step -D corners=full` at commit
-2ef5325) settles in 67.3 ns at ss_hot_low and 64.1 ns at ss_wcs, against the 63.6 ns and
-59.8 ns predicted, so the formula reads 6 % to 7 % short there. Its slew rate is 55.5 V/us
-differential at ss_hot_low and 55.6 V/us at tt, against I_side / C_Leff of both sides,
-54.3 V/us and 59.4 V/us predicted. The step bench's own load
-leaves out the OTA input capacitance (doc/cells.rst, section 7), and neither holds the
-switches of the stage, which take what remains of the 80 ns.
+tests/test_stage_schematic.py runs the stage's settle bench on the committed schematic at tt
+and at ss_hot_low and reads the differential output at the middle of each step's phi2 rising
+edge from the bench's waveform. It holds the core's step time at that edge to the bench
+within 5 %, for the schematic the bench holds. That is the network of section 3.7 with the
+next stage as the bench draws it (1.648 pF at every corner), the sc_cmfb capacitors as drawn
+and no plate or wiring allowance. The table gives the figures that `pytest -s
+tests/test_stage_schematic.py -k sizing_core` printed at commit 1fe3fca. Every case passes,
+and none is listed as a miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step
+     - edge, stage (V)
+     - settling, core (ns)
+     - settling, stage (ns)
+     - apart
+     - edge, core (V)
+   * - tt
+     - rising
+     - -1.866
+     - 46.63
+     - 47.04
+     - -0.9 %
+     - -2.102
+   * - tt
+     - falling
+     - +1.876
+     - 46.74
+     - 47.06
+     - -0.7 %
+     - +2.102
+   * - ss_hot_low
+     - rising
+     - -2.259
+     - 54.55
+     - 55.78
+     - -2.2 %
+     - -2.480
+   * - ss_hot_low
+     - falling
+     - +2.261
+     - 54.57
+     - 55.77
+     - -2.2 %
+     - +2.480
+
+The same test holds the stage's edge voltage to the core's as a second figure, with the
+same sign and a ratio of 0.75 to 1.05. It lies at 0.89 at tt and at 0.91 at ss_hot_low,
+where a factor of 2 either way or a swapped sign would fail. At the design of commit
+12d031e, 70 uA a side, the model of commit 1fe3fca on that design's settle bench waveforms
+gave -1.4 % at tt and -2.2 % at ss_hot_low, and on a trial design of 100 uA a side -0.5 % and
+-2.1 %.
+
+The settle and supply benches at the two corners on the schematic (`signoff sim
+signoff/residue_stage.toml settle --schematic` and `supply`, tt and ss_hot_low with
+`-D corners=full`, commit 1fe3fca) gave 47.06 ns and 55.78 ns of settling and 0.666 mA and
+0.657 mA of supply current. The core predicts 64.0 ns at ss_hot_low for the drawn stage,
+with its edge 0.22 V beyond the stage's, the next stage at its wcs value and the allowances
+of section 3.7, which the schematic lacks.
+
+The stage was also run with the extracted fc_ota and cap_array of `signoff run
+signoff/residue_stage.toml --only pex` at commit 1fe3fca in place of their schematics, with
+20 fF from each summing node and 30 fF from each output and bottom-plate net to VSS inside
+residue_stage as the wiring allowance of the stage repair. The settle bench gave 58.05 ns at
+ss_hot_low and 49.42 ns at tt, inside the aim of 64 ns, with edges of -2.216 V and -1.841 V.
+The core's step at those edges, with the allowances of section 3.7, the next stage as the
+bench draws it and the sc_cmfb capacitors as drawn, reads 56.50 ns and 48.34 ns, 2.7 % and
+2.2 % short. That run read its figures past the settled-start check, since the output common
+mode settled -3.32 mV and -2.71 mV from VCM against the 1 mV rule, as the extracted fc_ota did
+before the re-sizing. The CMFB repair, not the amplify step, answers that.
 
 8 Limits of the method
 ======================
@@ -401,7 +631,14 @@ elsewhere. The output and folding-node capacitances use the one-finger drain jun
 overstates a shared multi-finger drain. The phase margin is a one-pole loop with the folding
 node as second pole, and leaves out the right-half-plane zero of the C1 feedthrough.
 
+The edge voltage leaves out the switches' channel charge at the phi2 fall and the phi1 fall
+and the relaxation of an output in triode. At tt and ss_hot_low these leave the core's edge
+0.22 V to 0.24 V beyond the stage's, and nothing holds that at other corners, other
+converters or under mismatch. The OTA's current in the drift and the step is gm times its
+input up to I_side, with no softer transition. The switches' capacitance is taken at VCM,
+and the plate and wiring allowances are shares, not an extracted layout of the stage.
+
 The settling aim of 80 % and the noise aim of 95 % are the margins that the formulas get
-against the extracted cells. The noise aim has not been checked against a stage noise
-bench, which is not built yet. The 6 % to 7 % by which the step bench exceeds the settling
-formula is inside the 20 % settling margin.
+against the extracted cells. On the extracted cells with the wiring allowance the settling
+held its aim at ss_hot_low (section 7), on the nominal devices only. The noise aim has not
+been checked against a stage noise bench, which is not built yet.

@@ -60,15 +60,15 @@ sizing core's limit on its resistance from the Sizing core datasheet, section 5.
    * - SFBP, SFBN
      - phi2
      - C1P to VOUTP, C1N to VOUTN
-     - 8
+     - 10
    * - SR1P, SR1N
      - phi2 and digit 1
      - C2P to VREFP, C2N to VREFN
-     - 8
+     - 10
    * - SR0P, SR0N
      - phi2 and digit 0
      - C2P to VREFN, C2N to VREFP
-     - 8
+     - 10
 
 SUMP drives the OTA's inverting input, so C1P closes the loop on VOUTP. Digit 1 puts +Vref
 across C2 and the residue drops by (C2/C1) Vref, as the architecture's digit-1 sign needs.
