@@ -235,6 +235,13 @@ def test_garbled_switch_figures_stop_the_sizing(stage1, change):
         stage.size(stage1, figures)
 
 
+def test_switches_past_their_unit_limit_refuse_each_candidate(stage1):
+    # a 1 MOhm unit needs thousands of units for any feedback switch
+    with pytest.raises(stage.StageError, match="no input gm/Id") as caught:
+        stage.size(stage1, gate_figures(ohm=1e6))
+    assert str(caught.value).count("units") == len(stage.GM_ID_INPUT)
+
+
 def test_amplify_network_by_hand():
     units = {"feedback": 8, "reference": 8, "sample": 1, "summing": 1}
     gate = {"ohm": 2400.0, "closed_f": 10e-15, "open_f": 3e-15}

@@ -154,7 +154,7 @@ def size(spec, switches, tables=None, trim_folder=None):
             state = candidate.solve()
             built = build(candidate, state)
         except (ota.SizingError, noise.NoiseError, settling.SettlingError,
-                feedback.FeedbackError) as error:
+                feedback.FeedbackError, switch.SwitchError) as error:
             refused[gm_id_in] = str(error).splitlines()[0]
             continue
         worst_pm = min(p["pm_deg"] for p in built["predictions"].values())
