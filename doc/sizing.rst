@@ -599,7 +599,13 @@ and none is listed as a miss.
 
 The same test holds the stage's edge voltage to the core's as a second figure, with the
 same sign and a ratio of 0.75 to 1.05. It lies at 0.89 at tt and at 0.91 at ss_hot_low,
-where a factor of 2 either way or a swapped sign would fail. At the design of commit
+where a factor of 2 either way or a swapped sign would fail. The settle bench at all ten
+corners of the full set (`signoff sim signoff/residue_stage.toml settle --schematic -D
+corners=full -j 2` at commit 50479c7, the design of commit 1fe3fca) settled in 44.23 ns at
+ff_bcs to 55.78 ns at ss_hot_low, with the settled start within 0.96 mV of VCM, closest to the
+1 mV rule at ff_hot_low. At the four other corners that the core predicts, ss_wcs, ff_bcs,
+ff_hot_low and ss_cold, the core's rising step at the stage's edge lies 0.6 % to 1.2 % short
+of that run, and the edge ratio is 0.86 to 0.91, by the computation of the test outside it. At the design of commit
 12d031e, 70 uA a side, the model of commit 1fe3fca on that design's settle bench waveforms
 gave -1.4 % at tt and -2.2 % at ss_hot_low, and on a trial design of 100 uA a side -0.5 % and
 -2.1 %.
