@@ -240,3 +240,78 @@ summing-node parasitic of 23.7 fF, an array of 7,623 um2, a swing drop of 2.40 d
 ss_hot_low and a CMFB half between 6.78 mV below VBN (ff_hot_low) and 1.99 mV above it
 (ss_cold). Their closed-loop step settles in 67.3 ns at ss_hot_low. doc/cells.rst gives
 every figure with its run.
+
+4 Review of the stage against extraction
+========================================
+
+The stage schematic at commit 12d031e was run with the extracted fc_ota and cap_array, under
+mismatch, with a moving input and with converter specifications that the tool had not seen.
+The shared design review gives its findings in section 5 and the review of the changed plan
+in section 6. The table gives the four that the repair of the stage margins covers, U1, U2,
+V1 and V2. U3 and U4 are the Nyquist sine bench's, U5, V4 and V5 the repair for every
+converter's, V3 the stage layout's and U6 the tests repair's, and each stays open there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - repair
+     - test or run
+   * - U1
+     - The output common mode followed a replica of one half of fc_ota. With the extracted
+       fc_ota it settled 2.3 to 3.9 mV from VCM against the 1 mV settled-start rule, and in
+       mismatch sample 1 at tt 32.7 mV (settle bench, `signoff sim --samples 2` at commit
+       12d031e).
+     - high
+     - The refresh capacitors are charged to the control node as a follower copies it in
+       phi1, so each phi2 moves charge until the output common mode reaches VCM. The
+       output-side refresh gates stay on until phi1, so the control side opens first at the
+       end of phi2 as it does on phi1e. The bias cell keeps only the VBP copy. The follower and
+       the copy draw 18 uA where the replica and its copies drew 210 uA.
+     - The settled start holds at all ten corners of the full set on the stage with the
+       extracted fc_ota and cap_array and the wiring allowance, from -0.35 mV at ss_hot_low
+       to +0.39 mV at fs (`make stage-extracted` at commit 6cf26af, settle bench).
+       test_warmup_at_mid_scale_meets_the_common_mode_rule passes, 0.41 mV at a zero residue
+       at tt. The mismatch samples of `make settle-mismatch` are in the stage datasheet,
+       section 5.
+   * - U2
+     - The sizing core sized the current for a step of Vref a side, while the open-loop OTA
+       leaves the output at -2.19 V at ss_hot_low by the phi2 edge and the step swings up to
+       3.2 V. The stage needed 69.4 ns on the schematic and 72.4 ns with the extracted cells
+       and the wiring allowance against the core's aim of 64 ns.
+     - high
+     - The core predicts the edge voltage from the phi1 drift of the open-loop OTA, shares
+       C1's charge with the output at once when the feedback switch closes, then slews and
+       settles with the switches' resistance and capacitance, the plates' parasitics and the
+       folding pole (the Sizing core datasheet, section 3). It asks for 90 uA a side where it
+       asked for 70 uA. The supply is 0.470 mA at tt.
+     - test_settling_against_the_sizing_core holds the core's step at the settle bench's own
+       edge within 5 % of the bench at tt and ss_hot_low on the schematic, and
+       test_edge_voltage_against_the_sizing_core the edge voltage to a ratio of 0.75 to 1.05.
+       On the stage with the extracted fc_ota and cap_array and the wiring allowance the
+       settle bench gives 58.20 ns at ss_hot_low, inside the aim of 64 ns, and at most that
+       at the other nine corners (`make stage-extracted` at commit 6cf26af).
+   * - V1
+     - The settle bench's step had to hold the largest swing that any stage bench takes from
+       the phi2 edge, which no bench printed.
+     - medium
+     - Every stage bench prints swing_v, the largest change from the output at the phi2 edge
+       to its residue over every conversion after the first.
+     - test_settle_steps_hold_the_largest_swing in tests/test_stage_schematic.py at tt. On the
+       schematic the settle, supply and loop benches swing 2.749, 1.834 and 2.010 V at tt and
+       3.184, 2.385 and 2.509 V at ss_hot_low (`signoff sim --schematic` at commit 9f0fa40).
+   * - V2
+     - With refresh equal to sense an integrating loop needed more warm-up than the 11 cycles
+       of the replica's count, and a 30 mV mismatch start failed the settled-start check.
+     - high
+     - The follower's loop falls by Cs / (Cs + Cc), a half, each cycle once the follower
+       holds the control node, one cycle after the start. The count takes a 0.5 V start of
+       the output common mode to 0.1 mV, 14 cycles. The bound covers the 0.41 V that the
+       control node's start at the typical VBN gives at ff_hot_low with the extracted
+       fc_ota, and the 114 mV to 119 mV of the samples seen at ss_hot_low.
+     - test_warmup_cycles_by_hand and test_warmup_just_past_a_whole_cycle_takes_one_more in
+       tests/test_sizing_periphery.py. test_stage_started_at_the_start_bound_settles starts
+       the outputs 0.5 V above VCM and passes the rule within the count at tt.

@@ -625,9 +625,10 @@ gave -1.4 % at tt and -2.2 % at ss_hot_low, and on a trial design of 100 uA a si
 The settle and supply benches at the two corners on the schematic (`signoff sim
 signoff/residue_stage.toml settle --schematic` and `supply`, tt and ss_hot_low with
 `-D corners=full`, commit 1fe3fca) gave 47.06 ns and 55.78 ns of settling and 0.666 mA and
-0.657 mA of supply current. The core predicts 64.0 ns at ss_hot_low for the drawn stage,
-with its edge 0.22 V beyond the stage's, the next stage at its wcs value and the allowances
-of section 3.7, which the schematic lacks.
+0.657 mA of supply current with the replica reference of that commit. With the follower
+the supply is 0.470 mA at tt and 0.463 mA at ss_hot_low (commit 6cf26af). The core
+predicts 64.0 ns at ss_hot_low for the drawn stage, with its edge 0.22 V beyond the stage's,
+the next stage at its wcs value and the allowances of section 3.7, which the schematic lacks.
 
 The stage was also run with the extracted fc_ota and cap_array of `signoff run
 signoff/residue_stage.toml --only pex` at commit 1fe3fca in place of their schematics, with
@@ -637,8 +638,11 @@ ss_hot_low and 49.42 ns at tt, inside the aim of 64 ns, with edges of -2.216 V a
 The core's step at those edges, with the allowances of section 3.7, the next stage as the
 bench draws it and the sc_cmfb capacitors as drawn, reads 56.50 ns and 48.34 ns, 2.7 % and
 2.2 % short. That run read its figures past the settled-start check, since the output common
-mode settled -3.32 mV and -2.71 mV from VCM against the 1 mV rule, as the extracted fc_ota did
-before the re-sizing. The CMFB repair, not the amplify step, answers that.
+mode settled -3.32 mV and -2.71 mV from VCM against the 1 mV rule with the replica reference
+of that commit. With the CMFB follower of section 5.4 the same study netlist (`make
+stage-extracted`, commit 6cf26af) passes the settled start at all ten corners and settles in
+58.20 ns at ss_hot_low and 49.39 ns at tt. The residue stage datasheet, section 5.2, gives
+every corner.
 
 8 Limits of the method
 ======================

@@ -84,10 +84,43 @@ digit reaches the reference switches through the SELECT lines when phi2 rises at
 phi2 lasts 80 ns.
 
 No switch resets the outputs. From the end of phi2 to the next phi2 the OTA runs open loop
-and follows the kicks of its summing nodes. At tt a held residue of -1.0 V moved to -0.70 V
-when phi1 closed and to -0.30 V by the end of the gap, where the input switches had opened and
-left the summing nodes 40 mV apart. The step into phi2 therefore starts wherever that drift
-has left the output, and the settling bench counts the step from the previous residue.
+and follows the kicks of its summing nodes. How far the output moves depends on the held
+residue and on the next input. The table gives the differential output at the end of phi1
+and at the middle of the phi2 edge after a residue of -1.0 V, from the settle bench on the
+schematic (`signoff sim signoff/residue_stage.toml settle --schematic -D corners=full` at
+commit 6cf26af).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - next input
+     - end of phi1 (V)
+     - phi2 edge (V)
+   * - tt
+     - -1.0 V again
+     - -0.539
+     - -0.200
+   * - tt
+     - +1.0 V, the rising step
+     - -1.545
+     - -1.862
+   * - ss_hot_low
+     - -1.0 V again
+     - -0.571
+     - -0.280
+   * - ss_hot_low
+     - +1.0 V, the rising step
+     - -2.093
+     - -2.262
+
+Before a full-scale step the output runs out to -1.86 V at tt and -2.26 V at ss_hot_low, and
+the step to +1.0 V swings 2.86 V and 3.26 V. The falling step mirrors it within 3 mV. The
+settling bench counts the step from the previous residue and times it from the phi2 edge,
+and the sizing core sizes the current for the step from the edge it predicts (the Sizing
+core datasheet). Every stage bench prints swing_v, its largest change from the phi2 edge to
+the residue, and test_settle_steps_hold_the_largest_swing holds the settle bench's to be the
+largest at tt.
 
 The CMFB holds the output common mode by loop gain, not by a reference. The sense capacitors
 couple the outputs to the control node, the gates of the CMFB sinks, and the OTA keeps that
@@ -194,10 +227,14 @@ its transient value, which latch_comparator's regenerating nodes need at ff_bcs.
 5 Measured figures
 ==================
 
-The stage rows are met on the schematic at the three CI corners. The table gives the
-figures of `signoff run signoff/residue_stage.toml` at commit 3879bb2, which ended SIGNOFF
-OPEN with every failed item on signoff/pending. Each stage row fails there on its layout
-item alone, since residue_stage has no layout to extract.
+5.1 Schematic at the CI corners
+-------------------------------
+
+The stage rows are met on the schematic at the three CI corners and at ss_hot_low. The table
+gives the figures of `signoff sim signoff/residue_stage.toml loop settle supply --schematic
+-D corners=full --corner tt,ss_wcs,ff_bcs,ss_hot_low` at commit 6cf26af. signoff run measures
+the same benches at the CI corners, and each stage row fails there on its layout item alone,
+since residue_stage has no layout to extract.
 
 .. list-table::
    :header-rows: 1
@@ -207,89 +244,140 @@ item alone, since residue_stage has no layout to extract.
      - tt
      - ss_wcs
      - ff_bcs
+     - ss_hot_low
    * - loop.loop_gain_db, dB
      - 66 min
-     - 78.25
-     - 78.32
-     - 78.14
+     - 77.92
+     - 78.02
+     - 77.79
+     - 77.05
    * - loop.loop_gain_ac_db, dB
      - within 3 dB
-     - 77.68
-     - 77.73
-     - 77.60
+     - 77.35
+     - 77.43
+     - 77.25
+     - 75.84
    * - loop.a0_db, dB
      -
-     - 84.79
-     - 84.79
-     - 84.80
+     - 84.68
+     - 84.67
+     - 84.68
+     - 83.69
    * - loop.beta
      -
-     - 0.4705
-     - 0.4752
-     - 0.4648
+     - 0.4592
+     - 0.4650
+     - 0.4523
+     - 0.4655
    * - loop.saturation_margin_v, V
      - 0.05 min
      - 0.184
      - 0.189
      - 0.179
+     - 0.221
    * - settle.settle_ns, ns
      - 80 max
-     - 58.06
-     - 61.89
-     - 55.04
+     - 47.01
+     - 50.58
+     - 44.18
+     - 55.89
    * - supply.idd_ma, mA
      - 2.5 max
-     - 0.542
-     - 0.540
-     - 0.545
-   * - comparator.decision_ns, ns
-     - 10 max
-     - 1.83
-     - 1.99
-     - 1.69
+     - 0.470
+     - 0.467
+     - 0.472
+     - 0.463
+   * - settle.swing_v, V
+     -
+     - 2.865
+     - 3.093
+     - 2.683
+     - 3.263
 
-The rising and the falling step settle within 0.09 ns of each other at every corner. The
-settled start held the output common mode within 0.56 mV of VCM in every bench, and the last
-two warm-up residues within 0.0001 % FS.
+The rising and the falling step settle within 0.03 ns of each other at every corner. The
+settled start held the output common mode between -0.33 mV and +0.26 mV of VCM in every
+bench, and the last two warm-up residues within 0.0001 % FS. The comparator's figures are
+in the latch_comparator datasheet.
 
-Over the 40 mismatch samples at tt the comparator's offset lay between -6.59 mV and +7.86 mV,
-with a sigma of 2.89 mV, against the 16 mV of design_comparator_offset.
+5.2 Extracted fc_ota and cap_array
+----------------------------------
 
-The full corner set was run on the schematic with `signoff sim signoff/residue_stage.toml
-BENCH --schematic -D corners=full` for the loop, settle and supply benches at commit 84eff14.
-Every stage row is met at all ten corners. The table gives the worst corner of each figure.
+`make stage-extracted` builds the stage netlist with the extracted fc_ota (rc) and cap_array
+(c) in place of their schematics, and 20 fF from each summing node and 30 fF from each output
+and bottom-plate net to VSS as the wiring of the stage layout that is not drawn yet. The table
+gives the settle and supply benches on it at every corner of the full set (`signoff sim
+signoff/residue_stage.toml settle supply --schematic -D corners=full -D
+schematics=build/stage_extracted` at commit 6cf26af).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - worst
-     - corner
-     - range over the ten corners
-   * - loop.loop_gain_db
-     - 77.20 dB
-     - ff_hot_low
-     - 77.20 dB to 78.63 dB
-   * - transient against AC loop gain
-     - 1.22 dB apart
-     - ss_hot_low
-     - 0.47 dB to 1.22 dB
-   * - settle.settle_ns
-     - 69.60 ns
-     - ss_hot_low
-     - 55.25 ns to 69.60 ns
-   * - supply.idd_ma
-     - 0.544 mA
-     - ff_wcs
-     - 0.534 mA to 0.544 mA
-   * - settled-start common mode
-     - -0.87 mV
-     - ff_hot_low
-     - -0.87 mV to +0.83 mV
+   * - corner
+     - settle_ns (ns)
+     - swing_v (V)
+     - settled start (mV)
+     - idd_ma (mA)
+   * - tt
+     - 49.39
+     - 2.833
+     - +0.21
+     - 0.468
+   * - ss_wcs
+     - 53.21
+     - 3.082
+     - +0.08
+     - 0.466
+   * - ff_bcs
+     - 46.29
+     - 2.630
+     - +0.29
+     - 0.471
+   * - ss_bcs
+     - 50.30
+     - 2.890
+     - +0.09
+     - 0.466
+   * - ff_wcs
+     - 48.68
+     - 2.787
+     - +0.17
+     - 0.471
+   * - sf
+     - 49.85
+     - 2.843
+     - -0.01
+     - 0.467
+   * - fs
+     - 48.94
+     - 2.814
+     - +0.39
+     - 0.469
+   * - ss_hot_low
+     - 58.20
+     - 3.211
+     - -0.35
+     - 0.462
+   * - ss_cold
+     - 48.24
+     - 2.872
+     - +0.08
+     - 0.465
+   * - ff_hot_low
+     - 52.06
+     - 2.886
+     - -0.19
+     - 0.466
 
-The settled start holds at every corner, but with as little as 0.13 mV to spare against the
-1 mV rule, at ff_hot_low in the supply bench and at fs in the loop bench (+0.83 mV). The
-settling time at ss_hot_low leaves 10.4 ns of the 80 ns.
+The settled start holds at all ten corners, between -0.35 mV and +0.39 mV, where the replica
+reference of commit 12d031e left -1.8 mV to -3.2 mV. The settling time at ss_hot_low,
+58.20 ns, meets the sizing core's aim of 64 ns with 21.8 ns of the 80 ns to spare. The
+settled start column is the settle bench's, and the supply bench's lies within 0.01 mV of
+it. The loop bench does not run on this netlist (section 8).
+
+5.3 Mismatch at ss_hot_low
+--------------------------
+
+MISMATCH_RESULTS
 
 6 Comparator
 ============
@@ -368,10 +456,14 @@ about 0.1 pA to 0.6 pA on the summing nodes and the CMFB node moved them 0.13 V 
 their holds at ff_bcs, and the operating point either failed or settled with the P-side NMOS
 cascode at 46 mV. A choke is a short at DC and 6e14 Ohm at 100 Hz, and it adds no noise.
 
-The output common mode sits 2.5 mV above VCM at a zero residue at tt (section 3), so the
-settled-start rule of 1 mV holds only for benches that start near full scale. Under
-mismatch the replica and the OTA differ, and no bench has yet measured the settled start
-over the samples.
+The output common mode at the end of phi2 carries the follower's offset and the part of the
+common-mode transient of the amplify step that phi2 leaves unsettled. Both move with
+mismatch. Section 5.3 gives the samples at ss_hot_low, the corner where that transient is
+slowest.
+
+`make stage-extracted` runs the settle and supply benches on the stage with the extracted
+fc_ota and cap_array. The loop bench cannot run there, since its saturation probes name the
+schematic's devices (the second paragraph of this section), and the target fails on it.
 
 The supply current counts VDD and the 10 uA of IBIAS, which the bench draws from VDD. The
 clock phases, the references and VCM come from the bench's sources, so the current of the

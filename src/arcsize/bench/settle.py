@@ -65,7 +65,7 @@ def edge_outputs(folder, sizes, vdd):
     plan = program(sizes, vdd)
     wave = stage.read_wave(Path(folder) / stage.WAVE, plan.stop_ns)
     first = len(plan.warmup)
-    return {name: wave.at("output", plan.phi2_rise(first + offset) + plan.clock["edge_ns"] / 2)
+    return {name: wave.at("output", plan.phi2_edge(first + offset))
             for offset, (name, _, _) in enumerate(STEPS)}
 
 

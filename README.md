@@ -57,8 +57,8 @@ The flow runs one way, from the sizes to sign-off. Each target can run alone.
 residue_stage is the whole flip-around stage, drawn from six cells. fc_ota is the fully
 differential folded-cascode OTA with its bias and cap_array the C1 and C2 unit array of both
 half-circuits, both laid out and signed off on their extracted netlists. tg_switch (the unit
-transmission gate), sc_cmfb (the switched-capacitor CMFB), bias (the CMFB reference from a
-half-OTA replica), latch_comparator (the dynamic latch with the forced-digit mux) and
+transmission gate), sc_cmfb (the switched-capacitor CMFB with the follower that copies its
+control node), bias (the follower's VBP from IBIAS), latch_comparator (the dynamic latch with the forced-digit mux) and
 residue_stage itself are schematics so far, which signoff measures for the stage's loop
 gain, settling and supply rows. The sizing core writes every size to
 build/stage1/design.json, which the Jinja2 templates and the layout generators read. The
