@@ -143,3 +143,33 @@ run and each stage bench about 50 s to 90 s a corner, so the comparator's 43 run
 18 CPU-minutes and the three stage benches about 9. The whole run used 36 of the 80
 CPU-minutes that the architecture allows, and its wall time of 21.5 minutes leaves 38.5
 minutes of the hour. The run at f8eb11e took 36.5 CPU-minutes and 21.8 minutes.
+
+4 The repair of the stage margins
+=================================
+
+The repair of the stage margins adds the swing, settled-start, start-bound and amplify-step
+tests, the settle bench at ss_hot_low among the tests, and the tests of the study netlist and
+the mismatch reader. Its warm-up count rises from 11 to 14 cycles, which lengthens every stage
+transient by 0.6 us. The table gives the clean-clone run at commit a14495f, timed with the
+shell's `time` in a fresh clone on 2 cores (taskset), with the locked specification beside it,
+CI=true and an empty HOME. It ended in SIGNOFF OPEN with exit 0 and every failed item on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time on 2 cores at a14495f
+   * - tests (955 passed and 2 listed misses)
+     - 7 min 29 s, on one core
+   * - DRC, LVS and extraction of fc_ota and cap_array
+     - 1 min 42 s
+   * - spec: ota, cap, loop, settle and supply benches and 43 comparator runs
+     - 11 min 10 s
+   * - whole run
+     - 22 min 26 s, 34.9 CPU-minutes of user plus system time
+
+The run used 35 of the 80 CPU-minutes that the architecture allows and left 37.6 minutes of
+the hour. The tests grew by 2.2 minutes, mostly the settle bench at ss_hot_low and the
+stage transients of the settled-start tests. make stage-extracted and make settle-mismatch
+run outside CI.

@@ -377,7 +377,37 @@ it. The loop bench does not run on this netlist (section 8).
 5.3 Mismatch at ss_hot_low
 --------------------------
 
-MISMATCH_RESULTS
+`make settle-mismatch` runs the settle bench on the same netlist at ss_hot_low over 40
+mismatch samples with the fixed seeds 1 to 40 (`signoff sim ... settle --corner ss_hot_low
+--samples 40` at commit 6cf26af). The table gives what the samples gave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - samples
+     - least
+     - mean
+     - greatest
+   * - settle_ns (ns)
+     - 38
+     - 56.18
+     - 58.36
+     - 60.89, sample 14 (seed 14)
+   * - settled-start common mode (mV)
+     - 38
+     - -0.91
+     - -0.25
+     - +0.50
+
+No sample that ran exceeds 80 ns or the sizing core's aim of 64 ns. Two samples failed their
+settled start and gave no settling time. Sample 9 (seed 9) left the output common mode
+1.39 mV below VCM and sample 29 (seed 29) 1.15 mV below it, against the 1 mV rule. Over the
+38 others the common mode has a sigma of 0.35 mV about a mean of -0.25 mV, of which the
+follower's offset (0.26 mV over 24 samples at tt, the Sizing core datasheet, section 5.4) is
+the larger part. The rest is the common-mode transient of the amplify step, which phi2
+leaves unsettled at ss_hot_low and which moves with the residue's own mismatch. These two
+samples are a design miss of the CMFB repair, which asked for the rule in every sample.
 
 6 Comparator
 ============
