@@ -96,10 +96,10 @@ def test_warmup_at_mid_scale_meets_the_common_mode_rule(needs_ngspice, sizes, ne
     stage.run(header, netlist, tmp_path, plan, "middle", "tt", sizes)
 
 
-# ==== bench runs at tt =================================================
+# ==== bench runs ========================================================
 
-def counted_run(run_bench, header, netlist, folder):
-    """Figures of one bench at tt and the ngspice processes it started."""
+def counted_run(run_bench, header, netlist, folder, corner="tt", vdd=3.3):
+    """Figures of one bench at a corner and the ngspice processes it started."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not on PATH: the simulation tests cannot run")
     started = []
@@ -111,7 +111,7 @@ def counted_run(run_bench, header, netlist, folder):
         return launch(command, *arguments, **options)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(ngspice.subprocess, "run", counted)
-        figures = run_bench(header, netlist, folder, "tt", 3.3, DESIGN)
+        figures = run_bench(header, netlist, folder, corner, vdd, DESIGN)
     return figures, started
 
 
@@ -138,22 +138,11 @@ def test_supply_against_the_branch_currents(sizes, supply_run):
 @pytest.fixture(scope="module")
 def settle_runs(sizes, netlist, tmp_path_factory):
     """Settle bench at each corner, its figures, edge voltages and ngspice count."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not on PATH: the simulation tests cannot run")
     runs = {}
     for name, (process, cap, temp, vdd) in SETTLE_CORNERS.items():
         folder = tmp_path_factory.mktemp(f"settle_{name}")
         header = corner_header(folder, process, cap, temp)
-        started = []
-        launch = ngspice.subprocess.run
-
-        def counted(command, *arguments, **options):
-            if command and command[0] == "ngspice":
-                started.append(options.get("cwd"))
-            return launch(command, *arguments, **options)
-        with pytest.MonkeyPatch.context() as patch:
-            patch.setattr(ngspice.subprocess, "run", counted)
-            figures = settle.run_bench(header, netlist, folder / "run", name, vdd, DESIGN)
+        figures, started = counted_run(settle.run_bench, header, netlist, folder / "run", name, vdd)
         edges = settle.edge_outputs(folder / "run", sizes, vdd)
         runs[name] = (figures, edges, len(started))
     return runs
