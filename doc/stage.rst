@@ -409,6 +409,34 @@ the larger part. The rest is the common-mode transient of the amplify step, whic
 leaves unsettled at ss_hot_low and which moves with the residue's own mismatch. These two
 samples are a design miss of the CMFB repair, which asked for the rule in every sample.
 
+Three changes were tried on the same study netlist at ss_hot_low, each with the settle bench
+(stage transients of the bench code at commit 6fdf733, one sample each unless named). The
+table gives what each did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - common mode at the end of phi2
+     - what it did
+   * - dummy gates on the control node, cancelling the phi2 gates' channel charge
+     - -0.71 mV, against -0.35 mV as drawn
+     - The phi1 common mode fell from +3.9 mV to -0.4 mV, but the dip of the amplify step
+       grew from -2.2 mV to -4.2 mV.
+   * - refresh capacitors doubled to 166 fF
+     - -0.37 mV
+     - The common mode after the amplify step stayed within -0.74 mV, against -2.17 mV, so
+       the part that mismatch moves shrank. The settling time rose from 58.20 ns to 61.02 ns.
+   * - refresh capacitors doubled and the follower's pair doubled to 480/10 um, with the
+       9 warm-up cycles the count then gives
+     - -26.6 mV at ff_hot_low, +6.8 mV at ss_hot_low, -0.25 mV at tt
+     - The warm-up did not converge. The follower's gate, several pF on the control node in
+       phi1, slows the loop to about 0.6 a cycle, which the count does not know.
+
+The common-mode transient of the amplify step, which a faster common-mode loop would settle
+within phi2, is the part to repair. A larger share of the sinks under the CMFB would speed the
+loop. It changes fc_ota and its layout, and it is not tried here.
+
 6 Comparator
 ============
 
