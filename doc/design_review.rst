@@ -275,8 +275,9 @@ converter's, V3 the stage layout's and U6 the tests repair's, and each stays ope
        extracted fc_ota and cap_array and the wiring allowance, from -0.35 mV at ss_hot_low
        to +0.39 mV at fs (`make stage-extracted` at commit 6cf26af, settle bench).
        test_warmup_at_mid_scale_meets_the_common_mode_rule passes, 0.41 mV at a zero residue
-       at tt. The mismatch samples of `make settle-mismatch` are in the stage datasheet,
-       section 5.
+       at tt. Over the 40 samples of `make settle-mismatch` at ss_hot_low, 38 hold the rule
+       and two miss it, at -1.39 mV and -1.15 mV. That miss stays open, with three attempts
+       recorded in the stage datasheet, section 5.3.
    * - U2
      - The sizing core sized the current for a step of Vref a side, while the open-loop OTA
        leaves the output at -2.19 V at ss_hot_low by the phi2 edge and the step swings up to
