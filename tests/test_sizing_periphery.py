@@ -177,7 +177,7 @@ def test_slow_cmfb_gates_fail():
 # ==== follower and bias copy ===========================================
 
 def devices():
-    names = cmfb.COPIES + ("sink_cmfb",)
+    names = cmfb.COPIES + ("bias_tail", "sink_cmfb")
     listed = {name: {"kind": "nmos", "w": 10.0, "l": 1.0, "ng": 2} for name in names}
     listed["bias_pdiode"] = {"kind": "pmos", "w": 5.0, "l": 1.0, "ng": 1}
     listed["sink_cmfb"] = {"kind": "nmos", "w": 16.0, "l": 4.0, "ng": 2}

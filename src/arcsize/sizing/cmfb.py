@@ -4,6 +4,8 @@
 
 import math
 
+from arcsize.sizing import ota
+
 # ==== capacitors =======================================================
 
 SHARE         = 0.10          # sense plus refresh capacitance an output, against Cs
@@ -71,7 +73,7 @@ def capacitors(cs_f, model, share=SHARE, split=REFRESH_SPLIT):
     }
 
 
-# ==== tracking amplifier ===============================================
+# ==== tracking follower ================================================
 
 # The refresh capacitors store VCMFB - VCM, and VCMFB is the control node
 # itself, copied by a follower while phi1 connects it. The output common
@@ -101,7 +103,7 @@ START_BOUND_V   = 0.5
 
 def amplifier(devices, ibias_a, i_side_a):
     """Follower devices: tail from the VBP copy, load at the sinks' density."""
-    missing = [name for name in COPIES + ("sink_cmfb",) if name not in devices]
+    missing = [name for name in COPIES + ("bias_tail", "sink_cmfb") if name not in devices]
     if missing:
         raise CmfbError(f"fc_ota devices missing for the CMFB follower: {', '.join(missing)}")
     if not (ibias_a > 0 and i_side_a > 0):
@@ -116,26 +118,22 @@ def amplifier(devices, ibias_a, i_side_a):
     ratio = (AMP_TAIL_A / 2) / (i_side_a / 2)
     load_w = sink["w"] / sink["l"] * ratio * LOAD_L_UM
     return {
-        "amp_tail": {"kind": "pmos", "w": snap(tail_w), "l": pdiode["l"], "ng": 1},
+        "amp_tail": {"kind": "pmos", "w": ota.snap(tail_w), "l": pdiode["l"], "ng": 1},
         "amp_pair": {"kind": "pmos", "w": PAIR_W_UM, "l": PAIR_L_UM,
                      "ng": round(PAIR_W_UM / PAIR_FINGER_UM)},
-        "amp_load": {"kind": "nmos", "w": snap(load_w), "l": LOAD_L_UM, "ng": 1},
+        "amp_load": {"kind": "nmos", "w": ota.snap(load_w), "l": LOAD_L_UM, "ng": 1},
     }
-
-
-def snap(width, grid=0.005):
-    return round(round(width / grid) * grid, 6)
 
 
 # ==== bias copy ========================================================
 
 # The bias cell copies the fc_ota mirror that makes VBP, for the follower
 # tail.
-COPIES  = ("bias_tail", "bias_pmirror", "bias_pdiode")
+COPIES  = ("bias_pmirror", "bias_pdiode")
 
 
 def bias(devices):
     missing = [name for name in COPIES if name not in devices]
     if missing:
         raise CmfbError(f"fc_ota devices missing for the bias copy: {', '.join(missing)}")
-    return {name: dict(devices[name]) for name in COPIES[1:]}
+    return {name: dict(devices[name]) for name in COPIES}
