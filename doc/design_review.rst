@@ -64,15 +64,15 @@ covers it in this project. Where that test belongs to a part not built yet, the 
      - Start from .ic at the operating point, warm-up count from the CMFB ratio, settled-start
        check.
      - Every stage bench (loop, settle, supply) starts from .ic without uic and converts its
-       first level sc_cmfb.warmup_cycles times, 11 for equal sense and refresh capacitors
+       first level sc_cmfb.warmup_cycles times, 14 with the CMFB follower of section 4
        (cmfb.warmup_cycles, tested by hand in tests/test_sizing_periphery.py). stage.settled_start
        then fails the bench unless the output common mode is within 1 mV of VCM and the last
        two warm-up residues agree within 0.01 % FS. tests/test_bench_stage.py puts each limit
        just past its edge in both signs. In tests/test_stage_schematic.py the settling bench
-       started with its outputs at the 3.3 V rail and its CMFB node at ground ends the warm-up
-       2.3 mV off and fails the check, and the same bench started right passes. A start 0.6 V
-       off on the CMFB node alone still settled within the 11 cycles.
-       A warm-up at mid-scale fails the 1 mV rule at tt (2.5 mV), a listed miss there.
+       started with its outputs at the 3.3 V rail and its CMFB node at ground fails the check
+       after six warm-up cycles, and started with its outputs 0.5 V high, the count's own
+       bound, it passes within the count. A warm-up at mid-scale, a listed miss with the
+       replica reference (2.5 mV at tt), now meets the rule.
    * - R5
      - Small-signal benches had no DC operating point on the capacitor-only nets.
      - high
