@@ -294,6 +294,10 @@ since residue_stage has no layout to extract.
      - 2.683
      - 3.263
 
+The settle bench's swing is the largest of the three benches' at each of these corners. The
+supply and loop benches swing 1.93 V and 2.06 V at tt, 2.17 V and 2.27 V at ss_wcs, 1.81 V
+and 1.90 V at ff_bcs, and 2.52 V and 2.67 V at ss_hot_low.
+
 The rising and the falling step settle within 0.03 ns of each other at every corner. The
 settled start held the output common mode between -0.33 mV and +0.26 mV of VCM in every
 bench, and the last two warm-up residues within 0.0001 % FS. The comparator's figures are
