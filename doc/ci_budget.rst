@@ -169,7 +169,9 @@ signoff/pending.
    * - whole run
      - 22 min 26 s, 34.9 CPU-minutes of user plus system time
 
-The run used 35 of the 80 CPU-minutes that the architecture allows and left 37.6 minutes of
-the hour. The tests grew by 2.2 minutes, mostly the settle bench at ss_hot_low and the
+A second clean-clone run at commit bdacc2f, whose changes after a14495f are a test's use of
+the shared bench runner and a tidier follower sizing, took 20 min 19 s and 33.4 CPU-minutes,
+with 955 tests passed and the same sign-off. The run at a14495f used 35 of the 80
+CPU-minutes that the architecture allows and left 37.6 minutes of the hour. The tests grew by 2.2 minutes, mostly the settle bench at ss_hot_low and the
 stage transients of the settled-start tests. make stage-extracted and make settle-mismatch
 run outside CI.
