@@ -437,9 +437,14 @@ table gives what each did.
      - The warm-up did not converge. The follower's gate, several pF on the control node in
        phi1, slows the loop to about 0.6 a cycle, which the count does not know.
 
-The common-mode transient of the amplify step, which a faster common-mode loop would settle
-within phi2, is the part to repair. A larger share of the sinks under the CMFB would speed the
-loop. It changes fc_ota and its layout, and it is not tried here.
+A fourth change gave three quarters of the sinks to the CMFB instead of half, on the
+schematic at ss_hot_low (same bench and commit). The common mode after the amplify step moved
+by 0.4 mV at most and ended at -0.32 mV as before, so the common-mode loop's gain is not what
+sets the slow part. After the step the control node itself drifts, 0.9 mV over the last 65 ns
+of phi2 at ss_hot_low, and the common mode follows it one to one, since the CMFB capacitors'
+charge is fixed in phi2. The drift is that of the voltage the OTA's sinks need, which some node
+inside fc_ota sets as it recovers from the step. Which node has not been measured, and that is
+the part to repair.
 
 6 Comparator
 ============
