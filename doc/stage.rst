@@ -442,9 +442,13 @@ schematic at ss_hot_low (same bench and commit). The common mode after the ampli
 by 0.4 mV at most and ended at -0.32 mV as before, so the common-mode loop's gain is not what
 sets the slow part. After the step the control node itself drifts, 0.9 mV over the last 65 ns
 of phi2 at ss_hot_low, and the common mode follows it one to one, since the CMFB capacitors'
-charge is fixed in phi2. The drift is that of the voltage the OTA's sinks need, which some node
-inside fc_ota sets as it recovers from the step. Which node has not been measured, and that is
-the part to repair.
+charge is fixed in phi2. The drift is that of the voltage the OTA's sinks need. A transient
+that also saved the inner nodes of fc_ota (the same deck at ss_hot_low) shows VCP, the gate
+of the PMOS cascodes, kicked 4.5 mV up by the step at 130 ns and still 0.3 mV above its
+settled value at the end of phi2, while VBN, the tail and the folding nodes had settled. VCP
+comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it recovers slowly. A
+stiffer or bypassed VCP in fc_ota is the repair that these figures point to. It changes
+fc_ota and its layout, and it is not tried here.
 
 6 Comparator
 ============
