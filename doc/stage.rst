@@ -446,9 +446,10 @@ charge is fixed in phi2. The drift is that of the voltage the OTA's sinks need. 
 that also saved the inner nodes of fc_ota (the same deck at ss_hot_low) shows VCP, the gate
 of the PMOS cascodes, kicked 4.5 mV up by the step at 130 ns and still 0.3 mV above its
 settled value at the end of phi2, while VBN, the tail and the folding nodes had settled. VCP
-comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it recovers slowly. A
-stiffer or bypassed VCP in fc_ota is the repair that these figures point to. It changes
-fc_ota and its layout, and it is not tried here.
+comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it recovers slowly.
+An ideal 2 pF from VCP to VDD, added to that deck for the experiment only, held VCP within
+0.1 mV but left the common mode at -0.34 mV at the end of phi2, as before, so VCP is not
+the cause either. The node that sets the tail is not found yet.
 
 6 Comparator
 ============
