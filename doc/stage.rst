@@ -440,13 +440,14 @@ table gives what each did.
 A fourth change gave three quarters of the sinks to the CMFB instead of half, on the
 schematic at ss_hot_low (same bench and commit). The common mode after the amplify step moved
 by 0.4 mV at most and ended at -0.32 mV as before, so the common-mode loop's gain is not what
-sets the slow part. After the step the control node itself drifts, 0.9 mV over the last 65 ns
-of phi2 at ss_hot_low, and the common mode follows it one to one, since the CMFB capacitors'
-charge is fixed in phi2. The drift is that of the voltage the OTA's sinks need. A transient
-that also saved the inner nodes of fc_ota (the same deck at ss_hot_low) shows VCP, the gate
-of the PMOS cascodes, kicked 4.5 mV up by the step at 130 ns and still 0.3 mV above its
-settled value at the end of phi2, while VBN, the tail and the folding nodes had settled. VCP
-comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it recovers slowly.
+sets the slow part. After the step the control node itself drifts, 1.15 mV over the last 65 ns
+of phi2 on the schematic at ss_hot_low, and the common mode follows it one to one, since the
+CMFB capacitors' charge is fixed in phi2. The drift is that of the voltage the OTA's sinks
+need. A transient that also saved the inner nodes of fc_ota (the same deck) shows VCP, the
+gate of the PMOS cascodes, kicked 4.5 mV up by the step at 130 ns and still 0.3 mV above its
+settled value at the end of phi2. FOLDN and SRCN were still moving by 0.6 mV and 0.5 mV over
+the last 45 ns. VCP comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it
+recovers slowly.
 An ideal 2 pF from VCP to VDD, added to that deck for the experiment only, held VCP within
 0.1 mV but left the common mode at -0.34 mV at the end of phi2, as before, so VCP is not
 the cause either. The node that sets the tail is not found yet.
