@@ -445,7 +445,7 @@ of phi2 on the schematic at ss_hot_low, and the common mode follows it one to on
 CMFB capacitors' charge is fixed in phi2. The drift is that of the voltage the OTA's sinks
 need. A transient that also saved the inner nodes of fc_ota (the same deck) shows VCP, the
 gate of the PMOS cascodes, kicked 4.5 mV up by the step at 130 ns and still 0.3 mV above its
-settled value at the end of phi2. FOLDN and SRCN were still moving by 0.6 mV and 0.5 mV over
+settled value at the end of phi2. FOLDN and SRCN were still moving by 1.3 mV and 0.45 mV over
 the last 45 ns. VCP comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it
 recovers slowly.
 An ideal 2 pF from VCP to VDD, added to that deck for the experiment only, held VCP within
