@@ -207,11 +207,6 @@ def test_small_step_settles_linearly():
         settling.linear_time(1.8e-12, 50e-6, 1.0, gm_id, 0.1, 0.5e-3), rel=1e-12)
 
 
-def test_side_current_inverts_the_settling_time():
-    current = settling.side_current(2.3e-12, 64e-9, 0.47, 10.0, 1.0, 0.5e-3)
-    assert settling.settle_time(2.3e-12, current, 0.47, 10.0, 1.0, 0.5e-3) == pytest.approx(64e-9)
-
-
 def test_slew_rate_and_bandwidth_by_hand():
     # 50 uA a side into 1.8 pF: 27.8 V/us a side, 55.6 V/us differential
     assert settling.slew_rate(1.8e-12, 50e-6) == pytest.approx(55.56e6, rel=1e-3)

@@ -9,12 +9,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from arcsize.sim import ngspice
+
 # ==== run folder =======================================================
 
 LOG       = "command.log"
 HEADER    = "header.spice"
 FAILED    = "bench failed: "
-FIGURE    = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SEED      = re.compile(r"(?im)^\.option\s+seed=(\d+)\b")
 SHOWN     = 100               # characters of an unread line in a message
 
@@ -58,7 +59,8 @@ def read_run(folder):
             run.fault = line[len(FAILED):].strip() or "no reason given"
             run.fault += f" ({more} more lines in {LOG})" if more else ""
             return run
-        match = FIGURE.match(line)
+        # same form as the figure lines of ngspice decks
+        match = ngspice.FIGURE.match(line)
         value = number_of(match[2]) if match else None
         if value is None:
             run.error = f"{LOG} line {number} not read: {line[:SHOWN]!r}"

@@ -85,14 +85,6 @@ def closed_loop_bandwidth(load_f, i_side_a, beta, gm_id):
     return beta * gm_id * i_side_a / (2 * math.pi * load_f)
 
 
-def side_current(load_f, time_s, beta, gm_id, step_v, error_v):
-    """Current a side that settles the step in time_s, A."""
-    if time_s <= 0:
-        raise SettlingError(f"settling time must be positive, got {time_s}")
-    # time falls as 1/I at a fixed gm/Id, so one reference point scales
-    return settle_time(load_f, 1.0, beta, gm_id, step_v, error_v) / time_s
-
-
 def check(load_f, i_side_a, step_v, error_v):
     if load_f <= 0 or i_side_a <= 0:
         raise SettlingError(f"load and current must be positive (got {load_f}, {i_side_a})")

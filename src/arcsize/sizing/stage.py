@@ -372,7 +372,7 @@ def switch_figures(spec, folder):
 
 # ==== switches, CMFB and bias ==========================================
 
-def peripherals(spec, design, folder):
+def peripherals(spec, design):
     """Clock, switch units, CMFB capacitors and follower, bias copy and supply."""
     phases = clock.clock(spec)
     array = design["cap_array"]
@@ -383,7 +383,7 @@ def peripherals(spec, design, folder):
         spec, phases, c1_units * slow, c2_units * slow,
         cs_f=array["cs_ff"] * 1e-15, cp_f=(array["cin_ff"] + array["cpar_ff"]) * 1e-15,
         closed_loop_hz=closed_loop, gain=design["gain"]["counted"],
-        vcm_v=design["fc_ota"]["vcm_v"], folder=folder)
+        vcm_v=design["fc_ota"]["vcm_v"], worst=design["amplify_step"]["unit_ohm"])
     units = switches.pop("units")
     capacitors = cmfb.capacitors(array["cs_ff"] * 1e-15, noise.cmim("typ"))
     devices = design["fc_ota"]["devices"]
@@ -429,7 +429,7 @@ def write(spec_path, outdir="build", jobs=2):
     gmid.build(table_corners(stage), jobs=jobs, report=gmid.progress)
     runs = Path(outdir) / "runs" / "size" / stage.name
     design = size(stage, switch_figures(stage, runs), trim_folder=runs)
-    design.update(peripherals(stage, design, runs))
+    design.update(peripherals(stage, design))
     design = {
         "generator": f"arcsize size {spec_path.as_posix()}",
         "spec_file": spec_path.name,

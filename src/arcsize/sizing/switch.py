@@ -141,8 +141,8 @@ def injection_check(spec, count, cs_f, cp_f, gain, vcm_v):
             "window_room_pct": room * 100}
 
 
-def size(spec, clock, c1_f, c2_f, cs_f, cp_f, closed_loop_hz, gain, vcm_v, folder):
-    worst = unit_resistance(spec, folder)
+def size(spec, clock, c1_f, c2_f, cs_f, cp_f, closed_loop_hz, gain, vcm_v, worst):
+    """Unit counts of each role from the unit gate's worst resistance at each corner."""
     unit_worst = max(worst.values())
     limits = targets(spec, clock, c1_f, c2_f, closed_loop_hz)
     counts = {role: units(unit_worst, limit) for role, limit in limits.items()}
