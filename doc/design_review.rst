@@ -273,7 +273,9 @@ converter's, V3 the stage layout's and U6 the tests repair's, and each stays ope
        the copy draw 18 uA where the replica and its copies drew 210 uA.
      - The settled start holds at all ten corners of the full set on the stage with the
        extracted fc_ota and cap_array and the wiring allowance, from -0.35 mV at ss_hot_low
-       to +0.39 mV at fs (`make stage-extracted` at commit 6cf26af, settle bench).
+       to +0.39 mV at fs (`make stage-extracted` at commit 6cf26af, settle bench), and after
+       warm-ups at a zero residue and at +0.9 V within -0.30 mV to +0.62 mV (the stage
+       datasheet, section 5.2).
        test_warmup_at_mid_scale_meets_the_common_mode_rule passes, 0.41 mV at a zero residue
        at tt. Over the 40 samples of `make settle-mismatch` at ss_hot_low, 38 hold the rule
        and two miss it, at -1.39 mV and -1.15 mV. That miss stays open, with three attempts

@@ -378,6 +378,13 @@ reference of commit 12d031e left -1.8 mV to -3.2 mV. The settling time at ss_hot
 settled start column is the settle bench's, and the supply bench's lies within 0.01 mV of
 it. The loop bench does not run on this netlist (section 8).
 
+The settle bench warms up at a residue of -1.0 V, one end of the range. The same netlist was
+also warmed up for 14 cycles at a zero residue and at +0.9 V at all ten corners, with the
+bench code's settled-start check (stage transients at commit 67af672, one run a corner and
+level, on the composed netlist and headers of the run above). At a zero residue the common
+mode ended between -0.10 mV (ss_hot_low) and +0.62 mV (fs), and at +0.9 V between -0.30 mV
+(ss_hot_low) and +0.43 mV (fs), so the rule holds at both levels at every corner.
+
 5.3 Mismatch at ss_hot_low
 --------------------------
 
