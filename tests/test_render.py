@@ -190,9 +190,9 @@ def test_bias_copies_the_vbp_mirror(sizes):
     assert text.count("sg13_hv_") == 2
 
 
-def test_cmfb_follower_takes_the_control_node_in_phi1(sizes):
+def test_cmfb_follower_tracks_the_control_node_in_phi2(sizes):
     text = render.render("sc_cmfb", sizes)
-    assert "XMSHN CMFB PHI1 HOLD VSS" in text
+    assert "XMSHN CMFB PHI2 HOLD VSS" in text and "XMSHP CMFB PHI2B HOLD VDD" in text
     # unity feedback: the second gate is the output
     assert "XMA2 VCMFB VCMFB TAIL VDD sg13_hv_pmos" in text
     assert "XMAT TAIL VBP VDD VDD sg13_hv_pmos" in text

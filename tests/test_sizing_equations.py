@@ -106,6 +106,39 @@ def test_cmim_missing_kit_fails(tmp_path):
         noise.cmim("typ", tmp_path / "none")
 
 
+MISMATCH_LIB = """.subckt cap_cmim PLUS MINUS
+.param cap_carea_mm='agauss(1, {sigma}, (mm_ok != 1 ? 0 : 1))'
+  C1 1 MINUS cmim_core l=l/sf w=w/sf scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'
+.ends cap_cmim
+"""
+
+
+def test_cmim_match_of_the_kit_model():
+    # agauss(1, 0.01, ...) over sqrt(l w): 1 % for 1 um^2
+    assert noise.cmim_match() == pytest.approx(0.01)
+
+
+def test_cmim_match_reads_its_sigma(tmp_path):
+    (tmp_path / "capacitors_mod_mismatch.lib").write_text(MISMATCH_LIB.format(sigma="0.02"))
+    assert noise.cmim_match(tmp_path) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("text", [
+    MISMATCH_LIB.format(sigma="x"),
+    MISMATCH_LIB.format(sigma="0.01").replace("sqrt(l*w*1e12)", "(l*w*1e12)"),
+    MISMATCH_LIB.format(sigma="1.5"),
+    "* no subcircuit\n"])
+def test_cmim_match_garbled_model_fails(tmp_path, text):
+    (tmp_path / "capacitors_mod_mismatch.lib").write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.cmim_match(tmp_path)
+
+
+def test_cmim_match_missing_kit_fails(tmp_path):
+    with pytest.raises(noise.NoiseError, match="not found"):
+        noise.cmim_match(tmp_path / "none")
+
+
 # ==== feedback factor and gain =========================================
 
 def test_beta_counts_input_and_wiring():

@@ -131,6 +131,9 @@ def test_sized_switches_meet_their_targets(design):
 
 # ==== CMFB =============================================================
 
+MODEL = noise.Cmim(area_f_um2=1.5e-15, perimeter_f_um=0.04e-15)
+
+
 def test_warmup_cycles_by_hand():
     # equal capacitors halve the error a cycle: 0.5 V to 0.1 mV in 13,
     # one more while the follower first takes the control node
@@ -161,17 +164,70 @@ def test_warmup_end_above_start_fails():
         cmfb.warmup_cycles(80e-15, 80e-15, start_v=1e-4, end_v=0.15)
 
 
-def test_cmfb_capacitors_take_their_share():
-    model = noise.Cmim(area_f_um2=1.5e-15, perimeter_f_um=0.04e-15)
-    drawn = cmfb.capacitors(1.65e-12, model)
-    total = (drawn["sense_ff"] + drawn["refresh_ff"]) * 1e-15
-    assert 0.10 * 1.65e-12 <= total <= 0.10 * 1.65e-12 * 1.05
+def test_refresh_side_by_hand():
+    # 1 % um over 2 sqrt(2) at 1.0 V and 0.25 mV: 14.142 um, up to 14.15
+    assert cmfb.refresh_side(MODEL, 0.01, 1.0) == 14.15
+    # four times the sigma budget: a quarter of the side
+    assert cmfb.refresh_side(MODEL, 0.01, 1.0, sigma_v=1e-3) == 3.55
+
+
+def test_refresh_side_just_past_a_step_takes_the_next():
+    # 14.15 um exactly at 0.01 * 2 sqrt(2) * 14.15 / 4 V; a hair more needs 14.2
+    exact = 14.15 * 2 * math.sqrt(2) * 0.25e-3 / 0.01
+    assert cmfb.refresh_side(MODEL, 0.01, exact) == 14.15
+    assert cmfb.refresh_side(MODEL, 0.01, exact * 1.0001) == 14.2
+
+
+@pytest.mark.parametrize("values", [(0.0, 1.0), (0.01, -1.0)])
+def test_refresh_side_refuses_nonpositive_figures(values):
+    with pytest.raises(cmfb.CmfbError, match="positive"):
+        cmfb.refresh_side(MODEL, *values)
+
+
+def test_cmfb_capacitors_by_matching_and_share():
+    drawn = cmfb.capacitors(1.65e-12, MODEL, 0.01, 1.0)
+    # sense at 0.05 Cs, refresh at the matching side
+    assert 0.05 * 1.65e-12 <= drawn["sense_ff"] * 1e-15 <= 0.05 * 1.65e-12 * 1.02
+    assert drawn["refresh_w"] == 14.15
+    # a loose budget never draws the refresh below the sense
+    assert cmfb.capacitors(1.65e-12, MODEL, 1e-4, 1.0)["refresh_w"] == drawn["sense_w"]
+
+
+def test_warmup_takes_the_slower_of_share_and_follower():
+    # refresh 4 Cs shares 0.2 a cycle, but the follower's root of 0.5 counts
+    assert cmfb.warmup_cycles(1.0, 4.0, start_v=0.5, end_v=1e-4, delay=0) == 13
+    # refresh Cs / 4 shares 0.8 a cycle, slower than the follower
+    assert cmfb.warmup_cycles(4.0, 1.0, start_v=1.0, end_v=1e-3, delay=0) == 31
+
+
+UNIT_GATE = {"nmos_w": 2.0, "pmos_w": 5.0, "nmos_l": 0.45, "pmos_l": 0.4}
+
+
+def test_cmfb_gates_widen_for_the_doublet():
+    # 12 kohm at 0.5/1.0 um on 300 fF is 3.6 ns; 0.2 of 1 / (2 pi 32 MHz)
+    # is 0.995 ns, so the gates widen 3.62 times, rounded up to 5 nm
+    gates = cmfb.switches(UNIT_GATE, 12e3 / 5, 300e-15, 80e-9, 32e6)
+    limit = 0.2 / (2 * math.pi * 32e6)
+    assert gates["nmos_w"] == pytest.approx(0.5 * 12e3 * 300e-15 / limit, abs=0.005)
+    assert gates["switch_worst_ohm"] * 300e-15 <= limit
+
+
+def test_cmfb_gates_keep_their_least_width():
+    # 83 fF at 12 kohm is 1.0 ns, inside a 1.6 ns limit
+    gates = cmfb.switches(UNIT_GATE, 12e3 / 5, 83e-15, 80e-9, 20e6)
+    assert (gates["nmos_w"], gates["pmos_w"]) == (0.5, 1.0)
 
 
 def test_slow_cmfb_gates_fail():
-    unit = {"nmos_w": 2.0, "pmos_w": 5.0, "nmos_l": 0.45, "pmos_l": 0.4}
+    # a slow loop leaves the doublet loose, and the phase then fails
     with pytest.raises(cmfb.CmfbError, match="too slow"):
-        cmfb.switches(unit, 1e6, 83e-15, 80e-9)
+        cmfb.switches(UNIT_GATE, 1e6, 83e-15, 80e-9, 1e6)
+
+
+@pytest.mark.parametrize("values", [(0.0, 83e-15, 80e-9, 32e6), (2.4e3, 83e-15, 80e-9, 0.0)])
+def test_cmfb_gates_refuse_nonpositive_figures(values):
+    with pytest.raises(cmfb.CmfbError, match="positive"):
+        cmfb.switches(UNIT_GATE, *values)
 
 
 # ==== follower and bias copy ===========================================
@@ -186,11 +242,11 @@ def devices():
 
 def test_follower_by_hand():
     chosen = cmfb.amplifier(devices(), 10e-6, 70e-6)
-    # the copy carries IBIAS, so an 8 uA tail is 0.8 of the diode
-    assert chosen["amp_tail"]["w"] == pytest.approx(5.0 * 8 / 10)
+    # the copy carries IBIAS, so a 32 uA tail is 3.2 of the diode
+    assert chosen["amp_tail"]["w"] == pytest.approx(5.0 * 32 / 10)
     assert chosen["amp_tail"]["l"] == 1.0
-    # 4 uA a side at the sinks' 35 uA on W/L = 4: W/L = 4 * 4 / 35
-    assert chosen["amp_load"]["w"] / chosen["amp_load"]["l"] == pytest.approx(4 * 4 / 35, rel=1e-3)
+    # 16 uA a side at the sinks' 35 uA on W/L = 4: W/L = 4 * 16 / 35
+    assert chosen["amp_load"]["w"] / chosen["amp_load"]["l"] == pytest.approx(4 * 16 / 35, rel=1e-3)
     assert chosen["amp_pair"]["kind"] == "pmos" and chosen["amp_load"]["kind"] == "nmos"
 
 
@@ -198,7 +254,7 @@ def test_follower_tail_follows_the_copy_ratio():
     # a copy mirror twice as wide carries 20 uA, so the tail halves
     listed = devices()
     listed["bias_pmirror"] = dict(listed["bias_pmirror"], w=20.0)
-    assert cmfb.amplifier(listed, 10e-6, 70e-6)["amp_tail"]["w"] == pytest.approx(5.0 * 8 / 20)
+    assert cmfb.amplifier(listed, 10e-6, 70e-6)["amp_tail"]["w"] == pytest.approx(5.0 * 32 / 20)
 
 
 def test_follower_missing_a_device_fails():

@@ -193,6 +193,43 @@ def test_review_r2_settling_corners_meet_the_aim_with_the_real_step(design, stag
     assert times["ss_hot_low"] > 0.9 * aim
 
 
+AIM_S = settling.allocation(100e-9, 80e-9).aim_s
+
+
+def fake_drawn(monkeypatch, settle):
+    """Stand-in design whose slowest settling is settle(side current)."""
+    tried = []
+
+    def drawn(candidate, state, i_side, trim_folder=None):
+        tried.append(round(i_side * 1e6, 6))
+        return {"predictions": {name: {"settle_s": settle(i_side)}
+                                for name in stage.SETTLING_CORNERS}}
+    monkeypatch.setattr(stage, "drawn", drawn)
+    candidate = type("Candidate", (), {"allocation": settling.allocation(100e-9, 80e-9)})()
+    return candidate, tried
+
+
+def test_drawn_unit_past_the_aim_takes_another_current_step(monkeypatch):
+    # 100 uA settles just past the aim, 105 uA inside it
+    candidate, tried = fake_drawn(monkeypatch,
+                                  lambda i_side: AIM_S * (1.001 if i_side < 102e-6 else 0.95))
+    stage.build(candidate, {"i_side_a": 99.0e-6})
+    assert tried == [100.0, 105.0]
+
+
+def test_drawn_unit_at_the_aim_keeps_its_current(monkeypatch):
+    candidate, tried = fake_drawn(monkeypatch, lambda i_side: AIM_S)
+    stage.build(candidate, {"i_side_a": 99.0e-6})
+    assert tried == [100.0]
+
+
+def test_drawn_unit_that_never_meets_the_aim_fails(monkeypatch):
+    candidate, tried = fake_drawn(monkeypatch, lambda i_side: 1.0)
+    with pytest.raises(stage.StageError, match="misses"):
+        stage.build(candidate, {"i_side_a": 99.0e-6})
+    assert len(tried) == stage.CURRENT_STEPS + 1
+
+
 def test_design_records_the_edge_and_step_at_every_corner(design, stage1):
     vref = stage1.vref_v
     for name, figures in design["predictions"].items():

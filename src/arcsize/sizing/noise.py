@@ -134,3 +134,28 @@ def cmim(corner="typ", folder=None):
     # the subcircuit passes w and l in um (sf = 1e-6), so CJ is F/um^2
     return Cmim(area_f_um2     = product(area.group(1), corners_path),
                 perimeter_f_um = float(sidewall.group(1)))
+
+
+def cmim_match(folder=None):
+    """cap_cmim relative mismatch sigma of a 1 um^2 capacitor.
+
+    The kit draws cap_carea_mm by agauss(1, sigma, ...) and scales the
+    capacitor by its deviation over sqrt(l w) in um.
+    """
+    folder = Path(folder) if folder else models_folder()
+    path = folder / "capacitors_mod_mismatch.lib"
+    if not path.is_file():
+        raise NoiseError(f"{path}: not found")
+    section = re.search(r"^\.subckt\s+cap_cmim\s(.*?)^\.ends", path.read_text(),
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if section is None:
+        raise NoiseError(f"{path}: no cap_cmim subcircuit")
+    draw = re.search(rf"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*({NUMBER})\s*,", section.group(1))
+    scale = re.search(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'",
+                      section.group(1))
+    if draw is None or scale is None:
+        raise NoiseError(f"{path}: cap_cmim mismatch is not agauss(1, sigma) over sqrt(l w)")
+    sigma = float(draw.group(1))
+    if not 0 < sigma < 1:
+        raise NoiseError(f"{path}: cap_cmim mismatch sigma {sigma} out of range")
+    return sigma

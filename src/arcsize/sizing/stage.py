@@ -13,10 +13,10 @@ from arcsize.sizing import clock, cmfb, comparator, feedback, gmid, noise, ota, 
 
 NOISE_AIM     = 0.95         # total aimed at this share of the budget, worst corner
 WIRING_SHARE  = 0.02         # wiring of a summing, output or plate net against Cs
-CMFB_SHARE    = 0.10         # CMFB capacitors on each output against Cs
 PLATE_SHARE   = 0.10         # bottom plate to substrate against its capacitor, extracted array
 GM_ID_INPUT   = (10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0)
 PM_LEAST_DEG  = 65.0         # predicted, before extraction
+CURRENT_STEPS = 4            # current steps the drawn unit may add
 A0_MARGIN_DB  = 6.0          # over the loop-gain need, worst corner
 
 # corners of each budget; every figure is also predicted at the rest
@@ -46,12 +46,20 @@ class Candidate:
         self.allocation = settling.allocation(spec.half_period_s, spec.settling_time_s)
         self.phases = clock.clock(spec)
         self.cmim = {name: noise.cmim(name) for name in ("typ", "bcs", "wcs")}
+        self.match = noise.cmim_match()
         self.switches = switches         # unit gate: unit_ohm, closed_f, open_f a corner
 
     # ---- capacitors
     def capacitors(self, side_um, corner):
         unit = self.cmim[corner.cap].unit(side_um)
         return self.c1 * unit, self.c2 * unit
+
+    def cmfb_f(self, side_um, corner):
+        """Sense and refresh capacitors on one output, as sc_cmfb draws them."""
+        drawn = cmfb.capacitors(self.units * self.cmim["typ"].unit(side_um), self.cmim["typ"],
+                                self.match, self.spec.vref_v)
+        model = self.cmim[corner.cap]
+        return model.unit(drawn["sense_w"]) + model.unit(drawn["refresh_w"])
 
     def unit_side(self, state, exact=False):
         corner = self.corners[NOISE_CORNER]
@@ -73,7 +81,7 @@ class Candidate:
         beta = feedback.beta(c1, c2, cin_f, cpar)
         return {"c1_f": c1, "c2_f": c2, "cs_f": cs, "cpar_f": cpar, "beta": beta,
                 # next stage samples on the same Cs; C1 hangs off the output
-                "load_f": cs + c1 * (1 - beta) + CMFB_SHARE * cs}
+                "load_f": cs + c1 * (1 - beta) + self.cmfb_f(side_um, corner)}
 
     # ---- switches and the amplify step
     def switch_units(self, side_um, closed_loop_hz):
@@ -89,7 +97,8 @@ class Candidate:
         corner = self.corners[name]
         c1, c2 = self.capacitors(side_um, corner)
         network = amplify_network(c1, c2, figures["cin_f"], figures["output_f"], c1 + c2,
-                                  CMFB_SHARE * (c1 + c2), units, unit_gate(self.switches, name))
+                                  self.cmfb_f(side_um, corner), units,
+                                  unit_gate(self.switches, name))
         amplifier = settling.Amplifier(i_side_a, figures["gm_id_in"] * i_side_a,
                                        figures["fold_pole_hz"])
         swing = settling.Swing(figures["swing_low_v"], figures["swing_high_v"],
@@ -190,9 +199,26 @@ def choose(results):
 
 
 def build(candidate, state, trim_folder=None):
-    """Sizes at the fixed point, current rounded, figures at every corner."""
-    spec, tables = candidate.spec, candidate.tables
+    """Sizes at the fixed point, current rounded, figures at every corner.
+
+    The iteration runs on the exact unit and the drawn unit is rounded up,
+    so the current takes another step while a settling corner misses the
+    aim.
+    """
     i_side = math.ceil(state["i_side_a"] / ota.SIDE_STEP_A - 1e-9) * ota.SIDE_STEP_A
+    for _ in range(CURRENT_STEPS + 1):
+        built = drawn(candidate, state, i_side, trim_folder)
+        slowest = max(built["predictions"][name]["settle_s"] for name in SETTLING_CORNERS)
+        if slowest <= candidate.allocation.aim_s:
+            return built
+        i_side += ota.SIDE_STEP_A
+    raise StageError(f"drawn unit misses the {candidate.allocation.aim_s * 1e9:.4g} ns aim "
+                     f"after {CURRENT_STEPS} more current steps")
+
+
+def drawn(candidate, state, i_side, trim_folder=None):
+    """Design at one side current on the drawn unit."""
+    spec, tables = candidate.spec, candidate.tables
     design = ota.size(spec, tables, i_side, candidate.gm_id_in)
     if trim_folder is not None:
         ota.trim_reference(spec, design, trim_folder)
@@ -385,7 +411,8 @@ def peripherals(spec, design):
         closed_loop_hz=closed_loop, gain=design["gain"]["counted"],
         vcm_v=design["fc_ota"]["vcm_v"], worst=design["amplify_step"]["unit_ohm"])
     units = switches.pop("units")
-    capacitors = cmfb.capacitors(array["cs_ff"] * 1e-15, noise.cmim("typ"))
+    capacitors = cmfb.capacitors(array["cs_ff"] * 1e-15, noise.cmim("typ"), noise.cmim_match(),
+                                 spec.vref_v)
     devices = design["fc_ota"]["devices"]
     ibias_ua = design["fc_ota"]["ibias_ua"]
     follower = cmfb.amplifier(devices, ibias_ua * 1e-6, design["fc_ota"]["tail_ua"] / 2 * 1e-6)
@@ -406,7 +433,7 @@ def peripherals(spec, design):
                         if key not in ("nmos_w", "nmos_l", "pmos_w", "pmos_l")},
         "sc_cmfb":     {**capacitors, **cmfb.switches(
                             switches, max(switches["unit_worst_ohm"].values()),
-                            capacitors["refresh_ff"] * 1e-15, phases.amplify_s),
+                            capacitors["refresh_ff"] * 1e-15, phases.amplify_s, closed_loop),
                         "devices": follower},
         "bias":        {"devices": cmfb.bias(devices)},
         "latch_comparator": latch,

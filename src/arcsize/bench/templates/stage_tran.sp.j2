@@ -70,7 +70,8 @@ iinjn  0      voutn  dc 0 ac {inject_ac/2} 180
 * ==== settled start ===================================================
 * no uic: the operating point is solved with these nodes held
 .ic v(xdut.sump)={{ vcm }} v(xdut.sumn)={{ vcm }} v(voutp)={{ vcm }} v(voutn)={{ vcm }}
-.ic v(xdut.cmfb)={{ cmfb_start }}
+* HOLD floats until the first phi2
+.ic v(xdut.cmfb)={{ cmfb_start }} v(xdut.xcmfb.hold)={{ cmfb_start }}
 .option itl1=1000 gmin=1e-15 {{ options }}
 
 .control

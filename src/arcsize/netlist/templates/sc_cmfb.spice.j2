@@ -22,6 +22,8 @@ XCSN CMFB OUTN cap_cmim w={{ '%g' % sense_w }}u l={{ '%g' % sense_w }}u m=1
 * side open first, on phi1e, so the charge left by the VCM side's gates
 * cannot reach the stored voltage; with both on phi1 the output common
 * mode sat 8 mV low at tt. The gates are drawn small for the same charge.
+* Drawn large for matching: their mismatch turns the residue into common
+* mode.
 XCRP TOPP BOTP cap_cmim w={{ '%g' % refresh_w }}u l={{ '%g' % refresh_w }}u m=1
 XCRN TOPN BOTN cap_cmim w={{ '%g' % refresh_w }}u l={{ '%g' % refresh_w }}u m=1
 {{ gate("SRTP", "TOPP", "VCMFB", "PHI1E") }}
@@ -34,11 +36,10 @@ XCRN TOPN BOTN cap_cmim w={{ '%g' % refresh_w }}u l={{ '%g' % refresh_w }}u m=1
 {{ gate("SSBN", "BOTN", "OUTN", "PHI1B", "PHI1") }}
 
 * ==== tracking follower ===============================================
-* VCMFB copies the control node while phi1 connects it, so the refresh
-* stores the control voltage the sinks need and not a replica's guess.
-* Its pair is kept off the control node in phi2, where several pF of
-* gate would slow the common-mode loop of the amplify step.
-{{ gate("SH", "CMFB", "HOLD", "PHI1") }}
+* HOLD tracks the control node in phi2 and holds it in phi1, so the
+* refresh stores the control voltage the sinks need at the end of the
+* amplify step and not a replica's guess.
+{{ gate("SH", "CMFB", "HOLD", "PHI2") }}
 {{ dev("MAT", "TAIL", "VBP", "VDD", "VDD", "amp_tail") }}
 {{ dev("MA1", "MIRROR", "HOLD", "TAIL", "VDD", "amp_pair") }}
 {{ dev("MA2", "VCMFB", "VCMFB", "TAIL", "VDD", "amp_pair") }}
