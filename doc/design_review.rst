@@ -266,20 +266,22 @@ converter's, V3 the stage layout's and U6 the tests repair's, and each stays ope
        mismatch sample 1 at tt 32.7 mV (settle bench, `signoff sim --samples 2` at commit
        12d031e).
      - high
-     - The refresh capacitors are charged to the control node as a follower copies it in
-       phi1, so each phi2 moves charge until the output common mode reaches VCM. The
-       output-side refresh gates stay on until phi1, so the control side opens first at the
-       end of phi2 as it does on phi1e. The bias cell keeps only the VBP copy. The follower and
-       the copy draw 18 uA where the replica and its copies drew 210 uA.
+     - The refresh capacitors are charged to the control node as a follower copies it. The
+       follower's input tracks the node in phi2 and holds it in phi1, so each phi2 moves
+       charge until the output common mode reaches VCM. The refresh capacitors are drawn for
+       matching, 302.6 fF, so that their mismatch times half the residue stays at 0.25 mV,
+       one sigma, and their gates are widened for the R C doublet. The output-side refresh
+       gates stay on until phi1, so the control side opens first at the end of phi2 as it
+       does on phi1e. The bias cell keeps only the VBP copy. The follower and the copy draw
+       42 uA where the replica and its copies drew 210 uA.
      - The settled start holds at all ten corners of the full set on the stage with the
-       extracted fc_ota and cap_array and the wiring allowance, from -0.35 mV at ss_hot_low
-       to +0.39 mV at fs (`make stage-extracted` at commit 6cf26af, settle bench), and after
-       warm-ups at a zero residue and at +0.9 V within -0.30 mV to +0.62 mV (the stage
-       datasheet, section 5.2).
-       test_warmup_at_mid_scale_meets_the_common_mode_rule passes, 0.41 mV at a zero residue
-       at tt. Over the 40 samples of `make settle-mismatch` at ss_hot_low, 38 hold the rule
-       and two miss it, at -1.39 mV and -1.15 mV. That miss stays open, with three attempts
-       recorded in the stage datasheet, section 5.3.
+       extracted fc_ota and cap_array and the wiring allowance, from -0.33 mV at ff_hot_low
+       to +0.44 mV at ss_cold (`signoff sim ... settle supply` on the study netlist at commit
+       fe6621f), and after warm-ups at a zero residue and at +0.9 V (the stage datasheet,
+       section 5.2). test_warmup_at_mid_scale_meets_the_common_mode_rule passes at tt. All 40
+       samples of `make settle-mismatch` at ss_hot_low hold the rule, from -0.82 mV to
+       +0.42 mV (commit fe6621f). At commit 6cf26af two of them missed it, and the stage
+       datasheet, section 5.3, gives the cause and the attempts.
    * - U2
      - The sizing core sized the current for a step of Vref a side, while the open-loop OTA
        leaves the output at -2.19 V at ss_hot_low by the phi2 edge and the step swings up to
@@ -289,14 +291,16 @@ converter's, V3 the stage layout's and U6 the tests repair's, and each stays ope
      - The core predicts the edge voltage from the phi1 drift of the open-loop OTA, shares
        C1's charge with the output at once when the feedback switch closes, then slews and
        settles with the switches' resistance and capacitance, the plates' parasitics and the
-       folding pole (the Sizing core datasheet, section 3). It asks for 90 uA a side where it
-       asked for 70 uA. The supply is 0.470 mA at tt.
+       folding pole (the Sizing core datasheet, section 3). It asks for 100 uA a side where
+       it asked for 70 uA, and adds a current step when the drawn unit misses the aim. The
+       supply is 0.531 mA at tt on the study netlist.
      - test_settling_against_the_sizing_core holds the core's step at the settle bench's own
        edge within 5 % of the bench at tt and ss_hot_low on the schematic, and
        test_edge_voltage_against_the_sizing_core the edge voltage to a ratio of 0.75 to 1.05.
        On the stage with the extracted fc_ota and cap_array and the wiring allowance the
-       settle bench gives 58.20 ns at ss_hot_low, inside the aim of 64 ns, and at most that
-       at the other nine corners (`make stage-extracted` at commit 6cf26af).
+       settle bench gives 56.25 ns at ss_hot_low, inside the aim of 64 ns, and at most that
+       at the other nine corners (commit fe6621f). The 40 mismatch samples there settle in
+       at most 58.55 ns.
    * - V1
      - The settle bench's step had to hold the largest swing that any stage bench takes from
        the phi2 edge, which no bench printed.
@@ -310,9 +314,10 @@ converter's, V3 the stage layout's and U6 the tests repair's, and each stays ope
      - With refresh equal to sense an integrating loop needed more warm-up than the 11 cycles
        of the replica's count, and a 30 mV mismatch start failed the settled-start check.
      - high
-     - The follower's loop falls by Cs / (Cs + Cc), a half, each cycle once the follower
-       holds the control node, one cycle after the start. The count takes a 0.5 V start of
-       the output common mode to 0.1 mV, 14 cycles. The bound covers the 0.41 V that the
+     - The loop falls by the slower of Cs / (Cs + Cr), 0.21, and the follower's ringing,
+       taken as 0.5, each cycle once the follower holds the control node, one cycle after
+       the start. The count takes a 0.5 V start of the output common mode to 0.1 mV, 14
+       cycles. The bound covers the 0.41 V that the
        control node's start at the typical VBN gives at ff_hot_low with the extracted
        fc_ota, and the 114 mV to 119 mV of the samples seen at ss_hot_low.
      - test_warmup_cycles_by_hand and test_warmup_just_past_a_whole_cycle_takes_one_more in

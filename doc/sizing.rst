@@ -382,28 +382,45 @@ the counted gain and the nearer window edge. The check fails above a tenth of th
 -------------------
 
 sc_cmfb has a sense capacitor from each output to the control node and a refresh capacitor a
-side, charged to VCMFB - VCM on phi1 and laid across the sense capacitor on phi2. Together
-they take the 10 % of Cs a side that the effective load allows for them, split in two equal
-cap_cmim units of 7.4 um, 83.3 fF each. Each phi2 shares the stored error with the refresh
-capacitor, so the error falls by Cs / (Cc + Cs), a half, each cycle, once the follower of
-section 5.4 holds the control node. The warm-up count of the stage benches is the count that
-takes a start error of 0.5 V below 0.1 mV, 13 cycles, and one more for the follower, 14.
+side, charged to VCMFB - VCM on phi1 and laid across the sense capacitor on phi2. The sense
+capacitor takes 5 % of Cs, a cap_cmim unit of 7.25 um and 80.0 fF. The refresh capacitors
+are sized by matching. Charge stops moving between the two only when the mean of the outputs
+weighted by the refresh capacitors stands at VCM. A mismatch e between the two refresh
+capacitors, their difference over their sum, therefore leaves e Vd / 2 in the output common
+mode at a differential output Vd. The kit's cap_cmim mismatch is 1 % over the side in um, so
+two units of side a give e a sigma of 1 % / (sqrt(2) a). The core draws the side at which
+that term stays at 0.25 mV, one sigma, at a full-scale residue of 1.0 V. That is 14.15 um and
+302.6 fF. The units of 7.4 um that took half of a 10 % share before left 0.48 mV, one sigma,
+and they set the two misses of the mismatch run of commit 6cf26af (the Residue stage
+datasheet, section 5.3).
+
+Each phi2 shares the stored error with the refresh capacitor, so the error falls by
+Cs / (Cr + Cs) a cycle, 0.21, once the follower of section 5.4 holds the control node. The
+follower's lag rings the loop, and on the study netlist of the Residue stage datasheet the
+envelope of the error fell about 0.45 a cycle. The count takes the slower of the two roots,
+rounded to 0.5. A start error of 0.5 V then falls below 0.1 mV in 13 cycles, and one more
+cycle lets the follower first take the control node, 14 in all.
 
 The start bound covers the corners and the mismatch samples. The benches start the control
 node at the typical VBN, and at ff_hot_low the extracted fc_ota needs 82 mV less. The
-follower's gate on the control node in phi1 turns that into an output common-mode error of
-0.41 V at the first phi2. At ss_hot_low the nominal run and mismatch sample 2 started 114 mV
-and 119 mV off (settle bench on the stage with the extracted fc_ota and cap_array).
+follower's gate shares charge with the control node at the first phi2, which turns that into
+an output common-mode error of 0.41 V. At ss_hot_low the nominal run and mismatch sample 2
+started 114 mV and 119 mV off (settle bench on the stage with the extracted fc_ota and
+cap_array, commit 6cf26af).
 
-The CMFB gates are 0.5/0.45 um NMOS and 1.0/0.40 um PMOS, four and five times narrower than
-the unit. Their resistance, 12.0 kOhm scaled from the unit's worst, charges 83 fF in 1.0 ns,
-and the core fails it above half of phi2 over the 9.2 time constants of a 1e-4 error. The
-control-side gates of the refresh capacitors open first at both ends of the refresh, on
-phi1e ahead of the VCM side and on phi2 ahead of the output side, which stays on until phi1.
-With all four phi1 gates on phi1 and unit-sized, the channel charge of the VCM side reached
-the stored voltage and the output common mode settled 8.3 mV below VCM at tt. With the output
-side on phi2, its channel charge followed the residue and put the common mode 2.8 mV above
-VCM at a zero residue at tt, against 0.44 mV with it on until phi1.
+In phi2 each refresh capacitor hangs off its output through two gates. That R C is a
+doublet in the load, and the 0.05 % settling sees its slow part. With the least gates,
+0.5/0.45 um NMOS and 1.0/0.40 um PMOS at 12.0 kOhm, 302.6 fF gave 3.6 ns a gate, and the
+extracted stage settled in 64.93 ns at ss_hot_low against 57.46 ns with the gates widened
+3.7 times (settle bench, study netlist, one run each). The core widens the gates until
+R Cr is at most 0.2 of the closed-loop time constant at the slowest corner. For stage1 they
+are 1.955/0.45 um and 3.91/0.40 um. The control-side gates of the refresh capacitors open
+first at both ends of the refresh, on phi1e ahead of the VCM side and on phi2 ahead of the
+output side, which stays on until phi1. With all four phi1 gates on phi1 and unit-sized, the
+channel charge of the VCM side reached the stored voltage and the output common mode settled
+8.3 mV below VCM at tt. With the output side on phi2, its channel charge followed the residue
+and put the common mode 2.8 mV above VCM at a zero residue at tt, against 0.44 mV with it on
+until phi1.
 
 5.4 CMFB follower
 -----------------
@@ -413,28 +430,39 @@ the control voltage that balances the sinks and the voltage its refresh capacito
 charged to. A fixed reference leaves that difference in the output. A replica of one half of
 fc_ota left 2.3 to 3.9 mV with the extracted fc_ota and 33 mV in one mismatch sample. The
 refresh capacitors are therefore charged to the control node itself. A follower copies it
-into VCMFB while phi1 connects the follower's input, so each phi2 moves charge until the
-output common mode reaches VCM. The error left is the follower's offset, the control node's
-change between phi1 and phi2, and the gates' channel charge.
+into VCMFB. Its input gate HOLD tracks the control node in phi2 and holds it in phi1, so the
+copy is the voltage the sinks need at the end of the amplify step. Each phi2 then moves
+charge until the output common mode reaches VCM. The error left is the follower's offset,
+the refresh mismatch of section 5.3 and the gates' channel charge. A copy taken in phi1
+differed from the end of phi2 by 0.1 to 0.3 mV, which stayed in the output. The pair's gate
+on the control node in phi2 left the settling time as it was, 57.85 ns against 58.06 ns
+(extracted stage at ss_hot_low, commit 9220273 with the hold gate on phi2).
 
 The follower is a five-transistor PMOS amplifier in unity gain. Its input pair is 240/10 um,
 twelve fingers, so that its offset stays a fraction of the 1 mV settled-start rule. Its NMOS
-mirror is 40 um long and as wide as the sinks' current density asks at 4 uA a side, 25 um, so
-that its balanced output sits near the control voltage. Its tail copies the VBP mirror of
-fc_ota, 4.25/1.0 um for 8 uA, from the bias cell's copy of that mirror. Over 24 seeded
-samples at tt the follower alone gave an offset with a sigma of 0.26 mV, against 0.36 mV
-with a 120/10 um pair (standalone operating points, one ngspice run a sample). Pelgrom's
-coefficient of the kit gives 0.13 mV for the pair alone, so the kit's other mismatch terms
-dominate. The follower and the copy draw 18 uA.
+mirror is 20 um long and as wide as the sinks' current density asks at 16 uA a side, so that
+its balanced output sits near the control voltage. Its tail copies the VBP mirror of fc_ota
+for 32 uA, from the bias cell's copy of that mirror. The mirror was 40 um long at 8 uA
+before, and its pole near one cycle rang the CMFB loop once the refresh capacitors grew. At
+half the length and four times the current it keeps its area, and so its mismatch, and its
+pole moves up four times. Over 24 seeded samples at tt the follower of 240/10 um alone gave
+an offset with a sigma of 0.26 mV, against 0.36 mV with a 120/10 um pair (standalone
+operating points, one ngspice run a sample, commit 6cf26af). A pair of 480/10 um halves the
+hold gate's channel charge on HOLD, which offsets that of the refresh gates, and moved the
+nominal common mode at ss_hot_low from -0.28 mV to -0.68 mV (one run), so the pair stays at
+240/10 um. The follower and the copy draw 42 uA.
 
 6 The sized stage
 ==================
 
-For specs/stage1.yaml the core chooses an input gm/Id of 16, with 90 uA a side, a 180 uA tail
-and 180 uA sources, and a unit of 5.9 um. The iteration takes 22 steps. Inputs of 11 to 15
-need 95 to 110 uA a side, and 10 is refused for its loop gain. The switches take 10 units
-each for feedback and reference. The table below gives the predicted figures of
-build/stage1/design.json at commit 1fe3fca (`make size`). The edge voltage and the settling
+For specs/stage1.yaml the core chooses an input gm/Id of 15, with 100 uA a side, a 200 uA
+tail and 200 uA sources, and a unit of 5.8 um. The iteration takes 16 steps. Inputs of 16 to
+18 need the same 100 uA, inputs of 11 to 14 need 105 to 120 uA a side, and 10 is refused for
+its loop gain. The drawn unit is rounded up from the iteration's exact side, and the core
+adds 5 uA a side while a settling corner then misses the aim. At a gm/Id of 16 that took
+100 uA to 105 uA, because 100 uA settled in 64.13 ns. The switches take 10 units for feedback
+and 9 for reference. The table below gives the predicted figures of build/stage1/design.json
+at commit fe6621f (`make size`). The edge voltage and the settling
 time are those of sections 3.5 to 3.7 for the step from -1.0 V to +1.0 V, and the noise is
 the total of section 3.3 with Cs at each corner's capacitance.
 
@@ -452,72 +480,72 @@ the total of section 3.3 with Cs at each corner's capacitance.
      - amplify (uV)
      - total (uV)
    * - tt
-     - 84.96
-     - 78.09
-     - 0.4535
-     - 2.390
-     - -2.10
-     - 51.3
-     - 75.7
-     - 62.7
-     - 98.3
+     - 84.62
+     - 77.78
+     - 0.4549
+     - 2.551
+     - -2.06
+     - 50.6
+     - 76.8
+     - 61.6
+     - 98.5
    * - ss_wcs
-     - 84.69
-     - 77.92
-     - 0.4588
-     - 2.612
-     - -2.32
-     - 58.9
-     - 71.8
-     - 60.4
-     - 93.8
+     - 84.33
+     - 77.58
+     - 0.4601
+     - 2.788
+     - -2.28
+     - 58.1
+     - 72.9
+     - 59.4
+     - 94.0
    * - ff_bcs
-     - 85.20
-     - 78.21
-     - 0.4471
-     - 2.168
-     - -1.92
-     - 44.5
-     - 80.2
-     - 65.6
-     - 103.6
+     - 84.89
+     - 77.93
+     - 0.4487
+     - 2.314
+     - -1.89
+     - 44.0
+     - 81.5
+     - 64.3
+     - 103.8
    * - ss_hot_low
-     - 81.67
-     - 74.92
-     - 0.4595
-     - 2.613
-     - -2.48
-     - 64.0
-     - 78.3
-     - 66.9
-     - 103.0
+     - 81.11
+     - 74.38
+     - 0.4608
+     - 2.790
+     - -2.44
+     - 63.2
+     - 79.6
+     - 65.7
+     - 103.2
    * - ff_hot_low
-     - 82.44
-     - 75.47
-     - 0.4480
-     - 2.170
-     - -2.15
-     - 49.3
-     - 87.6
-     - 72.6
-     - 113.7
+     - 81.97
+     - 75.03
+     - 0.4495
+     - 2.316
+     - -2.12
+     - 48.7
+     - 88.9
+     - 71.0
+     - 113.8
    * - ss_cold
-     - 86.72
-     - 79.92
-     - 0.4573
-     - 2.612
-     - -2.20
-     - 54.8
-     - 63.4
-     - 52.6
-     - 82.4
+     - 86.52
+     - 79.75
+     - 0.4587
+     - 2.789
+     - -2.16
+     - 54.0
+     - 64.3
+     - 51.8
+     - 82.6
 
 The settling time at ss_hot_low binds at the aim of 64 ns. The core sized for a step of
-2.0 V until commit 12d031e and chose 70 uA a side. The real step asks for 90 uA, which raises
-the stage's supply current from 0.54 mA to 0.67 mA of the 2.5 mA allowed (section 7). The
-hand-sized fc_ota that the core replaced also carried 90 uA a side, with an input gm/Id near
-13.7. The core's pair is wider, and its Cs is about 11 % larger than the hand-sized array's
-31 units of 5.6 um.
+2.0 V until commit 12d031e and chose 70 uA a side. The real step asked for 90 uA, and the
+refresh capacitors drawn for matching (section 5.3) add 0.22 pF to each output and ask for
+100 uA. The stage's supply current is 0.530 mA at tt of the 2.5 mA allowed (the Residue
+stage datasheet, section 5.2). The hand-sized fc_ota that the core replaced carried 90 uA a
+side, with an input gm/Id near 13.7.
 
 7 Predicted against simulated
 =============================
@@ -626,7 +654,7 @@ The settle and supply benches at the two corners on the schematic (`signoff sim
 signoff/residue_stage.toml settle --schematic` and `supply`, tt and ss_hot_low with
 `-D corners=full`, commit 1fe3fca) gave 47.06 ns and 55.78 ns of settling and 0.666 mA and
 0.657 mA of supply current with the replica reference of that commit. With the follower
-the supply is 0.470 mA at tt and 0.463 mA at ss_hot_low (commit 6cf26af). The core
+the supply was 0.470 mA at tt and 0.463 mA at ss_hot_low (commit 6cf26af). The core
 predicts 64.0 ns at ss_hot_low for the drawn stage, with its edge 0.22 V beyond the stage's,
 the next stage at its wcs value and the allowances of section 3.7, which the schematic lacks.
 
@@ -640,9 +668,11 @@ bench draws it and the sc_cmfb capacitors as drawn, reads 56.50 ns and 48.34 ns,
 2.2 % short. That run read its figures past the settled-start check, since the output common
 mode settled -3.32 mV and -2.71 mV from VCM against the 1 mV rule with the replica reference
 of that commit. With the CMFB follower of section 5.4 the same study netlist (`make
-stage-extracted`, commit 6cf26af) passes the settled start at all ten corners and settles in
-58.20 ns at ss_hot_low and 49.39 ns at tt. The residue stage datasheet, section 5.2, gives
-every corner.
+stage-extracted`, commit 6cf26af) passed the settled start at all ten corners and settled in
+58.20 ns at ss_hot_low and 49.39 ns at tt. With the refresh capacitors drawn for matching and
+100 uA a side it settles in 56.25 ns at ss_hot_low and 48.25 ns at tt (commit fe6621f), where
+the core predicts 63.2 ns and 50.6 ns for the drawn stage. The residue stage datasheet,
+section 5.2, gives every corner.
 
 8 Limits of the method
 ======================

@@ -26,12 +26,12 @@ The cells are listed below with what each contributes.
    * - fc_ota
      - folded-cascode OTA, its bias and the CMFB input (the cells datasheet)
    * - cap_array
-     - C1 = 16 and C2 = 15 units of 5.9 um a side, 1.648 pF (the cells datasheet)
+     - C1 = 16 and C2 = 15 units of 5.8 um a side, 1.593 pF (the cells datasheet)
    * - tg_switch
      - unit transmission gate, sg13_hv_nmos 2.0/0.45 um beside sg13_hv_pmos 5.0/0.40 um
    * - sc_cmfb
-     - two sense and two refresh capacitors of 83.3 fF, nine small gates, and a PMOS follower
-       that copies the control node into VCMFB
+     - two sense capacitors of 80.0 fF and two refresh capacitors of 302.6 fF, nine gates, and
+       a PMOS follower that copies the control node into VCMFB
    * - bias
      - VBP for the follower's tail, a copy of the fc_ota mirror on the IBIAS gate
    * - latch_comparator
@@ -124,34 +124,40 @@ largest at tt.
 
 The CMFB holds the output common mode by loop gain, not by a reference. The sense capacitors
 couple the outputs to the control node, the gates of the CMFB sinks, and the OTA keeps that
-node at whatever voltage balances its sinks. During phi1 a follower copies the control node
-into VCMFB, and each refresh capacitor is charged to VCMFB - VCM. In phi2 it joins the sense
-capacitor between the control node and its output. Charge stops moving between the two only
-when the output common mode stands at VCM, so the follower's offset and the gates' channel
-charge are what remain. A reference built from a replica of one half of fc_ota took the
-place of the follower before. Its error passed to the output one to one, 2.3 to 3.9 mV with
-the extracted fc_ota and 33 mV in one mismatch sample.
+node at whatever voltage balances its sinks. The follower's input HOLD tracks the control
+node in phi2 and holds it in phi1, and the follower copies it into VCMFB. Each refresh
+capacitor is charged to VCMFB - VCM in phi1 and joins the sense capacitor between the
+control node and its output in phi2. Charge stops moving between the two only when the
+output common mode stands at VCM. What remains is the follower's offset, the mismatch of the
+two refresh capacitors times half the differential output, and the gates' channel charge. A
+reference built from a replica of one half of fc_ota took the place of the follower before.
+Its error passed to the output one to one, 2.3 to 3.9 mV with the extracted fc_ota and 33 mV
+in one mismatch sample.
 
-The follower is a PMOS pair of 240/10 um on an 8 uA tail with an NMOS mirror of 25/40 um,
+The follower is a PMOS pair of 240/10 um on a 32 uA tail with an NMOS mirror 20 um long,
 drawn large for offset. Its load runs at the sinks' current density, so its output balances
-near the control voltage. Its input meets the control node through a small gate on phi1 only,
-because several pF of gate on that node in phi2 would slow the common-mode loop of the
-amplify step. The refresh capacitors' control-side gates open first at both ends, on phi1e
-and on phi2. Their output-side gates therefore stay on the outputs until phi1 starts. With
-them on phi2, the channel charge of the output-side gates followed the residue, and the
-common mode at a zero residue settled 2.8 mV above VCM at tt.
+near the control voltage. The refresh capacitors are drawn at 14.15 um for matching, which
+holds their part of the common-mode error to 0.25 mV, one sigma, at a full-scale residue
+(the Sizing core datasheet, section 5.3). Their gates are widened until each capacitor's
+R C is a fifth of the closed-loop time constant, because that R C is a doublet in the load
+that the 0.05 % settling sees. The refresh capacitors' control-side gates open first at both
+ends, on phi1e and on phi2. Their output-side gates therefore stay on the outputs until phi1
+starts. With them on phi2, the channel charge of the output-side gates followed the residue,
+and the common mode at a zero residue settled 2.8 mV above VCM at tt.
 
 3 Settled start
 ===============
 
 The summing nodes and the CMFB node touch only capacitors and gates. Every stage bench
 therefore starts its transient from `.ic` without `uic`. The summing nodes and the outputs
-start at VCM and the CMFB node at the design's VBN. The bench then converts its first level
+start at VCM and the CMFB node and HOLD at the design's VBN, since HOLD floats until the first
+phi2. The bench then converts its first level
 for as many cycles as sc_cmfb.warmup_cycles gives, 14 for stage1, and fails unless the output
 common mode at the end of the last warm-up phi2 lies within 1 mV of VCM and the last two
-warm-up residues agree within 0.01 % FS. The count is 13 halvings of a 0.5 V start error to
-0.1 mV and one cycle before the follower holds the control node (the Sizing core datasheet,
-section 5.3).
+warm-up residues agree within 0.01 % FS. The count takes a 0.5 V start error to 0.1 mV at a
+root of 0.5 a cycle, the slower of the charge sharing and the follower's ringing, in 13
+cycles, and adds one cycle before the follower holds the control node (the Sizing core
+datasheet, section 5.3).
 
 The common mode the stage settles to barely depends on the residue. The table gives the
 common mode at the end of the last warm-up conversion of one level at tt, with the digit
@@ -311,7 +317,7 @@ in the latch_comparator datasheet.
 and bottom-plate net to VSS as the wiring of the stage layout that is not drawn yet. The table
 gives the settle and supply benches on it at every corner of the full set (`signoff sim
 signoff/residue_stage.toml settle supply --schematic -D corners=full -D
-schematics=build/stage_extracted` at commit 6cf26af).
+schematics=build/stage_extracted` at commit fe6621f).
 
 .. list-table::
    :header-rows: 1
@@ -322,61 +328,61 @@ schematics=build/stage_extracted` at commit 6cf26af).
      - settled start (mV)
      - idd_ma (mA)
    * - tt
-     - 49.39
-     - 2.833
-     - +0.21
-     - 0.468
-   * - ss_wcs
-     - 53.21
-     - 3.082
-     - +0.08
-     - 0.466
-   * - ff_bcs
-     - 46.29
-     - 2.630
-     - +0.29
-     - 0.471
-   * - ss_bcs
-     - 50.30
-     - 2.890
-     - +0.09
-     - 0.466
-   * - ff_wcs
-     - 48.68
-     - 2.787
+     - 48.25
+     - 2.902
      - +0.17
-     - 0.471
+     - 0.531
+   * - ss_wcs
+     - 52.29
+     - 3.155
+     - +0.14
+     - 0.528
+   * - ff_bcs
+     - 44.85
+     - 2.673
+     - +0.02
+     - 0.533
+   * - ss_bcs
+     - 48.91
+     - 2.970
+     - +0.11
+     - 0.528
+   * - ff_wcs
+     - 47.71
+     - 2.844
+     - +0.07
+     - 0.533
    * - sf
-     - 49.85
-     - 2.843
-     - -0.01
-     - 0.467
+     - 48.69
+     - 2.908
+     - +0.12
+     - 0.530
    * - fs
-     - 48.94
-     - 2.814
-     - +0.39
-     - 0.469
+     - 47.78
+     - 2.875
+     - -0.02
+     - 0.531
    * - ss_hot_low
-     - 58.20
-     - 3.211
-     - -0.35
-     - 0.462
+     - 56.25
+     - 3.158
+     - -0.22
+     - 0.524
    * - ss_cold
-     - 48.24
-     - 2.872
-     - +0.08
-     - 0.465
+     - 47.32
+     - 2.942
+     - +0.44
+     - 0.527
    * - ff_hot_low
-     - 52.06
-     - 2.886
-     - -0.19
-     - 0.466
+     - 50.48
+     - 2.922
+     - -0.33
+     - 0.529
 
-The settled start holds at all ten corners, between -0.35 mV and +0.39 mV, where the replica
-reference of commit 12d031e left -1.8 mV to -3.2 mV. The settling time at ss_hot_low,
-58.20 ns, meets the sizing core's aim of 64 ns with 21.8 ns of the 80 ns to spare. The
-settled start column is the settle bench's, and the supply bench's lies within 0.01 mV of
-it. The loop bench does not run on this netlist (section 8).
+The settled start holds at all ten corners, between -0.33 mV (ff_hot_low) and +0.44 mV
+(ss_cold), where the replica reference of commit 12d031e left -1.8 mV to -3.2 mV. The settling
+time at ss_hot_low, 56.25 ns, meets the sizing core's aim of 64 ns with 23.75 ns of the
+80 ns to spare. The settled start column is the settle bench's, and the supply bench's lies
+within 0.20 mV of it. The loop bench does not run on this netlist (section 8).
 
 The settle bench warms up at a residue of -1.0 V, one end of the range. The same netlist was
 also warmed up for 14 cycles at a zero residue and at +0.9 V at all ten corners, with the
@@ -390,7 +396,7 @@ mode ended between -0.10 mV (ss_hot_low) and +0.62 mV (fs), and at +0.9 V betwee
 
 `make settle-mismatch` runs the settle bench on the same netlist at ss_hot_low over 40
 mismatch samples with the fixed seeds 1 to 40 (`signoff sim ... settle --corner ss_hot_low
---samples 40` at commit 6cf26af). The table gives what the samples gave.
+--samples 40` at commit fe6621f). The table gives what the samples gave.
 
 .. list-table::
    :header-rows: 1
@@ -401,63 +407,76 @@ mismatch samples with the fixed seeds 1 to 40 (`signoff sim ... settle --corner 
      - mean
      - greatest
    * - settle_ns (ns)
-     - 38
-     - 56.18
-     - 58.36
-     - 60.89, sample 14 (seed 14)
+     - 40
+     - 55.49
+     - 56.65
+     - 58.55, sample 36 (seed 36)
    * - settled-start common mode (mV)
-     - 38
-     - -0.91
-     - -0.25
-     - +0.50
+     - 40
+     - -0.82, sample 36 (seed 36)
+     - -0.31
+     - +0.42
 
-No sample that ran exceeds 80 ns or the sizing core's aim of 64 ns. Two samples failed their
-settled start and gave no settling time. Sample 9 (seed 9) left the output common mode
-1.39 mV below VCM and sample 29 (seed 29) 1.15 mV below it, against the 1 mV rule. Over the
-38 others the common mode has a sigma of 0.35 mV about a mean of -0.25 mV, of which the
-follower's offset (0.26 mV over 24 samples at tt, the Sizing core datasheet, section 5.4) is
-the larger part. The rest is the common-mode transient of the amplify step, which phi2
-leaves unsettled at ss_hot_low and which moves with the residue's own mismatch. These two
-samples are a design miss of the CMFB repair, which asked for the rule in every sample.
+Every sample holds the 1 mV settled-start rule, and none exceeds 80 ns or the sizing core's
+aim of 64 ns. The common mode has a sigma of 0.34 mV about a mean of -0.31 mV. The nominal
+run gives -0.22 mV. The sigma is that of the two terms the design sizes, 0.25 mV from the
+refresh capacitors' mismatch at a full-scale residue and about 0.26 mV from the follower's
+offset (the Sizing core datasheet, sections 5.3 and 5.4).
 
-Three changes were tried on the same study netlist at ss_hot_low, each with the settle bench
-(stage transients of the bench code at commit 6fdf733, one sample each unless named). The
-table gives what each did.
+At commit 6cf26af the same run failed two samples, 9 and 29, at -1.39 mV and -1.15 mV. The
+cause was the refresh capacitors of 83 fF. The charge each phi2 moves is zero when the
+refresh-weighted mean of the outputs is at VCM, so their mismatch e left e Vd / 2 in the
+common mode at the warm-up's residue of -1.0 V, 0.48 mV one sigma. Seed 29 with that one
+mismatch term removed (mm_ok = 0 on the two refresh capacitors, other draws unchanged) moved
+from -1.11 mV to -0.43 mV, after 34 and 24 warm-up cycles. A warm-up of 34 cycles left
+sample 9 at -1.29 mV, so the samples had settled. The control node's drift late in phi2,
+named as the likely cause at commit 9220273, is not it.
+
+The changes tried on the study netlist of commit 9220273, edited by hand, are given below,
+each with the settle bench at ss_hot_low on samples 9 and 29 and the nominal devices.
 
 .. list-table::
    :header-rows: 1
 
    * - change
-     - common mode at the end of phi2
-     - what it did
-   * - dummy gates on the control node, cancelling the phi2 gates' channel charge
-     - -0.71 mV, against -0.35 mV as drawn
-     - The phi1 common mode fell from +3.9 mV to -0.4 mV, but the dip of the amplify step
-       grew from -2.2 mV to -4.2 mV.
-   * - refresh capacitors doubled to 166 fF
-     - -0.37 mV
-     - The common mode after the amplify step stayed within -0.74 mV, against -2.17 mV, so
-       the part that mismatch moves shrank. The settling time rose from 58.20 ns to 61.02 ns.
-   * - refresh capacitors doubled and the follower's pair doubled to 480/10 um, with the
-       9 warm-up cycles the count then gives
-     - -26.6 mV at ff_hot_low, +6.8 mV at ss_hot_low, -0.25 mV at tt
-     - The warm-up did not converge. The follower's gate, several pF on the control node in
-       phi1, slows the loop to about 0.6 a cycle, which the count does not know.
+     - sample 9 (mV)
+     - sample 29 (mV)
+     - nominal (mV)
+     - settle_ns, nominal (ns)
+   * - as drawn at commit 9220273
+     - -1.39
+     - -1.15
+     - -0.35
+     - 58.06
+   * - follower input on phi2 instead of phi1
+     - -1.32
+     - -0.95
+     - -0.13
+     - 57.85
+   * - the same and refresh capacitors doubled to 166 fF
+     - -1.94
+     - -1.13
+     - -0.66
+     - 60.78
+   * - phi2 follower, refresh 333 fF, mirror 6.3/10 um
+     - -1.20
+     - -1.18
+     - -0.02
+     - 71.07
+   * - phi2 follower, refresh 333 fF, mirror at 20 um and 32 uA
+     - -0.84
+     - -0.69
+     - +0.02
+     - 71.10
 
-A fourth change gave three quarters of the sinks to the CMFB instead of half, on the
-schematic at ss_hot_low (same bench and commit). The common mode after the amplify step moved
-by 0.4 mV at most and ended at -0.32 mV as before, so the common-mode loop's gain is not what
-sets the slow part. After the step the control node itself drifts, 1.15 mV over the last 65 ns
-of phi2 on the schematic at ss_hot_low, and the common mode follows it one to one, since the
-CMFB capacitors' charge is fixed in phi2. The drift is that of the voltage the OTA's sinks
-need. A transient that also saved the inner nodes of fc_ota (the same deck) shows VCP, the
-gate of the PMOS cascodes, kicked 4.5 mV up by the step at 130 ns and still 0.3 mV above its
-settled value at the end of phi2. FOLDN and SRCN were still moving by 1.3 mV and 0.45 mV over
-the last 45 ns. VCP comes from a 10 uA diode and holds the gates of both PMOS cascodes, so it
-recovers slowly.
-An ideal 2 pF from VCP to VDD, added to that deck for the experiment only, held VCP within
-0.1 mV but left the common mode at -0.34 mV at the end of phi2, as before, so VCP is not
-the cause either. The node that sets the tail is not found yet.
+The doubled capacitors rang against the follower's slow mirror and had not settled in the
+14 cycles. The short mirror settled but its own mismatch raised the follower's offset. The
+last row holds the follower at its mismatch with a mirror pole four times higher, and is the
+design now, with the current and the gates the sizing core then gives. Its refresh gates,
+widened for the R C doublet, leave a channel-charge term that the hold gate's charge on
+HOLD offsets. On the working design before the core's last current step, one run each, a
+hold gate at the least size moved the nominal common mode at ss_hot_low from -0.28 mV to
+-0.74 mV, and a pair of 480/10 um moved it to -0.68 mV, so both stay as drawn.
 
 6 Comparator
 ============
@@ -536,10 +555,10 @@ about 0.1 pA to 0.6 pA on the summing nodes and the CMFB node moved them 0.13 V 
 their holds at ff_bcs, and the operating point either failed or settled with the P-side NMOS
 cascode at 46 mV. A choke is a short at DC and 6e14 Ohm at 100 Hz, and it adds no noise.
 
-The output common mode at the end of phi2 carries the follower's offset and the part of the
-common-mode transient of the amplify step that phi2 leaves unsettled. Both move with
-mismatch. Section 5.3 gives the samples at ss_hot_low, the corner where that transient is
-slowest.
+The output common mode at the end of phi2 carries the follower's offset, the refresh
+capacitors' mismatch times half the differential output, and the net channel charge of the
+refresh and hold gates. The first two move with mismatch and the last with the corner.
+Section 5.3 gives the samples at ss_hot_low, and no other corner has been run with mismatch.
 
 `make stage-extracted` runs the settle and supply benches on the stage with the extracted
 fc_ota and cap_array. The loop bench cannot run there, since its saturation probes name the
