@@ -593,10 +593,9 @@ tests/test_stage_schematic.py runs the stage's settle bench on the committed sch
 and at ss_hot_low and reads the differential output at the middle of each step's phi2 rising
 edge from the bench's waveform. It holds the core's step time at that edge to the bench
 within 5 %, for the schematic the bench holds. That is the network of section 3.7 with the
-next stage as the bench draws it (1.648 pF at every corner), the sc_cmfb capacitors as drawn
-and no plate or wiring allowance. The table gives the figures that `pytest -s
-tests/test_stage_schematic.py -k sizing_core` printed at commit 1fe3fca. Every case passes,
-and none is listed as a miss.
+next stage as the bench draws it (1.593 pF at every corner), the sc_cmfb capacitors as drawn
+and no plate or wiring allowance. The table gives the figures that `pytest -s tests` printed
+for these tests at commit fe6621f. Every case passes, and none is listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -610,35 +609,35 @@ and none is listed as a miss.
      - edge, core (V)
    * - tt
      - rising
-     - -1.866
-     - 46.63
-     - 47.04
-     - -0.9 %
-     - -2.102
+     - -1.922
+     - 47.17
+     - 45.80
+     - +3.0 %
+     - -2.064
    * - tt
      - falling
-     - +1.876
-     - 46.74
-     - 47.06
-     - -0.7 %
-     - +2.102
+     - +1.923
+     - 47.18
+     - 45.84
+     - +2.9 %
+     - +2.064
    * - ss_hot_low
      - rising
-     - -2.259
-     - 54.55
-     - 55.78
-     - -2.2 %
-     - -2.480
+     - -2.238
+     - 54.66
+     - 54.25
+     - +0.8 %
+     - -2.441
    * - ss_hot_low
      - falling
-     - +2.261
-     - 54.57
-     - 55.77
-     - -2.2 %
-     - +2.480
+     - +2.235
+     - 54.64
+     - 54.27
+     - +0.7 %
+     - +2.441
 
 The same test holds the stage's edge voltage to the core's as a second figure, with the
-same sign and a ratio of 0.75 to 1.05. It lies at 0.89 at tt and at 0.91 at ss_hot_low,
+same sign and a ratio of 0.75 to 1.05. It lies at 0.93 at tt and at 0.92 at ss_hot_low,
 where a factor of 2 either way or a swapped sign would fail. The settle bench at all ten
 corners of the full set (`signoff sim signoff/residue_stage.toml settle --schematic -D
 corners=full -j 2` at commit 50479c7, the design of commit 1fe3fca) settled in 44.23 ns at

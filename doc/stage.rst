@@ -88,7 +88,7 @@ and follows the kicks of its summing nodes. How far the output moves depends on 
 residue and on the next input. The table gives the differential output at the end of phi1
 and at the middle of the phi2 edge after a residue of -1.0 V, from the settle bench on the
 schematic (`signoff sim signoff/residue_stage.toml settle --schematic -D corners=full` at
-commit 6cf26af).
+commit fe6621f, the run of section 5.1).
 
 .. list-table::
    :header-rows: 1
@@ -99,23 +99,23 @@ commit 6cf26af).
      - phi2 edge (V)
    * - tt
      - -1.0 V again
-     - -0.539
-     - -0.200
+     - -0.483
+     - -0.095
    * - tt
      - +1.0 V, the rising step
-     - -1.545
-     - -1.862
+     - -1.577
+     - -1.922
    * - ss_hot_low
      - -1.0 V again
-     - -0.571
-     - -0.280
+     - -0.526
+     - -0.191
    * - ss_hot_low
      - +1.0 V, the rising step
-     - -2.093
-     - -2.262
+     - -2.059
+     - -2.238
 
-Before a full-scale step the output runs out to -1.86 V at tt and -2.26 V at ss_hot_low, and
-the step to +1.0 V swings 2.86 V and 3.26 V. The falling step mirrors it within 3 mV. The
+Before a full-scale step the output runs out to -1.92 V at tt and -2.24 V at ss_hot_low, and
+the step to +1.0 V swings 2.92 V and 3.24 V. The falling step mirrors it within 3 mV. The
 settling bench counts the step from the previous residue and times it from the phi2 edge,
 and the sizing core sizes the current for the step from the edge it predicts (the Sizing
 core datasheet). Every stage bench prints swing_v, its largest change from the phi2 edge to
@@ -162,7 +162,7 @@ datasheet, section 5.3).
 The common mode the stage settles to barely depends on the residue. The table gives the
 common mode at the end of the last warm-up conversion of one level at tt, with the digit
 forced to 0 (stage transients of the bench code on the committed schematics of commit
-443b1e2).
+fe6621f).
 
 .. list-table::
    :header-rows: 1
@@ -170,22 +170,23 @@ forced to 0 (stage transients of the bench code on the committed schematics of c
    * - residue (V)
      - output common mode against VCM (mV)
    * - -1.0
-     - +0.26
+     - +0.19
    * - -0.5
-     - +0.51
+     - +0.17
    * - 0.0
-     - +0.41
+     - +0.08
    * - +0.5
-     - +0.49
+     - +0.03
    * - +0.9
-     - +0.37
+     - +0.12
 
 With the replica reference of commit 9df4f68 the same runs gave +0.05 mV at -1.0 V and
 +2.53 mV at a zero residue, so a bench that warmed up at mid-scale failed the rule.
 test_warmup_at_mid_scale_meets_the_common_mode_rule in tests/test_stage_schematic.py now
 passes. test_stage_started_at_the_start_bound_settles starts the outputs 0.5 V above VCM and
 passes the rule within the count, and test_stage_started_from_a_wrong_common_mode_fails
-starts them at the rail with six warm-up cycles and sees the check fail.
+starts them at the rail, the control node and HOLD at ground, with six warm-up cycles and
+sees the check fail.
 
 4 Benches
 =========
@@ -238,7 +239,7 @@ its transient value, which latch_comparator's regenerating nodes need at ff_bcs.
 
 The stage rows are met on the schematic at the three CI corners and at ss_hot_low. The table
 gives the figures of `signoff sim signoff/residue_stage.toml loop settle supply --schematic
--D corners=full --corner tt,ss_wcs,ff_bcs,ss_hot_low` at commit 6cf26af. signoff run measures
+-D corners=full --corner tt,ss_wcs,ff_bcs,ss_hot_low` at commit fe6621f. signoff run measures
 the same benches at the CI corners, and each stage row fails there on its layout item alone,
 since residue_stage has no layout to extract.
 
@@ -253,60 +254,60 @@ since residue_stage has no layout to extract.
      - ss_hot_low
    * - loop.loop_gain_db, dB
      - 66 min
-     - 77.92
-     - 78.02
-     - 77.79
-     - 77.05
+     - 77.67
+     - 77.75
+     - 77.56
+     - 76.72
    * - loop.loop_gain_ac_db, dB
      - within 3 dB
-     - 77.35
-     - 77.43
-     - 77.25
-     - 75.84
+     - 77.08
+     - 77.13
+     - 77.00
+     - 75.39
    * - loop.a0_db, dB
      -
-     - 84.68
-     - 84.67
-     - 84.68
-     - 83.69
+     - 84.39
+     - 84.37
+     - 84.41
+     - 83.33
    * - loop.beta
      -
-     - 0.4592
-     - 0.4650
-     - 0.4523
-     - 0.4655
+     - 0.4611
+     - 0.4667
+     - 0.4544
+     - 0.4672
    * - loop.saturation_margin_v, V
      - 0.05 min
-     - 0.184
-     - 0.189
-     - 0.179
-     - 0.221
+     - 0.187
+     - 0.192
+     - 0.182
+     - 0.226
    * - settle.settle_ns, ns
      - 80 max
-     - 47.01
-     - 50.58
-     - 44.18
-     - 55.89
+     - 45.84
+     - 49.63
+     - 42.74
+     - 54.27
    * - supply.idd_ma, mA
      - 2.5 max
-     - 0.470
-     - 0.467
-     - 0.472
-     - 0.463
+     - 0.532
+     - 0.530
+     - 0.535
+     - 0.526
    * - settle.swing_v, V
      -
-     - 2.865
-     - 3.093
-     - 2.683
-     - 3.263
+     - 2.923
+     - 3.162
+     - 2.726
+     - 3.235
 
 The settle bench's swing is the largest of the three benches' at each of these corners. The
-supply and loop benches swing 1.93 V and 2.06 V at tt, 2.17 V and 2.27 V at ss_wcs, 1.81 V
-and 1.90 V at ff_bcs, and 2.52 V and 2.67 V at ss_hot_low.
+supply and loop benches swing 1.98 V and 2.05 V at tt, 2.23 V and 2.29 V at ss_wcs, 1.88 V
+and 1.87 V at ff_bcs, and 2.52 V and 2.67 V at ss_hot_low.
 
-The rising and the falling step settle within 0.03 ns of each other at every corner. The
-settled start held the output common mode between -0.33 mV and +0.26 mV of VCM in every
-bench, and the last two warm-up residues within 0.0001 % FS. The comparator's figures are
+The rising and the falling step settle within 0.10 ns of each other at every corner. The
+settled start held the output common mode between -0.21 mV and +0.20 mV of VCM in every
+bench, and the last two warm-up residues within 0.0005 % FS. The comparator's figures are
 in the latch_comparator datasheet.
 
 5.2 Extracted fc_ota and cap_array
@@ -386,10 +387,11 @@ within 0.20 mV of it. The loop bench does not run on this netlist (section 8).
 
 The settle bench warms up at a residue of -1.0 V, one end of the range. The same netlist was
 also warmed up for 14 cycles at a zero residue and at +0.9 V at all ten corners, with the
-bench code's settled-start check (stage transients at commit 67af672, one run a corner and
-level, on the composed netlist and headers of the run above). At a zero residue the common
-mode ended between -0.10 mV (ss_hot_low) and +0.62 mV (fs), and at +0.9 V between -0.30 mV
-(ss_hot_low) and +0.43 mV (fs), so the rule holds at both levels at every corner.
+bench code's settled-start check (stage transients of the bench code at commit fe6621f, one
+run a corner and level, on the composed netlist and headers of the run above). At a zero
+residue the common mode ended between -0.49 mV (ff_hot_low) and +0.37 mV (ss_cold), and at
++0.9 V between -0.33 mV (ff_hot_low) and +0.41 mV (ss_cold), so the rule holds at both
+levels at every corner.
 
 5.3 Mismatch at ss_hot_low
 --------------------------

@@ -50,10 +50,12 @@ def settle_program(sizes):
 # test_settling_against_the_sizing_core below, which runs it whole.
 
 def started(sizes, header, netlist, plan, name, common_v, control_v):
-    """Deck of plan with the outputs and the CMFB node started elsewhere."""
+    """Deck of plan with the outputs, the CMFB node and HOLD started elsewhere."""
     text = stage.deck(header, netlist, plan, sizes, name)
     vcm = sizes["fc_ota"]["vcm_v"]
-    starts = {f"v(xdut.cmfb)={sizes['operating_point']['vgs_vbn']}": f"v(xdut.cmfb)={control_v}",
+    typical = sizes["operating_point"]["vgs_vbn"]
+    starts = {f"v(xdut.cmfb)={typical} v(xdut.xcmfb.hold)={typical}":
+              f"v(xdut.cmfb)={control_v} v(xdut.xcmfb.hold)={control_v}",
               f"v(voutp)={vcm} v(voutn)={vcm}": f"v(voutp)={common_v} v(voutn)={common_v}"}
     for right, wrong in starts.items():
         assert right in text
@@ -62,8 +64,8 @@ def started(sizes, header, netlist, plan, name, common_v, control_v):
 
 
 def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netlist, header, tmp_path):
-    # outputs at the rail and the CMFB node at ground, 2.8 V of stored
-    # error, and six warm-up cycles where the count asks for more
+    # outputs at the rail, the CMFB node and HOLD at ground, 2.8 V of
+    # stored error, and six warm-up cycles where the count asks for more
     plan = settle_program(sizes)
     assert len(plan.warmup) > 6
     plan = stage.Program(plan.clock, plan.warmup[:6], plan.measured[:1], plan.vcm, plan.vdd)
