@@ -166,22 +166,22 @@ def test_warmup_end_above_start_fails():
 
 def test_refresh_side_by_hand():
     # 1 % um over 2 sqrt(2) at 1.0 V and 0.25 mV: 14.142 um, up to 14.15
-    assert cmfb.refresh_side(MODEL, 0.01, 1.0) == 14.15
+    assert cmfb.refresh_side(0.01, 1.0) == 14.15
     # four times the sigma budget: a quarter of the side
-    assert cmfb.refresh_side(MODEL, 0.01, 1.0, sigma_v=1e-3) == 3.55
+    assert cmfb.refresh_side(0.01, 1.0, sigma_v=1e-3) == 3.55
 
 
 def test_refresh_side_just_past_a_step_takes_the_next():
     # 14.15 um exactly at 0.01 * 2 sqrt(2) * 14.15 / 4 V; a hair more needs 14.2
     exact = 14.15 * 2 * math.sqrt(2) * 0.25e-3 / 0.01
-    assert cmfb.refresh_side(MODEL, 0.01, exact) == 14.15
-    assert cmfb.refresh_side(MODEL, 0.01, exact * 1.0001) == 14.2
+    assert cmfb.refresh_side(0.01, exact) == 14.15
+    assert cmfb.refresh_side(0.01, exact * 1.0001) == 14.2
 
 
 @pytest.mark.parametrize("values", [(0.0, 1.0), (0.01, -1.0)])
 def test_refresh_side_refuses_nonpositive_figures(values):
     with pytest.raises(cmfb.CmfbError, match="positive"):
-        cmfb.refresh_side(MODEL, *values)
+        cmfb.refresh_side(*values)
 
 
 def test_cmfb_capacitors_by_matching_and_share():

@@ -14,10 +14,10 @@ from arcsize.sizing import noise, ota
 # e Vd / 2 in the output common mode at a differential output Vd. At the
 # 83 fF of a 0.05 Cs share that was 0.48 mV, one sigma, at a full-scale
 # residue, and it set the two misses of the 40-sample run.
-SENSE_SHARE    = 0.05          # sense capacitor an output, against Cs
+SENSE_SHARE     = 0.05         # sense capacitor an output, against Cs
 REFRESH_SIGMA_V = 0.25e-3      # refresh share of the common-mode error, one sigma
-END_ERROR_V    = 1e-4          # left after the warm-up, architecture section 4
-WARMUP_LIMIT   = 64
+END_ERROR_V     = 1e-4         # left after the warm-up, architecture section 4
+WARMUP_LIMIT    = 64
 
 # gates smaller than the stage's unit: their channel charge over the
 # refresh capacitor sets the output common mode
@@ -25,6 +25,7 @@ SWITCH_NMOS_W = 0.5           # least gates, widened for the doublet
 SWITCH_PMOS_W = 1.0
 SETTLE_SHARE  = 0.50          # share of phi2 for the refresh charge to settle
 DOUBLET_SHARE = 0.20          # R Cr against the closed-loop time constant
+
 
 class CmfbError(Exception):
     pass
@@ -52,7 +53,7 @@ def warmup_cycles(sense_f, refresh_f, start_v=None, end_v=END_ERROR_V, delay=Non
     return count
 
 
-def refresh_side(model, match, residue_v, sigma_v=REFRESH_SIGMA_V):
+def refresh_side(match, residue_v, sigma_v=REFRESH_SIGMA_V):
     """Square side of a refresh capacitor whose mismatch meets sigma_v.
 
     match is the kit's relative sigma of 1 um^2. For two capacitors of
@@ -94,7 +95,7 @@ def switches(unit, unit_worst_ohm, refresh_f, shortest_s, closed_loop_hz):
 def capacitors(cs_f, model, match, residue_v):
     """Sense and refresh capacitors of one output, drawn as one unit each."""
     sense_side = model.side_for(SENSE_SHARE * cs_f)
-    refresh = max(refresh_side(model, match, residue_v), sense_side)
+    refresh = max(refresh_side(match, residue_v), sense_side)
     sense_f, refresh_f = model.unit(sense_side), model.unit(refresh)
     return {
         "sense_w":    sense_side,
