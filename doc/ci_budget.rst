@@ -175,3 +175,9 @@ with 955 tests passed and the same sign-off. The run at a14495f used 35 of the 8
 CPU-minutes that the architecture allows and left 37.6 minutes of the hour. The tests grew by 2.2 minutes, mostly the settle bench at ss_hot_low and the
 stage transients of the settled-start tests. make stage-extracted and make settle-mismatch
 run outside CI.
+
+A clean-clone run at commit 15f6516, with the follower tracking in phi2, the refresh
+capacitors drawn for matching and 100 uA a side, took 21 min 7 s and 35.3 CPU-minutes, run
+the same way. Its tests took 5 min 26 s, with 973 passed and 2 listed misses, and the spec
+step 13 min 8 s. It ended in SIGNOFF OPEN with exit 0 and every failed item on
+signoff/pending.
