@@ -193,7 +193,8 @@ def test_review_r2_settling_corners_meet_the_aim_with_the_real_step(design, stag
     assert times["ss_hot_low"] > 0.9 * aim
 
 
-AIM_S = settling.allocation(100e-9, 80e-9).aim_s
+ALLOCATION = settling.allocation(100e-9, 80e-9)
+AIM_S = ALLOCATION.aim_s
 
 
 def fake_drawn(monkeypatch, settle):
@@ -205,7 +206,7 @@ def fake_drawn(monkeypatch, settle):
         return {"predictions": {name: {"settle_s": settle(i_side)}
                                 for name in stage.SETTLING_CORNERS}}
     monkeypatch.setattr(stage, "drawn", drawn)
-    candidate = type("Candidate", (), {"allocation": settling.allocation(100e-9, 80e-9)})()
+    candidate = type("Candidate", (), {"allocation": ALLOCATION})()
     return candidate, tried
 
 
