@@ -2,14 +2,23 @@
 # Makefile  arcsize main job, tests and sign-off
 # ----------------------------------------------------------------------
 
-SPEC      ?= specs/stage1.yaml
-PYTHON    ?= python3
+# one converter a run: make signoff DESIGN=stage_fast
+DESIGN    ?= stage1
+SPEC      ?= specs/$(DESIGN).yaml
+SPECS     := $(wildcard specs/*.yaml)
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
 ARCSIZE   := PYTHONPATH=src $(PYTHON) -m arcsize.cli
-CONFIG    := signoff/residue_stage.toml
+SIZES     := build/$(DESIGN)/design.json
 DRAWN     := fc_ota cap_array
-DESIGN    := build/$(basename $(notdir $(SPEC)))/design.json
 SIZING    := $(wildcard src/arcsize/spec.py src/arcsize/sizing/*.py src/arcsize/sizing/templates/*.j2)
-GDS       := $(DRAWN:%=build/gds/%.gds)
+
+# stage1 keeps the configuration that includes the locked limits
+ifeq ($(DESIGN),stage1)
+CONFIG    := signoff/residue_stage.toml
+else
+CONFIG    := signoff/$(DESIGN).toml
+endif
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
@@ -23,11 +32,13 @@ export PDK := ihp-sg13g2
 
 all: install size netlist layout signoff
 
-install: build/.installed
+install: $(VENV)/.installed
 
-build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet -e .
-	@mkdir -p build && touch $@
+# the system's site packages carry the klayout module
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	@touch $@
 
 # ==== sizing ===========================================================
 
@@ -35,22 +46,22 @@ build/.installed: pyproject.toml
 tables: install
 	PYTHONPATH=src $(PYTHON) -m arcsize.sizing.gmid build --jobs 2
 
-size: $(DESIGN)
+size: $(SIZES)
 
-$(DESIGN): $(SPEC) $(SIZING) build/.installed
+$(SIZES): $(SPEC) $(SIZING) $(VENV)/.installed
 	$(ARCSIZE) size $(SPEC)
 
 # ==== views ============================================================
 
-# fresh render; signoff's [[rebuilt]] holds netlists/ equal to it
+# fresh render; signoff's [[rebuilt]] holds netlists/NAME/ equal to it
 netlist: size
-	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir build/netlists
+	$(ARCSIZE) netlist --sizes $(SIZES) --outdir build/netlists/$(DESIGN)
 
 update-netlists: size
-	$(ARCSIZE) netlist --sizes $(DESIGN) --outdir netlists
+	$(ARCSIZE) netlist --sizes $(SIZES) --outdir netlists/$(DESIGN)
 
 layout: size
-	$(ARCSIZE) layout --sizes $(DESIGN) --outdir build/gds $(DRAWN)
+	$(ARCSIZE) layout --sizes $(SIZES) --outdir build/gds/$(DESIGN) $(DRAWN)
 
 # ==== checks ===========================================================
 
@@ -78,7 +89,7 @@ STUDY_SIM := signoff sim $(CONFIG) --schematic -D corners=full -D schematics=$(S
 # stage netlist with extracted fc_ota and cap_array, never signed off
 define compose-stage
 signoff run $(CONFIG) --only pex --out $(STUDY_RUN)-pex
-PYTHONPATH=src $(PYTHON) -m arcsize.netlist.extracted --schematics build/netlists \
+PYTHONPATH=src $(PYTHON) -m arcsize.netlist.extracted --schematics build/netlists/$(DESIGN) \
     --extracted $(STUDY_RUN)-pex/netlists --outdir $(STUDY)
 endef
 

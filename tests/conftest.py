@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
-STAGE1 = ROOT / "specs" / "stage1.yaml"
+ROOT     = Path(__file__).resolve().parent.parent
+STAGE1   = ROOT / "specs" / "stage1.yaml"
+DESIGN   = ROOT / "build" / "stage1" / "design.json"
+NETLISTS = ROOT / "netlists" / "stage1"
 REMOVE = object()
 
 

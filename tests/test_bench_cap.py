@@ -6,7 +6,7 @@ import pytest
 
 from arcsize.bench import cap
 from arcsize.netlist import render
-from conftest import ROOT, corner_header, coupling_figures
+from conftest import DESIGN, NETLISTS, ROOT, corner_header, coupling_figures
 
 # cap_cmim of the kit's capacitors_mod.lib, typical corner
 AREA_FF_UM2      = 1.5
@@ -199,8 +199,8 @@ def hand_count_ff(units, width, length):
 
 
 def test_schematic_matches_the_hand_count(tmp_path):
-    sizes = render.load_sizes()["cap_array"]
-    values = cap.measure(corner_header(tmp_path), ROOT / "netlists" / "cap_array.spice", tmp_path / "run")
+    sizes = render.load_sizes(DESIGN)["cap_array"]
+    values = cap.measure(corner_header(tmp_path), NETLISTS / "cap_array.spice", tmp_path / "run", "", DESIGN)
     width, length = sizes["unit_w"], sizes["unit_l"]
     expected = {
         "c1p_ff": hand_count_ff(sizes["c1_units"], width, length),
@@ -215,7 +215,7 @@ def test_schematic_matches_the_hand_count(tmp_path):
 def test_parasitics_of_a_hand_netlist(tmp_path):
     # hand sums in the case file's header
     netlist = ROOT / "tests" / "cases" / "cap_array_parasitic.spice"
-    values = cap.measure(corner_header(tmp_path), netlist, tmp_path / "run")
+    values = cap.measure(corner_header(tmp_path), netlist, tmp_path / "run", "", DESIGN)
     expected = {"sum_parasitic_p_ff": 20.0, "sum_parasitic_n_ff": 19.0, "plate_c1p_ff": 78.0,
                 "plate_c2p_ff": 58.0, "plate_c1n_ff": 10.0, "plate_c2n_ff": 9.0}
     for name, value in expected.items():
@@ -231,13 +231,13 @@ def test_command_fails_on_a_broken_netlist(tmp_path):
     netlist.write_text(".subckt cap_array SUMP SUMN C1P C2P C1N C2N DUMMY\n"
                        "X1 SUMP C1P no_such_model w=5.6u l=5.6u\n.ends cap_array\n")
     status = cap.main(["--header", str(corner_header(tmp_path)), "--netlist", str(netlist),
-                       "--dir", str(tmp_path / "run")])
+                       "--dir", str(tmp_path / "run"), "--design", str(DESIGN)])
     assert status != 0
 
 
 def test_command_fails_without_inputs(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert cap.main(["--dir", str(tmp_path)]) != 0
+    assert cap.main(["--dir", str(tmp_path), "--design", str(DESIGN)]) != 0
     assert cap.main(["--header", str(tmp_path / "none.lib"), "--netlist", str(tmp_path / "none.spice"),
-                     "--dir", str(tmp_path)]) != 0
+                     "--dir", str(tmp_path), "--design", str(DESIGN)]) != 0

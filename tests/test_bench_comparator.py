@@ -15,7 +15,7 @@ from arcsize.netlist import render
 from arcsize.sim import ngspice
 from arcsize.sizing import comparator as sizing
 from arcsize.sizing import ota
-from conftest import ROOT, STAGE1, corner_header
+from conftest import DESIGN, ROOT, STAGE1, corner_header
 
 VDD      = 3.3
 GRID_NS  = 0.02
@@ -324,16 +324,16 @@ def runs(tmp_path_factory, design):
     folder = tmp_path_factory.mktemp("comparator")
     header = corner_header(folder)
     plain = schematic_copy(folder, design)
-    result = {"plain": comparator.run_bench(header, plain, folder / "plain", "tt", VDD, vcm=1.5)}
+    result = {"plain": comparator.run_bench(header, plain, folder / "plain", "tt", VDD, DESIGN, vcm=1.5)}
     shifted = folder / "shifted"
     shifted.mkdir()
     netlist = schematic_copy(shifted, design, unbalanced)
-    result["shifted"] = comparator.run_bench(header, netlist, shifted / "run", "tt", VDD, vcm=1.5)
+    result["shifted"] = comparator.run_bench(header, netlist, shifted / "run", "tt", VDD, DESIGN, vcm=1.5)
     # second overdrive, for the regeneration time constant
     overdrive = comparator.OVERDRIVE_V
     comparator.OVERDRIVE_V = overdrive * 10
     try:
-        result["strong"] = comparator.run_bench(header, plain, folder / "strong", "tt", VDD, vcm=1.5)
+        result["strong"] = comparator.run_bench(header, plain, folder / "strong", "tt", VDD, DESIGN, vcm=1.5)
     finally:
         comparator.OVERDRIVE_V = overdrive
     return result
@@ -387,7 +387,7 @@ def test_regeneration_time_constant_against_hand(runs, design):
 
 def meas_deck(header, netlist, vcm, input_v, preset_v, digit):
     """One trial of the bench deck, timed by ngspice's own measure."""
-    text = comparator.deck(header, netlist, VDD, vcm, comparator.switch_load(render.load_sizes()))
+    text = comparator.deck(header, netlist, VDD, vcm, comparator.switch_load(render.load_sizes(DESIGN)))
     body = text[:text.index(".control")]
     edge = "rise" if digit else "fall"
     return body + "\n".join([
@@ -421,5 +421,5 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert common.corner_bench(comparator.run_bench) != 0
+    assert common.corner_bench(comparator.run_bench, ["--design", str(DESIGN)]) != 0
     assert "bench failed" in capsys.readouterr().err

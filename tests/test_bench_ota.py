@@ -10,7 +10,7 @@ import pytest
 from arcsize.bench import cap, common, ota
 from arcsize.netlist import render
 from arcsize.sim import ngspice
-from conftest import ROOT, corner_header, coupling_figures
+from conftest import DESIGN, NETLISTS, ROOT, corner_header, coupling_figures
 
 GAIN = 1.9375
 
@@ -198,9 +198,9 @@ def test_missing_inputs_fail(monkeypatch):
 def schematic_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota")
     header = corner_header(folder)
-    sizes = render.load_sizes()
+    sizes = render.load_sizes(DESIGN)
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text()
+    netlist.write_text("".join((NETLISTS / f"{cell}.spice").read_text()
                                for cell in ("fc_ota", "cap_array")))
     text = ota.deck(header, netlist, 3.3, sizes["fc_ota"])
     raw = ngspice.run(text, folder, "ota_ac", "tt", expect=ota.expected())

@@ -354,5 +354,5 @@ def test_comparator_nets_of_a_netlist_without_it_fail():
 def test_stage_bench_without_signoff_inputs_exits_non_zero(module, monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert common.corner_bench(module.run_bench) != 0
+    assert common.corner_bench(module.run_bench, ["--design", "build/stage1/design.json"]) != 0
     assert "SIGNOFF_HEADER" in capsys.readouterr().err

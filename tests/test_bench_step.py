@@ -10,7 +10,7 @@ import pytest
 from arcsize.bench import cap, common, step
 from arcsize.netlist import render
 from arcsize.sim import ngspice
-from conftest import ROOT, corner_header
+from conftest import DESIGN, NETLISTS, ROOT, corner_header
 
 GRID_NS  = 0.1
 TAU_NS   = 5.0
@@ -230,7 +230,7 @@ def test_array_choice(monkeypatch):
 
 
 def test_deck_steps_and_bounds_the_time_step(tmp_path):
-    sizes = render.load_sizes()
+    sizes = render.load_sizes(DESIGN)
     text = step.deck(tmp_path / "h.spice", tmp_path / "n.spice", 3.3, sizes["fc_ota"], sizes["cap_array"])
     assert f"tran {step.PRINT_NS}n {step.EDGE_NS + step.HOLD_NS}n 0 {step.MAX_STEP_NS}n" in text
     assert "xarray sump sumn outp platep outn platen 0 cap_array" in text
@@ -241,7 +241,7 @@ def test_deck_steps_and_bounds_the_time_step(tmp_path):
 
 def both_cells(folder):
     path = folder / "cells.spice"
-    path.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in render.CELLS))
+    path.write_text("".join((NETLISTS / f"{cell}.spice").read_text() for cell in render.CELLS))
     return path
 
 
@@ -266,9 +266,9 @@ def schematic_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("step")
     header = corner_header(folder)
     netlist = both_cells(folder)
-    runs = {array: step.run_bench(header, netlist, folder / array, "tt", 3.3, array=array)
+    runs = {array: step.run_bench(header, netlist, folder / array, "tt", 3.3, DESIGN, array=array)
             for array in step.ARRAYS}
-    sizes = render.load_sizes()["fc_ota"]
+    sizes = render.load_sizes(DESIGN)["fc_ota"]
     return runs, input_gm(folder, header, sizes), sizes
 
 
@@ -301,10 +301,10 @@ def test_ideal_variant_equals_schematic_array(schematic_runs, needs_ngspice):
 
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys, needs_ngspice):
     netlist = tmp_path / "cap_only.spice"
-    netlist.write_text((ROOT / "netlists" / "cap_array.spice").read_text())
+    netlist.write_text((NETLISTS / "cap_array.spice").read_text())
     monkeypatch.setenv("SIGNOFF_HEADER", str(corner_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert step.main([]) != 0
+    assert step.main(["--design", str(DESIGN)]) != 0
     assert "bench failed" in capsys.readouterr().err

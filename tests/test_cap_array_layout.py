@@ -8,6 +8,7 @@ import pytest
 from arcsize.layout import cap_array, centroid, kit
 from arcsize.netlist import render
 from arcsize.netlist.render import RenderError
+from conftest import DESIGN
 
 PORTS = {
     "SUMP":  "TopMetal1",
@@ -24,7 +25,7 @@ SUMMING_APART_UM = 8.0       # SUMP to SUMN sheet, least
 
 @pytest.fixture(scope="module")
 def sizes():
-    return render.load_sizes()["cap_array"]
+    return render.load_sizes(DESIGN)["cap_array"]
 
 
 @pytest.fixture(scope="module")

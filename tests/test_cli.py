@@ -6,6 +6,7 @@ import pytest
 
 from arcsize import cli
 from arcsize.layout import kit
+from conftest import DESIGN
 
 
 def test_layout_without_kit_fails_cleanly(tmp_path, monkeypatch, capsys):
@@ -13,7 +14,7 @@ def test_layout_without_kit_fails_cleanly(tmp_path, monkeypatch, capsys):
         raise kit.KitError("PDK_ROOT is not set")
     # the library may be registered already in this process
     monkeypatch.setattr(kit, "library", no_kit)
-    code = cli.main(["layout", "--outdir", str(tmp_path), "fc_ota"])
+    code = cli.main(["layout", "--sizes", str(DESIGN), "--outdir", str(tmp_path), "fc_ota"])
     assert code == 2
     assert "PDK_ROOT" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
@@ -34,7 +35,7 @@ def test_netlist_with_missing_sizes_fails_cleanly(tmp_path, capsys):
 
 def test_netlist_writes_every_cell(tmp_path):
     from arcsize.netlist import render
-    assert cli.main(["netlist", "--outdir", str(tmp_path)]) == 0
+    assert cli.main(["netlist", "--sizes", str(DESIGN), "--outdir", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
         f"{cell}.spice" for cell in render.CELLS)
     assert len(render.CELLS) == 7

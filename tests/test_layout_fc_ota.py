@@ -10,6 +10,7 @@ import pytest
 
 from arcsize.layout import build, fc_ota, kit          # noqa: E402
 from arcsize.netlist import render                     # noqa: E402
+from conftest import DESIGN
 
 # ==== fixtures =========================================================
 
@@ -38,7 +39,7 @@ SIZE_GROUPS = {
 
 @pytest.fixture(scope="module")
 def sizes():
-    return render.load_sizes()["fc_ota"]
+    return render.load_sizes(DESIGN)["fc_ota"]
 
 
 def draw_and_read(sizes, folder):
@@ -265,7 +266,7 @@ def test_cross_quad_pair_draws(sizes, tmp_path):
 
 
 def test_build_writes_gds(tmp_path):
-    target = build.build_cell("fc_ota", render.load_sizes(), tmp_path)
+    target = build.build_cell("fc_ota", render.load_sizes(DESIGN), tmp_path)
     assert target.name == "fc_ota.gds" and target.stat().st_size > 0
 
 

@@ -10,7 +10,7 @@ from arcsize.bench import ota, second
 from arcsize.bench.second import SecondFigureError
 from arcsize.netlist import render
 from arcsize.sim import ngspice
-from conftest import ROOT, corner_header
+from conftest import DESIGN, NETLISTS, ROOT, corner_header
 
 VDD = 3.3
 
@@ -192,7 +192,7 @@ def test_comparison_garbled_input_fails(compare, bench, hand):
 # ==== netlist reading ==================================================
 
 def cells_text():
-    return (ROOT / "netlists" / "fc_ota.spice").read_text() + (ROOT / "netlists" / "cap_array.spice").read_text()
+    return (NETLISTS / "fc_ota.spice").read_text() + (NETLISTS / "cap_array.spice").read_text()
 
 
 def test_netlist_topology_is_the_hand_model():
@@ -217,7 +217,7 @@ def test_changed_netlist_fails(old, new, message):
 
 def test_missing_subcircuit_fails(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text((ROOT / "netlists" / "fc_ota.spice").read_text())
+    path.write_text((NETLISTS / "fc_ota.spice").read_text())
     with pytest.raises(SecondFigureError, match="no .subckt cap_array"):
         second.read_netlist(path)
 
@@ -232,7 +232,7 @@ def test_missing_device_figure_fails():
 def test_simulation_that_cannot_run_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text())
-    sizes = render.load_sizes()["fc_ota"]
+    sizes = render.load_sizes(DESIGN)["fc_ota"]
     with pytest.raises(ngspice.SimulationError, match="at corner tt"):
         second.step_figures(tmp_path / "no_header.spice", netlist, tmp_path, "tt", VDD, sizes)
 
@@ -245,10 +245,10 @@ def runs(tmp_path_factory):
     header = corner_header(folder)
     netlist = folder / "cells.spice"
     netlist.write_text(cells_text())
-    sizes = render.load_sizes()["fc_ota"]
+    sizes = render.load_sizes(DESIGN)["fc_ota"]
     arguments = (header, netlist, folder, "tt", VDD, sizes)
     return {
-        "bench":   ota.run_bench(header, netlist, folder / "bench", "tt", VDD),
+        "bench":   ota.run_bench(header, netlist, folder / "bench", "tt", VDD, DESIGN),
         "devices": second.operating_point(*arguments),
         "loop":    second.loop_figures(*arguments),
         "step":    second.step_figures(*arguments),

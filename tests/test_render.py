@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from arcsize.netlist import render
-from conftest import ROOT
+from conftest import DESIGN, NETLISTS, ROOT
 
 
 def sizes_file(tmp_path, data):
@@ -19,7 +19,7 @@ def sizes_file(tmp_path, data):
 
 @pytest.fixture
 def sizes():
-    return render.load_sizes()
+    return render.load_sizes(DESIGN)
 
 
 # ==== rendering ========================================================
@@ -27,7 +27,7 @@ def sizes():
 def test_committed_netlists_equal_fresh_render(sizes):
     for cell in render.CELLS:
         fresh = render.render(cell, sizes)
-        committed = (ROOT / "netlists" / f"{cell}.spice").read_text()
+        committed = (NETLISTS / f"{cell}.spice").read_text()
         assert committed == fresh, f"netlists/{cell}.spice is stale"
 
 

@@ -11,9 +11,8 @@ import pytest
 
 from arcsize import spec as specification
 from arcsize.sizing import clock, cmfb, noise, ota, switch
-from conftest import ROOT, STAGE1
+from conftest import DESIGN, ROOT, STAGE1
 
-DESIGN = ROOT / "build" / "stage1" / "design.json"
 
 
 @pytest.fixture(scope="module")

@@ -7,9 +7,9 @@ import shutil
 import pytest
 
 from arcsize.netlist import extracted, render
-from conftest import ROOT
+from conftest import NETLISTS, ROOT
 
-SCHEMATICS = ROOT / "netlists"
+SCHEMATICS = NETLISTS
 
 
 def extraction(folder, cells=render.DRAWN, change=None):

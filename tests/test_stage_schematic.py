@@ -12,9 +12,8 @@ from arcsize.netlist import render
 from arcsize.sim import ngspice
 from arcsize.sizing import cmfb, settling
 from arcsize.sizing import stage as stage_sizing
-from conftest import ROOT, corner_header
+from conftest import DESIGN, NETLISTS, ROOT, corner_header
 
-DESIGN      = ROOT / "build" / "stage1" / "design.json"
 SUPPLY_REL  = 0.10            # bench against the branch sum of design.json
 SETTLE_REL  = 0.05            # bench against the sizing core's step at the bench's own swing
 EDGE_RATIO  = (0.75, 1.05)    # bench edge voltage over the core's, same sign
@@ -31,7 +30,7 @@ def sizes():
 def netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stage")
     path = folder / "cells.spice"
-    path.write_text("".join((ROOT / "netlists" / f"{cell}.spice").read_text() for cell in render.CELLS))
+    path.write_text("".join((NETLISTS / f"{cell}.spice").read_text() for cell in render.CELLS))
     return path
 
 

@@ -35,13 +35,13 @@ def main(argv=None):
     size.set_defaults(run=command_size)
 
     netlist = commands.add_parser("netlist", help="render the cell schematics")
-    netlist.add_argument("--sizes", default=str(render.SIZES))
-    netlist.add_argument("--outdir", default="netlists")
+    netlist.add_argument("--sizes", required=True, help="design.json of the converter")
+    netlist.add_argument("--outdir", required=True)
     netlist.set_defaults(run=command_netlist)
 
     layout = commands.add_parser("layout", help="draw the cell layouts")
-    layout.add_argument("--sizes", default=str(render.SIZES))
-    layout.add_argument("--outdir", default="build/gds")
+    layout.add_argument("--sizes", required=True, help="design.json of the converter")
+    layout.add_argument("--outdir", required=True)
     layout.add_argument("cells", nargs="*", default=list(render.DRAWN))
     layout.set_defaults(run=command_layout)
 

@@ -66,7 +66,7 @@ def subckt_ports(text, cell=CELL):
     raise BenchError(f"no .subckt {cell} in the netlist")
 
 
-def unit_counts(sizes_path=render.SIZES):
+def unit_counts(sizes_path):
     try:
         sizes = render.load_sizes(sizes_path)[CELL]
     except render.RenderError as error:
@@ -166,7 +166,7 @@ def read_log(text, c1_units, c2_units):
     return summarise(figures, c1_units, c2_units)
 
 
-def measure(header, netlist, folder, corner="", sizes_path=render.SIZES):
+def measure(header, netlist, folder, corner, sizes_path):
     c1_units, c2_units = unit_counts(sizes_path)
     for path, what in ((header, "header"), (netlist, "netlist")):
         if not Path(path).is_file():
@@ -187,14 +187,14 @@ def main(argv=None):
     parser.add_argument("--header",  default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir",     default=os.environ.get("SIGNOFF_DIR", "build/bench/cap"))
-    parser.add_argument("--sizes",   default=str(render.SIZES))
+    parser.add_argument("--design",  required=True, help="design.json of the converter")
     arguments = parser.parse_args(argv)
     if not arguments.header or not arguments.netlist:
         print("cap bench: no header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        values = measure(arguments.header, arguments.netlist, arguments.dir, corner, arguments.sizes)
+        values = measure(arguments.header, arguments.netlist, arguments.dir, corner, arguments.design)
     except BenchError as error:
         print(f"cap bench: {error}", file=sys.stderr)
         return 1

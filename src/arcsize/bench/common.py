@@ -2,6 +2,7 @@
 # common.py  shared plumbing of the signoff command benches
 # ----------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import sys
@@ -106,10 +107,21 @@ def main_wrapper(measure):
     return 0
 
 
-def corner_bench(run_bench):
+def design_path(argv=None):
+    """design.json named by --design on the bench's command line."""
+    parser = argparse.ArgumentParser(prog="arcsize bench")
+    parser.add_argument("--design", required=True, help="design.json of the converter")
+    return parser.parse_args(sys.argv[1:] if argv is None else argv).design
+
+
+def corner_bench(run_bench, argv=None):
     """Exit status of a signoff command bench whose run_bench takes the
-    header, netlist, folder, corner and supply."""
+    header, netlist, folder, corner, supply and design.json."""
+    try:
+        design = design_path(argv)
+    except SystemExit as exit:
+        return exit.code or 2
     def measure():
         header, netlist, folder = signoff_inputs()
-        return run_bench(header, netlist, folder, corner(), supply())
+        return run_bench(header, netlist, folder, corner(), supply(), design)
     return main_wrapper(measure)

@@ -275,7 +275,7 @@ def figures(raw, waves, vdd, steps=STEPS, bracket=BRACKET_V):
 
 # ==== signoff entry ====================================================
 
-def run_bench(header, netlist, folder, corner="", vdd=3.3, vcm=None, sizes_path=render.SIZES):
+def run_bench(header, netlist, folder, corner, vdd, sizes_path, vcm=None):
     """Figures of one corner or sample; netlist holds latch_comparator."""
     sizes = render.load_sizes(sizes_path)
     if vcm is None:

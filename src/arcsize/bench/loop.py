@@ -152,7 +152,7 @@ def loop_figures(a0_transient, a0_ac, beta, agreement_db=AGREEMENT_DB):
 
 # ==== signoff entry ====================================================
 
-def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES):
+def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     sizes = render.load_sizes(sizes_path)
     plan = program(sizes, vdd)
     first = len(plan.warmup)

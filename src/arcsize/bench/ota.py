@@ -140,7 +140,7 @@ def figures(raw, c1_units, c2_units, levels=SWING_LEVELS):
 
 # ==== signoff entry ====================================================
 
-def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES):
+def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     """Figures of one corner; netlist holds fc_ota and cap_array."""
     all_sizes = render.load_sizes(sizes_path)
     sizes, cap_sizes = all_sizes["fc_ota"], all_sizes["cap_array"]
@@ -149,10 +149,5 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     return figures(raw, cap_sizes["c1_units"], cap_sizes["c2_units"])
 
 
-def measure():
-    header, netlist, folder = common.signoff_inputs()
-    return run_bench(header, netlist, folder, common.corner(), common.supply())
-
-
 if __name__ == "__main__":
-    sys.exit(common.main_wrapper(measure))
+    sys.exit(common.corner_bench(run_bench))

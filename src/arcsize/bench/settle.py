@@ -71,7 +71,7 @@ def edge_outputs(folder, sizes, vdd):
 
 # ==== signoff entry ====================================================
 
-def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES):
+def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     sizes = render.load_sizes(sizes_path)
     plan = program(sizes, vdd)
     wave, start, _ = stage.run(header, netlist, folder, plan, "settle", corner, sizes)

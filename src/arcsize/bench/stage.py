@@ -276,10 +276,8 @@ def warmup(sizes, vin, digit):
     return [Conversion(vin, digit) for _ in range(count)]
 
 
-def run(header, netlist, folder, program, name, corner="", sizes=None, options="",
-        loop=None, expect=()):
+def run(header, netlist, folder, program, name, corner, sizes, options="", loop=None, expect=()):
     """Waveform, settled-start figures and the deck's own figures."""
-    sizes = sizes or render.load_sizes()
     text = deck(header, netlist, program, sizes, name, options, loop)
     wave_path = Path(folder) / WAVE
     wave_path.unlink(missing_ok=True)

@@ -227,7 +227,7 @@ def array_choice(value=None):
     return choice
 
 
-def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES, array="netlist"):
+def run_bench(header, netlist, folder, corner, vdd, sizes_path, array="netlist"):
     """Figures of one corner; netlist holds fc_ota and cap_array."""
     all_sizes = render.load_sizes(sizes_path)
     ports = cap.subckt_ports(Path(netlist).read_text()) if array == "netlist" else cap.PORTS
@@ -243,9 +243,9 @@ def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZ
     return {**step_figures(times, values), **figures}
 
 
-def measure(array=None):
+def measure(design, array=None):
     header, netlist, folder = common.signoff_inputs()
-    return run_bench(header, netlist, folder, common.corner(), common.supply(),
+    return run_bench(header, netlist, folder, common.corner(), common.supply(), design,
                      array=array_choice(array))
 
 
@@ -253,8 +253,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="arcsize.bench.step")
     parser.add_argument("--array", choices=ARRAYS, default=None,
                         help=f"netlist (default) or ideal; also {ARRAY_VARIABLE}")
+    parser.add_argument("--design", required=True, help="design.json of the converter")
     arguments = parser.parse_args(argv)
-    return common.main_wrapper(lambda: measure(arguments.array))
+    return common.main_wrapper(lambda: measure(arguments.design, arguments.array))
 
 
 if __name__ == "__main__":

@@ -37,7 +37,7 @@ def mean_current(times_ns, current, start_ns, stop_ns):
     return float(np.trapezoid(i, t) / (stop_ns - start_ns))
 
 
-def run_bench(header, netlist, folder, corner="", vdd=3.3, sizes_path=render.SIZES):
+def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     sizes = render.load_sizes(sizes_path)
     plan = program(sizes, vdd)
     wave, start, _ = stage.run(header, netlist, folder, plan, "supply", corner, sizes)

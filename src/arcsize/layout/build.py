@@ -32,6 +32,6 @@ def build_cell(cell, sizes, outdir):
     return target
 
 
-def build_all(outdir, sizes_path=render.SIZES, cells=render.DRAWN):
+def build_all(outdir, sizes_path, cells=render.DRAWN):
     sizes = render.load_sizes(sizes_path)
     return [build_cell(cell, sizes, outdir) for cell in cells]

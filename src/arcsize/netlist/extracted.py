@@ -142,7 +142,7 @@ def compose(schematics, extracted, outdir, cells=render.CELLS, drawn=render.DRAW
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arcsize.netlist.extracted")
-    parser.add_argument("--schematics", default="build/netlists")
+    parser.add_argument("--schematics", required=True)
     parser.add_argument("--extracted", required=True, help="folder of the extracted netlists")
     parser.add_argument("--outdir", default="build/stage_extracted")
     arguments = parser.parse_args(argv)

@@ -213,6 +213,6 @@ GROUPS = ("tail", "input", "latch_n", "latch_p", "reset", "buffer_n", "buffer_p"
 
 def schematic(sizes, source):
     """Rendered latch_comparator.spice of a size dict."""
-    from arcsize.netlist import render
+    from arcsize.netlist import template
     check(sizes["devices"])
-    return render.render(CELL, {CELL: sizes, "spec_file": Path(source).name}, source)
+    return template.render(CELL, {CELL: sizes, "spec_file": Path(source).name}, source)

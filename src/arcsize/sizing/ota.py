@@ -343,14 +343,14 @@ def trim_reference(spec, design, folder):
     hot at the lowest supply and cold at the nominal one, and centres the
     sink halves between them, since the balance drifts with temperature.
     """
-    from arcsize.netlist import render
+    from arcsize.netlist import template
     from arcsize.sim import ngspice
     ends = {"hot": ("ff_hot", spec.supply_min_v), "cold": ("ss_cold", spec.supply_v)}
     mirror = design.devices["bias_nmirror"]
     history = []
     for index in range(TRIM_PASSES):
         sizes = {"fc_ota": {"devices": design.devices}}
-        netlist = render.render("fc_ota", sizes).split("\n", 1)[1]
+        netlist = template.render("fc_ota", sizes, "trim").split("\n", 1)[1]
         shifts, offsets = [], {}
         for end, (table, supply_v) in ends.items():
             section, temperature_c = gmid.CORNERS[table]
