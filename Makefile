@@ -25,7 +25,8 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-.PHONY: all install size tables netlist update-netlists layout test signoff signoff-full step \
+.PHONY: all install size tables netlist update-netlists layout config update-config views test \
+        signoff signoff-full step \
         stage-extracted settle-mismatch clean
 
 # ==== main job =========================================================
@@ -63,15 +64,30 @@ update-netlists: size
 layout: size
 	$(ARCSIZE) layout --sizes $(SIZES) --outdir build/gds/$(DESIGN) $(DRAWN)
 
+# every converter but stage1, whose limits are locked
+config: size
+	$(ARCSIZE) config --sizes $(SIZES) --outdir build/config/$(DESIGN)
+
+update-config: size
+	$(ARCSIZE) config --sizes $(SIZES) --outdir signoff
+
+# sized and rendered views of every specification, for [[rebuilt]]
+views:
+	@for spec in $(SPECS); do \
+	    name=$$(basename $$spec .yaml); \
+	    $(MAKE) --no-print-directory netlist DESIGN=$$name || exit 1; \
+	    [ $$name = stage1 ] || $(MAKE) --no-print-directory config DESIGN=$$name || exit 1; \
+	done
+
 # ==== checks ===========================================================
 
 test: size
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: views layout
 	signoff run $(CONFIG)
 
-signoff-full: netlist layout
+signoff-full: views layout
 	signoff run $(CONFIG) -D corners=full
 
 # closed-loop step on the extracted cells, every corner of the full set

@@ -24,6 +24,12 @@ def command_layout(arguments):
         print(f"wrote {path}")
 
 
+def command_config(arguments):
+    from arcsize.views import signoff
+    for path in signoff.write(arguments.sizes, arguments.outdir):
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arcsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -45,14 +51,20 @@ def main(argv=None):
     layout.add_argument("cells", nargs="*", default=list(render.DRAWN))
     layout.set_defaults(run=command_layout)
 
+    config = commands.add_parser("config", help="render the sign-off configuration of a converter")
+    config.add_argument("--sizes", required=True, help="design.json of the converter")
+    config.add_argument("--outdir", required=True)
+    config.set_defaults(run=command_config)
+
     arguments = parser.parse_args(argv)
     from arcsize.layout.centroid import PatternError
     from arcsize.layout.draw import DrawError
     from arcsize.layout.kit import KitError
     from arcsize.sizing import sizing_errors
+    from arcsize.views.signoff import ConfigError
     try:
         arguments.run(arguments)
-    except (render.RenderError, PatternError, DrawError, KitError) + sizing_errors() as error:
+    except (render.RenderError, PatternError, DrawError, KitError, ConfigError) + sizing_errors() as error:
         print(f"arcsize: {error}", file=sys.stderr)
         return 2
     return 0
