@@ -21,11 +21,13 @@ VDD      = 3.3
 GRID_NS  = 0.02
 EDGE_NS  = 0.1                     # synthetic logic edges
 UNBALANCED = ROOT / "tests" / "cases" / "comparator_unbalanced_pair.spice"
+# stage1: 1.0 V Vref, 0.75 pF plates, phi1 100 ns, gap 15 ns, phi2 80 ns
+SETTING  = comparator.Setting(1.0, 0.75, 100.0, 15.0, 80.0)
 
 
 # ==== synthetic deck output ============================================
 
-def record(threshold, vdd=VDD, steps=comparator.STEPS, bracket=comparator.BRACKET_V):
+def record(threshold, vdd=VDD, steps=comparator.STEPS, bracket=SETTING.bracket_v):
     """Figures the deck prints for an ideal comparator with this threshold."""
     def level(value):
         return vdd if value > threshold else 0.0
@@ -56,14 +58,14 @@ def ramp(times, at, rising, vdd=VDD, width=EDGE_NS):
 
 def wave(digit, decision_ns, vdd=VDD, select_edge_ns=EDGE_NS):
     """Waveforms of one decision trial: D moves at the edge plus decision_ns."""
-    times = np.arange(0, comparator.WAVE_STOP_NS + GRID_NS / 2, GRID_NS)
+    times = np.arange(0, SETTING.wave_stop_ns + GRID_NS / 2, GRID_NS)
     edge = comparator.EDGE_NS
-    phi2 = np.minimum(ramp(times, comparator.PHI2_NS[0], True),
-                      ramp(times, comparator.PHI2_NS[1], False))
+    phi2 = np.minimum(ramp(times, SETTING.phi2_ns[0], True),
+                      ramp(times, SETTING.phi2_ns[1], False))
     d = ramp(times, edge + decision_ns, bool(digit))
     width = select_edge_ns / 0.8
-    on = np.minimum(ramp(times, comparator.PHI2_NS[0], True, width=width),
-                    ramp(times, comparator.PHI2_NS[1], False, width=width))
+    on = np.minimum(ramp(times, SETTING.phi2_ns[0], True, width=width),
+                    ramp(times, SETTING.phi2_ns[1], False, width=width))
     off = np.zeros_like(times)
     select1, select0 = (on, off) if digit else (off, on)
     return {"time": times, "phi1b": ramp(times, edge, True), "phi2": phi2, "d": d,
@@ -94,8 +96,8 @@ def test_levels_between_the_rails_fail(level):
 
 @pytest.mark.parametrize("threshold", [0.0123, -0.0123, 3e-5, -0.0437])
 def test_bisection_finds_the_threshold(threshold):
-    found, width = comparator.bisect(record(threshold), VDD)
-    assert width == pytest.approx(2 * comparator.BRACKET_V / 2 ** comparator.STEPS)
+    found, width = comparator.bisect(record(threshold), VDD, SETTING.bracket_v)
+    assert width == pytest.approx(2 * SETTING.bracket_v / 2 ** comparator.STEPS)
     assert abs(found - threshold) <= width / 2
 
 
@@ -105,32 +107,32 @@ def test_bisection_finds_the_threshold(threshold):
 def test_threshold_just_inside_and_past_the_bracket(threshold, holds):
     raw = record(threshold)
     if holds:
-        found, width = comparator.bisect(raw, VDD)
+        found, width = comparator.bisect(raw, VDD, SETTING.bracket_v)
         assert abs(found - threshold) <= width / 2
     else:
         with pytest.raises(common.BenchError, match="bracket does not hold"):
-            comparator.bisect(raw, VDD)
+            comparator.bisect(raw, VDD, SETTING.bracket_v)
 
 
 def test_inverted_comparator_fails_the_bracket():
     raw = record(0.0)
     raw["low_level_v"], raw["high_level_v"] = VDD, 0.0
     with pytest.raises(common.BenchError, match="bracket does not hold"):
-        comparator.bisect(raw, VDD)
+        comparator.bisect(raw, VDD, SETTING.bracket_v)
 
 
 def test_step_off_the_middle_fails():
     raw = record(0.01)
     raw["step3_input_v"] += 1e-6
     with pytest.raises(common.BenchError, match="step 3"):
-        comparator.bisect(raw, VDD)
+        comparator.bisect(raw, VDD, SETTING.bracket_v)
 
 
 def test_bracket_at_other_ends_fails():
     raw = record(0.01)
     raw["high_input_v"] = 0.04
     with pytest.raises(common.BenchError, match="bracket trials"):
-        comparator.bisect(raw, VDD)
+        comparator.bisect(raw, VDD, SETTING.bracket_v)
 
 
 @pytest.mark.parametrize("name", ["low_level_v", "step4_level_v", "step9_input_v"])
@@ -138,7 +140,7 @@ def test_missing_trial_fails(name):
     raw = record(0.01)
     del raw[name]
     with pytest.raises(common.BenchError, match=name):
-        comparator.bisect(raw, VDD)
+        comparator.bisect(raw, VDD, SETTING.bracket_v)
 
 
 def test_garbled_log_fails_on_the_trial():
@@ -146,14 +148,14 @@ def test_garbled_log_fails_on_the_trial():
     garbled = text.replace("step2_level_v = ", "step2_level_v = O")
     # the runner refuses a figure line whose value is no number
     with pytest.raises(ngspice.SimulationError, match="step2_level_v"):
-        comparator.bisect(ngspice.parse(garbled), VDD)
+        comparator.bisect(ngspice.parse(garbled), VDD, SETTING.bracket_v)
 
 
 def test_missing_trial_fails():
     figures = record(0.01)
     del figures["step2_level_v"]
     with pytest.raises(common.BenchError, match="step2_level_v"):
-        comparator.bisect(figures, VDD)
+        comparator.bisect(figures, VDD, SETTING.bracket_v)
 
 
 def test_nan_in_log_fails():
@@ -209,7 +211,7 @@ def test_worst_of_nothing_fails():
 
 @pytest.mark.parametrize("rise, fall", [(1.0, 2.5), (2.5, 1.0)])
 def test_decision_time_is_the_slower_sign(rise, fall):
-    result = comparator.figures(record(0.002), waves(rise, fall), VDD)
+    result = comparator.figures(record(0.002), waves(rise, fall), VDD, SETTING)
     assert result["decision_ns"] == pytest.approx(max(rise, fall), abs=1e-6)
     assert result["decision_rise_ns"] == pytest.approx(rise, abs=1e-6)
     assert result["decision_fall_ns"] == pytest.approx(fall, abs=1e-6)
@@ -217,35 +219,35 @@ def test_decision_time_is_the_slower_sign(rise, fall):
 
 @pytest.mark.parametrize("threshold", [0.0123, -0.0123])
 def test_offset_keeps_its_sign(threshold):
-    result = comparator.figures(record(threshold), waves(), VDD)
+    result = comparator.figures(record(threshold), waves(), VDD, SETTING)
     width = result["resolution_uv"] * 1e-3
     assert result["offset_mv"] == pytest.approx(threshold * 1e3, abs=width / 2)
     assert result["offset_abs_mv"] == pytest.approx(abs(threshold) * 1e3, abs=width / 2)
 
 
 def test_select_edge_is_measured_10_to_90():
-    result = comparator.figures(record(0.0), waves(select_edge_ns=0.4), VDD)
+    result = comparator.figures(record(0.0), waves(select_edge_ns=0.4), VDD, SETTING)
     assert result["select_edge_ns"] == pytest.approx(0.4, rel=1e-3)
 
 
 def test_swapped_decision_fails():
     swapped = {"rise": wave(0, 1.0), "fall": wave(1, 1.0)}
     with pytest.raises(common.BenchError, match="gave digit"):
-        comparator.figures(record(0.0), swapped, VDD)
+        comparator.figures(record(0.0), swapped, VDD, SETTING)
 
 
 def test_select_of_the_wrong_digit_fails():
     bad = waves()
     bad["rise"]["select1"], bad["rise"]["select0"] = bad["rise"]["select0"], bad["rise"]["select1"]
     with pytest.raises(common.BenchError, match="select"):
-        comparator.figures(record(0.0), bad, VDD)
+        comparator.figures(record(0.0), bad, VDD, SETTING)
 
 
 def test_overdrive_trial_off_the_threshold_fails():
     raw = record(0.0)
     raw["rise_input_v"] += 1e-4
     with pytest.raises(common.BenchError, match="rise trial"):
-        comparator.figures(raw, waves(), VDD)
+        comparator.figures(raw, waves(), VDD, SETTING)
 
 
 # ==== waveform file ====================================================
@@ -387,13 +389,15 @@ def test_regeneration_time_constant_against_hand(runs, design):
 
 def meas_deck(header, netlist, vcm, input_v, preset_v, digit):
     """One trial of the bench deck, timed by ngspice's own measure."""
-    text = comparator.deck(header, netlist, VDD, vcm, comparator.switch_load(render.load_sizes(DESIGN)))
+    sizes = render.load_sizes(DESIGN)
+    setting = comparator.setting(sizes)
+    text = comparator.deck(header, netlist, VDD, vcm, comparator.switch_load(sizes), setting)
     body = text[:text.index(".control")]
     edge = "rise" if digit else "fall"
     return body + "\n".join([
         ".control", "set num_threads=1",
         f"alter vtrial dc = {input_v}", f"alter vpreset dc = {preset_v}",
-        f"tran 0.01n {comparator.READ_STOP_NS}n 0 0.05n",
+        f"tran 0.01n {setting.read_ns}n 0 0.05n",
         # the second rising PHI1B edge is the trial's
         f"meas tran delay trig v(phi1b) val={VDD / 2} rise=2 targ v(d) val={VDD / 2} {edge}=1",
         'echo "delay_s = $&delay"', "quit", ".endc", ".end", ""])
@@ -408,7 +412,7 @@ def test_decision_time_against_ngspice_measure(runs, tmp_path):
     for digit, name in ((1, "decision_rise_ns"), (0, "decision_fall_ns")):
         sign = 1 if digit else -1
         text = meas_deck(header, netlist, 1.5, threshold + sign * comparator.OVERDRIVE_V,
-                         -sign * comparator.PRESET_V, digit)
+                         -sign * comparator.setting(render.load_sizes(DESIGN)).preset_v, digit)
         measured = ngspice.run(text, tmp_path / name, "meas", "tt", expect=("delay_s",))
         # ngspice prints the measure in seconds
         assert runs["plain"][name] == pytest.approx(measured["delay_s"] * 1e9, rel=0.05)

@@ -17,6 +17,8 @@ GAIN = 1.9375
 # 16 and 15 units of 48 fF a side, 100 fF of input capacitance
 ARRAY = {("C1P", "SUMP"): 768.0, ("C2P", "SUMP"): 720.0, ("C1N", "SUMN"): 768.0, ("C2N", "SUMN"): 720.0}
 BETA  = 768.0 / (768.0 + 720.0 + 100.0)
+# stage1: 2.0 V full scale, swing rows at +-1.0 V
+LEVELS = ota.swing_levels(common.Converter(2.0, 0.05))
 
 
 def raw_figures(**changes):
@@ -49,7 +51,7 @@ def raw_figures(**changes):
 
 
 def figures(raw):
-    return ota.figures(raw, 16, 15)
+    return ota.figures(raw, 16, 15, LEVELS)
 
 
 def judged(raw, fails, message):
@@ -142,6 +144,17 @@ def test_swing_level_must_be_reached(reached, fails):
         figures(raw)
 
 
+def test_swing_levels_follow_the_full_scale():
+    assert LEVELS == (1.0, -1.0)
+    smaller = ota.swing_levels(common.Converter(1.6, 0.1))
+    assert smaller == pytest.approx((0.8, -0.8))
+    raw = raw_figures(swing1_out_v=0.7999, swing2_out_v=-0.8001)
+    assert ota.figures(raw, 16, 15, smaller)["swing_gain_db"] == pytest.approx(77.6)
+    # stage1's levels reached are not the smaller converter's
+    with pytest.raises(common.BenchError, match="not reached"):
+        ota.figures(raw_figures(), 16, 15, smaller)
+
+
 def test_missing_figure_fails():
     raw = raw_figures()
     del raw["amp_out_1hz"]
@@ -202,9 +215,11 @@ def schematic_run(tmp_path_factory):
     netlist = folder / "cells.spice"
     netlist.write_text("".join((NETLISTS / f"{cell}.spice").read_text()
                                for cell in ("fc_ota", "cap_array")))
-    text = ota.deck(header, netlist, 3.3, sizes["fc_ota"])
-    raw = ngspice.run(text, folder, "ota_ac", "tt", expect=ota.expected())
-    return raw, sizes, ota.figures(raw, sizes["cap_array"]["c1_units"], sizes["cap_array"]["c2_units"])
+    levels = ota.swing_levels(common.converter(sizes))
+    text = ota.deck(header, netlist, 3.3, sizes["fc_ota"], levels)
+    raw = ngspice.run(text, folder, "ota_ac", "tt", expect=ota.expected_for(levels))
+    return raw, sizes, ota.figures(raw, sizes["cap_array"]["c1_units"], sizes["cap_array"]["c2_units"],
+                                   levels)
 
 
 def test_supply_against_branch_currents(schematic_run, needs_ngspice):

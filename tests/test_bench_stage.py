@@ -11,13 +11,15 @@ from arcsize.bench import common, loop, settle, stage, supply
 
 CLOCK = {"period_ns": 200.0, "phi1_fall_ns": 100.0, "phi1e_fall_ns": 98.0,
          "phi2_rise_ns": 115.0, "phi2_fall_ns": 195.0, "edge_ns": 0.2}
-FS    = stage.FULL_SCALE_V
+# stage1: 2.0 V full scale, 0.05 % accuracy
+STAGE1 = common.Converter(2.0, 0.05)
+FS     = STAGE1.full_scale_v
 
 
 def program(warmup=3, measured=((0.5, 1, 0.0),)):
     warm = [stage.Conversion(-1.0, 0) for _ in range(warmup)]
     done = [stage.Conversion(vin, digit, hold) for vin, digit, hold in measured]
-    return stage.Program(CLOCK, warm, done, 1.5, 3.3)
+    return stage.Program(CLOCK, warm, done, 1.5, 3.3, STAGE1)
 
 
 # ==== conversion program ===============================================
@@ -57,6 +59,18 @@ def test_bad_program_fails(change):
         program(**change)
 
 
+@pytest.mark.parametrize("fall, fails", [(197.31, True), (197.29, False)])
+def test_input_lead_just_past_the_gap_after_phi2_fails(fall, fails):
+    # 2.5 ns of lead and a 0.2 ns edge after phi2 falls
+    clock = {**CLOCK, "phi2_fall_ns": fall}
+    warm = [stage.Conversion(-1.0, 0) for _ in range(3)]
+    if fails:
+        with pytest.raises(common.BenchError, match="lead"):
+            stage.Program(clock, warm, [stage.Conversion(0.5, 1)], 1.5, 3.3, STAGE1)
+    else:
+        stage.Program(clock, warm, [stage.Conversion(0.5, 1)], 1.5, 3.3, STAGE1)
+
+
 def test_waveform_time_running_backwards_fails():
     with pytest.raises(common.BenchError, match="backwards"):
         stage.monotonic([(0.0, 0.0), (5.0, 1.0), (4.0, 0.0)])
@@ -65,20 +79,39 @@ def test_waveform_time_running_backwards_fails():
 # ==== settled start (review finding R4) ================================
 
 def test_settled_start_passes_inside_both_limits():
-    figures = stage.settled_start(1.5 + 0.9e-3, 1.5, [-0.99990, -0.99991])
+    figures = stage.settled_start(1.5 + 0.9e-3, 1.5, [-0.99990, -0.99991], STAGE1)
     assert figures["start_common_mv"] == pytest.approx(0.9)
 
 
 @pytest.mark.parametrize("offset", [1.001e-3, -1.001e-3])
 def test_common_mode_just_past_1_mv_fails(offset):
     with pytest.raises(common.BenchError, match="common mode"):
-        stage.settled_start(1.5 + offset, 1.5, [-1.0, -1.0])
+        stage.settled_start(1.5 + offset, 1.5, [-1.0, -1.0], STAGE1)
 
 
 @pytest.mark.parametrize("pair", [(-1.0, -1.0 + 0.000201), (-1.0 + 0.000201, -1.0)])
 def test_repeat_just_past_001_pct_fails(pair):
     with pytest.raises(common.BenchError, match="differ"):
-        stage.settled_start(1.5, 1.5, list(pair))
+        stage.settled_start(1.5, 1.5, list(pair), STAGE1)
+
+
+@pytest.mark.parametrize("change, fails", [(0.000319, False), (0.000321, True)])
+def test_repeat_limit_follows_the_band(change, fails):
+    # 1.6 V at 0.1 %: a fifth of the band is 0.02 % FS, 0.32 mV
+    wider = common.Converter(1.6, 0.1)
+    if fails:
+        with pytest.raises(common.BenchError, match="differ"):
+            stage.settled_start(1.5, 1.5, [-0.8, -0.8 + change], wider)
+    else:
+        assert stage.settled_start(1.5, 1.5, [-0.8 + change, -0.8], wider)["start_repeat_pct"] \
+            == pytest.approx(change / 1.6 * 100)
+
+
+@pytest.mark.parametrize("vin", [0.8001, -0.8001])
+def test_input_just_past_a_smaller_full_scale_fails(vin):
+    warm = [stage.Conversion(-0.8, 0) for _ in range(3)]
+    with pytest.raises(common.BenchError, match="outside full scale"):
+        stage.Program(CLOCK, warm, [stage.Conversion(vin, 1)], 1.5, 3.3, common.Converter(1.6, 0.1))
 
 
 @pytest.mark.parametrize("values", [(float("nan"), [-1.0, -1.0]), (1.5, [-1.0]),
@@ -86,7 +119,7 @@ def test_repeat_just_past_001_pct_fails(pair):
 def test_garbled_settled_start_fails(values):
     common_v, last_two = values
     with pytest.raises(common.BenchError):
-        stage.settled_start(common_v, 1.5, last_two)
+        stage.settled_start(common_v, 1.5, last_two, STAGE1)
 
 
 # ==== waveform files ===================================================
@@ -196,13 +229,13 @@ def first_order(tau=5.0, slew=0.05, previous=-1.0, final=1.0, edge=100.0, end=11
     slewing = (abs(size) - linear) / slew
     moved = np.where(since < slewing, slew * since, abs(size) - linear * np.exp(-(since - slewing) / tau))
     values = previous + math.copysign(1, size) * moved
-    return times, values, slewing + tau * math.log(linear / settle.BAND_V)
+    return times, values, slewing + tau * math.log(linear / STAGE1.band_v)
 
 
 @pytest.mark.parametrize("direction", [1, -1])
 def test_settling_matches_the_first_order_hand_calculation(direction):
     times, values, hand = first_order(previous=-direction, final=direction)
-    figures = settle.settle_figures(times, values, 100.0, 1100.0, -direction)
+    figures = settle.settle_figures(times, values, 100.0, 1100.0, -direction, STAGE1)
     assert figures["settle_ns"] == pytest.approx(hand, abs=0.1)
     assert figures["step_v"] == pytest.approx(2.0 * direction, rel=1e-3)
 
@@ -210,19 +243,19 @@ def test_settling_matches_the_first_order_hand_calculation(direction):
 def test_step_just_short_of_full_scale_fails():
     times, values, _ = first_order(previous=-0.979, final=1.0)
     with pytest.raises(common.BenchError, match="not full scale"):
-        settle.settle_figures(times, values, 100.0, 1100.0, -0.979)
+        settle.settle_figures(times, values, 100.0, 1100.0, -0.979, STAGE1)
 
 
 def test_step_just_inside_full_scale_passes():
     times, values, _ = first_order(previous=-0.981, final=1.0)
-    assert settle.settle_figures(times, values, 100.0, 1100.0, -0.981)["settle_ns"] > 0
+    assert settle.settle_figures(times, values, 100.0, 1100.0, -0.981, STAGE1)["settle_ns"] > 0
 
 
 def test_step_that_never_settles_fails():
     times, values, hand = first_order(tau=120.0, slew=0.01)
     assert hand > 1100.0 - 100.0 - settle.SETTLED_NS
     with pytest.raises(common.BenchError, match="not settled"):
-        settle.settle_figures(times, values, 100.0, 1100.0, -1.0)
+        settle.settle_figures(times, values, 100.0, 1100.0, -1.0, STAGE1)
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
@@ -311,9 +344,10 @@ def test_pmos_signs_count_by_magnitude():
 
 
 def test_input_levels_give_the_residues():
-    for output in loop.OUTPUTS_V:
-        vin = loop.input_for(output, 16, 15)
-        assert (1 + 15 / 16) * vin + 15 / 16 * stage.VREF_V == pytest.approx(output)
+    assert loop.outputs(STAGE1) == (-0.9, 0.9)
+    for output in loop.outputs(STAGE1):
+        vin = loop.input_for(output, 16, 15, STAGE1.vref_v)
+        assert (1 + 15 / 16) * vin + 15 / 16 * STAGE1.vref_v == pytest.approx(output)
 
 
 def held_raw(output=0.0, common=0.0, summing=0.0):
@@ -330,6 +364,78 @@ def test_held_point_just_past_its_limit_fails(miss):
 
 def test_held_point_inside_its_limit_gives_the_largest_miss():
     assert loop.held_point(held_raw(0.001, -0.004, 0.002)) == pytest.approx(0.004)
+
+
+# ==== hold chokes =======================================================
+
+def hold_raw(sp=0.0, sn=0.0, cm=0.0):
+    return {"hold_sp_a": sp, "hold_sn_a": sn, "hold_cm_a": cm}
+
+
+def test_open_holds_give_the_largest_current():
+    assert loop.open_holds(hold_raw(1e-18, -3e-18, 2e-18)) == pytest.approx(3e-18)
+
+
+@pytest.mark.parametrize("current", [{"sp": 1.01e-15}, {"sn": -1.01e-15}, {"cm": 1.9e-6}])
+def test_choke_current_just_past_its_limit_fails(current):
+    with pytest.raises(common.BenchError, match="holds carried current"):
+        loop.open_holds(hold_raw(**current))
+
+
+def test_garbled_choke_current_fails():
+    with pytest.raises(common.BenchError, match="hold_cm_a is not finite"):
+        loop.open_holds(hold_raw(cm=float("nan")))
+
+
+def test_missing_choke_current_fails():
+    raw = hold_raw()
+    del raw["hold_cm_a"]
+    with pytest.raises(common.BenchError, match="hold_cm_a"):
+        loop.open_holds(raw)
+
+
+def test_loop_deck_opens_the_holds_for_the_transient(tmp_path):
+    plan = program(measured=((0.5, 0, 1000.0), (-0.5, 0, 1000.0)))
+    sizes = {"fc_ota": {"ibias_ua": 10.0}, "residue_stage": {"next_load_ff": 1000.0},
+             "operating_point": {"vgs_vbn": 1.0}}
+    text = stage.deck(tmp_path / "h", tmp_path / "n", plan, sizes, "t",
+                      loop={"hold_at_ns": 100.0, "ac_hz": 100, "nodesets": [], "saturated": []})
+    assert f".param hold_ohm={stage.HOLD_OPEN_OHM:g}" in text
+    assert text.index(f"alterparam hold_ohm = {stage.HOLD_CLOSED_OHM:g}") < text.index("\nop\n")
+    assert text.index("tran ") < text.index(f"alterparam hold_ohm = {stage.HOLD_CLOSED_OHM:g}")
+    for choke in loop.CHOKES:
+        assert f"rhold{choke} hold{choke} hold{choke}r {{hold_ohm}}" in text
+        assert f"lhold{choke} xdut." in text
+
+
+# ==== node-set hints ====================================================
+
+POINT = {"vgs_reference": 0.86, "vgs_vbn": 1.0, "vsg_vbp": 1.02, "vsd_source": 0.43,
+         "v_tail": 0.65, "vds_sink": 0.49}
+
+
+def test_nodesets_follow_the_operating_point():
+    sizes = {"fc_ota": {"vcm_v": 1.4}, "operating_point": dict(POINT)}
+    guesses = loop.nodesets(sizes, 3.3)
+    assert set(guesses) == set(loop.NODESET_NETS)
+    assert guesses["voutp"] == guesses["xdut.sump"] == 1.4
+    assert guesses["xdut.vbp"] == pytest.approx(2.28)
+    assert guesses["xdut.xota.foldn"] == pytest.approx(2.87)
+    assert guesses["xdut.xota.vcp"] == pytest.approx(1.85)
+    assert guesses["xdut.xota.vcn"] == pytest.approx(1.49)
+    assert guesses["xdut.select0"] == 3.3 and guesses["d"] == 0.0
+
+
+@pytest.mark.parametrize("key, value", [("vgs_vbn", None), ("vsg_vbp", "1.0"),
+                                        ("v_tail", float("nan")), ("vds_sink", True)])
+def test_missing_or_garbled_operating_point_fails(key, value):
+    point = dict(POINT)
+    if value is None:
+        del point[key]
+    else:
+        point[key] = value
+    with pytest.raises(common.BenchError, match=f"operating_point.{key}"):
+        loop.nodesets({"fc_ota": {"vcm_v": 1.5}, "operating_point": point}, 3.3)
 
 
 NETLIST = """* test netlist

@@ -15,11 +15,14 @@ from conftest import DESIGN, NETLISTS, ROOT, corner_header
 GRID_NS  = 0.1
 TAU_NS   = 5.0
 SLEW     = 0.08                # V/ns, differential
-BAND     = step.BAND_V
 HAND_REL = 0.25                # settling against the hand estimate
+# stage1: 2.0 V full scale, 0.05 % accuracy
+STAGE1   = common.Converter(2.0, 0.05)
+STEP_V   = STAGE1.full_scale_v
+BAND     = STAGE1.band_v
 
 
-def single_pole(direction=1.0, size=step.STEP_V, tau=TAU_NS, slew=SLEW, grid=GRID_NS):
+def single_pole(direction=1.0, size=STEP_V, tau=TAU_NS, slew=SLEW, grid=GRID_NS):
     """Slewed then exponential step with its settling time known."""
     times = np.arange(0, step.EDGE_NS + step.HOLD_NS + grid / 2, grid)
     since = np.clip(times - step.EDGE_NS, 0, None)
@@ -43,9 +46,9 @@ def with_bump(times, values, at_ns, height_v, width_ns=2.0):
 @pytest.mark.parametrize("direction", [1.0, -1.0])
 def test_settling_of_a_known_step(direction):
     times, values, settle = single_pole(direction)
-    result = step.step_figures(times, values, commanded=direction * step.STEP_V)
+    result = step.step_figures(times, values, direction * STEP_V, BAND)
     assert result["settle_ns"] == pytest.approx(settle, abs=0.02)
-    assert result["step_v"] == pytest.approx(direction * step.STEP_V, abs=1e-9)
+    assert result["step_v"] == pytest.approx(direction * STEP_V, abs=1e-9)
     assert result["slew_v_per_us"] == pytest.approx(SLEW * 1e3, rel=1e-6)
     assert result["tau_ns"] == pytest.approx(TAU_NS, rel=1e-3)
 
@@ -56,7 +59,7 @@ def test_bump_just_inside_and_past_the_band(direction, height, moved):
     times, values, settle = single_pole(direction)
     # a late bump away from the final value, after the tail has settled
     values = with_bump(times, values, 400.0, direction * height)
-    result = step.step_figures(times, values, commanded=direction * step.STEP_V)
+    result = step.step_figures(times, values, direction * STEP_V, BAND)
     if moved:
         assert result["settle_ns"] == pytest.approx(400.0 + 2.0 - step.EDGE_NS, abs=GRID_NS)
     else:
@@ -67,7 +70,7 @@ def test_bump_just_inside_and_past_the_band(direction, height, moved):
 def test_settling_is_the_later_excursion(first, second):
     times, values, _ = single_pole()
     values = with_bump(times, with_bump(times, values, 300.0, first), 500.0, second)
-    result = step.step_figures(times, values)
+    result = step.step_figures(times, values, STEP_V, BAND)
     assert result["settle_ns"] == pytest.approx(500.0 + 2.0 - step.EDGE_NS, abs=GRID_NS)
 
 
@@ -76,29 +79,29 @@ def test_step_that_never_settles_fails():
     # 5 mV ringing that never decays
     values = values + 5e-3 * np.sin(2 * math.pi * times / 20.0) * (times > step.EDGE_NS)
     with pytest.raises(common.BenchError, match="not settled"):
-        step.step_figures(times, values)
+        step.step_figures(times, values, STEP_V, BAND)
 
 
 def test_slow_tail_within_the_end_fails():
     times, values, _ = single_pole(tau=150.0, slew=0.01)
     with pytest.raises(common.BenchError, match="not settled"):
-        step.step_figures(times, values)
+        step.step_figures(times, values, STEP_V, BAND)
 
 
 @pytest.mark.parametrize("scale, fails", [(0.9899, True), (0.9901, False), (1.0099, False), (1.0101, True)])
 def test_step_size_just_inside_and_past_one_percent(scale, fails):
-    times, values, _ = single_pole(size=step.STEP_V * scale)
+    times, values, _ = single_pole(size=STEP_V * scale)
     if fails:
         with pytest.raises(common.BenchError, match="commanded"):
-            step.step_figures(times, values)
+            step.step_figures(times, values, STEP_V, BAND)
     else:
-        step.step_figures(times, values)
+        step.step_figures(times, values, STEP_V, BAND)
 
 
 def test_step_of_the_wrong_sign_fails():
     times, values, _ = single_pole(direction=-1.0)
     with pytest.raises(common.BenchError, match="commanded"):
-        step.step_figures(times, values)
+        step.step_figures(times, values, STEP_V, BAND)
 
 
 @pytest.mark.parametrize("drift, fails", [(0.999e-3, False), (1.001e-3, True)])
@@ -110,9 +113,9 @@ def test_start_drift_just_inside_and_past_the_band(drift, fails):
     values[before] += drift * ramp
     if fails:
         with pytest.raises(common.BenchError, match="before the edge"):
-            step.step_figures(times, values)
+            step.step_figures(times, values, STEP_V, BAND)
     else:
-        step.step_figures(times, values)
+        step.step_figures(times, values, STEP_V, BAND)
 
 
 # ==== waveform file ====================================================
@@ -231,7 +234,8 @@ def test_array_choice(monkeypatch):
 
 def test_deck_steps_and_bounds_the_time_step(tmp_path):
     sizes = render.load_sizes(DESIGN)
-    text = step.deck(tmp_path / "h.spice", tmp_path / "n.spice", 3.3, sizes["fc_ota"], sizes["cap_array"])
+    text = step.deck(tmp_path / "h.spice", tmp_path / "n.spice", 3.3, sizes["fc_ota"], sizes["cap_array"],
+                     common.converter(sizes))
     assert f"tran {step.PRINT_NS}n {step.EDGE_NS + step.HOLD_NS}n 0 {step.MAX_STEP_NS}n" in text
     assert "xarray sump sumn outp platep outn platen 0 cap_array" in text
     assert "noisy=0" in text and "gmin=1e-15" in text
@@ -249,7 +253,7 @@ def input_gm(folder, header, sizes):
     """gm of one input device at balance, from the kit's model."""
     text = (
         "* input-pair gm\n"
-        f".include {header}\n.include {ROOT / 'netlists' / 'fc_ota.spice'}\n"
+        f".include {header}\n.include {NETLISTS / 'fc_ota.spice'}\n"
         f"vdd vdd 0 3.3\nibias vdd ibias {sizes['ibias_ua']}u\n"
         f"vinp inp 0 {sizes['vcm_v']}\nvinn inn 0 {sizes['vcm_v']}\n"
         "xdut vdd 0 ibias inp inn outp outn cmfb vbn fc_ota\n"
@@ -279,7 +283,8 @@ def test_settling_against_hand_estimate(schematic_runs, needs_ngspice):
     # single pole into the effective load: tau = C_Leff / (beta gm)
     tau = sizes["load_pf"] * 1e-12 / (figures["beta_p"] * gm) * 1e9
     entry = slew * tau                                        # differential error where slewing ends
-    estimate = (step.STEP_V - entry) / slew + tau * math.log(entry / step.BAND_V)
+    converter = common.converter(render.load_sizes(DESIGN))
+    estimate = (converter.full_scale_v - entry) / slew + tau * math.log(entry / converter.band_v)
     assert figures["settle_ns"] == pytest.approx(estimate, rel=HAND_REL)
 
 

@@ -67,7 +67,8 @@ def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netl
     # stored error, and six warm-up cycles where the count asks for more
     plan = settle_program(sizes)
     assert len(plan.warmup) > 6
-    plan = stage.Program(plan.clock, plan.warmup[:6], plan.measured[:1], plan.vcm, plan.vdd)
+    plan = stage.Program(plan.clock, plan.warmup[:6], plan.measured[:1], plan.vcm, plan.vdd,
+                         plan.converter)
     text = started(sizes, header, netlist, plan, "wrong", 3.3, 0)
     ngspice.run(text, tmp_path, "wrong", "tt", expect=("points",))
     wave = stage.read_wave(tmp_path / stage.WAVE, plan.stop_ns)
@@ -78,7 +79,8 @@ def test_stage_started_from_a_wrong_common_mode_fails(needs_ngspice, sizes, netl
 def test_stage_started_at_the_start_bound_settles(needs_ngspice, sizes, netlist, header, tmp_path):
     # the warm-up count's own start bound, in the output common mode
     plan = settle_program(sizes)
-    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd)
+    plan = stage.Program(plan.clock, plan.warmup, plan.measured[:1], plan.vcm, plan.vdd,
+                         plan.converter)
     common_v = sizes["fc_ota"]["vcm_v"] + cmfb.START_BOUND_V
     text = started(sizes, header, netlist, plan, "bound", common_v,
                    sizes["operating_point"]["vgs_vbn"])
@@ -91,9 +93,10 @@ def test_stage_started_at_the_start_bound_settles(needs_ngspice, sizes, netlist,
 def test_warmup_at_mid_scale_meets_the_common_mode_rule(needs_ngspice, sizes, netlist, header,
                                                          tmp_path):
     array = sizes["cap_array"]
-    level = loop.input_for(0.0, array["c1_units"], array["c2_units"])
-    plan = stage.Program(sizes["clock"], stage.warmup(sizes, level, 0),
-                         [stage.Conversion(level, 0)], sizes["fc_ota"]["vcm_v"], 3.3)
+    level = loop.input_for(0.0, array["c1_units"], array["c2_units"],
+                           common.converter(sizes).vref_v)
+    plan = stage.design_program(sizes, stage.warmup(sizes, level, 0), [stage.Conversion(level, 0)],
+                                3.3)
     stage.run(header, netlist, tmp_path, plan, "middle", "tt", sizes)
 
 
@@ -155,7 +158,7 @@ def core_step(design, corner, edge_v, input_v):
         design, corner, design["residue_stage"]["next_load_ff"] * 1e-15)
     step = settling.Step(edge_v, input_v, input_v)
     # the bench's band is differential, as the core's
-    return settling.step_time(network, amplifier, step, settle.BAND_V)
+    return settling.step_time(network, amplifier, step, common.converter(design).band_v)
 
 
 @pytest.mark.parametrize("corner", list(SETTLE_CORNERS))
@@ -166,7 +169,7 @@ def test_settling_against_the_sizing_core(settle_runs, corner):
     # started right, the settled start holds
     assert abs(figures["start_common_mv"]) <= 1.0
     design = json.loads(DESIGN.read_text())
-    for name, input_v, _ in settle.STEPS:
+    for name, input_v, _ in settle.steps(common.converter(design)):
         predicted = core_step(design, corner, edges[name], input_v).total_s * 1e9
         measured = figures[f"settle_{name}_ns"]
         # table of the Sizing core datasheet, shown with pytest -s
@@ -178,13 +181,21 @@ def test_settling_against_the_sizing_core(settle_runs, corner):
 @pytest.mark.parametrize("corner", list(SETTLE_CORNERS))
 def test_edge_voltage_against_the_sizing_core(settle_runs, corner):
     _, edges, _ = settle_runs[corner]
-    predicted = json.loads(DESIGN.read_text())["predictions"][corner]["edge_v"]
+    design = json.loads(DESIGN.read_text())
+    predicted = design["predictions"][corner]["edge_v"]
     # the core's edge is that of the rising step; the falling one mirrors it
-    for name, input_v, _ in settle.STEPS:
+    for name, input_v, _ in settle.steps(common.converter(design)):
         ratio = edges[name] / (predicted if input_v > 0 else -predicted)
         print(f"\n{corner:10s} {name}  edge {edges[name]:+.4f} V against {predicted:+.4f} V,"
               f" ratio {ratio:.3f}")
         assert EDGE_RATIO[0] <= ratio <= EDGE_RATIO[1]
+
+
+def test_loop_holds_carry_no_current_in_the_warm_up(loop_run):
+    # chokes opened through HOLD_OPEN_OHM: volts over it, not the 1.9 uA
+    # a choke held from the operating point on a faster design
+    figures, _ = loop_run
+    assert 0 <= figures["hold_current_pa"] <= 3.6 / stage.HOLD_OPEN_OHM * 1e12 * 1.01
 
 
 # ==== largest amplify swing ============================================

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -45,6 +46,41 @@ def supply():
     if not 0 < value < 5:
         raise BenchError(f"SIGNOFF_VDD out of range: {value}")
     return value
+
+
+# ==== converter ========================================================
+
+@dataclass(frozen=True)
+class Converter:
+    full_scale_v: float        # differential, peak to peak
+    accuracy_pct: float        # settling accuracy, % of full scale
+
+    @property
+    def vref_v(self):
+        return self.full_scale_v / 2
+
+    @property
+    def band_v(self):
+        return self.accuracy_pct / 100 * self.full_scale_v
+
+
+def converter(design, source="design.json"):
+    """Full scale and accuracy of the converter from design.json's spec."""
+    spec = design.get("spec") if isinstance(design, dict) else None
+    if not isinstance(spec, dict):
+        raise BenchError(f"{source}: no spec entry; size the converter again")
+    values = {}
+    for key, least, most in (("full_scale_vppd", 0.0, math.inf),
+                             ("settling_accuracy_pct", 0.0, 100.0)):
+        value = spec.get(key)
+        if value is None:
+            raise BenchError(f"{source}: spec.{key} missing")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{source}: spec.{key} is not a number: {value!r}")
+        if not least < value < most:
+            raise BenchError(f"{source}: spec.{key} = {value:g} lies outside {least:g} to {most:g}")
+        values[key] = float(value)
+    return Converter(values["full_scale_vppd"], values["settling_accuracy_pct"])
 
 
 # ==== decks ============================================================
@@ -97,10 +133,11 @@ def emit(figures, stream=sys.stdout):
 
 
 def main_wrapper(measure):
+    from arcsize.netlist.render import RenderError
     from arcsize.sim.ngspice import SimulationError
     try:
         figures = measure()
-    except (BenchError, SimulationError) as error:
+    except (BenchError, RenderError, SimulationError) as error:
         sys.stderr.write(f"bench failed: {error}\n")
         return 1
     emit(figures)

@@ -4,44 +4,110 @@
 
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from arcsize.bench import common
+from arcsize.bench import common, ota
 from arcsize.netlist import render
 from arcsize.sim import ngspice
 
 # ==== bench settings ===================================================
 
-# stage clock, PHI1B rises at the end of phi1
+# trial edge, PHI1B rising at the end of phi1; the rest from the clock
 EDGE_NS        = 100.0
-PHI2_NS        = (115.0, 195.0)
-PRESET_NS      = (5.0, 40.0)         # PHI1B high for the preset decision
-WINDOW_NS      = 45.0                # input leaves the preset level
+PRESET_RISE_NS = 5.0                 # PHI1B high for the preset decision
+RESET_NS       = 60.0                # PHI1B low before the edge, at most
+WINDOW_NS      = 5.0                 # input leaves the preset level after it
 RISE_NS        = 0.1                 # clock and input edges
-READ_NS        = 114.0               # digit read before phi2
-READ_STOP_NS   = 114.0
-WAVE_STOP_NS   = 200.0
+READ_LEAD_NS   = 1.0                 # digit read before phi2
+SELECT_LEAD_NS = 3.0                 # select levels idle before phi2
+WAVE_TAIL_NS   = 5.0                 # wave written past phi2
 PRINT_NS       = 0.01
 MAX_STEP_NS    = 2.0
 
-BRACKET_V      = 0.05                # differential, either side of 0 V
-STEPS          = 10                  # bisection steps, 98 uV resolution
-PRESET_V       = 0.1                 # previous decision, opposite to the trial
+BRACKET        = 0.05                # of Vref, either side of 0 V
+STEPS          = 10                  # bisection steps, 98 uV resolution at stage1
+PRESET         = 0.1                 # of Vref, previous decision opposite to the trial
 OVERDRIVE_V    = 1e-3                # decision time beyond the threshold
 DECIDED        = 0.1                 # rail fraction a level must reach
 PRINTED        = 1e-5                # ngspice echoes six digits
 AGREE_V        = 1e-9                # far below the last bisection step
-
-PLATE_PF       = 0.75                # C2 of one side
-SELECT_AT_NS   = (112.0, 150.0)      # before phi2, in phi2
 
 SIGNS  = {"rise": 1, "fall": -1}
 FORCED = tuple((digit, way) for digit in (0, 1) for way in ("up", "down"))
 SELECTS = ("select1", "select1b", "select0", "select0b")
 COLUMNS = ("time", "phi1b", "phi2", "d") + SELECTS
 LEAST_POINTS = 200
+
+
+# ==== converter ========================================================
+
+@dataclass(frozen=True)
+class Setting:
+    vref_v: float              # differential
+    plate_pf: float            # C2 of one side
+    phi1_ns: float             # length of phi1
+    gap_ns: float              # phi1 falling to phi2 rising
+    phi2_length_ns: float
+
+    # rounded so that the deck prints the level as set
+    @property
+    def bracket_v(self):
+        return round(BRACKET * self.vref_v, 12)
+
+    @property
+    def preset_v(self):
+        return round(PRESET * self.vref_v, 12)
+
+    @property
+    def preset_ns(self):
+        return PRESET_RISE_NS, EDGE_NS - min(RESET_NS, self.phi1_ns)
+
+    @property
+    def window_ns(self):
+        return self.preset_ns[1] + WINDOW_NS
+
+    @property
+    def phi2_ns(self):
+        start = EDGE_NS + self.gap_ns
+        return start, start + self.phi2_length_ns
+
+    @property
+    def read_ns(self):
+        return self.phi2_ns[0] - READ_LEAD_NS
+
+    @property
+    def select_at_ns(self):
+        """Before phi2 and in the middle of it."""
+        start, stop = self.phi2_ns
+        return start - SELECT_LEAD_NS, (start + stop) / 2
+
+    @property
+    def wave_stop_ns(self):
+        return self.phi2_ns[1] + WAVE_TAIL_NS
+
+
+def setting(sizes):
+    """Bench setting of the converter of design.json."""
+    clock = sizes.get("clock")
+    if not isinstance(clock, dict):
+        raise common.BenchError("design.json: no clock entry")
+    times = {}
+    for key in ("phi1_fall_ns", "phi2_rise_ns", "phi2_fall_ns"):
+        value = clock.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise common.BenchError(f"design.json: clock.{key} is not a number: {value!r}")
+        times[key] = float(value)
+    phi1, gap = times["phi1_fall_ns"], times["phi2_rise_ns"] - times["phi1_fall_ns"]
+    length = times["phi2_fall_ns"] - times["phi2_rise_ns"]
+    if phi1 <= WINDOW_NS or gap <= SELECT_LEAD_NS or length <= 0:
+        raise common.BenchError(f"design.json: clock of phi1 {phi1:g} ns, gap {gap:g} ns and "
+                                f"phi2 {length:g} ns leaves no room for the bench")
+    converter = common.converter(sizes)
+    return Setting(converter.vref_v, ota.amplify_network(sizes["cap_array"])[1] / 1000,
+                   phi1, gap, length)
 
 
 # ==== deck =============================================================
@@ -61,31 +127,32 @@ def switch_load(sizes):
             "pmos_l": unit["pmos_l"], "units": sizes["residue_stage"]["units"]["reference"]}
 
 
-def deck(header, netlist, vdd, vcm, switch, steps=STEPS, bracket=BRACKET_V):
+def deck(header, netlist, vdd, vcm, switch, setting, steps=STEPS):
     return common.render(
         "comparator.sp.j2",
         header        = Path(header).resolve(),
         netlist       = Path(netlist).resolve(),
         vdd           = vdd,
         vcm           = vcm,
-        preset_rise   = edge(PRESET_NS[0]),
-        preset_fall   = edge(PRESET_NS[1]),
+        vref          = setting.vref_v,
+        preset_rise   = edge(setting.preset_ns[0]),
+        preset_fall   = edge(setting.preset_ns[1]),
         edge          = edge(EDGE_NS),
-        phi2_rise     = edge(PHI2_NS[0]),
-        phi2_fall     = edge(PHI2_NS[1]),
-        window_ns     = WINDOW_NS,
-        window_end_ns = WINDOW_NS + RISE_NS,
-        read_ns       = READ_NS,
-        read_stop_ns  = READ_STOP_NS,
-        wave_stop_ns  = WAVE_STOP_NS,
+        phi2_rise     = edge(setting.phi2_ns[0]),
+        phi2_fall     = edge(setting.phi2_ns[1]),
+        window_ns     = setting.window_ns,
+        window_end_ns = setting.window_ns + RISE_NS,
+        read_ns       = setting.read_ns,
+        read_stop_ns  = setting.read_ns,
+        wave_stop_ns  = setting.wave_stop_ns,
         print_ns      = PRINT_NS,
         max_step_ns   = MAX_STEP_NS,
-        bracket_v     = bracket,
-        preset_v      = PRESET_V,
+        bracket_v     = setting.bracket_v,
+        preset_v      = setting.preset_v,
         overdrive_v   = OVERDRIVE_V,
         steps         = steps,
         switch        = switch,
-        plate_pf      = PLATE_PF,
+        plate_pf      = f"{setting.plate_pf:.6g}",
         waves         = {name: wave_name(name) for name in SIGNS},
     )
 
@@ -111,11 +178,10 @@ def decision(level, vdd):
         return 0
     if level >= (1 - DECIDED) * vdd:
         return 1
-    raise common.BenchError(f"digit at {level:.3f} V is undecided {READ_NS - EDGE_NS:g} ns "
-                            f"after the edge")
+    raise common.BenchError(f"digit at {level:.3f} V is undecided at the read before phi2")
 
 
-def bisect(raw, vdd, steps=STEPS, bracket=BRACKET_V):
+def bisect(raw, vdd, bracket, steps=STEPS):
     """Threshold from the trials the deck ran, replayed and checked."""
     common.need(raw, expected_names_of_search(steps))
     low, high = raw["low_input_v"], raw["high_input_v"]
@@ -202,10 +268,10 @@ def edge_time(times, values, vdd, start, direction):
     return last - first
 
 
-def select_figures(wave, vdd, digit):
+def select_figures(wave, vdd, digit, setting):
     """Select levels before and in phi2, and their slowest edge."""
     times = wave["time"]
-    before, during = SELECT_AT_NS
+    before, during = setting.select_at_ns
     wanted = {"select1": digit, "select1b": 1 - digit, "select0": 1 - digit, "select0b": digit}
     slowest = 0.0
     for name in SELECTS:
@@ -218,7 +284,8 @@ def select_figures(wave, vdd, digit):
                                         f"expected {want}")
         if wanted[name] != idle:
             direction = 1 if wanted[name] else -1
-            for start, way in ((PHI2_NS[0] - 1, direction), (PHI2_NS[1] - 1, -direction)):
+            for start, way in ((setting.phi2_ns[0] - 1, direction),
+                               (setting.phi2_ns[1] - 1, -direction)):
                 slowest = max(slowest, edge_time(times, wave[name], vdd, start, way))
     return slowest
 
@@ -241,9 +308,9 @@ def worst(values):
 
 # ==== figures ==========================================================
 
-def figures(raw, waves, vdd, steps=STEPS, bracket=BRACKET_V):
+def figures(raw, waves, vdd, setting, steps=STEPS):
     """Offset, decision time and select edge from the deck's output."""
-    threshold, width = bisect(raw, vdd, steps, bracket)
+    threshold, width = bisect(raw, vdd, setting.bracket_v, steps)
     check_forced(raw, vdd)
     times, edges = {}, {}
     for name, sign in SIGNS.items():
@@ -254,12 +321,12 @@ def figures(raw, waves, vdd, steps=STEPS, bracket=BRACKET_V):
                                     f"{sign * OVERDRIVE_V * 1e3:+g} mV")
         digit = 1 if sign > 0 else 0
         wave = waves[name]
-        final = decision(float(np.interp(READ_NS, wave["time"], wave["d"])), vdd)
+        final = decision(float(np.interp(setting.read_ns, wave["time"], wave["d"])), vdd)
         if final != digit:
             raise common.BenchError(f"{OVERDRIVE_V * 1e3:g} mV {'above' if sign > 0 else 'below'} "
                                     f"the threshold gave digit {final}")
         times[name] = decision_time(wave, vdd, digit)
-        edges[name] = select_figures(wave, vdd, digit)
+        edges[name] = select_figures(wave, vdd, digit, setting)
     _, slowest = worst(times)
     _, edge = worst(edges)
     return {
@@ -280,14 +347,14 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path, vcm=None):
     sizes = render.load_sizes(sizes_path)
     if vcm is None:
         vcm = sizes["fc_ota"]["vcm_v"]
+    bench = setting(sizes)
     folder = Path(folder)
     for name in SIGNS:
         (folder / wave_name(name)).unlink(missing_ok=True)
-    raw = ngspice.run(deck(header, netlist, vdd, vcm, switch_load(sizes)), folder, "comparator",
-                      corner,
-                      expect=expected())
+    raw = ngspice.run(deck(header, netlist, vdd, vcm, switch_load(sizes), bench), folder,
+                      "comparator", corner, expect=expected())
     waves = {name: read_wave(folder / wave_name(name), raw[f"{name}_points"]) for name in SIGNS}
-    return figures(raw, waves, vdd)
+    return figures(raw, waves, vdd, bench)
 
 
 if __name__ == "__main__":

@@ -13,11 +13,13 @@ from arcsize.netlist import render
 
 HOLD_NS             = 1000          # phi2 held before each reading
 FINAL_NS            = 10            # end of the hold averaged
-OUTPUTS_V           = (-0.9, 0.9)   # residues read, digit 0, across the range
+OUTPUTS             = (-0.9, 0.9)   # residues read, digit 0, of Vref
 AC_HZ               = 100           # holds open, far below the OTA's pole
 AGREEMENT_DB        = 3.0           # transient against AC, review finding R5
 SATURATION_MARGIN_V = 0.05          # Vds above Vdsat
 HOLD_MISS_V         = 0.005         # held point against the transient
+HOLD_CURRENT_A      = 1e-15         # any choke in the transient
+CHOKES              = ("sp", "sn", "cm")   # summing nodes, CMFB node
 
 # name, instance in fc_ota, model
 SATURATED = (
@@ -34,23 +36,28 @@ SATURATED = (
 )
 # Nets the held operating point starts from, at their transient values.
 # With the first form of the holds every operating-point method failed
-# at tt without them. The defaults are tt guesses for the transient.
-NODESETS = {
-    "ibias": 0.861, "voutp": 1.5, "voutn": 1.5, "xdut.sump": 1.5, "xdut.sumn": 1.5,
-    "xdut.cmfb": 0.974, "xdut.vbn": 0.970, "xdut.vcmfb": 0.971, "xdut.vbp": 2.303,
-    "xdut.xota.foldn": 2.883, "xdut.xota.foldp": 2.883, "xdut.xota.tail": 0.663,
-    "xdut.xota.vbp": 2.303, "xdut.xota.vcp": 1.879, "xdut.xota.vcn": 1.398,
-    "xdut.xota.srcn": 0.498, "xdut.xota.srcp": 0.498,
-    "xdut.c1p": 1.5, "xdut.c1n": 1.5, "xdut.c2p": 1.5, "xdut.c2n": 1.5,
-    "xdut.xcmfb.topp": 0.971, "xdut.xcmfb.topn": 0.971,
-    "xdut.xcmfb.botp": 1.5, "xdut.xcmfb.botn": 1.5,
-    "xdut.xcmfb.hold": 0.971, "xdut.xcmfb.mirror": 0.971, "xdut.xcmfb.tail": 2.0,
+# at tt without them. Each net's guess for the transient is named by the
+# operating point of design.json it takes.
+NODESET_NETS = {
+    "ibias": "reference", "voutp": "common", "voutn": "common",
+    "xdut.sump": "common", "xdut.sumn": "common",
+    "xdut.cmfb": "vbn", "xdut.vbn": "vbn", "xdut.vcmfb": "vbn", "xdut.vbp": "vbp",
+    "xdut.xota.foldn": "fold", "xdut.xota.foldp": "fold", "xdut.xota.tail": "tail",
+    "xdut.xota.vbp": "vbp", "xdut.xota.vcp": "vcp", "xdut.xota.vcn": "vcn",
+    "xdut.xota.srcn": "sink", "xdut.xota.srcp": "sink",
+    "xdut.c1p": "common", "xdut.c1n": "common", "xdut.c2p": "common", "xdut.c2n": "common",
+    "xdut.xcmfb.topp": "vbn", "xdut.xcmfb.topn": "vbn",
+    "xdut.xcmfb.botp": "common", "xdut.xcmfb.botn": "common",
+    "xdut.xcmfb.hold": "vbn", "xdut.xcmfb.mirror": "vbn", "xdut.xcmfb.tail": "amplifier",
     # digit 0 forced: SELECT0 follows phi2
-    "d": 0.0, "xdut.select1": 0.0, "xdut.select1b": 3.3, "xdut.select0": 3.3,
-    "xdut.select0b": 0.0,
+    "d": "low", "xdut.select1": "low", "xdut.select1b": "high", "xdut.select0": "high",
+    "xdut.select0b": "low",
 }
+OPERATING_POINT = ("vgs_reference", "vgs_vbn", "vsg_vbp", "vsd_source", "v_tail",
+                   "vds_sink")
 RAW = ("held_output_v", "miss_output_v", "miss_output_common_v", "miss_summing_common_v",
        "a0_ac", "a0_ac_phase_deg", "beta_ac",
+       *(f"hold_{choke}_a" for choke in CHOKES),
        *(f"{prefix}_{name}" for name, _, _ in SATURATED for prefix in ("vds", "vdss")))
 
 
@@ -82,18 +89,54 @@ def comparator_nets(netlist_text, cell="latch_comparator"):
     return [net for net in inner if not net.lower().startswith("sg13_")]
 
 
-def input_for(output_v, c1_units, c2_units):
+def input_for(output_v, c1_units, c2_units, vref_v):
     """Differential input whose digit-0 residue is output_v, ideal gain."""
     ratio = c2_units / c1_units
-    return (output_v - ratio * stage.VREF_V) / (1 + ratio)
+    return (output_v - ratio * vref_v) / (1 + ratio)
+
+
+def outputs(converter):
+    """Residues read, V."""
+    return tuple(share * converter.vref_v for share in OUTPUTS)
 
 
 def program(sizes, vdd):
+    converter = common.converter(sizes)
     array = sizes["cap_array"]
-    levels = [input_for(value, array["c1_units"], array["c2_units"]) for value in OUTPUTS_V]
+    levels = [input_for(value, array["c1_units"], array["c2_units"], converter.vref_v)
+              for value in outputs(converter)]
     warm = stage.warmup(sizes, levels[0], 0)
     measured = [stage.Conversion(level, 0, HOLD_NS) for level in levels]
-    return stage.Program(sizes["clock"], warm, measured, sizes["fc_ota"]["vcm_v"], vdd)
+    return stage.design_program(sizes, warm, measured, vdd)
+
+
+def nodesets(sizes, vdd):
+    """Guess of each held net from the operating point of design.json."""
+    point = sizes.get("operating_point")
+    if not isinstance(point, dict):
+        raise common.BenchError("design.json: no operating_point entry")
+    for key in OPERATING_POINT:
+        value = point.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise common.BenchError(f"design.json: operating_point.{key} is not a number: {value!r}")
+    vbp = vdd - point["vsg_vbp"]
+    levels = {
+        "common":    sizes["fc_ota"]["vcm_v"],
+        "reference": point["vgs_reference"],
+        "vbn":       point["vgs_vbn"],
+        "vbp":       vbp,
+        "fold":      vdd - point["vsd_source"],
+        "tail":      point["v_tail"],
+        "sink":      point["vds_sink"],
+        # cascode gates a gate voltage beyond the fold and the sink
+        "vcp":       vbp - point["vsd_source"],
+        "vcn":       point["vds_sink"] + point["vgs_vbn"],
+        # PMOS pair of the CMFB amplifier, its gates near VBN
+        "amplifier": point["vgs_vbn"] + point["vsg_vbp"],
+        "low":       0.0,
+        "high":      vdd,
+    }
+    return {net: round(levels[name], 3) for net, name in NODESET_NETS.items()}
 
 
 # ==== figures ==========================================================
@@ -121,6 +164,18 @@ def saturation(raw, margin=SATURATION_MARGIN_V):
     if short:
         raise common.BenchError("not saturated at the held point: " + "; ".join(short))
     return min(abs(raw[f"vds_{name}"]) - abs(raw[f"vdss_{name}"]) for name, _, _ in SATURATED)
+
+
+def open_holds(raw, limit=HOLD_CURRENT_A):
+    """Fail unless no choke carried current in the transient; largest, A."""
+    common.need(raw, [f"hold_{choke}_a" for choke in CHOKES])
+    currents = {choke: raw[f"hold_{choke}_a"] for choke in CHOKES}
+    far = {choke: value for choke, value in currents.items()
+           if not math.isfinite(value) or abs(value) > limit}
+    if far:
+        raise common.BenchError("holds carried current in the transient: " + ", ".join(
+            f"{choke} {value:.3g} A" for choke, value in far.items()))
+    return max(abs(value) for value in currents.values())
 
 
 def held_point(raw, limit=HOLD_MISS_V):
@@ -156,8 +211,8 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     sizes = render.load_sizes(sizes_path)
     plan = program(sizes, vdd)
     first = len(plan.warmup)
-    reads = [plan.read_time(first + k) for k in range(len(OUTPUTS_V))]
-    guesses = dict(NODESETS)
+    reads = [plan.read_time(first + k) for k in range(len(OUTPUTS))]
+    guesses = nodesets(sizes, vdd)
     for net in comparator_nets(Path(netlist).read_text()):
         guesses.setdefault(f"xdut.xcomp.{net.lower()}", round(vdd / 2, 3))
     loop = {"hold_at_ns": reads[-1], "ac_hz": AC_HZ,
@@ -176,12 +231,13 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path):
             if len(values) == 0:
                 raise common.BenchError(f"no point in the {FINAL_NS} ns before {read} ns")
             target.append(float(values.mean()))
+    hold_current = open_holds(raw)
     held_point(raw)
     margin = saturation(raw)
     figures = loop_figures(transient_gain(outputs, summing), raw["a0_ac"], raw["beta_ac"])
     swing = stage.largest_swing(wave, plan)
     return {**figures, "saturation_margin_v": margin, "held_output_v": raw["held_output_v"],
-            "swing_v": abs(swing.change_v), **start}
+            "swing_v": abs(swing.change_v), "hold_current_pa": hold_current * 1e12, **start}
 
 
 if __name__ == "__main__":

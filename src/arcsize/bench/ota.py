@@ -14,7 +14,7 @@ CMFB_GAIN         = 20        # bench error amplifier, V/V
 POINTS_PER_DECADE = 40
 STOP_HZ           = 1e10
 BETA_HZ           = 1e6       # array, input capacitance and feedback factor
-SWING_LEVELS      = (1.0, -1.0)   # differential output, V
+SWING_LEVELS      = (1.0, -1.0)   # differential output, of Vref
 SWING_TOLERANCE_V = 0.005     # reached level against the forced one
 BETA_AGREEMENT    = 0.02      # formula against the driven copy, relative
 DECK_AGREEMENT    = 1e-3      # deck's formula against this module's
@@ -35,7 +35,12 @@ def amplify_network(cap_sizes):
     return cap_sizes["c1_units"] * unit_ff, cap_sizes["c2_units"] * unit_ff
 
 
-def deck(header, netlist, vdd, sizes):
+def swing_levels(converter):
+    """Differential outputs of the swing rows, V."""
+    return tuple(share * converter.vref_v for share in SWING_LEVELS)
+
+
+def deck(header, netlist, vdd, sizes, levels):
     return common.render(
         "ota_ac.sp.j2",
         header            = Path(header).resolve(),
@@ -50,7 +55,7 @@ def deck(header, netlist, vdd, sizes):
         beta_hz           = f"{BETA_HZ:g}",
         ports             = cap.PORTS,
         driven            = cap.DRIVEN,
-        swing_levels      = SWING_LEVELS,
+        swing_levels      = levels,
         noise_points      = NOISE_POINTS,
         amp_noise_starts  = AMP_NOISE_STARTS,
         diode_guess_v     = DIODE_GUESS_V,
@@ -64,8 +69,6 @@ def expected_for(levels):
     return names
 
 
-def expected():
-    return expected_for(SWING_LEVELS)
 
 
 # ==== figures ==========================================================
@@ -101,7 +104,7 @@ def feedback(raw, c1_units, c2_units):
     }
 
 
-def figures(raw, c1_units, c2_units, levels=SWING_LEVELS):
+def figures(raw, c1_units, c2_units, levels):
     common.need(raw, expected_for(levels))
     swing = []
     for index, level in enumerate(levels, start=1):
@@ -144,9 +147,10 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     """Figures of one corner; netlist holds fc_ota and cap_array."""
     all_sizes = render.load_sizes(sizes_path)
     sizes, cap_sizes = all_sizes["fc_ota"], all_sizes["cap_array"]
-    text = deck(header, netlist, vdd, sizes)
-    raw = ngspice.run(text, folder, "ota_ac", corner, expect=expected())
-    return figures(raw, cap_sizes["c1_units"], cap_sizes["c2_units"])
+    levels = swing_levels(common.converter(all_sizes))
+    text = deck(header, netlist, vdd, sizes, levels)
+    raw = ngspice.run(text, folder, "ota_ac", corner, expect=expected_for(levels))
+    return figures(raw, cap_sizes["c1_units"], cap_sizes["c2_units"], levels)
 
 
 if __name__ == "__main__":

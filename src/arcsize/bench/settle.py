@@ -14,22 +14,26 @@ from arcsize.netlist import render
 
 HOLD_NS    = 1000             # phi2 held for the final value
 FINAL_NS   = 10               # end of the hold averaged
-BAND_V     = 1e-3             # 0.05 % of the 2.0 V full scale
 STEP_ERROR = 0.01             # reached step against the full scale, relative
 SETTLED_NS = 200              # band held at least this long before the end
-STEPS      = (("rise", 1.0, 1), ("fall", -1.0, 0))   # name, input, digit
+
+
+def steps(converter):
+    """Name, input and digit of both full-scale steps, at +-Vref."""
+    return (("rise", converter.vref_v, 1), ("fall", -converter.vref_v, 0))
 
 
 def program(sizes, vdd):
     """Warm-up at the low end, then both full-scale steps with long holds."""
-    warm = stage.warmup(sizes, -stage.VREF_V, 0)
-    measured = [stage.Conversion(vin, digit, HOLD_NS) for _, vin, digit in STEPS]
-    return stage.Program(sizes["clock"], warm, measured, sizes["fc_ota"]["vcm_v"], vdd)
+    converter = common.converter(sizes)
+    warm = stage.warmup(sizes, -converter.vref_v, 0)
+    measured = [stage.Conversion(vin, digit, HOLD_NS) for _, vin, digit in steps(converter)]
+    return stage.design_program(sizes, warm, measured, vdd)
 
 
 # ==== one step =========================================================
 
-def settle_figures(times, values, edge, end, previous, band=BAND_V, full_scale=stage.FULL_SCALE_V):
+def settle_figures(times, values, edge, end, previous, converter):
     """Settling time of one step from edge to the end of its hold.
 
     The step is the change from the previous conversion's residue: in
@@ -41,6 +45,7 @@ def settle_figures(times, values, edge, end, previous, band=BAND_V, full_scale=s
         raise common.BenchError(f"no point in the last {FINAL_NS} ns of the hold")
     final = float(values[tail].mean())
     size = final - previous
+    full_scale, band = converter.full_scale_v, converter.band_v
     if abs(abs(size) - full_scale) > STEP_ERROR * full_scale:
         raise common.BenchError(f"step of {size:+.4f} V is not full scale ({full_scale:g} V)")
     settled = step.last_outside(times, values, final, band, edge)
@@ -66,7 +71,7 @@ def edge_outputs(folder, sizes, vdd):
     wave = stage.read_wave(Path(folder) / stage.WAVE, plan.stop_ns)
     first = len(plan.warmup)
     return {name: wave.at("output", plan.phi2_edge(first + offset))
-            for offset, (name, _, _) in enumerate(STEPS)}
+            for offset, (name, _, _) in enumerate(steps(plan.converter))}
 
 
 # ==== signoff entry ====================================================
@@ -76,18 +81,18 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     plan = program(sizes, vdd)
     wave, start, _ = stage.run(header, netlist, folder, plan, "settle", corner, sizes)
     first = len(plan.warmup)
-    steps = {}
-    for offset, (name, _, _) in enumerate(STEPS):
+    measured = {}
+    for offset, (name, _, _) in enumerate(steps(plan.converter)):
         index = first + offset
         edge = plan.phi2_edge(index)
         end = plan.read_time(index)
         times, values = wave.window("output", edge - 5, end)
         previous = wave.at("output", plan.read_time(index - 1))
-        steps[name] = settle_figures(times, values, edge, end, previous)
-    name, settle = worst(steps)
+        measured[name] = settle_figures(times, values, edge, end, previous, plan.converter)
+    name, settle = worst(measured)
     swing = stage.largest_swing(wave, plan)
     result = {"settle_ns": settle, "swing_v": abs(swing.change_v)}
-    for key, figures in steps.items():
+    for key, figures in measured.items():
         result[f"settle_{key}_ns"] = figures["settle_ns"]
         result[f"step_{key}_v"] = figures["step_v"]
     return {**result, **start}

@@ -14,14 +14,14 @@ from arcsize.sim import ngspice
 
 # ==== bench settings ===================================================
 
-FULL_SCALE_V     = 2.0        # differential, peak to peak
-VREF_V           = 1.0
 INPUT_LEAD_NS    = 2.5        # input and digit change ahead of phi1
 READ_LEAD_NS     = 0.5        # residue read this far ahead of phi2 falling
 PRINT_NS         = 0.1
 MAX_STEP_NS      = 0.5        # settling accuracy, architecture section 9
 COMMON_LIMIT_V   = 1e-3       # output common mode against VCM, settled start
-REPEAT_LIMIT_PCT = 0.01       # two warm-up residues, % FS
+REPEAT_SHARE     = 0.2        # two warm-up residues, of the band
+HOLD_OPEN_OHM    = 1e18       # chokes in series, transient
+HOLD_CLOSED_OHM  = 1e-3       # chokes in series, held point
 WAVE             = "stage_wave.txt"
 COLUMNS          = ("output", "common", "supply", "summing", "digit", "cmfb", "reference")
 LEAST_POINTS     = 100
@@ -43,6 +43,7 @@ class Program:
     measured: list
     vcm: float
     vdd: float
+    converter: common.Converter
     starts: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -50,8 +51,14 @@ class Program:
             raise common.BenchError("the settled start needs at least two warm-up conversions")
         if not self.measured:
             raise common.BenchError("no measured conversion")
+        # the input moves after phi2 of the conversion before has fallen
+        room = self.clock["period_ns"] - self.clock["phi2_fall_ns"]
+        if room < INPUT_LEAD_NS + self.clock["edge_ns"]:
+            raise common.BenchError(f"clock leaves {room:g} ns from phi2 falling to the period's "
+                                    f"end, less than the input's lead of {INPUT_LEAD_NS:g} ns "
+                                    f"and an edge")
         for item in self.warmup + self.measured:
-            if not -VREF_V <= item.vin <= VREF_V:
+            if not -self.vref <= item.vin <= self.vref:
                 raise common.BenchError(f"input {item.vin:+.4f} V outside full scale")
             if item.digit not in (None, 0, 1):
                 raise common.BenchError(f"digit must be 0, 1 or None, not {item.digit!r}")
@@ -63,6 +70,10 @@ class Program:
             self.starts.append(time)
             time += self.clock["period_ns"] + item.hold_ns
         self.stop_ns = time
+
+    @property
+    def vref(self):
+        return self.converter.vref_v
 
     @property
     def conversions(self):
@@ -161,8 +172,8 @@ def deck(header, netlist, program, sizes, title, options="", loop=None):
         vdd         = program.vdd,
         ibias_ua    = sizes["fc_ota"]["ibias_ua"],
         vcm         = program.vcm,
-        vrefp       = program.vcm + VREF_V / 2,
-        vrefn       = program.vcm - VREF_V / 2,
+        vrefp       = program.vcm + program.vref / 2,
+        vrefn       = program.vcm - program.vref / 2,
         force       = program.vdd if program.forced else 0.0,
         inputs      = inputs,
         digits      = digits,
@@ -175,6 +186,8 @@ def deck(header, netlist, program, sizes, title, options="", loop=None):
         hold_at_ns  = loop.get("hold_at_ns", 0),
         saturated   = loop.get("saturated", ()),
         nodesets    = loop.get("nodesets", ()),
+        hold_open   = f"{HOLD_OPEN_OHM:g}",
+        hold_closed = f"{HOLD_CLOSED_OHM:g}",
         ac_hz       = loop.get("ac_hz", 0),
         print_ns    = PRINT_NS,
         stop_ns     = program.stop_ns,
@@ -246,16 +259,20 @@ def largest_swing(wave, program):
 
 # ==== settled start ====================================================
 
-def settled_start(common_v, vcm, last_two, common_limit=COMMON_LIMIT_V,
-                  repeat_limit_pct=REPEAT_LIMIT_PCT):
-    """Fail unless the warm-up left the stage settled (review finding R4)."""
+def settled_start(common_v, vcm, last_two, converter, common_limit=COMMON_LIMIT_V,
+                  repeat_share=REPEAT_SHARE):
+    """Fail unless the warm-up left the stage settled (review finding R4).
+
+    The two warm-up residues agree within a share of the accuracy band.
+    """
     offset = common_v - vcm
     if not math.isfinite(offset) or abs(offset) > common_limit:
         raise common.BenchError(f"settled start: output common mode {offset * 1e3:+.4f} mV from "
                                 f"VCM, more than {common_limit * 1e3:g} mV")
     if len(last_two) != 2:
         raise common.BenchError("settled start needs the last two warm-up residues")
-    change = abs(last_two[1] - last_two[0]) / FULL_SCALE_V * 100
+    change = abs(last_two[1] - last_two[0]) / converter.full_scale_v * 100
+    repeat_limit_pct = repeat_share * converter.accuracy_pct
     if not math.isfinite(change) or change > repeat_limit_pct:
         raise common.BenchError(f"settled start: warm-up residues differ by {change:.4g} % FS, "
                                 f"more than {repeat_limit_pct:g} % FS")
@@ -266,7 +283,7 @@ def check_start(wave, program):
     last = len(program.warmup) - 1
     values = residues(wave, program)
     common_v = wave.at("common", program.read_time(last))
-    return settled_start(common_v, program.vcm, values[last - 1:last + 1])
+    return settled_start(common_v, program.vcm, values[last - 1:last + 1], program.converter)
 
 
 # ==== run ==============================================================
@@ -274,6 +291,12 @@ def check_start(wave, program):
 def warmup(sizes, vin, digit):
     count = sizes["sc_cmfb"]["warmup_cycles"]
     return [Conversion(vin, digit) for _ in range(count)]
+
+
+def design_program(sizes, warm, measured, vdd):
+    """Program at the clock, common mode and full scale of design.json."""
+    return Program(sizes["clock"], warm, measured, sizes["fc_ota"]["vcm_v"], vdd,
+                   common.converter(sizes))
 
 
 def run(header, netlist, folder, program, name, corner, sizes, options="", loop=None, expect=()):

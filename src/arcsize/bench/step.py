@@ -22,8 +22,6 @@ ARRAY_VARIABLE = "ARCSIZE_STEP_ARRAY"
 IDEAL_CELL     = "step_ideal_array"
 DRIVEN         = ("SUMP", "SUMN")       # array copies for the capacitances
 
-STEP_V         = 2.0                    # differential output, -1.0 V to +1.0 V
-BAND_V         = 1e-3                   # 0.05 % of the 2.0 V full scale
 EDGE_NS        = 50                     # release of the start to the step edge
 HOLD_NS        = 1000
 RISE_PS        = 10
@@ -57,11 +55,13 @@ def array_nets(ports):
     return " ".join(nets[port] for port in ports)
 
 
-def deck(header, netlist, vdd, sizes, cap_sizes, array="netlist", ports=cap.PORTS):
+def deck(header, netlist, vdd, sizes, cap_sizes, converter, array="netlist", ports=cap.PORTS):
+    """Deck of a full-scale step, -Vref to +Vref differential."""
     if array not in ARRAYS:
         raise common.BenchError(f"array must be one of {', '.join(ARRAYS)}, not {array!r}")
     cell = cap.CELL if array == "netlist" else IDEAL_CELL
     vcm = sizes["vcm_v"]
+    step_v = converter.full_scale_v
     return common.render(
         "step.sp.j2",
         header        = Path(header).resolve(),
@@ -80,10 +80,10 @@ def deck(header, netlist, vdd, sizes, cap_sizes, array="netlist", ports=cap.PORT
         vcm           = vcm,
         cmfb_gain     = CMFB_GAIN,
         load_pf       = sizes["load_pf"],
-        step_v        = STEP_V,
-        start_p       = f"{vcm - STEP_V / 4:.6g}",
-        start_n       = f"{vcm + STEP_V / 4:.6g}",
-        start_shift   = f"{STEP_V / 4:.6g}",
+        step_v        = step_v,
+        start_p       = f"{vcm - step_v / 4:.6g}",
+        start_n       = f"{vcm + step_v / 4:.6g}",
+        start_shift   = f"{step_v / 4:.6g}",
         edge_ns       = EDGE_NS,
         rise_ps       = RISE_PS,
         print_ns      = PRINT_NS,
@@ -147,7 +147,7 @@ def first_crossing(times, values, level, start):
     return float(t[index] + fraction * (t[index + 1] - t[index]))
 
 
-def step_figures(times, values, commanded=STEP_V, edge=EDGE_NS, hold=HOLD_NS, band=BAND_V):
+def step_figures(times, values, commanded, band, edge=EDGE_NS, hold=HOLD_NS):
     """Settling, size and slew of one step of either sign."""
     end = edge + hold
     tail = (times >= end - FINAL_NS) & (times <= end)
@@ -230,8 +230,10 @@ def array_choice(value=None):
 def run_bench(header, netlist, folder, corner, vdd, sizes_path, array="netlist"):
     """Figures of one corner; netlist holds fc_ota and cap_array."""
     all_sizes = render.load_sizes(sizes_path)
+    converter = common.converter(all_sizes)
     ports = cap.subckt_ports(Path(netlist).read_text()) if array == "netlist" else cap.PORTS
-    text = deck(header, netlist, vdd, all_sizes["fc_ota"], all_sizes["cap_array"], array, ports)
+    text = deck(header, netlist, vdd, all_sizes["fc_ota"], all_sizes["cap_array"], converter,
+                array, ports)
     wave = Path(folder) / WAVE
     wave.unlink(missing_ok=True)
     raw = ngspice.run(text, folder, f"step_{array}", corner, expect=RAW)
@@ -240,7 +242,7 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path, array="netlist")
     if len(times) != raw["points"]:
         raise common.BenchError(f"{wave}: {len(times)} rows against {raw['points']:g} points simulated")
     check_grid(times)
-    return {**step_figures(times, values), **figures}
+    return {**step_figures(times, values, converter.full_scale_v, converter.band_v), **figures}
 
 
 def measure(design, array=None):

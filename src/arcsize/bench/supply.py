@@ -13,14 +13,20 @@ from arcsize.netlist import render
 
 # Comparator decides every level; the warm-up at the low end lies far
 # from its threshold, so the two warm-up residues repeat.
-WARMUP_V = -1.0
-LEVELS_V = (-0.9, 0.7, -0.3, 0.1, 0.5, -0.7, 0.3, -0.1)
+WARMUP = -1.0                 # of Vref
+LEVELS = (-0.9, 0.7, -0.3, 0.1, 0.5, -0.7, 0.3, -0.1)   # of Vref
+
+
+def levels(converter):
+    """Inputs of the measured conversions, V."""
+    return tuple(share * converter.vref_v for share in LEVELS)
 
 
 def program(sizes, vdd):
-    warm = stage.warmup(sizes, WARMUP_V, None)
-    measured = [stage.Conversion(level, None) for level in LEVELS_V]
-    return stage.Program(sizes["clock"], warm, measured, sizes["fc_ota"]["vcm_v"], vdd)
+    converter = common.converter(sizes)
+    warm = stage.warmup(sizes, WARMUP * converter.vref_v, None)
+    measured = [stage.Conversion(level, None) for level in levels(converter)]
+    return stage.design_program(sizes, warm, measured, vdd)
 
 
 def mean_current(times_ns, current, start_ns, stop_ns):
@@ -46,10 +52,12 @@ def run_bench(header, netlist, folder, corner, vdd, sizes_path):
     current = mean_current(wave.times, wave.columns["supply"], begin, end)
     if current <= 0:
         raise common.BenchError(f"mean supply current {current:.4g} A is not drawn from VDD")
-    digits = [wave.at("digit", plan.read_time(first + k)) > vdd / 2 for k in range(len(LEVELS_V))]
-    expected = [level > 0 for level in LEVELS_V]
+    inputs = levels(plan.converter)
+    digits = [wave.at("digit", plan.read_time(first + k)) > vdd / 2 for k in range(len(inputs))]
+    expected = [level > 0 for level in inputs]
     if digits != expected:
-        raise common.BenchError(f"comparator digits {digits} against {expected} for {LEVELS_V}")
+        raise common.BenchError(f"comparator digits {digits} against {expected} for "
+                                + ", ".join(f"{level:+.4g}" for level in inputs) + " V")
     swing = stage.largest_swing(wave, plan)
     return {"idd_ma": current * 1e3, "swing_v": abs(swing.change_v), **start}
 

@@ -48,8 +48,8 @@ xp{{ select }}{{ side }} {{ reference }} {{ select }}b {{ plate }}{{ side }} vdd
 c{{ plate }}{{ side }} {{ plate }}{{ side }} 0 {{ plate_pf }}p
 {%- endfor %}
 {%- endfor %}
-vrefa   vrefa   0       {{ vcm + 0.5 }}
-vrefb   vrefb   0       {{ vcm - 0.5 }}
+vrefa   vrefa   0       {{ vcm + vref / 2 }}
+vrefb   vrefb   0       {{ vcm - vref / 2 }}
 
 * tighten reltol: at the default a trial within about 25 uV of a mismatch
 * sample's threshold stopped on a too-small time step at the tail node

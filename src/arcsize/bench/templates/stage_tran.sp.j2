@@ -52,9 +52,17 @@ cloadn voutn  0      {{ load_ff }}f
 bholdsp holdsp 0 v = {{ vcm }} + hold_common_mv/1000 + (v(voutp) - v(voutn) - shift_difference_mv/1000)/2
 bholdsn holdsn 0 v = {{ vcm }} + hold_common_mv/1000 - (v(voutp) - v(voutn) - shift_difference_mv/1000)/2
 bholdcm holdcm 0 v = (v(voutp) + v(voutn))/2 - shift_cmfb_mv/1000
-lholdsp xdut.sump holdsp 1e12
-lholdsn xdut.sumn holdsn 1e12
-lholdcm xdut.cmfb holdcm 1e12
+* Open the chokes through hold_ohm for the transient, close them for the
+* held point. A choke carries its operating-point current through the
+* whole transient; on a faster design 1.9 uA from the start in the CMFB
+* node's choke ran the common mode to 3.0 V.
+.param hold_ohm={{ hold_open }}
+rholdsp holdsp holdspr {hold_ohm} noisy=0
+rholdsn holdsn holdsnr {hold_ohm} noisy=0
+rholdcm holdcm holdcmr {hold_ohm} noisy=0
+lholdsp xdut.sump holdspr 1e12
+lholdsn xdut.sumn holdsnr 1e12
+lholdcm xdut.cmfb holdcmr 1e12
 
 * ==== starting point of the held operating point ======================
 {%- for item in nodesets %}
@@ -87,6 +95,10 @@ wrdata {{ wave }} output common supply summing v(d) v(xdut.cmfb) v(xdut.vcmfb)
 let points = length(output)
 echo "points = $&points"
 {%- if loop %}
+{%- for choke in ("sp", "sn", "cm") %}
+let hold_{{ choke }} = vecmax(abs(lhold{{ choke }}#branch))
+echo "hold_{{ choke }}_a = $&hold_{{ choke }}"
+{%- endfor %}
 
 * ==== small-signal set-up at the held point ===========================
 let held_common = (v(xdut.sump) + v(xdut.sumn)) / 2 - {{ vcm }}
@@ -115,6 +127,7 @@ alterparam reference_ac = 1
 alterparam hold_common_mv = $&const.common_mv
 alterparam shift_difference_mv = $&const.difference_mv
 alterparam shift_cmfb_mv = $&const.control_mv
+alterparam hold_ohm = {{ hold_closed }}
 reset
 op
 let miss_output = v(voutp) - v(voutn) - const.target_output
