@@ -67,7 +67,8 @@ covers it in this project. Where that test belongs to a part not built yet, the 
        first level sc_cmfb.warmup_cycles times, 14 with the CMFB follower of section 4
        (cmfb.warmup_cycles, tested by hand in tests/test_sizing_periphery.py). stage.settled_start
        then fails the bench unless the output common mode is within 1 mV of VCM and the last
-       two warm-up residues agree within 0.01 % FS. tests/test_bench_stage.py puts each limit
+       two warm-up residues agree within a fifth of the settling band (0.01 % FS for
+       stage1). tests/test_bench_stage.py puts each limit
        just past its edge in both signs. In tests/test_stage_schematic.py the settling bench
        started with its outputs at the 3.3 V rail and its CMFB node at ground fails the check
        after six warm-up cycles, and started with its outputs 0.5 V high, the count's own

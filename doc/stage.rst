@@ -154,7 +154,7 @@ start at VCM and the CMFB node and HOLD at the design's VBN, since HOLD floats u
 phi2. The bench then converts its first level
 for as many cycles as sc_cmfb.warmup_cycles gives, 14 for stage1, and fails unless the output
 common mode at the end of the last warm-up phi2 lies within 1 mV of VCM and the last two
-warm-up residues agree within 0.01 % FS. The count takes a 0.5 V start error to 0.1 mV at a
+warm-up residues agree within a fifth of the settling band, 0.01 % FS for stage1. The count takes a 0.5 V start error to 0.1 mV at a
 root of 0.5 a cycle, the slower of the charge sharing and the follower's ringing, in 13
 cycles, and adds one cycle before the follower holds the control node (the Sizing core
 datasheet, section 5.3).
