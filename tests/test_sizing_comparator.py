@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import copy
+import json
 import math
 import os
 import re
@@ -11,8 +12,10 @@ from pathlib import Path
 import pytest
 
 from arcsize import spec as specification
-from arcsize.sizing import comparator
-from conftest import STAGE1
+from arcsize.sizing import comparator, ota
+from conftest import ROOT, STAGE1, stage_spec_file
+
+MEASURED = ROOT / "tests" / "cases" / "comparator_decision_stage1.json"
 
 PORTS = "VDD VSS INP INN PHI1B PHI2 FORCE DFORCE D SELECT1 SELECT1B SELECT0 SELECT0B"
 
@@ -89,7 +92,25 @@ def test_pair_meets_the_aim(design):
     sigma = comparator.pair_sigma_v("nmos", pair["w"], pair["l"], targets["pair_id_gm_v"])
     share = math.sqrt(comparator.PAIR_SHARE)
     assert 3 * sigma <= targets["offset_aim_3sigma_mv"] * 1e-3 * share * 1.001
-    assert targets["offset_aim_3sigma_mv"] <= comparator.DESIGN_ROW_MV / 2
+    assert targets["offset_aim_3sigma_mv"] == pytest.approx(
+        comparator.AIM_SHARE * targets["offset_row_mv"], rel=1e-4)
+
+
+def test_offset_row_against_hand(design):
+    # half of (2 - 1.94) / 1.94 x 1.0 V = 15.464 mV
+    assert design["targets"]["offset_row_mv"] == pytest.approx(15.464, abs=1e-3)
+
+
+@pytest.mark.parametrize("changes, row_mv", [
+    ({"target_gain": 1.96, "gain_max": 1.99}, 0.5 * 0.04 / 1.96 * 1e3),
+    ({"target_gain": 1.92, "gain_min": 1.88}, 0.5 * 0.08 / 1.92 * 1e3),
+    ({"full_scale_vppd": 2.4}, 0.5 * 0.06 / 1.94 * 1.2e3),
+])
+def test_offset_row_follows_gain_and_reference(tmp_path, design, changes, row_mv):
+    spec = specification.load(stage_spec_file(tmp_path, **changes))
+    row = comparator.size(spec)["targets"]["offset_row_mv"]
+    assert row == pytest.approx(row_mv, rel=1e-4)
+    assert row != pytest.approx(design["targets"]["offset_row_mv"], rel=1e-3)
 
 
 def test_every_group_is_drawable(design):
@@ -141,3 +162,132 @@ def test_schematic_follows_sizes(design):
     text = comparator.schematic(changed, STAGE1)
     length = changed["devices"]["input"]["l"]
     assert f"XM1 XP INP TAIL VSS sg13_hv_nmos w=30u l={length:g}u ng=3 m=1" in text
+
+
+# ==== decision time ====================================================
+
+@pytest.fixture(scope="module")
+def measured():
+    if not MEASURED.is_file():
+        pytest.fail(f"{MEASURED} missing")
+    return json.loads(MEASURED.read_text())
+
+
+@pytest.fixture(scope="module")
+def kit():
+    stage = specification.load(STAGE1)
+    return ota.Tables(), ota.corners(stage)
+
+
+def select_load_f(tables, corner, gate_um):
+    # as the driver sizing takes it
+    nmos = tables.get("nmos", corner).point(0.45, corner.supply_v, corner.supply_v, 0.0)
+    pmos = tables.get("pmos", corner).point(0.40, corner.supply_v, corner.supply_v, 0.0)
+    return gate_um * max(nmos["cgg_w"], pmos["cgg_w"])
+
+
+def predicted(case, kit, name, devices=None):
+    tables, corners = kit
+    load = select_load_f(tables, corners[comparator.SLOW_CORNER], case["switch_gate_um"])
+    return comparator.decision(devices or case["devices"], load, tables, corners[name],
+                               case["vcm_v"])
+
+
+def test_overdrive_is_the_benchs():
+    from arcsize.bench import comparator as bench
+    assert comparator.OVERDRIVE_V == bench.OVERDRIVE_V
+
+
+def test_gate_delay_by_hand_in_both_orders():
+    # 10 fF to 1.5 V at half of the weaker 100 uA: 0.3 ns
+    assert comparator.gate_delay(10e-15, 100e-6, 200e-6, 3.0) == pytest.approx(0.3e-9)
+    assert comparator.gate_delay(10e-15, 200e-6, 100e-6, 3.0) == pytest.approx(0.3e-9)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e-4, 1e-4, 3.0), (1e-14, math.nan, 1e-4, 3.0),
+                                    (1e-14, 1e-4, -1e-4, 3.0), (1e-14, 1e-4, 1e-4, None)])
+def test_garbled_gate_delay_fails(values):
+    with pytest.raises(comparator.SizingError, match="gate delay"):
+        comparator.gate_delay(*values)
+
+
+def test_prediction_against_the_measured_bench(measured, kit):
+    # path to D 0 to 25 % above the rising decision; the share holds the falling one and the chain
+    for name, times in measured["decision_ns"].items():
+        parts = predicted(measured, kit, name)
+        to_d = (parts["total_s"] - parts["chain_s"]) * 1e9
+        assert times["rise"] <= to_d <= 1.25 * times["rise"], name
+        share = comparator.share_s(parts["total_s"]) * 1e9
+        assert share >= times["fall"] + parts["chain_s"] * 1e9, name
+
+
+def test_slowest_predicted_corner_is_the_slowest_measured(measured, kit):
+    totals = {name: predicted(measured, kit, name)["total_s"] for name in measured["decision_ns"]}
+    falls = {name: times["fall"] for name, times in measured["decision_ns"].items()}
+    assert max(totals, key=totals.get) == max(falls, key=falls.get) == comparator.SLOW_CORNER
+
+
+def test_slower_corner_gives_a_longer_share(measured, kit):
+    slow = predicted(measured, kit, "ss_hot_low")["total_s"]
+    typical = predicted(measured, kit, "tt")["total_s"]
+    assert slow > typical
+    assert comparator.share_s(slow) > comparator.share_s(typical)
+
+
+def test_longer_latch_gives_a_longer_share(measured, kit):
+    devices = copy.deepcopy(measured["devices"])
+    for group in ("latch_n", "latch_p"):
+        devices[group]["l"] = 2.0
+    longer = predicted(measured, kit, "ss_hot_low", devices)
+    drawn = predicted(measured, kit, "ss_hot_low")
+    assert longer["regeneration_s"] > drawn["regeneration_s"]
+    assert comparator.share_s(longer["total_s"]) > comparator.share_s(drawn["total_s"])
+
+
+@pytest.mark.parametrize("group, key, value", [("latch_p", None, None), ("mux_n", "w", 0.0),
+                                               ("sr_p", "w", "2.6"), ("input", "l", math.nan),
+                                               ("buffer_n", "kind", "nmoss")])
+def test_garbled_device_fails_the_prediction(measured, kit, group, key, value):
+    devices = copy.deepcopy(measured["devices"])
+    if key is None:
+        del devices[group]
+    else:
+        devices[group][key] = value
+    with pytest.raises(comparator.SizingError, match=group):
+        predicted(measured, kit, "ss_hot_low", devices)
+
+
+@pytest.mark.parametrize("load", [0.0, None, math.nan])
+def test_garbled_select_load_fails_the_prediction(measured, kit, load):
+    tables, corners = kit
+    with pytest.raises(comparator.SizingError, match="select load"):
+        comparator.decision(measured["devices"], load, tables, corners["tt"], measured["vcm_v"])
+
+
+def test_device_off_the_tables_fails_the_prediction(measured, kit):
+    devices = copy.deepcopy(measured["devices"])
+    devices["latch_n"]["l"] = 9.0
+    with pytest.raises(comparator.SizingError, match="latch_n.*outside the table"):
+        predicted(measured, kit, "tt", devices)
+
+
+@pytest.mark.parametrize("decision_ns, share_ns", [(2.25, 4.5), (2.2501, 5.0), (2.2499, 4.5),
+                                                   (0.1, 0.5)])
+def test_share_rounds_the_margin_up_to_the_grid(decision_ns, share_ns):
+    assert comparator.share_s(decision_ns * 1e-9) == pytest.approx(share_ns * 1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, math.inf, None, True])
+def test_garbled_decision_has_no_share(value):
+    with pytest.raises(comparator.SizingError, match="decision time"):
+        comparator.share_s(value)
+
+
+@pytest.mark.parametrize("decision_ns, fails", [(2.2501, True), (2.25, False)])
+def test_drawn_cell_just_past_and_inside_the_share(decision_ns, fails):
+    sizes = {"targets": {"decision_ns": decision_ns}}
+    if fails:
+        with pytest.raises(comparator.SizingError, match=r"4\.5 ns share"):
+            comparator.check_share(sizes, 4.5e-9)
+    else:
+        assert comparator.check_share(sizes, 4.5e-9) == pytest.approx(4.5e-9)

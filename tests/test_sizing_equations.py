@@ -249,18 +249,43 @@ def test_slew_rate_and_bandwidth_by_hand():
 
 def test_allocation_takes_comparator_and_gaps_out_of_the_half_period():
     # 100 ns less 10 ns and two 5 ns gaps: 80 ns, aimed at 64 ns
-    share = settling.allocation(100e-9, 80e-9)
+    share = settling.allocation(100e-9, 80e-9, 10e-9, 5e-9)
     assert share.available_s == pytest.approx(80e-9)
     assert share.aim_s == pytest.approx(64e-9)
-    # a shorter specified time binds
-    assert settling.allocation(100e-9, 70e-9).budget_s == pytest.approx(70e-9)
-    # a longer one is cut to the half period's share
-    assert settling.allocation(125e-9, 110e-9).budget_s == pytest.approx(105e-9)
+    # a shorter specified time is the budget, phi2 stays longer
+    shorter = settling.allocation(100e-9, 70e-9, 10e-9, 5e-9)
+    assert shorter.budget_s == pytest.approx(70e-9)
+    assert shorter.available_s == pytest.approx(80e-9)
+    # a shorter comparator share gives phi2 the rest
+    assert settling.allocation(100e-9, 80e-9, 4.5e-9, 5e-9).available_s == pytest.approx(85.5e-9)
+
+
+def test_allocation_longer_than_phi2_fails_naming_both_times():
+    # 125 ns less 10 ns and two 5 ns gaps leaves 105 ns; 110 ns is never cut to it
+    with pytest.raises(settling.SettlingError, match=r"phi2 of 105 ns.*settling time of 110 ns"):
+        settling.allocation(125e-9, 110e-9, 10e-9, 5e-9)
+
+
+@pytest.mark.parametrize("settling_s, fails", [(35.001e-9, True), (35e-9, False), (34.999e-9, False)])
+def test_allocation_just_past_and_inside_phi2(settling_s, fails):
+    # 50 ns less 5 ns and two 5 ns gaps: 35 ns of phi2
+    if fails:
+        with pytest.raises(settling.SettlingError, match=r"phi2 of 35 ns.*settling time of 35\.001 ns"):
+            settling.allocation(50e-9, settling_s, 5e-9, 5e-9)
+    else:
+        assert settling.allocation(50e-9, settling_s, 5e-9, 5e-9).budget_s == settling_s
 
 
 def test_allocation_without_amplify_time_fails():
-    with pytest.raises(settling.SettlingError, match="no amplify time"):
-        settling.allocation(20e-9, 15e-9)
+    with pytest.raises(settling.SettlingError, match="shorter than the specified"):
+        settling.allocation(20e-9, 15e-9, 10e-9, 5e-9)
+
+
+@pytest.mark.parametrize("values", [(100e-9, 80e-9, 0.0, 5e-9), (100e-9, 80e-9, 10e-9, -5e-9),
+                                    (100e-9, 80e-9, math.nan, 5e-9), (100e-9, None, 10e-9, 5e-9)])
+def test_allocation_refuses_garbled_times(values):
+    with pytest.raises(settling.SettlingError, match="not a positive time"):
+        settling.allocation(*values)
 
 
 def test_settling_refuses_an_error_band_above_the_step():

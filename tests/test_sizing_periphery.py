@@ -10,8 +10,8 @@ from types import SimpleNamespace
 import pytest
 
 from arcsize import spec as specification
-from arcsize.sizing import clock, cmfb, noise, ota, switch
-from conftest import DESIGN, ROOT, STAGE1
+from arcsize.sizing import clock, cmfb, comparator, noise, ota, settling, switch
+from conftest import DESIGN, ROOT, STAGE1, stage_spec_file
 
 
 
@@ -30,24 +30,72 @@ def design():
 # ==== clock ============================================================
 
 def test_clock_splits_the_half_period(stage):
-    phases = clock.clock(stage)
+    phases = clock.clock(stage, 10e-9)
     assert phases.period_s == pytest.approx(200e-9)
     assert phases.phi1e_fall_s == pytest.approx(98e-9)
     assert phases.decision_s == pytest.approx(15e-9)
     assert phases.amplify_s == pytest.approx(80e-9)
     assert phases.phi2_fall_s + 5e-9 == pytest.approx(phases.period_s)
+    assert phases.as_ns()["gap_ns"] == 5.0
+
+
+def test_clock_gives_phi2_what_the_share_leaves(stage):
+    # 100 ns less 4.5 ns and two 5 ns gaps: phi2 from 109.5 ns to 195 ns
+    phases = clock.clock(stage, 4.5e-9)
+    assert phases.phi2_rise_s == pytest.approx(109.5e-9)
+    assert phases.phi2_fall_s == pytest.approx(195e-9)
+    assert phases.amplify_s == pytest.approx(85.5e-9)
+
+
+def test_stage_clock_takes_the_comparator_share(stage):
+    share = comparator.stage_share_s(stage)
+    decision = comparator.size(stage)["targets"]["decision_ns"] * 1e-9
+    assert share == pytest.approx(comparator.share_s(decision))
+    assert clock.clock(stage, share).decision_s == pytest.approx(share + clock.GAP_S)
+
+
+@pytest.mark.parametrize("settling_ns, fails", [(85.6, True), (85.5, False), (85.4, False)])
+def test_settling_time_past_phi2_fails_naming_both(tmp_path, settling_ns, fails):
+    spec = specification.load(stage_spec_file(tmp_path, settling_time_s=settling_ns * 1e-9))
+    if fails:
+        with pytest.raises(settling.SettlingError,
+                           match=r"phi2 of 85\.5 ns.*settling time of 85\.6 ns"):
+            clock.clock(spec, 4.5e-9)
+    else:
+        assert clock.clock(spec, 4.5e-9).amplify_s == pytest.approx(85.5e-9)
+
+
+def test_stage_fast_fits_its_settling_time():
+    spec = specification.load(ROOT / "specs" / "stage_fast.yaml")
+    phases = clock.clock(spec, comparator.stage_share_s(spec))
+    assert phases.amplify_s >= spec.settling_time_s
+
+
+@pytest.mark.parametrize("gap", [0.2e-9, 0.1e-9])
+def test_gap_inside_an_edge_fails(stage, gap):
+    with pytest.raises(clock.ClockError, match="gap"):
+        clock.clock(stage, 4.5e-9, gap_s=gap)
 
 
 @pytest.mark.parametrize("early", [0.2e-9, 100e-9])
 def test_phi1e_lead_outside_phi1_fails(stage, early):
     with pytest.raises(clock.ClockError):
-        clock.clock(stage, early_s=early)
+        clock.clock(stage, 10e-9, early_s=early)
+
+
+def test_design_records_share_and_gap(design):
+    phases, budgets = design["clock"], design["budgets"]
+    assert phases["gap_ns"] == clock.GAP_S * 1e9
+    assert phases["phi2_rise_ns"] == pytest.approx(
+        phases["phi1_fall_ns"] + budgets["comparator_ns"] + phases["gap_ns"])
+    assert phases["phi2_fall_ns"] - phases["phi2_rise_ns"] >= budgets["settling_budget_ns"]
+    assert budgets["settling_budget_ns"] == pytest.approx(design["spec"]["settling_time_s"] * 1e9)
 
 
 # ==== switches =========================================================
 
 def test_switch_targets_by_hand(stage):
-    phases = clock.clock(stage)
+    phases = clock.clock(stage, 10e-9)
     limits = switch.targets(stage, phases, 0.85e-12, 0.8e-12, 30e6)
     tau = 1 / (2 * math.pi * 30e6)
     assert limits["feedback"] == pytest.approx(switch.LOOP_SHARE * tau / 0.85e-12)
@@ -61,7 +109,58 @@ def test_switch_targets_by_hand(stage):
 @pytest.mark.parametrize("values", [(0.0, 0.8e-12, 30e6), (0.85e-12, 0.8e-12, 0.0)])
 def test_switch_targets_refuse_nonpositive_values(stage, values):
     with pytest.raises(switch.SwitchError):
-        switch.targets(stage, clock.clock(stage), *values)
+        switch.targets(stage, clock.clock(stage, 10e-9), *values)
+
+
+def test_memory_limit_follows_the_accuracy(stage):
+    phases = clock.clock(stage, 10e-9)
+    fine = stage.model_copy(update={"settling_accuracy_pct": 0.02})
+    # a tenth of 0.02 % FS: 98 ns to 2e-5 of the previous sample
+    tracking = 98e-9 / math.log(1 / 2e-5)
+    limit = switch.targets(fine, phases, 0.85e-12, 0.8e-12, 30e6)["sample"]
+    assert limit == pytest.approx(tracking / 2 / 0.85e-12)
+    assert limit < switch.targets(stage, phases, 0.85e-12, 0.8e-12, 30e6)["sample"]
+
+
+@pytest.mark.parametrize("vppd, low, high", [(2.0, 0.95, 2.05), (2.4, 0.85, 2.15), (1.6, 1.05, 1.95),
+                                             (2.1, 0.925, 2.075)])
+def test_node_range_follows_the_full_scale(vppd, low, high):
+    # a quarter of the full scale a side about 1.5 V, 50 mV beyond
+    spec = SimpleNamespace(supply_min_v=3.0, full_scale_vppd=vppd)
+    assert switch.node_range(spec) == pytest.approx((low, high))
+
+
+def test_wider_full_scale_gives_a_wider_range():
+    low, high = switch.node_range(SimpleNamespace(supply_min_v=3.0, full_scale_vppd=2.4))
+    narrow_low, narrow_high = switch.node_range(SimpleNamespace(supply_min_v=3.0, full_scale_vppd=2.0))
+    assert low < narrow_low and high > narrow_high
+
+
+@pytest.mark.parametrize("vppd, fails", [(5.9, True), (5.7, False)])
+def test_node_range_just_past_and_inside_the_supply(vppd, fails):
+    spec = SimpleNamespace(supply_min_v=3.0, full_scale_vppd=vppd)
+    if fails:
+        with pytest.raises(switch.SwitchError, match="node range"):
+            switch.node_range(spec)
+    else:
+        assert 0 < switch.node_range(spec)[0]
+
+
+def test_resistance_deck_sweeps_the_range(stage):
+    text = switch.deck(ota.corners(stage)["tt"], 0.85, 2.15)
+    assert "dc va 0.85 2.15 0.05" in text
+
+
+@pytest.mark.parametrize("points, fails", [(27, False), (23, True)])
+def test_resistance_sweep_counts_the_range_points(tmp_path, monkeypatch, points, fails):
+    # 0.85 V to 2.15 V in 50 mV steps is 27 points; stage1's 23 must fail
+    spec = specification.load(stage_spec_file(tmp_path, full_scale_vppd=2.4))
+    fake_batch(monkeypatch, {"points": points, "worst_ohm": 2400.0, "best_ohm": 1000.0})
+    if fails:
+        with pytest.raises(switch.SwitchError, match="expected 27"):
+            switch.unit_resistance(spec, tmp_path)
+    else:
+        assert set(switch.unit_resistance(spec, tmp_path).values()) == {2400.0}
 
 
 @pytest.mark.parametrize("worst, target, units", [(2400.0, 300.0, 8), (2400.0, 299.0, 9),

@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import shutil
 
 import pytest
@@ -65,11 +66,12 @@ def test_bad_spec_stops_the_size_command_and_writes_nothing(tmp_path, capsys, ch
 
 
 def test_unsizeable_spec_stops_with_its_reason_and_writes_nothing(tmp_path, capsys):
-    # 30 MS/s leaves 16.7 ns a half period, less than the comparator and gaps
+    # 30 MS/s leaves 16.7 ns a half period, less than the comparator, the gaps and 10 ns
     path = spec_file(tmp_path, sample_rate_hz=30e6, settling_time_s=10e-9)
     outdir = tmp_path / "out"
     assert cli.main(["size", str(path), "--outdir", str(outdir)]) == 2
-    assert "no amplify time" in capsys.readouterr().err
+    assert re.search(r"phi2 of [0-9.]+ ns \(half period 16\.6667 ns .* shorter than the specified "
+                     r"settling time of 10 ns", capsys.readouterr().err)
     assert not (outdir / "stage1" / "design.json").exists()
 
 
@@ -192,7 +194,7 @@ def test_review_r2_settling_corners_meet_the_aim_with_the_real_step(design, stag
     assert times["ss_hot_low"] > 0.9 * aim
 
 
-ALLOCATION = settling.allocation(100e-9, 80e-9)
+ALLOCATION = settling.allocation(100e-9, 80e-9, 10e-9, 5e-9)
 AIM_S = ALLOCATION.aim_s
 
 

@@ -6,6 +6,8 @@ from dataclasses import asdict, dataclass
 
 from arcsize.sizing import settling
 
+# clock-generator figures, the same for every converter
+GAP_S   = 5e-9               # each non-overlap gap
 EARLY_S = 2e-9               # phi1e opens ahead of phi1
 EDGE_S  = 0.2e-9             # rise and fall of every phase, 10 % to 90 % at most
 
@@ -28,6 +30,7 @@ class Clock:
     phi2_rise_s:  float
     phi2_fall_s:  float
     edge_s:       float
+    gap_s:        float
 
     @property
     def amplify_s(self):
@@ -42,15 +45,17 @@ class Clock:
         return {key.replace("_s", "_ns"): round(value * 1e9, 6) for key, value in asdict(self).items()}
 
 
-def clock(spec, comparator_s=settling.COMPARATOR_S, nonoverlap_s=settling.NONOVERLAP_S,
-          early_s=EARLY_S, edge_s=EDGE_S):
+def clock(spec, comparator_s, gap_s=GAP_S, early_s=EARLY_S, edge_s=EDGE_S):
+    """Phases of one period; a phi2 shorter than the settling time fails."""
     half = spec.half_period_s
-    share = settling.allocation(half, spec.settling_time_s, comparator_s, nonoverlap_s)
-    phi2_rise = half + comparator_s + nonoverlap_s
+    share = settling.allocation(half, spec.settling_time_s, comparator_s, gap_s)
+    phi2_rise = half + comparator_s + gap_s
     phi2_fall = phi2_rise + share.available_s
     if early_s <= edge_s or early_s >= half:
         raise ClockError(f"phi1e lead of {early_s * 1e9:.4g} ns must exceed the "
                          f"{edge_s * 1e9:.4g} ns edge and stay inside phi1")
-    if phi2_fall + nonoverlap_s > 2 * half * (1 + 1e-9):
+    if gap_s <= edge_s:
+        raise ClockError(f"gap of {gap_s * 1e9:.4g} ns must exceed the {edge_s * 1e9:.4g} ns edge")
+    if phi2_fall + gap_s > 2 * half * (1 + 1e-9):
         raise ClockError("phi2 overlaps the next phi1")
-    return Clock(2 * half, half, half - early_s, phi2_rise, phi2_fall, edge_s)
+    return Clock(2 * half, half, half - early_s, phi2_rise, phi2_fall, edge_s, gap_s)

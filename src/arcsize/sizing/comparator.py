@@ -5,7 +5,7 @@
 import math
 from pathlib import Path
 
-from arcsize.sizing import ota
+from arcsize.sizing import gmid, ota
 
 CELL = "latch_comparator"
 
@@ -48,7 +48,18 @@ EDGE_AIM_S      = 0.5e-9     # half the 1 ns edge limit
 EDGE_SWING      = 0.8        # 10 % to 90 %
 EDGE_CURRENT    = 0.5        # mean over the edge, fraction of saturation current
 SELF_LOAD       = 2          # passes of the driver self-load
-DESIGN_ROW_MV   = 16.0       # design_comparator_offset, for the report only
+SLOW_CORNER     = "ss_hot_low"   # drive chain and decision time
+
+# ==== decision share ===================================================
+
+# The bench decides 1 mV beyond the threshold. At ss_hot_low it measured
+# 1.31 ns for a rising digit and 2.53 ns for a falling one, which waits
+# for the losing latch side to recover (comparator datasheet, section 5);
+# the prediction follows the rising path, the margin holds the other.
+
+OVERDRIVE_V     = 1e-3       # the comparator bench's overdrive
+DECISION_MARGIN = 2.0        # share over the predicted decision
+SHARE_GRID_S    = 0.5e-9     # share rounded up to this
 
 
 class SizingError(Exception):
@@ -109,6 +120,125 @@ def driver_widths(tables, corner, supply_v, switch_gate_um=None):
     return width_n, width_p, load_f, n_point["id_w"] / p_point["id_w"]
 
 
+# ==== decision time ====================================================
+
+def width(devices, group):
+    device = devices.get(group)
+    if not isinstance(device, dict):
+        raise SizingError(f"{CELL}.devices.{group} missing")
+    if device.get("kind") not in LEAST_L_UM:
+        raise SizingError(f"{CELL}.devices.{group}: kind {device.get('kind')!r} is neither "
+                          f"nmos nor pmos")
+    value = device.get("w")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+            math.isfinite(value) and value > 0):
+        raise SizingError(f"{CELL}.devices.{group}: width {value!r} is not a positive number")
+    return value
+
+
+def length(devices, group):
+    value = devices[group].get("l")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+            math.isfinite(value) and value > 0):
+        raise SizingError(f"{CELL}.devices.{group}: length {value!r} is not a positive number")
+    return value
+
+
+def gate_delay(load_f, fall_a, rise_a, supply_v):
+    """Slower of the two output edges to half the supply, at mean edge current."""
+    for name, value in (("load", load_f), ("pull-down current", fall_a),
+                        ("pull-up current", rise_a), ("supply", supply_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+                math.isfinite(value) and value > 0):
+            raise SizingError(f"gate delay: {name} {value!r} is not a positive number")
+    return load_f * supply_v / 2 / (EDGE_CURRENT * min(fall_a, rise_a))
+
+
+def decision(devices, select_load_f, tables, corner, vcm_v):
+    """Predicted time from PHI1B to the select outputs, s, by part.
+
+    The pair's current pulls the latch nodes down until both cross-coupled
+    pairs conduct; the latch then regenerates from the pair's gain times
+    the overdrive to the logic threshold with C / (gm_n + gm_p). Buffers,
+    both SR gates, the mux and the drive chain follow at their own loads.
+    """
+    if isinstance(select_load_f, bool) or not isinstance(select_load_f, (int, float)) or not (
+            math.isfinite(select_load_f) and select_load_f > 0):
+        raise SizingError(f"select load {select_load_f!r} is not a positive capacitance")
+    supply = corner.supply_v
+    tables_of = {"nmos": tables.get("nmos", corner), "pmos": tables.get("pmos", corner)}
+    sizes = {group: width(devices, group) for group in GROUPS}
+    lengths = {group: length(devices, group) for group in GROUPS}
+
+    def point(group, vgs, vds):
+        try:
+            return tables_of[devices[group]["kind"]].point(lengths[group], vgs, vds, 0.0)
+        except gmid.TableError as error:
+            raise SizingError(f"{CELL}.devices.{group}: {error}") from None
+
+    def gate_f(*groups):
+        return sum(sizes[g] * point(g, supply, supply)["cgg_w"] for g in groups)
+
+    def drain_f(*groups):
+        return sum(sizes[g] * point(g, supply, supply)["cdd_w"] for g in groups)
+
+    def on_a(group, series=1):
+        return sizes[group] / series * point(group, supply, supply)["id_w"]
+
+    # pair at the common mode, tail node at ground, as the offset sizing takes it
+    current = sizes["input"] * point("input", vcm_v, vcm_v)["id_w"]
+    middle_n = point("latch_n", supply / 2, supply / 2)
+    middle_p = point("latch_p", supply / 2, supply / 2)
+    # X node: pair drain, latch NMOS source, reset drain
+    node_x = drain_f("input", "latch_n", "reset")
+    node_latch = (drain_f("latch_n", "latch_p", "reset")
+                  + gate_f("latch_n", "latch_p", "buffer_n", "buffer_p"))
+
+    # X falls by the NMOS threshold, then X and the latch node by the PMOS one
+    integration = (node_x * middle_n["vth"] + (node_x + node_latch) * middle_p["vth"]) / current
+
+    # regeneration at the trip point of the cross-coupled inverters
+    gm = (sizes["latch_n"] * middle_n["gm_id"] * middle_n["id_w"]
+          + sizes["latch_p"] * middle_p["gm_id"] * middle_p["id_w"])
+    regeneration = node_latch / gm * math.log(supply / 2 / (PREAMP_GAIN * OVERDRIVE_V))
+
+    # logic to D: two buffers, both SR NANDs, the mux's two NANDs
+    def inverter(n, p, *loads):
+        return gate_delay(drain_f(n, p) + gate_f(*loads), on_a(n), on_a(p), supply)
+
+    def nand(n, p, *loads):
+        # two series NMOS; one PMOS drain more on the output
+        return gate_delay(drain_f(n, p, p) + gate_f(*loads), on_a(n, 2), on_a(p), supply)
+
+    logic = (inverter("buffer_n", "buffer_p", "buffer_n", "buffer_p")
+             + inverter("buffer_n", "buffer_p", "sr_n", "sr_p")
+             + nand("sr_n", "sr_p", "sr_n", "sr_p")
+             + nand("sr_n", "sr_p", "sr_n", "sr_p", "logic_n", "logic_p")
+             + nand("logic_n", "logic_p", "mux_n", "mux_p")
+             + nand("mux_n", "mux_p", "logic_n", "logic_p", "gate_n", "gate_p"))
+
+    # drive chain: gate, pre-driver, driver into the select line
+    chain = (nand("gate_n", "gate_p", "pre_n", "pre_p", "driver_n", "driver_p")
+             + inverter("pre_n", "pre_p", "driver_n", "driver_p")
+             + gate_delay(drain_f("driver_n", "driver_p") + select_load_f, on_a("driver_n"),
+                          on_a("driver_p"), supply))
+    parts = {"integration_s": integration, "regeneration_s": regeneration, "logic_s": logic,
+             "chain_s": chain}
+    for name, value in parts.items():
+        if not (math.isfinite(value) and value > 0):
+            raise SizingError(f"decision time: {name} is {value!r} at {corner.name}")
+    return {**parts, "total_s": sum(parts.values())}
+
+
+def share_s(decision_s, margin=DECISION_MARGIN, grid_s=SHARE_GRID_S):
+    """Comparator's share of the half period, the margin on the decision, up to the grid."""
+    if isinstance(decision_s, bool) or not isinstance(decision_s, (int, float)) or not (
+            math.isfinite(decision_s) and decision_s > 0):
+        raise SizingError(f"decision time {decision_s!r} is not a positive number")
+    steps = math.ceil(margin * decision_s / grid_s - 1e-9)
+    return steps * grid_s
+
+
 # ==== sizing ===========================================================
 
 def size(spec, tables=None, switch_gate_um=None):
@@ -119,7 +249,7 @@ def size(spec, tables=None, switch_gate_um=None):
     """
     tables = tables or ota.Tables()
     corners = ota.corners(spec)
-    typical, slow = corners["tt"], corners["ss_hot_low"]
+    typical, slow = corners["tt"], corners[SLOW_CORNER]
 
     # offset aim from the over-range room
     room = over_range_v(spec.target_gain, spec.vref_v)
@@ -167,6 +297,7 @@ def size(spec, tables=None, switch_gate_um=None):
     devices["driver_n"], devices["driver_p"] = pair(driver_n, driver_p)
 
     predicted = pair_sigma_v("nmos", input_pair["w"], input_pair["l"], id_gm)
+    times = decision(devices, load_f, tables, slow, vcm)
     return {
         "devices": devices,
         "targets": {
@@ -179,8 +310,31 @@ def size(spec, tables=None, switch_gate_um=None):
             "select_load_ff":       round(load_f * 1e15, 3),
             "edge_aim_ns":          EDGE_AIM_S * 1e9,
             "edge_corner":          slow.name,
+            "decision_ns":          round(times["total_s"] * 1e9, 4),
+            "decision_parts_ns":    {name.replace("_s", "_ns"): round(value * 1e9, 4)
+                                     for name, value in times.items() if name != "total_s"},
+            "decision_margin":      DECISION_MARGIN,
         },
     }
+
+
+def stage_share_s(spec, tables=None):
+    """Comparator's share of the half period, sized at the stand-in select load.
+
+    The drive chain is sized to the edge aim whatever the load, so the
+    share does not wait for the OTA; the stage checks the drawn cell
+    against it.
+    """
+    return share_s(size(spec, tables)["targets"]["decision_ns"] * 1e-9)
+
+
+def check_share(sizes, share):
+    """Drawn cell's decision, with its margin, inside the share."""
+    need = DECISION_MARGIN * sizes["targets"]["decision_ns"] * 1e-9
+    if need > share * (1 + 1e-9):
+        raise SizingError(f"drawn comparator needs {need * 1e9:.4g} ns with its margin, more than "
+                          f"the {share * 1e9:.4g} ns share of the half period")
+    return need
 
 
 # ==== schematic ========================================================

@@ -7,8 +7,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-COMPARATOR_S = 10e-9         # decision after phi1, before phi2
-NONOVERLAP_S = 5e-9          # each of the two gaps
 AIM          = 0.80          # settling aimed at this share of its budget
 TRACE_POINTS = 2001          # time points of a computed waveform
 SEARCH_LIMIT = 60            # steps of the current search
@@ -24,22 +22,29 @@ class SettlingError(Exception):
 @dataclass(frozen=True)
 class Allocation:
     half_period_s:  float
-    comparator_s:   float
-    nonoverlap_s:   float
+    comparator_s:   float      # decision after phi1, before the first gap
+    gap_s:          float      # each of the two non-overlap gaps
     available_s:    float      # phi2 left for the residue
-    budget_s:       float      # lesser of phi2 and the specified time
-    aim_s:          float      # design target at ss_wcs
+    budget_s:       float      # the specified settling time
+    aim_s:          float      # design target at the slow corners
 
 
-def allocation(half_period_s, settling_time_s, comparator_s=COMPARATOR_S,
-               nonoverlap_s=NONOVERLAP_S, aim=AIM):
-    available = half_period_s - comparator_s - 2 * nonoverlap_s
-    if available <= 0:
+def allocation(half_period_s, settling_time_s, comparator_s, gap_s, aim=AIM):
+    """phi2 from the half period, and the settling budget it must hold whole."""
+    for name, value in (("half period", half_period_s), ("settling time", settling_time_s),
+                        ("comparator share", comparator_s), ("gap", gap_s)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (
+                math.isfinite(value) and value > 0):
+            raise SettlingError(f"{name} {value!r} is not a positive time")
+    available = half_period_s - comparator_s - 2 * gap_s
+    # a phi2 equal to the time fits, within rounding
+    if available < settling_time_s * (1 - 1e-9):
         raise SettlingError(
-            f"half period {half_period_s * 1e9:.4g} ns leaves no amplify time after the "
-            f"comparator ({comparator_s * 1e9:.4g} ns) and two gaps ({nonoverlap_s * 1e9:.4g} ns)")
-    budget = min(available, settling_time_s)
-    return Allocation(half_period_s, comparator_s, nonoverlap_s, available, budget, aim * budget)
+            f"phi2 of {available * 1e9:.6g} ns (half period {half_period_s * 1e9:.6g} ns less the "
+            f"comparator's {comparator_s * 1e9:.6g} ns and two {gap_s * 1e9:.6g} ns gaps) is "
+            f"shorter than the specified settling time of {settling_time_s * 1e9:.6g} ns")
+    return Allocation(half_period_s, comparator_s, gap_s, available, settling_time_s,
+                      aim * settling_time_s)
 
 
 # ==== one-pole step of the whole swing =================================

@@ -43,8 +43,10 @@ class Candidate:
         self.c1, self.c2, self.units = c1, c2, c1 + c2
         self.gm_id_in = gm_id_in
         self.corners = ota.corners(spec)
-        self.allocation = settling.allocation(spec.half_period_s, spec.settling_time_s)
-        self.phases = clock.clock(spec)
+        share = comparator.stage_share_s(spec, tables)
+        self.allocation = settling.allocation(spec.half_period_s, spec.settling_time_s, share,
+                                              clock.GAP_S)
+        self.phases = clock.clock(spec, share)
         self.cmim = {name: noise.cmim(name) for name in ("typ", "bcs", "wcs")}
         self.match = noise.cmim_match()
         self.switches = switches         # unit gate: unit_ohm, closed_f, open_f a corner
@@ -285,6 +287,7 @@ def drawn(candidate, state, i_side, trim_folder=None):
         "budgets": {
             "settling_aim_ns":   candidate.allocation.aim_s * 1e9,
             "settling_budget_ns": candidate.allocation.budget_s * 1e9,
+            "comparator_ns":     round(candidate.allocation.comparator_s * 1e9, 6),
             "noise_aim_uv":      NOISE_AIM * spec.noise_budget_vrms * 1e6,
             "loop_gain_need_db": loop_gain_need_db(spec),
         },
@@ -400,7 +403,8 @@ def switch_figures(spec, folder):
 
 def peripherals(spec, design):
     """Clock, switch units, CMFB capacitors and follower, bias copy and supply."""
-    phases = clock.clock(spec)
+    share = comparator.stage_share_s(spec)
+    phases = clock.clock(spec, share)
     array = design["cap_array"]
     c1_units, c2_units = array["c1_units"], array["c2_units"]
     slow = noise.cmim("wcs").unit(array["unit_w"])
@@ -426,6 +430,7 @@ def peripherals(spec, design):
     unit = max(switches["nmos_w"], switches["pmos_w"])
     latch = comparator.size(spec, switch_gate_um=2 * units["reference"] * unit)
     comparator.check(latch["devices"])
+    comparator.check_share(latch, share)
     return {
         "clock":       phases.as_ns(),
         "tg_switch":   {key: switches[key] for key in ("nmos_w", "nmos_l", "pmos_w", "pmos_l")},

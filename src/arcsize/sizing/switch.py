@@ -17,14 +17,12 @@ COX_F_UM2 = 4.65e-15          # hv gate oxide of 7.43 nm, toxo of the kit model
 
 # ==== signal range and targets =========================================
 
-LOW_V        = 0.95           # node range, input and output swing with margin
-HIGH_V       = 2.05
+RANGE_MARGIN_V = 0.05         # beyond each side's swing
 STEP_V       = 0.05
 PROBE_V      = 0.01
 PROBE_HZ     = 1e6            # terminal capacitance, far below the channel's RC corner
 LOOP_SHARE   = 0.05           # switch pole against the closed-loop time constant
-MEMORY_SHARE = 0.10           # of the sampling-memory row, 0.05 % FS
-MEMORY_PCT   = 0.05
+MEMORY_SHARE = 0.10           # of the sampling-memory row, the settling accuracy
 INJECTION_SHARE = 0.10        # of the gain-window room, as if all signal-dependent
 UNITS_LIMIT  = 64
 
@@ -33,21 +31,43 @@ class SwitchError(Exception):
     pass
 
 
+# ==== node range =======================================================
+
+def node_range(spec):
+    """Lowest and highest node voltage of the switches, V.
+
+    Each side swings a quarter of the differential full scale about the
+    common mode, half the lowest supply as the OTA holds it; the range
+    widens to whole sweep steps.
+    """
+    common = spec.supply_min_v / 2
+    half = spec.full_scale_vppd / 4 + RANGE_MARGIN_V
+    steps = math.ceil(2 * half / STEP_V - 1e-9)
+    low = round(common - half, 6)
+    high = round(low + steps * STEP_V, 6)
+    if not 0 < low < high < spec.supply_min_v:
+        raise SwitchError(f"switch node range {low:.4g} V to {high:.4g} V leaves the "
+                          f"0 V to {spec.supply_min_v:.4g} V supply")
+    return low, high
+
+
 # ==== simulation =======================================================
 
-def deck(corner):
+def deck(corner, low_v, high_v):
     section, temperature_c = gmid.CORNERS[corner.table]
     return gmid.render_template(
         "switch.sp.j2", section=section, temperature_c=temperature_c,
-        supply_v=corner.supply_v, low_v=LOW_V, high_v=HIGH_V, step_v=STEP_V, probe_v=PROBE_V,
+        supply_v=corner.supply_v, low_v=low_v, high_v=high_v, step_v=STEP_V, probe_v=PROBE_V,
         nmos_w=NMOS_W_UM, nmos_l=NMOS_L_UM, pmos_w=PMOS_W_UM, pmos_l=PMOS_L_UM)
 
 
 def unit_resistance(spec, folder, workers=2):
     """Worst on-resistance of the unit gate over the node range, each corner."""
     from arcsize.sim import batch
-    expected = round((HIGH_V - LOW_V) / STEP_V) + 1
-    jobs = [batch.Job("switch", deck(corner), name, expect=("points", "worst_ohm", "best_ohm"))
+    low, high = node_range(spec)
+    expected = round((high - low) / STEP_V) + 1
+    jobs = [batch.Job("switch", deck(corner, low, high), name,
+                      expect=("points", "worst_ohm", "best_ohm"))
             for name, corner in ota.corners(spec).items()]
     results = batch.check(batch.run_jobs(jobs, root=Path(folder) / "switch", workers=workers))
     result = {}
@@ -97,7 +117,7 @@ def targets(spec, clock, c1_f, c2_f, closed_loop_hz):
         raise SwitchError("capacitances and bandwidth must be positive")
     tau_loop = 1 / (2 * math.pi * closed_loop_hz)
     # tracking ends when phi1e opens; the previous sample must fade
-    error = MEMORY_SHARE * MEMORY_PCT / 100
+    error = MEMORY_SHARE * spec.settling_accuracy_pct / 100
     tau_track = clock.phi1e_fall_s / math.log(1 / error)
     cs = c1_f + c2_f
     return {
@@ -147,9 +167,12 @@ def size(spec, clock, c1_f, c2_f, cs_f, cp_f, closed_loop_hz, gain, vcm_v, worst
     limits = targets(spec, clock, c1_f, c2_f, closed_loop_hz)
     counts = {role: units(unit_worst, limit) for role, limit in limits.items()}
     checks = injection_check(spec, counts["summing"], cs_f, cp_f, gain, vcm_v)
+    low, high = node_range(spec)
     return {
         "nmos_w": NMOS_W_UM, "nmos_l": NMOS_L_UM, "pmos_w": PMOS_W_UM, "pmos_l": PMOS_L_UM,
         "units": counts,
+        "node_range_v": [low, high],
+        "memory_row_pct": spec.settling_accuracy_pct,
         "unit_worst_ohm": {name: round(value, 3) for name, value in worst.items()},
         "target_ohm": {role: round(value, 3) for role, value in limits.items()},
         **checks,

@@ -13,3 +13,4 @@ PDK_ROOT, so that no machine path is committed.
 | spec_text_number.yaml | stage specification whose sample rate 5e6 YAML 1.1 reads as text |
 | sg13_hv_tt_subset.csv | grid points of the tt tables of sg13_hv_nmos and sg13_hv_pmos, written by `python -m arcsize.sizing.gmid subset`. Its first line names the kit key and the row count. |
 | comparator_unbalanced_pair.spice | deliberate test bug: a 5 mV source in series with the gate of one comparator input device, added to a copy of latch_comparator.spice by the comparator bench test |
+| comparator_decision_stage1.json | latch_comparator sizes of stage1 with its select load and vcm, and the rising and falling decision times that the comparator bench measured on the schematic at the six sizing corners |
