@@ -92,6 +92,69 @@ length by 3 nm whatever its area, which at 1 um and 0.45 um gave as much offset 
 term. The third sizing is the design. Its 3-sigma offset of 8.8 mV is above the 7.7 mV aim
 and well inside the 16 mV row.
 
+The sizing also predicts the decision time at ss_hot_low, from the cell's own sizes and the
+device tables, and the stage's clock takes twice that prediction, rounded up to 0.5 ns, as
+the comparator's share of the half period (Sizing core datasheet, section 3.2). The
+prediction has four parts. The pair's current at the common mode first pulls the X nodes
+down by the NMOS threshold and then the latch nodes with them by the PMOS threshold. The latch
+then regenerates with the time constant of its node capacitance over gm_n + gm_p at the trip
+point, from three times the bench's 1 mV overdrive to half the supply. The two buffers, both
+SR gates, the mux and the drive chain follow, each at its own load and at half the saturation
+current of its weaker side. The share is taken at a stand-in select load of 40 um, because
+the drive chain is sized to the edge aim whatever its load, and the drawn cell must fit the
+share with its margin or the run stops. For stage1 the prediction is 2.10 ns at the stand-in
+load and 2.14 ns as drawn, and the share is 4.5 ns, where it was a fixed 10 ns before.
+
+The table below compares the predicted path from PHI1B to D, without the drive chain, with
+the bench's rising and falling decision times on the schematic over the full corner set,
+as drawn for stage1 with two reference switches of 9 units on each select pair.
+tests/cases/comparator_decision_stage1.json holds these sizes and times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - predicted to D, ns
+     - rising, ns
+     - falling, ns
+     - predicted with the chain, ns
+   * - tt
+     - 1.10
+     - 0.97
+     - 1.83
+     - 1.61
+   * - ss_wcs
+     - 1.24
+     - 1.11
+     - 1.99
+     - 1.81
+   * - ff_bcs
+     - 0.99
+     - 0.86
+     - 1.69
+     - 1.45
+   * - ss_hot_low
+     - 1.49
+     - 1.31
+     - 2.53
+     - 2.14
+   * - ff_hot_low
+     - 1.20
+     - 1.03
+     - 2.17
+     - 1.72
+   * - ss_cold
+     - 1.10
+     - 0.99
+     - 1.66
+     - 1.64
+
+The prediction lies 11 % to 16 % above the rising decision at every corner and finds the
+slowest corner. It leaves out the recovery of the losing latch side that a falling digit
+waits for (section 5), so the falling decision took 1.5 to 1.8 times the predicted path to
+D. The margin of two holds that recovery. At ss_hot_low the falling decision and the
+predicted chain take 3.18 ns of the 4.5 ns share.
+
 3 Bench
 =======
 

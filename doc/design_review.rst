@@ -114,8 +114,9 @@ covers it in this project. Where that test belongs to a part not built yet, the 
      - The comparator bench bisects the threshold of latch_comparator with FORCE low at each
        corner and over 40 mismatch samples, and gives the offset and the decision time, held
        by design_comparator_offset (16 mV, half the over-range room at G = 1.9375) and
-       design_comparator_decision (10 ns). The supply bench runs the stage with FORCE low and
-       fails unless every digit is the sign of its level. tests/test_bench_comparator.py holds
+       design_comparator_decision (the comparator's share of the half period, 4.5 ns for
+       stage1, 10 ns before the share followed the decision time). The supply bench runs
+       the stage with FORCE low and fails unless every digit is the sign of its level. tests/test_bench_comparator.py holds
        the bisection, the worst picks in both orders and the garbled and missing outputs, and
        a deliberately unbalanced pair in tests/cases/ moves the threshold by the 5 mV that the
        hand calculation gives. At commit 3879bb2 the offset lay within 7.86 mV over the 40

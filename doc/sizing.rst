@@ -82,11 +82,16 @@ units a side, a gain of 1.9375.
 3.2 Settling
 ------------
 
-Of the 100 ns half period the comparator takes 10 ns and the two non-overlap gaps 5 ns each,
-which leaves 80 ns, equal to the specified settling time. The design aims at 80 % of it,
-64 ns, at ss_wcs and at ss_hot_low, the slowest corner of the full set. The side current is
-the least that settles the amplify step of sections 3.5 to 3.7 within the aim at both
-corners, to 0.5 mV a side, half of 0.05 % of the 2.0 V full scale.
+The half period holds the comparator's share, two non-overlap gaps and phi2. The share is
+twice the comparator's predicted decision time, rounded up to 0.5 ns (the comparator
+datasheet, section 2), and each gap is the clock generator's 5 ns. For stage1 the prediction
+is 2.10 ns, so the share is 4.5 ns and phi2 lasts 85.5 ns of the 100 ns half period. The
+settling budget is the specified time, 80 ns, and never more. A phi2 shorter than the
+specified time stops the run with both times named, so no specification is cut to fit its
+clock. The design aims at 80 % of the budget, 64 ns, at ss_wcs and at ss_hot_low, the
+slowest corner of the full set. The side current is the least that settles the amplify step
+of sections 3.5 to 3.7 within the aim at both corners, to 0.5 mV a side, half of 0.05 % of
+the 2.0 V full scale.
 
 3.3 Noise
 ---------
@@ -333,18 +338,23 @@ hot and +3.99 mV cold on the schematic.
 ---------
 
 One period of 200 ns holds phi1 from 0 to 100 ns, with phi1e falling 2 ns ahead of it, and
-phi2 from 115 to 195 ns. The 15 ns between phi1 and phi2 hold the comparator's 10 ns and the
-first 5 ns gap, and phi2 ends one gap before the next phi1. Every edge takes 0.2 ns.
-design.json gives the times as clock, and every stage bench draws its phases from them.
+phi2 from 109.5 to 195 ns. The 9.5 ns between phi1 and phi2 hold the comparator's share of
+4.5 ns and the first 5 ns gap, and phi2 ends one gap before the next phi1. Every edge takes
+0.2 ns. design.json gives the times as clock, with the gap as clock.gap_ns and the share as
+budgets.comparator_ns, and every stage bench draws its phases from them. Until this change
+the share was a fixed 10 ns and phi2 ran from 115 to 195 ns.
 
 5.2 Switches
 ------------
 
 Every switch is a whole number of one unit transmission gate, sg13_hv_nmos 2.0/0.45 um in
 parallel with sg13_hv_pmos 5.0/0.40 um. The core simulates the unit's on-resistance at each
-of its six corners over node voltages of 0.95 V to 2.05 V with the gates at the corner's
-supply, one ngspice run a corner on the batch runner, and sizes every role at the worst
-figure. That is 2.40 kOhm at ss_hot_low. Each role has its own limit.
+of its six corners over the node range with the gates at the corner's supply, one ngspice run
+a corner on the batch runner, and sizes every role at the worst figure. Each side of the
+stage swings a quarter of the differential full scale about the common mode, half the lowest
+supply, and the range adds 50 mV at each end, widened to whole 50 mV sweep steps. For stage1
+that is 0.95 V to 2.05 V, and the worst figure is 2.40 kOhm at ss_hot_low. design.json gives
+the range as switches.node_range_v. Each role has its own limit.
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +380,10 @@ figure. That is 2.40 kOhm at ss_hot_low. Each role has its own limit.
      - 2.73 kOhm
      - 1
 
-The tracking limit takes a tenth of the design_sampling_memory row (0.05 % FS) for the
-previous sample, which leaves 9.9 ns for the tracking time constant. Only the summing
+The tracking limit takes a tenth of the sampling-memory row for the previous sample. That row
+is the converter's settling accuracy, 0.05 % FS for stage1 (design_sampling_memory), which
+leaves 9.9 ns for the tracking time constant. design.json gives the row as
+switches.memory_row_pct. Only the summing
 switch's channel charge stays on the sampled capacitors, because it opens first. Its charge
 depends on VCM and not on the input, so it moves the offset and not the gain. The core still
 bounds it as if it all were signal-dependent. The NMOS and PMOS channels of one unit at 3.6 V
@@ -693,3 +705,84 @@ The settling aim of 80 % and the noise aim of 95 % are the margins that the form
 against the extracted cells. On the extracted cells with the wiring allowance the settling
 held its aim at ss_hot_low (section 7), on the nominal devices only. The noise aim has not
 been checked against a stage noise bench, which is not built yet.
+
+9 Constants that stay fixed
+===========================
+
+Every figure of the clock, the settling budget, the comparator and the switches that depends
+on the converter comes from the specification or from design.json. The constants below stay
+fixed, and each line gives the reason it does not depend on the converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constant
+     - value
+     - why it is fixed
+   * - clock GAP_S
+     - 5 ns
+     - non-overlap of the clock generator, a property of that circuit and not of the stage
+   * - clock EARLY_S
+     - 2 ns
+     - lead of phi1e over phi1, which only has to clear the summing switch's turn-off
+   * - clock EDGE_S
+     - 0.2 ns
+     - edge of every phase as the clock generator drives it
+   * - settling AIM
+     - 80 %
+     - the core's settling margin against the extracted stage (architecture, section 3)
+   * - settling TRACE_POINTS, SEARCH_LIMIT, SEARCH_TOLERANCE
+     - 2001, 60, 1e-6
+     - resolution and step limits of the computed waveforms and the current search
+   * - comparator AVT_V_UM, ABETA_UM, DL_UM
+     - kit values
+     - mismatch coefficients of the kit's hv devices
+   * - comparator SIGMAS, ROW_SHARE, AIM_SHARE, PAIR_SHARE
+     - 3, 0.5, 0.5, 0.6
+     - shares of the offset row, which itself follows the gain and Vref
+   * - comparator PREAMP_GAIN
+     - 3
+     - a floor under the latch gains of 4.1 and 15 measured on the cell at the fixed lengths
+       and common mode
+   * - comparator INPUT_L_UM, LATCH_L_UM, LEAST_L_UM
+     - 2.0, 1.0 um, kit least
+     - lengths against the kit's 3 nm length spread, and the kit's least lengths
+   * - comparator UNIT_N_UM, RESET_UM, SR_N_UM, FANOUT
+     - 1.0, 1.0, 2.0 um, 3
+     - logic gates of the least useful size and the taper of the drive chain
+   * - comparator SWITCH_GATE_UM
+     - 40 um
+     - stand-in select load for the share; the drawn cell takes the stage's reference switches
+       and must fit the share with its margin, or the run stops
+   * - comparator EDGE_AIM_S, EDGE_SWING, EDGE_CURRENT, SELF_LOAD
+     - 0.5 ns, 80 %, 0.5, 2
+     - select edge at half the 1 ns edge row, and the definitions of the edge model
+   * - comparator SLOW_CORNER
+     - ss_hot_low
+     - slowest corner of the kit's set for the logic and the latch
+   * - comparator OVERDRIVE_V
+     - 1 mV
+     - the comparator bench's overdrive, which the prediction must match
+   * - comparator DECISION_MARGIN, SHARE_GRID_S
+     - 2, 0.5 ns
+     - the falling decision of the cell took up to 1.8 times the predicted path to D, and the
+       grid keeps the clock edges on whole half nanoseconds
+   * - switch NMOS_W_UM, NMOS_L_UM, PMOS_W_UM, PMOS_L_UM
+     - 2.0/0.45, 5.0/0.40 um
+     - the unit gate; each role takes a whole number of units for its own limit
+   * - switch COX_F_UM2
+     - 4.65 fF/um2
+     - gate oxide of the kit's hv devices
+   * - switch RANGE_MARGIN_V, STEP_V, PROBE_V, PROBE_HZ
+     - 50 mV, 50 mV, 10 mV, 1 MHz
+     - margin and resolution of the resistance sweep, and the probe of the capacitance
+   * - switch LOOP_SHARE, MEMORY_SHARE, INJECTION_SHARE
+     - 5 %, 10 %, 10 %
+     - shares of the loop time constant, the memory row and the gain-window room, each of
+       which follows the converter
+   * - switch UNITS_LIMIT
+     - 64
+     - largest count of units in one switch
+   * - switch injection threshold defaults
+     - 0.75 V
+     - threshold of the kit's hv devices for the channel charge
