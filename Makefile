@@ -2,9 +2,13 @@
 # Makefile  arcsize main job, tests and sign-off
 # ----------------------------------------------------------------------
 
-# one converter a run: make signoff DESIGN=stage_fast
+# one converter a run: make signoff DESIGN=stage_fast, or SPEC=specs/stage_fast.yaml
+ifdef SPEC
+DESIGN    ?= $(basename $(notdir $(SPEC)))
+else
 DESIGN    ?= stage1
-SPEC      ?= specs/$(DESIGN).yaml
+SPEC      := specs/$(DESIGN).yaml
+endif
 SPECS     := $(wildcard specs/*.yaml)
 VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
@@ -49,8 +53,10 @@ tables: install
 
 size: $(SIZES)
 
+# the design folder takes the name inside the file, which must match
 $(SIZES): $(SPEC) $(SIZING) $(VENV)/.installed
 	$(ARCSIZE) size $(SPEC)
+	@test -f $@ || { echo "make: $(SPEC) names a design other than $(DESIGN); name the file after it" >&2; exit 1; }
 
 # ==== views ============================================================
 

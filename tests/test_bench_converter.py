@@ -156,11 +156,13 @@ def test_ota_deck_swings_to_vref(fast, tmp_path):
 
 # ==== comparator =======================================================
 
-def test_comparator_setting_of_stage1_keeps_its_times(stage1):
+def test_comparator_setting_of_stage1_follows_its_clock(stage1):
     setting = comparator.setting(stage1)
     assert (setting.bracket_v, setting.preset_v) == (0.05, 0.1)
-    assert setting.phi2_ns == (115.0, 195.0)
-    assert setting.read_ns == 114.0
+    # comparator share of 4.5 ns and the 5 ns gap after phi1
+    assert stage1["clock"]["phi2_rise_ns"] == 109.5
+    assert setting.phi2_ns == (109.5, 195.0)
+    assert setting.read_ns == 108.5
     assert setting.preset_ns == (5.0, 40.0)
     assert setting.window_ns == 45.0
     assert setting.wave_stop_ns == 200.0

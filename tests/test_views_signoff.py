@@ -18,8 +18,6 @@ def base():
     design = json.loads(DESIGN.read_text())
     design["spec"]["name"] = "other"
     design["spec_file"] = "other.yaml"
-    # the clock part of the sizing writes the share; stand in where absent
-    design["budgets"].setdefault("comparator_ns", 10.0)
     return design
 
 
