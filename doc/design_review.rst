@@ -250,8 +250,8 @@ The stage schematic at commit 12d031e was run with the extracted fc_ota and cap_
 mismatch, with a moving input and with converter specifications that the tool had not seen.
 The shared design review gives its findings in section 5 and the review of the changed plan
 in section 6. The table gives the four that the repair of the stage margins covers, U1, U2,
-V1 and V2. U3 and U4 are the Nyquist sine bench's, U5, V4 and V5 the repair for every
-converter's, V3 the stage layout's and U6 the tests repair's, and each stays open there.
+V1 and V2. U3 and U4 are the Nyquist sine bench's, V3 the stage layout's and U6 the tests
+repair's, and each stays open there. Section 5 gives U5, V4 and V5.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +325,105 @@ converter's, V3 the stage layout's and U6 the tests repair's, and each stays ope
      - test_warmup_cycles_by_hand and test_warmup_just_past_a_whole_cycle_takes_one_more in
        tests/test_sizing_periphery.py. test_stage_started_at_the_start_bound_settles starts
        the outputs 0.5 V above VCM and passes the rule within the count at tt.
+
+5 Repair for every converter
+============================
+
+Two converter specifications that the project had not seen were sized with the tool at
+commit 12d031e and both were refused by its own constants (shared design review, U5). The
+table gives U5, V4 and V5 and the findings of that run, each with the change that covers it
+and its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+@@OTA_ROWS@@
+   * - F3
+     - A faster converter's 40 ns settling time was clipped in silence to the 30 ns of phi2
+       that a fixed 10 ns comparator share and two 5 ns gaps left.
+     - high
+     - The comparator's share is its predicted decision time at ss_hot_low times 2, on a
+       0.5 ns grid, 4.5 ns for every converter in specs/. The gaps are the clock's. A phi2
+       shorter than the specified settling time fails naming both times, and the settling
+       budget is the specified time.
+     - test_allocation_longer_than_phi2_fails_naming_both_times and its neighbours in
+       tests/test_sizing_equations.py, the share tests in tests/test_sizing_comparator.py,
+       which also hold the prediction against the stage1 bench times of
+       tests/cases/comparator_decision_stage1.json (the Comparator datasheet).
+   * - F4
+     - The switches' node range of 0.95 V to 2.05 V covered a 2.0 Vppd swing only, the
+       sampling-memory limit was stage1's 0.05 % and the comparator's offset row was set at
+       G = 1.9375.
+     - medium
+     - The node range is the common mode plus and minus a quarter of the full scale and
+       0.05 V. The memory limit is the converter's accuracy. The offset row is half the
+       over-range room at the target gain.
+     - The range, memory and offset-row tests of tests/test_sizing_periphery.py and
+       tests/test_sizing_comparator.py, with a 2.4 Vppd and a 0.1 % specification.
+   * - F5
+     - The benches held stage1's full scale, references, settling band, steps, levels and
+       node-set hints.
+     - high
+     - Every bench reads the full scale and the accuracy from design.json, and takes Vref,
+       the band, the steps and the levels from them, the node-set hints from the operating
+       point and the comparator's times from the clock. stage1's decks are unchanged apart
+       from the clock.
+     - tests/test_bench_converter.py builds every bench from a copy of design.json at
+       1.6 Vppd, 0.1 % and 10 MS/s and fails a missing or garbled entry.
+   * - F6
+     - The loop bench's hold chokes stayed in the circuit through its warm-up transient. On
+       the faster design 1.9 uA sat in the CMFB-node choke and the common mode ran to 3.0 V.
+     - medium
+     - Each choke has 1e18 ohm in series through the transient, which the held point
+       replaces with 1 mohm. The bench prints the largest choke current of the transient and
+       fails above 1 fA.
+     - test_choke_current_just_past_its_limit_fails in tests/test_bench_stage.py. On stage1 the loop gain moved
+       by at most 0.0003 dB and the choke carried 0.41 aA in the warm-up at tt
+       (tests/test_stage_schematic.py, one run).
+   * - F7
+     - render.SIZES fixed build/stage1/design.json for every bench and render, signoff read
+       netlists/ of one design, and `make install` pointed the machine-wide editable install
+       at the checkout that ran it.
+     - medium
+     - Every bench takes `--design`, render and layout take `--sizes`, and the schematics of
+       each design live under netlists/NAME/. make builds build/venv with the system's site
+       packages and installs into it alone.
+     - tests/test_cli.py and the bench tests pass the design, and the clean-clone CI run of
+       doc/ci_budget.rst installs nothing outside the checkout.
+   * - F8
+     - netlist/render.py imported the sizing core, which imported render back.
+     - low
+     - The template rendering moved to netlist/template.py, which imports nothing of the
+       package. render.py imports the sizing core, and the sizing core only the template.
+     - tests/test_imports.py finds every import circle of the package from its source at any
+       depth, and finds the old circle in the tree of commit 12c7c71.
+   * - U5
+     - The tool sized one converter.
+     - high
+     - specs/ holds stage1, stage_fast at 10 MS/s and stage_slow at 2 MS/s, which differ in
+       sample rate, noise budget, full scale, accuracy and gain window. Every target takes
+       DESIGN=NAME.
+     - CI sizes and renders all three. The Sizing core datasheet, section 10, gives each
+       converter's predicted and measured figures with its run.
+   * - V4
+     - The locked stage1 limits can only be tightened, so a design variable could not sign
+       off another converter.
+     - high
+     - Every other converter has signoff/NAME.toml and NAME.limits.toml, rendered from its
+       YAML and design.json with its own gain window, noise budget, settling time and
+       accuracy. stage1 keeps signoff/residue_stage.toml.
+     - tests/test_views_signoff.py renders the rows from a design with another window,
+       budget, time and accuracy, refuses stage1, and fails a missing or garbled entry.
+   * - V5
+     - Committed netlists of other converters could go stale while CI checked stage1's only.
+     - medium
+     - CI sizes and renders every converter in specs/, and [[rebuilt]] of
+       signoff/residue_stage.toml holds every netlists/NAME/ and the rendered sign-off files
+       to that render.
+     - signoff's rebuilt check in every CI run.
