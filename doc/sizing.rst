@@ -27,7 +27,11 @@ since the amplify step counts the switches (section 3.7).
 The chain below runs in this order. Cin depends on the input pair, the pair on the current,
 the current on the load and the feedback factor, and both of those on Cs and Cin, so steps 3
 to 6 repeat as a fixed-point iteration until every iterate moves less than 1e-4. After 30
-iterations the run fails with the last two iterates.
+iterations the run fails with the last two iterates. The first iterate comes from the
+specification alone: the amplify part takes a quarter of the aimed noise power, kT/C the
+rest on a Cs whose summing node carries a tenth of Cs as Cin besides the wiring, and the
+current slews and settles a side's whole swing of Vref on the next stage's Cs and
+C1 (1 - beta) within the settling aim.
 
 1. Unit counts from the target gain.
 2. Settling allocation in the half period.
@@ -101,7 +105,11 @@ referred to the input by the gain alone.
     v_in^2 = v_samp^2 + v_amp,out^2 / G^2
 
 Cs is the root of the sampled part at what the amplify part leaves, and the unit side is
-rounded up to 0.05 um.
+rounded up to 0.05 um. The amplify part falls about as 1/Cs through the load, so each step
+of the iteration takes it as its last power times the last Cs at the noise corner and solves
+both parts for the new Cs. Taken as a fixed power, it moved Cs against itself, and the
+iteration swung and diverged wherever it outweighed the sampled part (stage_slow at gm/Id 10
+to 13).
 
 3.4 Feedback factor and load
 ----------------------------
@@ -277,8 +285,10 @@ more current than a fixed step would ask.
 
 The input gm/Id is chosen from 10 to 18 (1/V). For each value the iteration of section 1
 gives a current, and the value with the least rounded current wins, the smaller gm/Id on a
-tie. A value is refused when its predicted loop gain at any corner falls below 66 dB plus
-6 dB or its predicted phase margin below 65 degrees. The side current is rounded up to 5 uA.
+tie. A value whose predicted loop gain at any corner falls below the need plus 6 dB (66 dB
+plus 6 dB for stage1) gets longer gain-setting devices (section 4.1). It is refused when no
+longer device meets that, or when its predicted phase margin falls below 65 degrees. The
+side current is rounded up to 5 uA.
 
 Each device group is sized at tt by the rule below and checked at the hot corners at 3.0 V,
 where the headroom is least. The outputs swing 0.5 V a side about a common mode of half the
@@ -288,7 +298,7 @@ lowest supply, 1.5 V.
    :header-rows: 1
 
    * - group
-     - length (um)
+     - length, floor (um)
      - rule
    * - input pair
      - 0.6
@@ -325,6 +335,38 @@ finger, and the narrow bias diodes and the sinks' drain voltage leave their bala
 of the range, ff at 85 C and 3.0 V and ss at -40 C and 3.3 V, and re-ratios MB3 until the two
 CMFB offsets are centred within 0.5 mV. In the design of section 6 two passes left -4.15 mV
 hot and +3.99 mV cold on the schematic.
+
+4.1 Lengths and infeasible points
+---------------------------------
+
+The lengths of the table above are a floor. The loop-gain need is the settling accuracy's
+static error, 66 dB at 0.05 % and 74 dB at 0.02 %, and A0 beta must exceed it by 6 dB at
+every corner. When the drawn design of a gm/Id falls short, the core lengthens the devices
+whose output resistance sets A0: the NMOS and PMOS cascodes, the sinks, the sources and the
+input pair. Each step takes one of them to the next length of the tables (0.6, 0.8, 1.0,
+1.5, 2.0, 3.0 and 5.0 um), the one whose step raises the worst predicted A0 beta most at the
+iterate's current and unit. A step that breaks the headroom or intrinsic-gain checks of the
+sizing, or leaves a phase margin under 65 degrees, is passed over. Once the worst loop gain
+meets the need plus 6 dB, the iteration runs again from its last iterate at the new lengths
+and draws the design, which passes the same settling, phase-margin and loop-gain checks as
+any other. A search that no step can raise stops that gm/Id with the best loop gain reached
+and its lengths. design.json keeps the floor, the chosen lengths and each step with the loop
+gain it reached under `lengths`. stage1 and stage_fast meet their need at the floor and keep
+it. For stage_slow at gm/Id 18 the floor reached 75.2 dB of 80.0 dB at ss_hot_low. The NMOS
+cascodes went to 1.5 um (78.1 dB) and the PMOS cascodes to 1.5 um (80.3 dB), and the drawn
+design predicts 80.26 dB there. Smaller inputs took the sinks to 5 um as well, and gm/Id 10
+the NMOS cascodes to 3 um.
+
+A point outside the tables is infeasible, never an error that stops a search. The width
+search of the cascodes and of widened sources and sinks bisects on feasibility: a width whose
+current density lies past the top of a table at any corner is too narrow, like one whose
+Vdsat exceeds the target, and one under a table's leakage floor is wider than needed. It
+fails only when no width from 0.5 um to 2000 um is feasible, and names that range and the
+reason at 2000 um. The trim of the VBN mirror accepts a reading only when both sink halves
+conduct, neither carries more than the side current, and the CMFB half's gate, VBN plus the
+offset, lies between the rails. A pass that leaves that stops the trim with the pass, the
+end, the mirror's width and the figures read. The core then trims the candidate with the
+next least current, and fails with every refusal named when none is left.
 
 5 Switches, CMFB and bias
 =========================
@@ -456,9 +498,9 @@ nominal common mode at ss_hot_low from -0.28 mV to -0.68 mV (one run), so the pa
 ==================
 
 For specs/stage1.yaml the core chooses an input gm/Id of 15, with 100 uA a side, a 200 uA
-tail and 200 uA sources, and a unit of 5.8 um. The iteration takes 16 steps. Inputs of 16 to
-18 need the same 100 uA, inputs of 11 to 14 need 105 to 120 uA a side, and 10 is refused for
-its loop gain. The drawn unit is rounded up from the iteration's exact side, and the core
+tail and 200 uA sources, and a unit of 5.8 um. The iteration takes 9 steps. Inputs of 16 to
+18 need the same 100 uA, inputs of 11 to 14 need 105 to 120 uA a side, and 10, which needs
+longer devices for its loop gain (section 4.1), 130 uA. The drawn unit is rounded up from the iteration's exact side, and the core
 adds 5 uA a side while a settling corner then misses the aim. At a gm/Id of 16 that took
 100 uA to 105 uA, because 100 uA settled in 64.13 ns. The switches take 10 units for feedback
 and 9 for reference. The table below gives the predicted figures of build/stage1/design.json
@@ -693,3 +735,85 @@ The settling aim of 80 % and the noise aim of 95 % are the margins that the form
 against the extracted cells. On the extracted cells with the wiring allowance the settling
 held its aim at ss_hot_low (section 7), on the nominal devices only. The noise aim has not
 been checked against a stage noise bench, which is not built yet.
+
+9 Constants that stay fixed
+===========================
+
+Every figure that a converter sets comes from its specification: the counts from the gain,
+the settling aim from the half period and the settling time, Cs from the noise budget, the
+loop-gain need from the accuracy, the swing from the full scale, the headroom from the
+supplies, and the lengths from the loop-gain need (section 4.1). The constants of
+src/arcsize/sizing/ota.py and stage.py below stay fixed, each for the reason given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constant
+     - value
+     - why it does not depend on the converter
+   * - ota.IBIAS_A
+     - 10 uA
+     - the current into fc_ota's IBIAS pin, the interface of the bias cell; every bias copy is a ratio of it
+   * - ota.SIDE_STEP_A
+     - 5 uA
+     - half of IBIAS, so that the bias ratios stay whole half-steps; a share of the current, not a converter figure
+   * - ota.REFERENCE_RATIO
+     - 3
+     - the VBN diode's current over IBIAS, a ratio inside the bias network
+   * - ota.NOISE_FACTOR
+     - 2.0
+     - splits the OTA's white noise between the pair and its loads; the budget itself sets Cs and the current
+   * - ota.SOURCE_MARGIN_V, ota.CASCODE_VDSAT_V, ota.CASCODE_MARGIN_V
+     - 0.13 V, 0.20 V, 0.30 V
+     - saturation margins of the kit's hv devices at the hot corners; the converter's supply and swing enter through the room and the headroom checks
+   * - ota.TAIL_GM_ID
+     - 7 /V
+     - strong inversion for the tail mirror's accuracy, a device choice
+   * - ota.ROUNDING_V
+     - 5 mV
+     - the Vdsat that the finger grid's rounding moves
+   * - ota.FINGER_MAX_UM, FINGER_STEP_UM, GRID_UM, LEAST_FINGER_UM
+     - 10 um, 0.05 um, 5 nm, 0.30 um
+     - the layout generator's finger limit and the kit's grid and least width
+   * - ota.ROLES lengths
+     - 0.6 to 3.0 um
+     - the floor only; a converter whose loop-gain need they miss gets longer devices
+   * - ota.ROLES least gm/gds
+     - 30 to 100
+     - each device's own quality at its length; the loop gain is checked against the need
+   * - ota.VCP_DIODE_L, VCN_DIODE_L
+     - 2.0 um, 3.0 um
+     - diodes at IBIAS, which is fixed
+   * - ota.BISECTION, WIDTH_RANGE_UM
+     - 40, 0.5 to 2000 um
+     - resolution and span of the width search, far beyond any device drawn
+   * - ota.LENGTH_ROLES
+     - cascodes, sinks, sources, input
+     - the devices whose output resistance sets A0 in the folded cascode
+   * - ota.TRIM_PASSES, TRIM_CMFB_GAIN, TRIM_TOLERANCE_V
+     - 3, 100, 0.5 mV
+     - the trim bench and its convergence; the tolerance is a share of the 1 mV settled-start rule
+   * - ota.TRIM_SINK_LEAST_A, TRIM_SINK_MOST, TRIM_RAIL_MARGIN_V
+     - 0 A, 1.0, 0 V
+     - physical limits given against the converter's own side current and supply
+   * - stage.NOISE_AIM, WIRING_SHARE, PLATE_SHARE
+     - 0.95, 0.02, 0.10
+     - shares of the budget and of Cs, so they scale with the converter
+   * - stage.GM_ID_INPUT
+     - 10 to 18 /V
+     - the moderate inversion of the tables in which the input pair is chosen
+   * - stage.PM_LEAST_DEG
+     - 65 deg
+     - the one-pole loop's stability margin before extraction, a property of the loop's shape
+   * - stage.CURRENT_STEPS
+     - 4
+     - steps of the drawn unit's rounding, which a 0.05 um side moves by a share of the current
+   * - stage.A0_MARGIN_DB
+     - 6 dB
+     - covers the A0 prediction against simulation (up to 2.7 dB short at the hot corners, section 7), a property of the model; the need it adds to follows the accuracy
+   * - stage.START_AMP_SHARE, START_INPUT_SHARE
+     - 0.25, 0.10
+     - shape only the first iterate, which the fixed point does not depend on
+   * - stage.NOISE_CORNER, SETTLING_CORNERS
+     - ff_hot_low; ss_wcs and ss_hot_low
+     - the kit's corners where noise and settling are worst; every figure is predicted at all six

@@ -50,6 +50,17 @@ def test_least_cs_meets_its_own_budget():
     assert noise.sampled_power(cs * 0.99, 0.2e-12, 85.0) > budget
 
 
+def test_least_cs_shares_the_budget_with_an_amplify_part_falling_as_one_over_cs():
+    # sampled power plus a / Cs meets the whole budget at the root
+    budget, amplify = (76e-6) ** 2, 2.0e-20
+    cs = noise.least_cs(budget, 0.2e-12, 85.0, amplify)
+    assert noise.sampled_power(cs, 0.2e-12, 85.0) + amplify / cs == pytest.approx(budget, rel=1e-9)
+    # without it the root is the sampled part's alone
+    assert noise.least_cs(budget, 0.2e-12, 85.0, 0.0) == noise.least_cs(budget, 0.2e-12, 85.0)
+    with pytest.raises(noise.NoiseError, match="amplify"):
+        noise.least_cs(budget, 0.2e-12, 85.0, -1e-20)
+
+
 def test_least_cs_refuses_a_spent_budget():
     with pytest.raises(noise.NoiseError, match="no room"):
         noise.least_cs(0.0, 0.1e-12, 85.0)

@@ -41,13 +41,20 @@ def input_power(sampled_v2, amplify_output_v2, gain):
     return sampled_v2 + amplify_output_v2 / gain ** 2
 
 
-def least_cs(sampled_v2, cp_f, temperature_c):
-    """Smallest Cs whose sampled power stays within sampled_v2, F."""
+def least_cs(sampled_v2, cp_f, temperature_c, amplify_v2_f=0.0):
+    """Smallest Cs whose sampled power stays within sampled_v2, F.
+
+    amplify_v2_f is a further part that falls as 1/Cs, given as its power
+    times Cs (V^2 F); the total of both then stays within sampled_v2.
+    """
     if sampled_v2 <= 0:
         raise NoiseError(f"no room left for the sampled noise ({sampled_v2:.4g} V^2)")
+    if amplify_v2_f < 0:
+        raise NoiseError(f"amplify part must not be negative, got {amplify_v2_f:.4g} V^2 F")
     two_kt = 2 * BOLTZMANN * (temperature_c + KELVIN)
-    # root of v2 Cs^2 - 2kT Cs - 2kT Cp = 0
-    return (two_kt + math.sqrt(two_kt ** 2 + 4 * sampled_v2 * two_kt * cp_f)) / (2 * sampled_v2)
+    linear = two_kt + amplify_v2_f
+    # root of v2 Cs^2 - (2kT + a) Cs - 2kT Cp = 0
+    return (linear + math.sqrt(linear ** 2 + 4 * sampled_v2 * two_kt * cp_f)) / (2 * sampled_v2)
 
 
 # ==== amplify phase ====================================================

@@ -29,7 +29,9 @@ LEAST_FINGER_UM  = 0.30
 
 # Lengths: the signal path is short for speed and small Cin; the tail
 # and sinks mirror IBIAS across drain voltages 0.5 V to 1.7 V apart, so
-# they are long. Each role still has to reach its intrinsic gain.
+# they are long. Each role still has to reach its intrinsic gain. These
+# lengths are the floor: a converter whose loop-gain need they miss gets
+# longer gain-setting devices (lengthen below).
 #   role: kind, length, least gm/gds
 ROLES = {
     "input":    ("nmos", 0.60, 40),
@@ -44,6 +46,12 @@ VCP_DIODE_L = 2.00
 VCN_DIODE_L = 3.00
 
 BISECTION = 40               # width search steps
+WIDTH_RANGE_UM = (0.5, 2000.0)   # widths the Vdsat search spans
+
+# roles whose output resistance sets A0, the order in which a tie goes;
+# each step of the length search takes one of them one table length
+# longer. The tail's resistance is common mode and leaves A0 alone.
+LENGTH_ROLES = ("ncascode", "sink", "source", "pcascode", "input")
 
 
 class SizingError(Exception):
@@ -92,19 +100,57 @@ class Tables:
 
 # ==== operating points =================================================
 
-def at_density(table, length, id_w, vds, vsb):
-    """Device values where the current density is id_w, VGS solved on the table."""
-    try:
-        curve = table.curve("id_w", length, vds, vsb)        # log A/um along VGS
-    except gmid.TableError as error:
-        raise SizingError(f"{table.kind}: {error}") from None
+# where a current density falls on a table
+WITHIN = "within"            # on the rising current, VGS solved
+ABOVE  = "above"             # past the top of the VGS sweep: the device is too narrow
+BELOW  = "below"             # under the leakage floor: the device is too wide
+OFF    = "off"               # L, VDS or VSB off the table, or a curve that does not rise
+
+
+def density_place(table, length, id_w, vds, vsb):
+    """Where the density id_w falls on the table at a bias, and why, without raising.
+
+    Returns (place, text, rising, start, target) with place one of WITHIN,
+    ABOVE, BELOW and OFF.
+    """
+    axes = ((table.lengths, length, "L"), (table.vds, vds, "VDS"), (table.vsb, vsb, "VSB"))
+    for axis, value, name in axes:
+        if not (math.isfinite(value) and axis[0] - gmid.TOLERANCE <= value <= axis[-1] + gmid.TOLERANCE):
+            return OFF, (f"{table.kind} {table.corner}: {name} {value:g} outside the table, "
+                         f"{axis[0]:g} to {axis[-1]:g}"), None, 0, 0.0
+    curve = table.curve("id_w", length, vds, vsb)            # log A/um along VGS
     # start above the leakage floor, where the current only rises
     start = int(np.argmin(curve))
     rising = curve[start:]
     target = math.log(id_w) if id_w > 0 else -math.inf
-    if not rising[0] < target < rising[-1] or np.any(np.diff(rising) <= 0):
-        raise SizingError(f"{table.kind} {table.corner} L = {length} um: current density "
-                          f"{id_w:.4g} A/um out of reach (top {math.exp(rising[-1]):.4g} A/um)")
+    where = f"{table.kind} {table.corner} L = {length} um: current density {id_w:.4g} A/um"
+    if rising.size < 2 or np.any(np.diff(rising) <= 0):
+        return OFF, f"{where} out of reach (the current does not rise along VGS)", rising, start, target
+    if target >= rising[-1]:
+        return ABOVE, f"{where} out of reach (top {math.exp(rising[-1]):.4g} A/um)", rising, start, target
+    if target <= rising[0]:
+        return BELOW, (f"{where} out of reach (floor {math.exp(rising[0]):.4g} A/um, "
+                       f"top {math.exp(rising[-1]):.4g} A/um)"), rising, start, target
+    return WITHIN, "", rising, start, target
+
+
+def density_point(table, length, id_w, vds, vsb):
+    """(place, reason, values): the device values only where the density is WITHIN."""
+    place, text, rising, start, target = density_place(table, length, id_w, vds, vsb)
+    if place != WITHIN:
+        return place, text, None
+    return place, text, solved_point(table, length, vds, vsb, rising, start, target)
+
+
+def at_density(table, length, id_w, vds, vsb):
+    """Device values where the current density is id_w, VGS solved on the table."""
+    place, text, values = density_point(table, length, id_w, vds, vsb)
+    if place != WITHIN:
+        raise SizingError(text)
+    return values
+
+
+def solved_point(table, length, vds, vsb, rising, start, target):
     index = int(np.argmax(rising >= target))
     low, high = rising[index - 1], rising[index]
     vgs_axis = table.vgs[start:]
@@ -166,12 +212,19 @@ class Ota:
     checks:     dict = field(default_factory=dict)
 
 
-def size(spec, tables, i_side_a, gm_id_in, exact=False):
+def floor_lengths():
+    """Length of each role in ROLES, um: the least the sizing draws."""
+    return {role: length for role, (kind, length, least) in ROLES.items()}
+
+
+def size(spec, tables, i_side_a, gm_id_in, exact=False, lengths=None):
     """Every device of fc_ota for a side current and an input gm/Id.
 
     exact keeps widths off the finger grid, so that a fixed-point
-    iteration over them sees a smooth function.
+    iteration over them sees a smooth function. lengths gives a role's
+    length in um where it differs from the floor of ROLES.
     """
+    lengths = {**floor_lengths(), **(lengths or {})}
     all_corners = corners(spec)
     design = all_corners["tt"]
     hot = [all_corners["ss_hot_low"], all_corners["ff_hot_low"]]
@@ -186,7 +239,7 @@ def size(spec, tables, i_side_a, gm_id_in, exact=False):
     quiet = gm_id_in * (NOISE_FACTOR - 1) / 3
     room = min(c.supply_v for c in hot) - vcm - swing
     ceiling = room - SOURCE_MARGIN_V - CASCODE_VDSAT_V - CASCODE_MARGIN_V
-    l_src, l_sink = ROLES["source"][1], ROLES["sink"][1]
+    l_src, l_sink = lengths["source"], lengths["sink"]
     w_source = width_for_current(tables, "pmos", l_src, i_source, quiet, ceiling, design, hot)
     w_sink_half = width_for_current(tables, "nmos", l_sink, i_side / 2, quiet, ceiling, design, hot)
     vdsat_source = worst_vdsat(tables, "pmos", l_src, i_source / w_source, hot + [design])
@@ -195,13 +248,14 @@ def size(spec, tables, i_side_a, gm_id_in, exact=False):
     vds_sink = vdsat_sink + SOURCE_MARGIN_V
 
     # ---- cascodes: wide for CASCODE_VDSAT_V at the hot corners
-    w_pcascode = width_for_vdsat(tables, "pmos", ROLES["pcascode"][1], i_side,
+    l_pcascode, l_ncascode = lengths["pcascode"], lengths["ncascode"]
+    w_pcascode = width_for_vdsat(tables, "pmos", l_pcascode, i_side,
                                  vcm - 0.0, vsd_source, hot + [design])
-    w_ncascode = width_for_vdsat(tables, "nmos", ROLES["ncascode"][1], i_side,
+    w_ncascode = width_for_vdsat(tables, "nmos", l_ncascode, i_side,
                                  vcm - vds_sink, vds_sink, hot + [design])
 
     # ---- input pair, its source node from its own VGS
-    l_in = ROLES["input"][1]
+    l_in = lengths["input"]
     v_tail = vcm - 0.8
     for _ in range(4):
         input_point = at_gm_id(n, l_in, gm_id_in, spec.supply_v - vsd_source - v_tail, v_tail)
@@ -209,7 +263,7 @@ def size(spec, tables, i_side_a, gm_id_in, exact=False):
     w_input = i_side / input_point["id_w"]
 
     # ---- tail
-    l_tail = ROLES["tail"][1]
+    l_tail = lengths["tail"]
     tail_point = at_gm_id(n, l_tail, TAIL_GM_ID, v_tail, 0.0)
     w_tail = i_tail / tail_point["id_w"]
 
@@ -217,8 +271,8 @@ def size(spec, tables, i_side_a, gm_id_in, exact=False):
         "input":     device("nmos", w_input, l_in, exact=exact),
         "tail":      device("nmos", w_tail, l_tail, exact=exact),
         "source":    device("pmos", w_source, l_src, exact=exact),
-        "pcascode":  device("pmos", w_pcascode, ROLES["pcascode"][1], exact=exact),
-        "ncascode":  device("nmos", w_ncascode, ROLES["ncascode"][1], exact=exact),
+        "pcascode":  device("pmos", w_pcascode, l_pcascode, exact=exact),
+        "ncascode":  device("nmos", w_ncascode, l_ncascode, exact=exact),
         "sink":      device("nmos", w_sink_half, l_sink, exact=exact),
     }
     devices["sink_cmfb"] = dict(devices["sink"])
@@ -246,39 +300,138 @@ def size(spec, tables, i_side_a, gm_id_in, exact=False):
     for corner in hot:
         checks.update(headroom(spec, tables, corner, devices, i_side, voltages, swing))
     points = operating_points(tables, design, devices, i_side, voltages, spec.supply_v)
-    for role, (kind, length, least) in ROLES.items():
+    for role, (kind, floor, least) in ROLES.items():
         gain = points[role]["gm_id"] / points[role]["gds_id"]
         checks[f"intrinsic_{role}"] = gain
         if gain < least:
-            raise SizingError(f"{role}: intrinsic gain {gain:.1f} below {least} at L = {length} um")
+            raise SizingError(f"{role}: intrinsic gain {gain:.1f} below {least} at L = {lengths[role]} um")
     return Ota(i_side, gm_id_in, vcm, devices, voltages, checks)
+
+
+# ==== lengths from the loop-gain need ==================================
+
+def longer_length(tables, corner, role, length):
+    """Next length of the role's kind on the table's L axis, None at its top."""
+    axis = tables.get(ROLES[role][0], corner).lengths
+    above = [float(value) for value in axis if value > length + gmid.TOLERANCE]
+    return round(min(above), 6) if above else None
+
+
+def describe_lengths(lengths):
+    return ", ".join(f"{role} {lengths[role]:g}" for role in ROLES) + " um"
+
+
+def lengthen(spec, tables, i_side_a, gm_id_in, lengths, judge, target_db, pm_least_deg,
+             least_steps=1):
+    """Gain-setting lengths whose worst loop gain meets target_db.
+
+    From lengths, each step takes the role of LENGTH_ROLES whose next
+    table length raises judge's worst-corner loop gain most, among the
+    steps that pass the headroom and intrinsic-gain checks of size and
+    keep the phase margin at pm_least_deg. judge(design) returns the
+    worst loop gain in dB and the worst phase margin in degrees over the
+    corners. At least least_steps steps are taken, since the caller's
+    drawn design, on rounded widths and current, may fall short where
+    this iterate does not. Returns the lengths and the steps taken; fails
+    naming the best loop gain reached and its lengths when no step
+    raises it.
+    """
+    design_corner = corners(spec)["tt"]
+    lengths = {**floor_lengths(), **lengths}
+    reached, _ = judge(size(spec, tables, i_side_a, gm_id_in, exact=True, lengths=lengths))
+    steps = []
+    while reached < target_db or len(steps) < least_steps:
+        trials, refusals = [], []
+        for order, role in enumerate(LENGTH_ROLES):
+            longer = longer_length(tables, design_corner, role, lengths[role])
+            if longer is None:
+                refusals.append(f"{role} at the tables' longest L")
+                continue
+            trial = dict(lengths, **{role: longer})
+            try:
+                loop_db, pm_deg = judge(size(spec, tables, i_side_a, gm_id_in, exact=True, lengths=trial))
+            except SizingError as error:
+                refusals.append(f"{role} at {longer:g} um: {str(error).splitlines()[0]}")
+                continue
+            if pm_deg < pm_least_deg:
+                refusals.append(f"{role} at {longer:g} um: phase margin {pm_deg:.1f} deg")
+                continue
+            # the greatest loop gain wins, a tie goes to the earlier role
+            trials.append((loop_db, -order, role, trial))
+        best = max(trials, default=None)
+        if best is None or best[0] <= reached:
+            raise SizingError(
+                f"no longer gain-setting device raises the loop gain: best {reached:.2f} dB against "
+                f"{target_db:.2f} dB at {describe_lengths(lengths)}"
+                + ("; " + "; ".join(refusals) if refusals else ""))
+        loop_db, _, role, trial = best
+        steps.append({"role": role, "from_um": lengths[role], "to_um": trial[role],
+                      "loop_gain_db": round(loop_db, 3)})
+        lengths, reached = trial, loop_db
+    return lengths, steps
 
 
 def worst_vdsat(tables, kind, length, density, over, vds=0.45, vsb=0.0):
     return max(at_density(tables.get(kind, c), length, density, vds, vsb)["vdsat"] for c in over)
 
 
+def vdsat_place(tables, kind, length, density, over, vds=0.45, vsb=0.0):
+    """Worst Vdsat over the corners, or where the density leaves a table.
+
+    Returns (place, value, text): place WITHIN with the worst Vdsat, or
+    the first of OFF, ABOVE and BELOW that a corner gives, with its reason.
+    """
+    places, worst = {}, -math.inf
+    for corner in over:
+        place, text, values = density_point(tables.get(kind, corner), length, density, vds, vsb)
+        places.setdefault(place, text)
+        if place == WITHIN:
+            worst = max(worst, values["vdsat"])
+    for place in (OFF, ABOVE, BELOW):
+        if place in places:
+            return place, None, places[place]
+    return WITHIN, worst, ""
+
+
 def width_for_current(tables, kind, length, current, gm_id, ceiling, design, hot):
     """Width at gm_id, widened until the hot Vdsat is under the ceiling."""
     width = current / at_gm_id(tables.get(kind, design), length, gm_id, 0.45, 0.0)["id_w"]
-    if worst_vdsat(tables, kind, length, current / width, hot + [design]) <= ceiling:
+    place, worst, _ = vdsat_place(tables, kind, length, current / width, hot + [design])
+    if place == WITHIN and worst <= ceiling:
         return width
     return width_for_vdsat(tables, kind, length, current, 0.45, 0.0, hot + [design], ceiling)
 
 
 def width_for_vdsat(tables, kind, length, current, vds, vsb, over, target=CASCODE_VDSAT_V):
-    """Width whose worst Vdsat over the corners is the target."""
-    def worst(width):
-        return worst_vdsat(tables, kind, length, current / width, over, vds, vsb)
-    low, high = 0.5, 2000.0
-    if worst(high) > target:
-        raise SizingError(f"{kind} L = {length} um cannot reach Vdsat {target:.3f} V below {high} um")
+    """Least width whose worst Vdsat over the corners is at most the target.
+
+    The search bisects on feasibility. A width whose density lies past the
+    top of a table is too narrow, like one whose Vdsat exceeds the target;
+    one under a table's leakage floor is wider than needed. Neither raises:
+    the search fails only when no width in WIDTH_RANGE_UM is feasible.
+    """
+    def wide_enough(width):
+        place, worst, _ = vdsat_place(tables, kind, length, current / width, over, vds, vsb)
+        return place == BELOW or (place == WITHIN and worst <= target)
+
+    low, high = WIDTH_RANGE_UM
+    span = (f"{kind} L = {length} um cannot reach Vdsat {target:.3f} V at {current * 1e6:.4g} uA "
+            f"at any width from {low:g} to {high:g} um")
+    if not wide_enough(high):
+        place, worst, text = vdsat_place(tables, kind, length, current / high, over, vds, vsb)
+        reason = f"Vdsat {worst:.3f} V at {high:g} um" if place == WITHIN else text
+        raise SizingError(f"{span} ({reason})")
     for _ in range(BISECTION // 2):
         middle = math.sqrt(low * high)
-        if worst(middle) > target:
-            low = middle
-        else:
+        if wide_enough(middle):
             high = middle
+        else:
+            low = middle
+    place, worst, text = vdsat_place(tables, kind, length, current / high, over, vds, vsb)
+    if place != WITHIN:
+        # the widths past a table's top meet those under a leakage floor
+        raise SizingError(f"{span} on every table: {high:.4g} um is already under a leakage "
+                          f"floor ({text})")
     return high
 
 
@@ -333,6 +486,35 @@ TRIM_PASSES    = 3
 TRIM_CMFB_GAIN = 100         # bench error amplifier, V/V
 TRIM_TOLERANCE_V = 0.5e-3    # hot and cold offsets centred on VBN
 
+# A reading is physical when both sink halves conduct, neither carries
+# more than its branch, the side current, and the CMFB half's gate (VBN
+# plus the offset) lies between the rails. The bench's error amplifier
+# is ideal, so a balance it cannot reach leaves its gate far outside them.
+TRIM_SINK_LEAST_A  = 0.0     # each half above this
+TRIM_SINK_MOST     = 1.0     # each half at most this share of the side current
+TRIM_RAIL_MARGIN_V = 0.0     # the CMFB gate at least this inside either rail
+TRIM_FIGURES = ("sink_reference_a", "sink_control_a", "cmfb_offset_v", "vbn_v")
+
+
+def trim_reading(figures, i_side_a, supply_v):
+    """What makes a trim operating point non-physical, or None when it is physical."""
+    reference, control = figures["sink_reference_a"], figures["sink_control_a"]
+    gate = figures["vbn_v"] + figures["cmfb_offset_v"]
+    most = TRIM_SINK_MOST * i_side_a
+    faults = []
+    for name, value in (("reference", reference), ("control", control)):
+        if not math.isfinite(value) or value <= TRIM_SINK_LEAST_A:
+            faults.append(f"{name} sink half carries {value * 1e6:.4g} uA, not above "
+                          f"{TRIM_SINK_LEAST_A * 1e6:g} uA")
+        elif value > most:
+            faults.append(f"{name} sink half carries {value * 1e6:.4g} uA, above its branch of "
+                          f"{most * 1e6:.4g} uA")
+    low, high = TRIM_RAIL_MARGIN_V, supply_v - TRIM_RAIL_MARGIN_V
+    if not (math.isfinite(gate) and low <= gate <= high):
+        faults.append(f"CMFB half at {gate:.4g} V ({figures['cmfb_offset_v']:+.4g} V from VBN), "
+                      f"outside {low:g} V to {high:g} V")
+    return "; ".join(faults) or None
+
 
 def trim_reference(spec, design, folder):
     """Re-ratio the VBN mirror on the schematic, so CMFB sits at VBN.
@@ -359,10 +541,17 @@ def trim_reference(spec, design, folder):
                 supply_v=supply_v, ibias_ua=IBIAS_A * 1e6, vcm=design.vcm_v,
                 cmfb_gain=TRIM_CMFB_GAIN)
             figures = ngspice.run(deck, Path(folder) / f"trim{index}_{end}", "trim", table,
-                                  expect=("sink_reference_a", "sink_control_a", "cmfb_offset_v"))
+                                  expect=TRIM_FIGURES)
+            fault = trim_reading(figures, design.i_side_a, supply_v)
+            if fault is not None:
+                raise SizingError(
+                    f"trim pass {index + 1}, {end} end ({table} at {supply_v:g} V), VBN mirror "
+                    f"{mirror['w']:g} um: non-physical operating point, sink halves "
+                    f"{figures['sink_reference_a'] * 1e6:.4g} uA and "
+                    f"{figures['sink_control_a'] * 1e6:.4g} uA of a {design.i_side_a * 1e6:.4g} uA "
+                    f"branch, CMFB half {figures['cmfb_offset_v']:+.4g} V from VBN at "
+                    f"{figures['vbn_v']:.4g} V: {fault}")
             reference, control = figures["sink_reference_a"], figures["sink_control_a"]
-            if not (reference > 0 and control > 0):
-                raise SizingError(f"trim at {table}: sink halves carry {reference:.4g} A and {control:.4g} A")
             # width step that would null this end, and the offset it moves
             shifts.append((math.log((reference + control) / 2 / reference), figures["cmfb_offset_v"]))
             offsets[end] = figures["cmfb_offset_v"]

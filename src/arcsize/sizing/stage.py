@@ -19,6 +19,12 @@ PM_LEAST_DEG  = 65.0         # predicted, before extraction
 CURRENT_STEPS = 4            # current steps the drawn unit may add
 A0_MARGIN_DB  = 6.0          # over the loop-gain need, worst corner
 
+# start of the iteration, from the specification: the amplify part takes
+# this share of the aimed noise power and the sampled part the rest, on a
+# Cs whose summing node carries this share of Cs as Cin besides the wiring
+START_AMP_SHARE   = 0.25
+START_INPUT_SHARE = 0.10
+
 # corners of each budget; every figure is also predicted at the rest
 NOISE_CORNER    = "ff_hot_low"     # 85 C and bcs, review finding R3
 SETTLING_CORNERS = ("ss_wcs", "ss_hot_low")
@@ -26,6 +32,11 @@ SETTLING_CORNERS = ("ss_wcs", "ss_hot_low")
 
 class StageError(Exception):
     pass
+
+
+# what refuses one candidate input gm/Id; the search goes on to the next
+REFUSALS = (ota.SizingError, noise.NoiseError, settling.SettlingError, feedback.FeedbackError,
+            switch.SwitchError)
 
 
 # ==== one candidate ====================================================
@@ -38,10 +49,12 @@ def loop_gain_need_db(spec):
 class Candidate:
     """Fixed point of one input gm/Id over Cs, Cin, load, current and noise."""
 
-    def __init__(self, spec, tables, c1, c2, gm_id_in, switches):
+    def __init__(self, spec, tables, c1, c2, gm_id_in, switches, lengths=None):
         self.spec, self.tables = spec, tables
         self.c1, self.c2, self.units = c1, c2, c1 + c2
         self.gm_id_in = gm_id_in
+        self.lengths = {**ota.floor_lengths(), **(lengths or {})}
+        self.length_steps = []
         self.corners = ota.corners(spec)
         self.allocation = settling.allocation(spec.half_period_s, spec.settling_time_s)
         self.phases = clock.clock(spec)
@@ -65,12 +78,17 @@ class Candidate:
         corner = self.corners[NOISE_CORNER]
         gain = self.spec.target_gain
         budget = (NOISE_AIM * self.spec.noise_budget_vrms) ** 2
-        sampled = budget - state["amp_v2"] / gain ** 2
         # wiring at the corner's capacitance, from the typical Cs of the iterate
         cs_scale = self.cmim[corner.cap].unit(5.0) / self.cmim["typ"].unit(5.0)
         cp = state["cin_f"] + WIRING_SHARE * state["cs_f"] * cs_scale
-        least = noise.least_cs(sampled, cp, corner.temperature_c)
         model = self.cmim[corner.cap]
+        # The amplify part falls about as 1/Cs, through the load, so the
+        # budget is shared at its power times the iterate's Cs at the
+        # corner. Taken as a fixed power it would move Cs against itself,
+        # and the iteration diverges once it exceeds the sampled part.
+        previous = self.units * model.unit(self.cmim["typ"].exact_side(state["cs_f"] / self.units))
+        least = noise.least_cs(budget, cp, corner.temperature_c,
+                               state["amp_v2"] / gain ** 2 * previous)
         # the iteration runs on the exact side; the drawn side is rounded up
         return model.exact_side(least / self.units) if exact else model.side_for(least / self.units)
 
@@ -108,7 +126,8 @@ class Candidate:
     # ---- one step of the iteration
     def step(self, state):
         side = self.unit_side(state, exact=True)
-        design = ota.size(self.spec, self.tables, state["i_side_a"], self.gm_id_in, exact=True)
+        design = ota.size(self.spec, self.tables, state["i_side_a"], self.gm_id_in, exact=True,
+                          lengths=self.lengths)
         # device figures only; the load and beta given here are not used
         names = set(SETTLING_CORNERS) | {NOISE_CORNER, "tt"}
         device = {name: ota.predict(design, self.tables, self.corners[name], 1e-12, 0.5)
@@ -135,11 +154,55 @@ class Candidate:
         return {"cs_f": typical["cs_f"], "cin_f": cin_worst, "i_side_a": max(currents),
                 "amp_v2": amp}
 
-    def solve(self):
-        start = {"cs_f": 1.4e-12, "cin_f": 0.1e-12, "i_side_a": 80e-6, "amp_v2": 1e-8}
-        state, count = feedback.fixed_point(self.step, start, limit=feedback.ITERATION_LIMIT)
+    def start(self):
+        """First iterate, from the specification alone.
+
+        The amplify part takes START_AMP_SHARE of the aimed noise power at
+        the noise corner and kT/C the rest, on a summing node that carries
+        Cin of START_INPUT_SHARE of Cs and the wiring. The current slews
+        and settles the whole swing of a side on the next stage's Cs and
+        C1 (1 - beta) within the settling aim.
+        """
+        spec, corner = self.spec, self.corners[NOISE_CORNER]
+        aim = (NOISE_AIM * spec.noise_budget_vrms) ** 2
+        amp_input = START_AMP_SHARE * aim
+        two_kt = 2 * noise.BOLTZMANN * (corner.temperature_c + noise.KELVIN)
+        cs = two_kt * (1 + START_INPUT_SHARE + WIRING_SHARE) / (aim - amp_input)
+        cin = START_INPUT_SHARE * cs
+        c1 = cs * self.c1 / self.units
+        beta = feedback.beta(c1, cs - c1, cin, WIRING_SHARE * cs)
+        load = cs + c1 * (1 - beta)
+        current = settling.settle_time(load, 1.0, beta, self.gm_id_in, spec.vref_v,
+                                       spec.settling_error_side_v) / self.allocation.aim_s
+        return {"cs_f": cs, "cin_f": cin, "i_side_a": current,
+                "amp_v2": amp_input * spec.target_gain ** 2}
+
+    def solve(self, start=None):
+        """Fixed point from start, by default the specification's first iterate."""
+        state, count = feedback.fixed_point(self.step, start or self.start(),
+                                            limit=feedback.ITERATION_LIMIT)
         self.iterations = count
         return state
+
+    # ---- lengths from the loop-gain need
+    def loop_figures(self, design, side_um):
+        """Worst predicted loop gain (dB) and phase margin (deg) over the corners."""
+        gains, margins = [], []
+        for corner in self.corners.values():
+            first = ota.predict(design, self.tables, corner, 1e-12, 0.5)
+            net = self.network(side_um, corner, first["cin_f"])
+            figures = ota.predict(design, self.tables, corner, net["load_f"], net["beta"])
+            gains.append(figures["a0_db"] + feedback.db(net["beta"]))
+            margins.append(figures["pm_deg"])
+        return min(gains), min(margins)
+
+    def lengthen(self, state, target_db):
+        """Longer gain-setting devices for target_db at the iterate state."""
+        side = self.unit_side(state, exact=True)
+        self.lengths, steps = ota.lengthen(
+            self.spec, self.tables, state["i_side_a"], self.gm_id_in, self.lengths,
+            lambda design: self.loop_figures(design, side), target_db, PM_LEAST_DEG)
+        self.length_steps.extend(steps)
 
 
 # ==== whole chain ======================================================
@@ -160,10 +223,8 @@ def size(spec, switches, tables=None, trim_folder=None):
     for gm_id_in in GM_ID_INPUT:
         candidate = Candidate(spec, tables, c1, c2, gm_id_in, switches)
         try:
-            state = candidate.solve()
-            built = build(candidate, state)
-        except (ota.SizingError, noise.NoiseError, settling.SettlingError,
-                feedback.FeedbackError, switch.SwitchError) as error:
+            state, built = sized(candidate, need_db + A0_MARGIN_DB)
+        except REFUSALS as error:
             refused[gm_id_in] = str(error).splitlines()[0]
             continue
         worst_pm = min(p["pm_deg"] for p in built["predictions"].values())
@@ -176,13 +237,23 @@ def size(spec, switches, tables=None, trim_folder=None):
                                  f"plus {A0_MARGIN_DB} dB")
             continue
         results.append((built, candidate, state))
-    if not results:
-        reasons = "\n".join(f"  gm/Id {key:g}: {value}" for key, value in refused.items())
+    best = None
+    while results and best is None:
+        chosen = choose(results)
+        if trim_folder is None:
+            best = chosen[0]
+            break
+        # a candidate whose trim fails gives way to the next
+        try:
+            best = build(chosen[1], chosen[2], trim_folder)
+        except REFUSALS as error:
+            refused[chosen[0]["gm_id_input"]] = "trim: " + str(error).splitlines()[0]
+            results.remove(chosen)
+    if best is None:
+        reasons = "\n".join(f"  gm/Id {key:g}: {refused[key]}" for key in sorted(refused))
         raise StageError(f"no input gm/Id gives a design:\n{reasons}")
-    chosen = choose(results)
-    best = chosen[0] if trim_folder is None else build(chosen[1], chosen[2], trim_folder)
     best["candidates"] = {f"{item['gm_id_input']:g}": item["fc_ota"]["source_ua"] for item, _, _ in results}
-    best["refused"] = {f"{key:g}": value for key, value in refused.items()}
+    best["refused"] = {f"{key:g}": refused[key] for key in sorted(refused)}
     # gain window at the worst A0
     ratio = (best["cap_array"]["cin_ff"] + best["cap_array"]["cpar_ff"]) / best["cap_array"]["cs_ff"]
     a0_values = [feedback.from_db(p["a0_db"]) for p in best["predictions"].values()]
@@ -191,6 +262,25 @@ def size(spec, switches, tables=None, trim_folder=None):
         raise StageError(f"gain {low:.4f} to {high:.4f} leaves the window {window[0]} to {window[1]}")
     best["gain"] = {"counted": (c1 + c2) / c1, "worst_low": low, "worst_high": high}
     return best
+
+
+def sized(candidate, target_db):
+    """Fixed point and drawn design, the lengths stepped until the loop gain meets target_db.
+
+    Each round solves the iteration at the candidate's lengths and draws
+    it. While the drawn design's worst predicted loop gain falls short, the
+    gain-setting devices are lengthened at that iterate and the iteration
+    runs again from it; the search fails when no longer device raises the
+    gain.
+    """
+    state = None
+    while True:
+        state = candidate.solve(state)
+        built = build(candidate, state)
+        worst = min(p["loop_gain_db"] for p in built["predictions"].values())
+        if worst >= target_db:
+            return state, built
+        candidate.lengthen(state, target_db)
 
 
 def choose(results):
@@ -219,7 +309,7 @@ def build(candidate, state, trim_folder=None):
 def drawn(candidate, state, i_side, trim_folder=None):
     """Design at one side current on the drawn unit."""
     spec, tables = candidate.spec, candidate.tables
-    design = ota.size(spec, tables, i_side, candidate.gm_id_in)
+    design = ota.size(spec, tables, i_side, candidate.gm_id_in, lengths=candidate.lengths)
     if trim_folder is not None:
         ota.trim_reference(spec, design, trim_folder)
     side = candidate.unit_side(state)
@@ -282,6 +372,13 @@ def drawn(candidate, state, i_side, trim_folder=None):
         },
         "operating_point": design.voltages,
         "checks": design.checks,
+        "lengths": {
+            "roles":     list(ota.LENGTH_ROLES),
+            "floor_um":  ota.floor_lengths(),
+            "chosen_um": dict(candidate.lengths),
+            "steps":     list(candidate.length_steps),
+            "target_db": loop_gain_need_db(spec) + A0_MARGIN_DB,
+        },
         "budgets": {
             "settling_aim_ns":   candidate.allocation.aim_s * 1e9,
             "settling_budget_ns": candidate.allocation.budget_s * 1e9,

@@ -31,8 +31,10 @@ op
 let reference = @n.xdut.xmn1.nsg13_hv_nmos[ids]
 let control = @n.xdut.xmn1c.nsg13_hv_nmos[ids]
 let offset = v(cmfb) - v(vbn)
+let vbn = v(vbn)
 echo "sink_reference_a = $&reference"
 echo "sink_control_a = $&control"
 echo "cmfb_offset_v = $&offset"
+echo "vbn_v = $&vbn"
 .endc
 .end
