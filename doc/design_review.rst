@@ -409,7 +409,7 @@ and its test.
      - specs/ holds stage1, stage_fast at 10 MS/s and stage_slow at 2 MS/s, which differ in
        sample rate, noise budget, full scale, accuracy and gain window. Every target takes
        DESIGN=NAME.
-     - CI sizes and renders all three. The Sizing core datasheet, section 10, gives each
+     - CI sizes and renders all three. The Sizing core datasheet, section 9, gives each
        converter's predicted and measured figures with its run.
    * - V4
      - The locked stage1 limits can only be tightened, so a design variable could not sign

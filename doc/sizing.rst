@@ -748,8 +748,92 @@ against the extracted cells. On the extracted cells with the wiring allowance th
 held its aim at ss_hot_low (section 7), on the nominal devices only. The noise aim has not
 been checked against a stage noise bench, which is not built yet.
 
-9 Constants that stay fixed
-===========================
+9 Every converter
+=================
+
+specs/ holds three converters. stage1 is the locked design. stage_fast and stage_slow differ
+from it in sample rate, noise budget, full scale, accuracy and gain window, and are sized by
+the same tool with no hand edit. The table gives each specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - converter
+     - sample rate
+     - full scale
+     - accuracy
+     - settling time
+     - noise budget
+     - gain window
+   * - stage1
+     - 5 MS/s
+     - 2.0 Vppd
+     - 0.05 %
+     - 80 ns
+     - 120 uV
+     - 1.90 to 1.98
+   * - stage_fast
+     - 10 MS/s
+     - 1.6 Vppd
+     - 0.1 %
+     - 30 ns
+     - 150 uV
+     - 1.88 to 1.97
+   * - stage_slow
+     - 2 MS/s
+     - 2.4 Vppd
+     - 0.02 %
+     - 200 ns
+     - 80 uV
+     - 1.93 to 1.99
+
+The core sized each one at commit 3f4fa16 (`make size DESIGN=NAME`). The table gives the
+chosen design and its worst predicted figures over the six corners that the core predicts.
+The comparator's share is 4.5 ns for all three, so phi2 lasts 85.5 ns, 35.5 ns and 235.5 ns.
+stage_slow needs 80 dB of loop gain, the 74 dB of its accuracy and the 6 dB margin, which the
+floor lengths reach only to 75.2 dB. The search of section 4.1 lengthened both cascodes from
+1.0 um to 1.5 um, which gives 80.26 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - converter
+     - gm/Id
+     - current a side
+     - C1 + C2 units
+     - unit side
+     - loop gain (need + 6 dB)
+     - settling (aim)
+     - noise (aim)
+   * - stage1
+     - 15
+     - 100 uA
+     - 16 + 15
+     - 5.80 um
+     - 74.38 dB (72.02 dB)
+     - 63.20 ns (64 ns)
+     - 113.8 uV (114.0 uV)
+   * - stage_fast
+     - 13
+     - 180 uA
+     - 14 + 13
+     - 5.10 um
+     - 72.47 dB (66.00 dB)
+     - 23.96 ns (24 ns)
+     - 141.6 uV (142.5 uV)
+   * - stage_slow
+     - 18
+     - 85 uA
+     - 23 + 22
+     - 7.25 um
+     - 80.26 dB (79.98 dB)
+     - 156.85 ns (160 ns)
+     - 75.9 uV (76.0 uV)
+
+@@MEASURED@@
+
+10 Constants that stay fixed
+============================
 
 Every figure that a converter sets comes from its specification or from design.json: the
 counts from the gain, the settling aim from the settling time, the clock's phases from the
@@ -766,19 +850,19 @@ constants below stay fixed, each for the reason given.
      - why it does not depend on the converter
    * - ota.IBIAS_A
      - 10 uA
-     - the current into fc_ota's IBIAS pin, the interface of the bias cell; every bias copy is a ratio of it
+     - the current into fc_ota's IBIAS pin, the interface of the bias cell. Every bias copy is a ratio of it
    * - ota.SIDE_STEP_A
      - 5 uA
-     - half of IBIAS, so that the bias ratios stay whole half-steps; a share of the current, not a converter figure
+     - half of IBIAS, so that the bias ratios stay whole half-steps. A share of the current, not a converter figure
    * - ota.REFERENCE_RATIO
      - 3
      - the VBN diode's current over IBIAS, a ratio inside the bias network
    * - ota.NOISE_FACTOR
      - 2.0
-     - splits the OTA's white noise between the pair and its loads; the budget itself sets Cs and the current
+     - splits the OTA's white noise between the pair and its loads. The budget itself sets Cs and the current
    * - ota.SOURCE_MARGIN_V, ota.CASCODE_VDSAT_V, ota.CASCODE_MARGIN_V
      - 0.13 V, 0.20 V, 0.30 V
-     - saturation margins of the kit's hv devices at the hot corners; the converter's supply and swing enter through the room and the headroom checks
+     - saturation margins of the kit's hv devices at the hot corners. The converter's supply and swing enter through the room and the headroom checks
    * - ota.TAIL_GM_ID
      - 7 /V
      - strong inversion for the tail mirror's accuracy, a device choice
@@ -790,10 +874,10 @@ constants below stay fixed, each for the reason given.
      - the layout generator's finger limit and the kit's grid and least width
    * - ota.ROLES lengths
      - 0.6 to 3.0 um
-     - the floor only; a converter whose loop-gain need they miss gets longer devices
+     - the floor only. A converter whose loop-gain need they miss gets longer devices
    * - ota.ROLES least gm/gds
      - 30 to 100
-     - each device's own quality at its length; the loop gain is checked against the need
+     - each device's own quality at its length. The loop gain is checked against the need
    * - ota.VCP_DIODE_L, VCN_DIODE_L
      - 2.0 um, 3.0 um
      - diodes at IBIAS, which is fixed
@@ -805,7 +889,7 @@ constants below stay fixed, each for the reason given.
      - the devices whose output resistance sets A0 in the folded cascode
    * - ota.TRIM_PASSES, TRIM_CMFB_GAIN, TRIM_TOLERANCE_V
      - 3, 100, 0.5 mV
-     - the trim bench and its convergence; the tolerance is a share of the 1 mV settled-start rule
+     - the trim bench and its convergence. The tolerance is a share of the 1 mV settled-start rule
    * - ota.TRIM_SINK_LEAST_A, TRIM_SINK_MOST, TRIM_RAIL_MARGIN_V
      - 0 A, 1.0, 0 V
      - physical limits given against the converter's own side current and supply
@@ -823,13 +907,13 @@ constants below stay fixed, each for the reason given.
      - steps of the drawn unit's rounding, which a 0.05 um side moves by a share of the current
    * - stage.A0_MARGIN_DB
      - 6 dB
-     - covers the A0 prediction against simulation (up to 2.7 dB short at the hot corners, section 7), a property of the model; the need it adds to follows the accuracy
+     - covers the A0 prediction against simulation (up to 2.7 dB short at the hot corners, section 7), a property of the model. The need it adds to follows the accuracy
    * - stage.START_AMP_SHARE, START_INPUT_SHARE
      - 0.25, 0.10
      - shape only the first iterate, which the fixed point does not depend on
    * - stage.NOISE_CORNER, SETTLING_CORNERS
-     - ff_hot_low; ss_wcs and ss_hot_low
-     - the kit's corners where noise and settling are worst; every figure is predicted at all six
+     - ff_hot_low. Ss_wcs and ss_hot_low
+     - the kit's corners where noise and settling are worst. Every figure is predicted at all six
    * - clock.GAP_S
      - 5 ns
      - non-overlap of the clock generator, a property of that circuit and not of the stage
@@ -863,7 +947,7 @@ constants below stay fixed, each for the reason given.
      - logic gates of the least useful size and the taper of the drive chain
    * - comparator.SWITCH_GATE_UM
      - 40 um
-     - stand-in select load for the share; the drawn cell takes the stage's reference switches
+     - stand-in select load for the share. The drawn cell takes the stage's reference switches
        and must fit the share with its margin, or the run stops
    * - comparator.EDGE_AIM_S, EDGE_SWING, EDGE_CURRENT, SELF_LOAD
      - 0.5 ns, 80 %, 0.5, 2
@@ -880,7 +964,7 @@ constants below stay fixed, each for the reason given.
        grid keeps the clock edges on whole half nanoseconds
    * - switch.NMOS_W_UM, NMOS_L_UM, PMOS_W_UM, PMOS_L_UM
      - 2.0/0.45, 5.0/0.40 um
-     - the unit gate; each role takes a whole number of units for its own limit
+     - the unit gate. Each role takes a whole number of units for its own limit
    * - switch.COX_F_UM2
      - 4.65 fF/um2
      - gate oxide of the kit's hv devices
@@ -897,3 +981,99 @@ constants below stay fixed, each for the reason given.
    * - switch injection threshold default
      - 0.75 V
      - threshold of the kit's hv devices for the channel charge
+   * - cmfb.SENSE_SHARE, SETTLE_SHARE, DOUBLET_SHARE
+     - 0.05, 0.50, 0.20
+     - shares of Cs, of phi2 and of the closed-loop time constant, so they scale with the converter
+   * - cmfb.REFRESH_SIGMA_V, END_ERROR_V, START_BOUND_V
+     - 0.25 mV, 0.1 mV, 0.5 V
+     - the output common mode against VCM, which the 1 mV settled-start rule holds for every converter
+   * - cmfb.WARMUP_LIMIT, HOLD_DELAY, FOLLOWER_ROOT
+     - 64, 1, 0.5
+     - the warm-up count's bound and the follower's ringing, properties of the CMFB loop
+   * - cmfb.SWITCH_NMOS_W, SWITCH_PMOS_W
+     - 0.5 um, 1.0 um
+     - least gates, which the doublet rule widens for each converter
+   * - cmfb.AMP_TAIL_A, PAIR_W_UM, PAIR_L_UM, PAIR_FINGER_UM, LOAD_L_UM
+     - 32 uA, 240/10 um, 20 um, 20 um
+     - the follower copies one node at the common mode, whose offset and pole do not follow the converter
+   * - feedback.COUNT_LIMIT, SHORTFALL_SHARE
+     - 64, 0.125
+     - the largest unit count tried and a share of the room below the target gain
+   * - feedback.ITERATION_LIMIT, ITERATION_TOLERANCE
+     - 30, 1e-4
+     - limits of the fixed-point iteration
+   * - noise.UNIT_STEP, UNIT_LEAST
+     - 0.05 um, 2.0 um
+     - the unit capacitor's grid and the least side whose matching the kit states
+   * - views.signoff SUPPLY_MA, OTA_SUPPLY_MA
+     - 2.5 mA, 0.6 mA
+     - the specification gives no supply limit, so every converter keeps stage1's row and the OTA a quarter of it
+   * - views.signoff SWING_DROP_DB, PHASE_MARGIN_DEG, CMFB_OFFSET_MV, RATIO_ERROR_PCT
+     - 3 dB, 60 deg, 10 mV, 0.1 %
+     - stage1's design rows for the OTA and the array, properties of the cells and not of the converter
+   * - views.signoff PARASITIC_SHARE, AREA_FACTOR
+     - 0.075, 4
+     - the parasitic rows as a share of Cs, about 5 % of the feedback factor, and the array's area against its capacitors
+   * - views.signoff GAIN_SPREAD, AREA_UM2, PSRR_DB, CMRR_DB, SAMPLES
+     - 0.001, 60000 um2, 60 dB, 60 dB, 40
+     - stage1's stretch rows and sample count, which the specification does not tie to the converter
+
+The benches take the full scale, Vref, the settling band, the steps, the levels, the clock and
+the node-set hints from design.json. Their remaining constants are bench settings, given in
+the table below with the reason each stays fixed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constant
+     - value
+     - why it does not depend on the converter
+   * - stage.INPUT_LEAD_NS, READ_LEAD_NS
+     - 2.5 ns, 0.5 ns
+     - the input moves after phi2 falls and the residue is read ahead of that edge. The
+       programme fails a clock that leaves no room for them
+   * - stage.PRINT_NS, MAX_STEP_NS
+     - 0.1 ns, 0.5 ns
+     - resolution of the solver and of the written waveform
+   * - stage.COMMON_LIMIT_V
+     - 1 mV
+     - the output common mode against VCM, not the differential signal
+   * - stage.REPEAT_SHARE
+     - 0.2
+     - the warm-up residues' agreement as a share of the band
+   * - settle.HOLD_NS, FINAL_NS, SETTLED_NS
+     - 1000 ns, 10 ns, 200 ns
+     - bench time far beyond the longest settling time in specs/. A step that has not settled fails
+   * - settle.STEP_ERROR, step.STEP_ERROR, step.SLEW_SPAN
+     - 1 %, 1 %, 0.3 to 0.7
+     - shares of the full scale or of the step
+   * - loop.HOLD_NS, FINAL_NS, AC_HZ
+     - 1000 ns, 10 ns, 100 Hz
+     - bench time, and a frequency far below the OTA's pole that the 3 dB agreement with the transient checks
+   * - loop.AGREEMENT_DB, SATURATION_MARGIN_V, HOLD_MISS_V, HOLD_CURRENT_A
+     - 3 dB, 50 mV, 5 mV, 1 fA
+     - agreement and device margins of the method
+   * - step.EDGE_NS, HOLD_NS, RISE_PS, FINAL_NS, SETTLED_NS, START_NS
+     - 50 ns, 1000 ns, 10 ps, 10 ns, 200 ns, 20 ns
+     - bench time
+   * - step.TAU_LEVELS_V
+     - 20 mV, 2 mV
+     - bounds of the tail fit, above every band in specs/. The time constant does not depend on the step
+   * - ota.CMFB_GAIN, POINTS_PER_DECADE, STOP_HZ, BETA_HZ, DIODE_GUESS_V
+     - 20, 40, 10 GHz, 1 MHz, 1.0 V
+     - bench settings and a starting guess of the bias diodes
+   * - ota.SWING_TOLERANCE_V, BETA_AGREEMENT, DECK_AGREEMENT
+     - 5 mV, 2 %, 1e-3
+     - agreement checks of the bench
+   * - comparator.EDGE_NS, PRESET_RISE_NS, RESET_NS, WINDOW_NS, RISE_NS, READ_LEAD_NS, READ_TAIL_NS, SELECT_LEAD_NS, WAVE_TAIL_NS
+     - 100 ns and shorter
+     - the bench's own time axis, placed about the clock's phases
+   * - comparator.STEPS, OVERDRIVE_V, DECIDED, PRINTED, AGREE_V
+     - 10, 1 mV, 0.1, 1e-5, 1e-9 V
+     - the bisection and the decision time's own definition, and logic and print tolerances
+   * - cap.FREQUENCY_HZ, RECIPROCITY_REL, RECIPROCITY_FF
+     - 1 MHz, 1 %, 0.01 fF
+     - the capacitance probe and its reciprocity check. The ratio comes from the unit counts
+   * - second.STEP_V, STRESS_LOAD_PF, REPLICA_HOLD_PF
+     - 10 mV, 0.2 pF, 1e4 pF
+     - a small-signal step, a stress load and an AC ground of the second-figure checks

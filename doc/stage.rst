@@ -80,8 +80,11 @@ across C2 and the residue drops by (C2/C1) Vref, as the architecture's digit-1 s
 The clock of the Sizing core datasheet, section 5.1, drives the stage. During phi1 the
 bottom plates track the input and the summing nodes sit at VCM. phi1e opens 2 ns before phi1,
 which freezes the sampled charge. The comparator evaluates from the fall of phi1, and its
-digit reaches the reference switches through the SELECT lines when phi2 rises at 115 ns.
-phi2 lasts 80 ns.
+digit reaches the reference switches through the SELECT lines when phi2 rises at 109.5 ns,
+after the comparator's share of 4.5 ns and a 5 ns gap. phi2 lasts 85.5 ns. Until the share
+followed the comparator's predicted decision time (the repair for every converter) it was a
+fixed 10 ns, phi2 rose at 115 ns and lasted 80 ns. The figures below that name a commit
+before 3f4fa16 were taken with that clock.
 
 No switch resets the outputs. From the end of phi2 to the next phi2 the OTA runs open loop
 and follows the kicks of its summing nodes. How far the output moves depends on the held
