@@ -181,3 +181,35 @@ capacitors drawn for matching and 100 uA a side, took 21 min 7 s and 35.3 CPU-mi
 the same way. Its tests took 5 min 26 s, with 973 passed and 2 listed misses, and the spec
 step 13 min 8 s. It ended in SIGNOFF OPEN with exit 0 and every failed item on
 signoff/pending.
+
+5 Every converter
+=================
+
+From the repair for every converter on, CI also sizes stage_fast and stage_slow and renders
+their schematics and sign-off files, which [[rebuilt]] holds to the committed ones. The table
+gives the clean-clone run at commit 3f4fa16, timed with the shell's `time` in a fresh clone on
+2 cores (taskset), with the locked specification beside it, CI=true and an empty HOME. The
+step times come from the file times of the run and from pytest's and signoff's own counts. It
+ended in SIGNOFF OPEN with exit 0 and every failed item on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time on 2 cores at 3f4fa16
+   * - build/venv, device tables and stage1's sizing
+     - 2 min 54 s
+   * - tests (1152 passed and 2 listed misses)
+     - 7 min 45 s, on one core
+   * - sizing and rendering of stage_fast and stage_slow, layouts of stage1
+     - 3 min 43 s
+   * - DRC, LVS and extraction of fc_ota and cap_array
+     - 2 min 46 s
+   * - spec: ota, cap, loop, settle and supply benches and 43 comparator runs
+     - 14 min 14 s
+   * - whole run
+     - 28 min 41 s, 44.4 CPU-minutes of user plus system time
+
+The run used 44 of the 80 CPU-minutes that the architecture allows and left 31 minutes of
+the hour. stage_slow takes 2.6 minutes to size, since the search of the Sizing core
+datasheet, section 4.1, lengthens its cascodes and runs the iteration again.
