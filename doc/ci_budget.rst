@@ -203,8 +203,8 @@ ended in SIGNOFF OPEN with exit 0 and every failed item on signoff/pending.
      - 7 min 45 s, on one core
    * - sizing and rendering of stage_fast and stage_slow, layouts of stage1
      - 3 min 43 s
-   * - DRC, LVS and extraction of fc_ota and cap_array
-     - 2 min 46 s
+   * - DRC, extraction and LVS of fc_ota and cap_array
+     - 91 s, 73 s and 2 s
    * - spec: ota, cap, loop, settle and supply benches and 43 comparator runs
      - 14 min 14 s
    * - whole run
