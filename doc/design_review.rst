@@ -343,7 +343,30 @@ and its test.
      - severity
      - fix
      - test or run
-@@OTA_ROWS@@
+   * - F1
+     - The VBN trim read a non-physical operating point, a CMFB half 164 V above VBN with the
+       control sink at 5.6 of 79 uA, and then failed its pass count.
+     - high
+     - A trim reading is physical only with both sink halves above zero and within the side
+       current and the CMFB gate between the rails. A pass outside fails naming the point,
+       and the search trims the candidate with the next-least current.
+     - test_trim_reading_just_past_each_limit_is_non_physical,
+       test_just_physical_trim_reading_passes and
+       test_failed_trim_goes_on_to_the_next_candidate in tests/test_sizing_lengths.py.
+   * - F2
+     - At 0.02 % gm/Id 15 to 18 met the 74 dB loop-gain need but not its 6 dB margin, with
+       the lengths of ota.ROLES fixed. gm/Id 10 to 14 failed on an iteration start fitted to
+       stage1's budget, and the width search could raise at a point outside the tables.
+     - high
+     - The ROLES lengths are a floor. The cascodes, sinks, sources or input are lengthened a
+       table step at a time, the step that raises the worst loop gain most first, until the
+       drawn design meets the need and its margin. The iteration starts from the
+       specification, the amplify noise moves with 1/Cs in each step, and the width search
+       bisects on feasibility.
+     - test_slow_converter_sizes_longer_gain_devices_than_stage1,
+       test_stage1_keeps_the_floor_lengths, the length-search, width-search and start tests
+       of tests/test_sizing_lengths.py. stage_slow sizes with 1.5 um cascodes and a
+       predicted 80.26 dB against 79.98 dB.
    * - F3
      - A faster converter's 40 ns settling time was clipped in silence to the 30 ns of phi2
        that a fixed 10 ns comparator share and two 5 ns gaps left.

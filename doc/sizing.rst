@@ -830,7 +830,58 @@ floor lengths reach only to 75.2 dB. The search of section 4.1 lengthened both c
      - 156.85 ns (160 ns)
      - 75.9 uV (76.0 uV)
 
-@@MEASURED@@
+`make signoff DESIGN=NAME` ran once for each of stage_fast and stage_slow at commit 3f4fa16,
+in a clean clone on 2 cores, and CI signed off stage1 at the same commit. Every item that the
+two other converters can have so far passed. DRC, LVS and extraction of fc_ota and cap_array
+are clean, their rebuilt views equal the committed ones, and every design row of the OTA, the
+array and the comparator is met but stage_fast's OTA supply row. Both runs ended in SIGNOFF
+FAIL, since signoff reads only signoff/pending, whose rows the lock holds to stage1's. Each
+converter's open items are in signoff/NAME.pending.
+
+The stage benches of both converters stopped on the settled-start rule, which wants the
+output common mode within 1 mV of VCM after the warm-up. stage_fast held it at tt and ss_wcs
+(-0.74 mV at the worst) and missed it at ff_bcs with -1.48 mV. stage_slow missed it at all
+three corners with +1.22 mV to +1.55 mV, after its common mode had settled to within 0.1 uV a
+cycle. stage1 holds it at -0.22 mV at tt. A study run outside sign-off, with that one limit
+raised to 5 mV in a copy of the bench (`signoff sim --schematic`), gave the rest of the stage
+figures. The table gives the worst of the three CI corners on the schematic against each
+converter's limit, with the core's prediction at the same corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - converter
+     - loop gain, predicted, limit
+     - settling, predicted, limit
+     - supply, predicted, limit
+     - common mode after warm-up
+   * - stage1 (CI)
+     - 77.56 dB, 77.58 dB, 66 dB
+     - 48.51 ns, 58.13 ns, 80 ns
+     - 0.535 mA, 0.512 mA, 2.5 mA
+     - within 1 mV
+   * - stage_fast (sign-off, tt and ss_wcs)
+     - 76.56 dB, 76.11 dB, 60 dB
+     - 15.42 ns, 21.24 ns, 30 ns
+     - 0.863 mA, 0.832 mA, 2.5 mA
+     - -0.74 mV
+   * - stage_fast (study, ff_bcs)
+     - 76.40 dB, 76.11 dB, 60 dB
+     - 12.68 ns, 21.24 ns, 30 ns
+     - 0.867 mA, 0.832 mA, 2.5 mA
+     - -1.49 mV, missed
+   * - stage_slow (study)
+     - 82.29 dB, 82.76 dB, 74 dB
+     - 127.40 ns, 148.76 ns, 200 ns
+     - 0.474 mA, 0.452 mA, 2.5 mA
+     - +1.55 mV, missed
+
+The loop gain lies within 0.5 dB of the prediction for all three. The core predicts the
+settling time 17 % to 40 % long, as section 7 found for stage1, since its edge voltage stays
+beyond the stage's. stage_fast's OTA draws 0.794 mA against the 0.6 mA row, which keeps
+stage1's quarter of the stage's 2.5 mA, and stays within the stage row. The common-mode miss
+is a property of the CMFB as sized for stage1, whose nominal offset is the net of two charge
+injections of opposite sign. It stays open on both converters' lists.
 
 10 Constants that stay fixed
 ============================
