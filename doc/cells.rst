@@ -121,7 +121,7 @@ are in um, and W is the width of all fingers together.
 The layout stacks eight guard-ringed groups in one column, mirrored about its vertical axis.
 The input pair is drawn as AB over BA with five fingers a unit and a dummy finger at each row
 end, the cross quad that ten fingers allow. The cell measures 59.7 um by 135.1 um, 8,068 um2,
-by the bounding box of build/gds/fc_ota.gds from `make layout` at commit fe6621f. The
+by the bounding box of build/gds/fc_ota.gds from `make layout` at commit fe6621f (build/gds/stage1/ since the repair for every converter). The
 measured figures of sections 3 to 7 are those of these sizes, at commit fe6621f.
 
 2 cap_array

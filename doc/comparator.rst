@@ -49,7 +49,7 @@ digit.
 
 `make size` sizes the cell with the rest of the stage and writes its devices and targets
 to build/stage1/design.json under latch_comparator, from which `make netlist` renders
-netlists/latch_comparator.spice. The offset row is half the over-range room
+netlists/stage1/latch_comparator.spice. The offset row is half the over-range room
 (2 - G)/G Vref, and the sizing aims at a 3-sigma offset of half the row, 7.7 mV at the
 specification's gain of 1.94. The input pair takes 60 % of that variance. Its area follows
 Pelgrom's rule with the kit's threshold and current-factor coefficients, and its length of

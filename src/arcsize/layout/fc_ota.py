@@ -18,7 +18,7 @@ from arcsize.netlist import render
 
 # ==== devices ==========================================================
 
-# name: size group, drain, gate, source (netlists/fc_ota.spice)
+# name: size group, drain, gate, source (netlists/NAME/fc_ota.spice)
 DEVICES = {
     "M1":   ("input",         "FOLDN", "INP",   "TAIL"),
     "M2":   ("input",         "FOLDP", "INN",   "TAIL"),
