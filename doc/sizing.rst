@@ -876,7 +876,12 @@ converter's limit, with the core's prediction at the same corners.
      - 0.474 mA, 0.452 mA, 2.5 mA
      - +1.55 mV, missed
 
-The loop gain lies within 0.5 dB of the prediction for all three. The core predicts the
+stage1's sign-off figures in CI at 3f4fa16 equal those of the last run before this repair, at
+12c7c71, to every printed digit but two. The loop gain moved by 0.0003 dB and the settling
+time fell from 49.63 ns to 48.51 ns at ss_wcs. Its netlists and its bench decks are the same
+apart from the clock, in which phi2 now rises 5.5 ns earlier, so the OTA drifts open-loop for
+a shorter time before the step. The loop gain lies within 0.5 dB of the prediction for all
+three converters. The core predicts the
 settling time 17 % to 40 % long, as section 7 found for stage1, since its edge voltage stays
 beyond the stage's. stage_fast's OTA draws 0.794 mA against the 0.6 mA row, which keeps
 stage1's quarter of the stage's 2.5 mA, and stays within the stage row. The common-mode miss
