@@ -877,8 +877,8 @@ converter's limit, with the core's prediction at the same corners.
      - +1.55 mV, missed
 
 stage1's sign-off figures in CI at 3f4fa16 equal those of the last run before this repair, at
-12c7c71, to every printed digit but two. The loop gain moved by 0.0003 dB and the settling
-time fell from 49.63 ns to 48.51 ns at ss_wcs. Its netlists and its bench decks are the same
+12c7c71, to every printed digit but three. The loop gain moved by 0.0003 dB, the supply
+current by 1 nA, and the settling time fell from 49.63 ns to 48.51 ns at ss_wcs. Its netlists and its bench decks are the same
 apart from the clock, in which phi2 now rises 5.5 ns earlier, so the OTA drifts open-loop for
 a shorter time before the step. The loop gain lies within 0.5 dB of the prediction for all
 three converters. The core predicts the
