@@ -85,5 +85,8 @@ files, and signoff/pending lists what is not met yet. The locked limits can only
 tightened, so every other converter has signoff/NAME.toml and NAME.limits.toml, rendered from
 its YAML and design.json by `make update-config DESIGN=NAME`, and its open items in
 signoff/NAME.pending. signoff reads only signoff/pending, whose rows the lock holds to
-stage1's, so a sign-off of another converter ends in SIGNOFF FAIL until it is met whole. doc/ holds the design notes, the review table and
+stage1's, so a sign-off of another converter ends in SIGNOFF FAIL until it is met whole. CI
+sizes and renders every file in specs/. The [[rebuilt]] entries of signoff/residue_stage.toml
+hold every netlists/NAME/ by one pattern and each converter's two sign-off files by an entry
+of their own, which a new converter adds. doc/ holds the design notes, the review table and
 the CI budget.
