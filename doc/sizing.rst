@@ -842,7 +842,7 @@ The stage benches of both converters stopped on the settled-start rule, which wa
 output common mode within 1 mV of VCM after the warm-up. stage_fast held it at tt and ss_wcs
 (-0.74 mV at the worst) and missed it at ff_bcs with -1.48 mV. stage_slow missed it at all
 three corners with +1.22 mV to +1.55 mV, after its common mode had settled to within 0.1 uV a
-cycle. stage1 holds it at -0.22 mV at tt. A study run outside sign-off, with that one limit
+cycle. stage1 holds it at +0.30 mV at tt in the CI run at 3f4fa16. A study run outside sign-off, with that one limit
 raised to 5 mV in a copy of the bench (`signoff sim --schematic`), gave the rest of the stage
 figures. The table gives the worst of the three CI corners on the schematic against each
 converter's limit, with the core's prediction at the same corners.
@@ -880,13 +880,72 @@ stage1's sign-off figures in CI at 3f4fa16 equal those of the last run before th
 12c7c71, to every printed digit but three. The loop gain moved by 0.0003 dB, the supply
 current by 1 nA, and the settling time fell from 49.63 ns to 48.51 ns at ss_wcs. Its netlists and its bench decks are the same
 apart from the clock, in which phi2 now rises 5.5 ns earlier, so the OTA drifts open-loop for
-a shorter time before the step. The loop gain lies within 0.5 dB of the prediction for all
+a shorter time before the step. The same clock moved stage1's output common mode after the
+warm-up from -0.22 mV to +0.30 mV at tt, which signoff does not print. The loop gain lies within 0.5 dB of the prediction for all
 three converters. The core predicts the
 settling time 17 % to 40 % long, as section 7 found for stage1, since its edge voltage stays
 beyond the stage's. stage_fast's OTA draws 0.794 mA against the 0.6 mA row, which keeps
 stage1's quarter of the stage's 2.5 mA, and stays within the stage row. The common-mode miss
-is a property of the CMFB as sized for stage1, whose nominal offset is the net of two charge
-injections of opposite sign. It stays open on both converters' lists.
+is a property of the CMFB as sized for stage1. It stays open on both converters' lists.
+
+Each term of the offset was found by one run a term at tt, with one element of sc_cmfb
+replaced by an ideal one (an ngspice switch of the same resistance, or an ideal buffer of
+HOLD) in a copy of the settle deck at commit 36fba17, the common mode read at the last
+warm-up cycle. The terms do not add exactly, since the loop is not linear in them. The table
+gives them in mV of output common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - stage1
+     - stage_fast
+     - stage_slow
+   * - refresh gate opening on phi1e
+     - +5.86
+     - +11.1
+     - +3.61
+   * - refresh gate opening on phi2
+     - -6.06
+     - -11.9
+     - -2.97
+   * - net of the two refresh gates
+     - -0.20
+     - -0.82
+     - +0.64
+   * - hold gate's charge on HOLD
+     - +0.71
+     - +0.58
+     - +0.82
+   * - phi2 too short for the common mode to settle
+     - -0.27
+     - -0.35
+     - -0.37
+   * - follower tail of 32 uA against 128 uA
+     - -1.23
+     - -1.59
+     - +0.50
+   * - measured
+     - +0.30
+     - -0.68
+     - +1.41
+
+Each refresh gate carries W L Cox (VDD - Vc - Vth), 5.9 fC, 7.1 fC and 4.7 fC, and puts 0.6 of
+half of it on Cr. The two gates are equal and sit at the same voltage, so their net is the
+difference of how each charge splits, which changes sign between the converters and which
+no model of the core predicts. The gates grow with the doublet rule, widest in stage_fast,
+and Cr grows with Vref. The follower's time constant is fixed, so its error grows as phi1e
+shortens. The kit's cap_cmim is linear and adds nothing.
+
+One fix was tried in a clone at 36fba17. Dummies of half the hold gate on HOLD, clocked on
+the complements of phi2, took the hold term to within 0.11 mV. A follower tail raised by the
+square of phi1e's shortening against stage1's 98 ns, 133 uA for stage_fast, took the
+follower term down. The three converters then held the rule at the three CI corners, with
+-0.41 mV to +0.66 mV. stage1's settle, loop and supply figures moved by at most 0.03 ns,
+0.001 dB and 0.01 uA, but its common mode moved from -0.21 mV to -0.72 mV at ff_hot_low and
+from -0.15 mV to -0.54 mV at ss_hot_low, the corner of the mismatch study, and the tail rule
+is fitted to stage_fast alone. The fix is not taken. stage_fast at ss_cold missed the rule
+before it (1.42 V below VCM) and did not start after it, which nothing here explains.
 
 10 Constants that stay fixed
 ============================
