@@ -426,6 +426,18 @@ and its test.
        package. render.py imports the sizing core, and the sizing core only the template.
      - tests/test_imports.py finds every import circle of the package from its source at any
        depth, and finds the old circle in the tree of commit 12c7c71.
+   * - F9
+     - The output common mode after the warm-up missed the 1 mV settled-start rule on
+       stage_fast at ff_bcs (-1.48 mV) and on stage_slow at every CI corner (+1.22 mV to
+       +1.55 mV), so their stage benches gave no figure in sign-off.
+     - high
+     - None taken yet. The offset is the net of the two refresh gates' charges, the hold
+       gate's charge and the follower's lag, which cancel in stage1 by accident (the Sizing
+       core datasheet, section 9). One fix, dummies on HOLD and a follower tail from phi1e,
+       held all three converters but moved stage1 to -0.72 mV at ff_hot_low, and was not
+       taken.
+     - The misses stand in signoff/stage_fast.pending and signoff/stage_slow.pending, with
+       the study run's loop, settling and supply figures at a 5 mV rule.
    * - U5
      - The tool sized one converter.
      - high
