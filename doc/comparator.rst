@@ -56,7 +56,7 @@ Pelgrom's rule with the kit's threshold and current-factor coefficients, and its
 2 um holds the kit's 3 nm length spread to about 0.9 mV. The cross-coupled pairs are 1 um
 long and take the rest, divided by a pair gain of 3. Each select driver switches the widest
 gate on its line from 10 % to 90 % within 0.5 ns at ss_hot_low. The stage passes that gate
-from its reference switches, two switches of 10 units on each line, which puts 100 um of PMOS
+from its reference switches, two switches of 9 units on each line, which puts 90 um of PMOS
 gate on SELECT1B and SELECT0B. The logic ahead of the drivers tapers by 3.
 
 The three sizings below were measured over 40 mismatch samples at tt with `signoff run
