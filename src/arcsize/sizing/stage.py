@@ -382,8 +382,8 @@ def drawn(candidate, state, i_side, trim_folder=None):
             "target_db": loop_gain_need_db(spec) + A0_MARGIN_DB,
         },
         "budgets": {
-            "settling_aim_ns":   candidate.allocation.aim_s * 1e9,
-            "settling_budget_ns": candidate.allocation.budget_s * 1e9,
+            "settling_aim_ns":   round(candidate.allocation.aim_s * 1e9, 6),
+            "settling_budget_ns": round(candidate.allocation.budget_s * 1e9, 6),
             "comparator_ns":     round(candidate.allocation.comparator_s * 1e9, 6),
             "noise_aim_uv":      NOISE_AIM * spec.noise_budget_vrms * 1e6,
             "loop_gain_need_db": loop_gain_need_db(spec),
