@@ -882,7 +882,8 @@ current by 1 nA, and the settling time fell from 49.63 ns to 48.51 ns at ss_wcs.
 apart from the clock, in which phi2 now rises 5.5 ns earlier, so the OTA drifts open-loop for
 a shorter time before the step. The same clock moved stage1's output common mode after the
 warm-up from -0.22 mV to +0.30 mV at tt, which signoff does not print. At ss_hot_low it stays at -0.21 mV on the study netlist of
-section 7, and `make settle-mismatch` at commit 25387cb passed all 40 samples there, the
+section 7, and the commands of `make settle-mismatch`, run with 6 jobs at commit 3d93514,
+passed all 40 samples there, the
 common mode within -0.81 mV to +0.57 mV and the settling time at most 58.07 ns (sample 36),
 where the run at fe6621f gave -0.82 mV to +0.42 mV and 58.55 ns. The loop gain lies within 0.5 dB of the prediction for all
 three converters. The core predicts the
