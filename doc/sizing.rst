@@ -877,20 +877,20 @@ converter's limit, with the core's prediction at the same corners.
      - +1.55 mV, missed
 
 stage1's sign-off figures in CI at 3f4fa16 equal those of the last run before this repair, at
-12c7c71, to every printed digit but three. The loop gain moved by 0.0003 dB, the supply
-current by 1 nA, and the settling time fell from 49.63 ns to 48.51 ns at ss_wcs. Its netlists and its bench decks are the same
-apart from the clock, in which phi2 now rises 5.5 ns earlier, so the OTA drifts open-loop for
-a shorter time before the step. The same clock moved stage1's output common mode after the
-warm-up from -0.22 mV to +0.30 mV at tt, which signoff does not print. At ss_hot_low it stays at -0.21 mV on the study netlist of
-section 7, and the commands of `make settle-mismatch`, run with 6 jobs at commit 3d93514,
-passed all 40 samples there, the
-common mode within -0.81 mV to +0.57 mV and the settling time at most 58.07 ns (sample 36),
-where the run at fe6621f gave -0.82 mV to +0.42 mV and 58.55 ns. The loop gain lies within 0.5 dB of the prediction for all
-three converters. The core predicts the
-settling time 17 % to 40 % long, as section 7 found for stage1, since its edge voltage stays
-beyond the stage's. stage_fast's OTA draws 0.794 mA against the 0.6 mA row, which keeps
-stage1's quarter of the stage's 2.5 mA, and stays within the stage row. The common-mode miss
-is a property of the CMFB as sized for stage1. It stays open on both converters' lists.
+12c7c71, to every printed digit but three. The loop gain moved by 0.0003 dB, the supply current
+by 1 nA, and the settling time fell from 49.63 ns to 48.51 ns at ss_wcs. Its netlists and its
+bench decks are the same apart from the clock, in which phi2 now rises 5.5 ns earlier, so the
+OTA drifts open-loop for a shorter time before the step. The same clock moved stage1's output
+common mode after the warm-up from -0.22 mV to +0.30 mV at tt, which signoff does not print. At
+ss_hot_low it stays at -0.21 mV on the study netlist of section 7, and the commands of `make
+settle-mismatch`, run with 6 jobs at commit 3d93514, passed all 40 samples there, the common
+mode within -0.81 mV to +0.57 mV and the settling time at most 58.07 ns (sample 36), where the
+run at fe6621f gave -0.82 mV to +0.42 mV and 58.55 ns. The loop gain lies within 0.5 dB of the
+prediction for all three converters. The core predicts the settling time 17 % to 40 % long, as
+section 7 found for stage1, since its edge voltage stays beyond the stage's. stage_fast's OTA
+draws 0.794 mA against the 0.6 mA row, which keeps stage1's quarter of the stage's 2.5 mA, and
+stays within the stage row. The common-mode miss is a property of the CMFB as sized for stage1.
+It stays open on both converters' lists.
 
 Each term of the offset was found by one run a term at tt, with one element of sc_cmfb
 replaced by an ideal one (an ngspice switch of the same resistance, or an ideal buffer of
