@@ -886,7 +886,7 @@ ss_hot_low it stays at -0.21 mV on the study netlist of section 7, and the comma
 settle-mismatch`, run with 6 jobs at commit 3d93514, passed all 40 samples there, the common
 mode within -0.81 mV to +0.57 mV and the settling time at most 58.07 ns (sample 36), where the
 run at fe6621f gave -0.82 mV to +0.42 mV and 58.55 ns. The loop gain lies within 0.5 dB of the
-prediction for all three converters. The core predicts the settling time 17 % to 40 % long, as
+prediction for all three converters. The core predicts the settling time 17 % to 38 % long, as
 section 7 found for stage1, since its edge voltage stays beyond the stage's. stage_fast's OTA
 draws 0.794 mA against the 0.6 mA row, which keeps stage1's quarter of the stage's 2.5 mA, and
 stays within the stage row. The common-mode miss is a property of the CMFB as sized for stage1.
