@@ -213,3 +213,8 @@ ended in SIGNOFF OPEN with exit 0 and every failed item on signoff/pending.
 The run used 44 of the 80 CPU-minutes that the architecture allows and left 31 minutes of
 the hour. stage_slow takes 2.6 minutes to size, since the search of the Sizing core
 datasheet, section 4.1, lengthens its cascodes and runs the iteration again.
+
+A second clean-clone run at commit 25387cb, whose changes after 3f4fa16 are the per-converter
+open items, datasheet text and rounded budgets in design.json, took 23 min 42 s and 36.4
+CPU-minutes, run the same way. Its tests took 7 min 1 s with 1152 passed and 2 listed
+misses, and the spec step 11 min 30 s. It ended in SIGNOFF OPEN with exit 0.
