@@ -64,3 +64,16 @@ def coupling_figures(pairs, ground=None):
 def needs_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not on PATH: the simulation tests cannot run")
+
+
+def slewed_step(previous, final, tau=5.0, slew=0.05, edge=100.0, end=1100.0, grid=0.1):
+    """Slewed, then exponential step; times, values, slewing time and linear start, ns and V."""
+    import math
+    import numpy as np
+    times = np.arange(0, end + grid / 2, grid)
+    since = np.clip(times - edge, 0, None)
+    size = final - previous
+    linear = slew * tau
+    slewing = (abs(size) - linear) / slew
+    moved = np.where(since < slewing, slew * since, abs(size) - linear * np.exp(-(since - slewing) / tau))
+    return times, previous + math.copysign(1, size) * moved, slewing, linear

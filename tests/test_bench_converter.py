@@ -11,7 +11,7 @@ import pytest
 
 from arcsize.bench import common, comparator, loop, ota, settle, stage, step, supply
 from arcsize.netlist import render
-from conftest import DESIGN
+from conftest import DESIGN, slewed_step
 
 VDD   = 3.3
 SPEC  = {"full_scale_vppd": 2.0, "settling_accuracy_pct": 0.05}
@@ -93,20 +93,9 @@ def test_settle_steps_and_band_follow_the_full_scale(stage1, fast):
     assert plan.clock == CLOCK
 
 
-def first_order(previous, final, tau=5.0, slew=0.05, edge=100.0, end=1100.0, grid=0.1):
-    """Slewed, then exponential step."""
-    times = np.arange(0, end + grid / 2, grid)
-    since = np.clip(times - edge, 0, None)
-    size = final - previous
-    linear = slew * tau
-    slewing = (abs(size) - linear) / slew
-    moved = np.where(since < slewing, slew * since, abs(size) - linear * np.exp(-(since - slewing) / tau))
-    return times, previous + math.copysign(1, size) * moved, slewing, linear
-
-
 def test_settle_band_of_another_converter(fast):
     converter = settle.program(fast, VDD).converter
-    times, values, slewing, linear = first_order(-0.8, 0.8)
+    times, values, slewing, linear = slewed_step(-0.8, 0.8)
     figures = settle.settle_figures(times, values, 100.0, 1100.0, -0.8, converter)
     assert figures["settle_ns"] == pytest.approx(slewing + 5.0 * math.log(linear / 1.6e-3), abs=0.1)
     # the same step is short of stage1's full scale

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from arcsize.bench import common, loop, settle, stage, supply
+from conftest import slewed_step
 
 CLOCK = {"period_ns": 200.0, "phi1_fall_ns": 100.0, "phi1e_fall_ns": 98.0,
          "phi2_rise_ns": 115.0, "phi2_fall_ns": 195.0, "edge_ns": 0.2}
@@ -220,15 +221,9 @@ def test_output_that_is_not_finite_fails():
 
 # ==== settle ===========================================================
 
-def first_order(tau=5.0, slew=0.05, previous=-1.0, final=1.0, edge=100.0, end=1100.0, grid=0.1):
+def first_order(tau=5.0, slew=0.05, previous=-1.0, final=1.0):
     """Slewed, then exponential step; its settling time by hand."""
-    times = np.arange(0, end + grid / 2, grid)
-    since = np.clip(times - edge, 0, None)
-    size = final - previous
-    linear = slew * tau
-    slewing = (abs(size) - linear) / slew
-    moved = np.where(since < slewing, slew * since, abs(size) - linear * np.exp(-(since - slewing) / tau))
-    values = previous + math.copysign(1, size) * moved
+    times, values, slewing, linear = slewed_step(previous, final, tau, slew)
     return times, values, slewing + tau * math.log(linear / STAGE1.band_v)
 
 
