@@ -6,7 +6,6 @@ import copy
 import json
 import math
 
-import numpy as np
 import pytest
 
 from arcsize.bench import common, comparator, loop, ota, settle, stage, step, supply
