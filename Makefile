@@ -81,8 +81,8 @@ update-config: size
 views:
 	@for spec in $(SPECS); do \
 	    name=$$(basename $$spec .yaml); \
-	    $(MAKE) --no-print-directory netlist DESIGN=$$name || exit 1; \
-	    [ $$name = stage1 ] || $(MAKE) --no-print-directory config DESIGN=$$name || exit 1; \
+	    $(MAKE) --no-print-directory netlist DESIGN=$$name SPEC=$$spec || exit 1; \
+	    [ $$name = stage1 ] || $(MAKE) --no-print-directory config DESIGN=$$name SPEC=$$spec || exit 1; \
 	done
 
 # ==== checks ===========================================================
