@@ -88,10 +88,15 @@ before 3f4fa16 were taken with that clock.
 
 No switch resets the outputs. From the end of phi2 to the next phi2 the OTA runs open loop
 and follows the kicks of its summing nodes. How far the output moves depends on the held
-residue and on the next input. The table gives the differential output at the end of phi1
-and at the middle of the phi2 edge after a residue of -1.0 V, from the settle bench on the
-schematic (`signoff sim signoff/residue_stage.toml settle --schematic -D corners=full` at
-commit fe6621f, the run of section 5.1).
+residue and on the next input. The extracted fc_ota couples each output onto the opposite
+input, so a share of that output stays in the sampled charge and each residue depends on the
+previous conversion. The stage as built misses design_sampling_memory, and with the levels in
+a random order it misses the nonlinearity limit of the specification.
+
+The table gives the differential output at the end of phi1 and at the middle of the phi2 edge
+after a residue of -1.0 V, from the settle bench on the schematic (`signoff sim
+signoff/residue_stage.toml settle --schematic -D corners=full` at commit fe6621f, the run of
+section 5.1).
 
 .. list-table::
    :header-rows: 1
