@@ -210,7 +210,10 @@ design.json. Each bench fails on its settled-start check as well as on its own.
 the mean of the last 10 ns of the hold. The settling time runs from the middle of the phi2
 edge to the last exit from 1 mV (0.05 % of the 2.0 V full scale) about it. The bench fails
 unless each residue changes by 2.0 V within 1 % and stays in the band for the last 200 ns.
-settle_ns is the slower of the two steps.
+settle_ns is the slower of the two steps. Each output is loaded by a plain capacitor of the
+next stage's Cs (residue_stage.next_load_ff). A real next stage, whose sampling switches
+connect plates that still hold its previous charge, slows the step, and is not in these
+figures.
 
 **supply** warms up at -1.0 V with the comparator deciding, then converts eight levels
 (-0.9, 0.7, -0.3, 0.1, 0.5, -0.7, 0.3 and -0.1 V) with FORCE low. idd_ma is the mean current
@@ -390,8 +393,9 @@ schematics=build/stage_extracted` at commit fe6621f).
 The settled start holds at all ten corners, between -0.33 mV (ff_hot_low) and +0.44 mV
 (ss_cold), where the replica reference of commit 12d031e left -1.8 mV to -3.2 mV. The settling
 time at ss_hot_low, 56.25 ns, meets the sizing core's aim of 64 ns with 23.75 ns of the
-80 ns to spare. The settled start column is the settle bench's, and the supply bench's lies
-within 0.20 mV of it. The loop bench does not run on this netlist (section 8).
+80 ns to spare on the plain load of section 4. The settled start column is the settle
+bench's, and the supply bench's lies within 0.20 mV of it. The loop bench does not run on
+this netlist (section 8).
 
 The settle bench warms up at a residue of -1.0 V, one end of the range. The same netlist was
 also warmed up for 14 cycles at a zero residue and at +0.9 V at all ten corners, with the
