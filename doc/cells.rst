@@ -15,8 +15,11 @@ through its PMOS and NMOS cascodes. The NMOS sinks are split in two equal halves
 biased by VBN and the other by the CMFB input, so at balance the CMFB node sits at VBN, which
 the cell exports as the reference of the switched-capacitor CMFB. All bias voltages come from
 the 10 uA reference current into IBIAS, through NMOS and PMOS mirrors and two diode-connected
-cascode bias devices. Input and output common mode are both 1.5 V, which keeps both cascode
-pairs saturated at a 1.0 V differential output swing down to a 3.0 V supply.
+cascode bias devices. The figures hold at 10 uA into IBIAS. The settling time rises as IBIAS
+falls, and with IBIAS 20 % low a full-scale step misses 80 ns at ss, 85 C, 3.0 V with wcs
+capacitors and a switched next stage as the load, so IBIAS must be held close to 10 uA. Input
+and output common mode are both 1.5 V, which keeps both cascode pairs saturated at a 1.0 V
+differential output swing down to a 3.0 V supply.
 
 The sizes are those that `make size` writes to build/stage1/design.json from
 specs/stage1.yaml, and the template and the layout generator read them from there. The Sizing

@@ -581,3 +581,7 @@ schematic's devices (the second paragraph of this section), and the target fails
 The supply current counts VDD and the 10 uA of IBIAS, which the bench draws from VDD. The
 clock phases, the references and VCM come from the bench's sources, so the current of the
 phase drivers and of the reference buffers is not in the figure.
+
+The figures hold at 10 uA into IBIAS. The settling time rises as IBIAS falls, and with IBIAS
+20 % low a full-scale step misses 80 ns at ss, 85 C, 3.0 V with wcs capacitors and a
+switched next stage as the load, so IBIAS must be held close to 10 uA.
