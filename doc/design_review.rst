@@ -462,3 +462,25 @@ and its test.
        signoff/residue_stage.toml holds every netlists/NAME/ and the rendered sign-off files
        to that render.
      - signoff's rebuilt check in every CI run.
+
+6 Review of the documents
+=========================
+
+The table gives the finding of a review of the documents against the stage as built at
+commit 1d02b28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The documents called the sampling memory unbuilt, left out the settle bench's plain
+       load and gave IBIAS no tolerance.
+     - high
+     - signoff/pending and the stage and cells datasheets state each point.
+     - None, a change of documents.
